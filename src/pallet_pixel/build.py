@@ -1,0 +1,71 @@
+"""Write every layout and schematic netlist: python -m pallet_pixel.build gds|netlist [--out DIR]."""
+
+import argparse
+import pathlib
+import sys
+
+import klayout.db as db
+
+from . import gallery
+
+HEADER = "* {cell}: schematic netlist written by python -m pallet_pixel.build from the generator parameters\n"
+
+
+def new_layout() -> db.Layout:
+    layout = db.Layout()
+    layout.dbu = 0.001
+    return layout
+
+
+def gallery_cells():
+    for device in gallery.GALLERY_MOS:
+        yield device.name, (lambda layout, d=device: gallery.mos_cell(layout, d)), gallery.mos_netlist(device)
+
+
+def cells():
+    yield from gallery_cells()
+
+
+def write_gds(out: pathlib.Path) -> list[pathlib.Path]:
+    out.mkdir(parents=True, exist_ok=True)
+    written = []
+    for name, draw, _ in cells():
+        layout = new_layout()
+        top = draw(layout)
+        assert top.name == name, (top.name, name)
+        path = out / f"{name}.gds"
+        layout.write(str(path))
+        written.append(path)
+    return written
+
+
+def write_netlists(out: pathlib.Path) -> list[pathlib.Path]:
+    out.mkdir(parents=True, exist_ok=True)
+    written = []
+    for name, _, netlist in cells():
+        path = out / f"{name}.spice"
+        path.write_text(HEADER.format(cell=name) + netlist)
+        written.append(path)
+    return written
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="python -m pallet_pixel.build")
+    parser.add_argument("what", choices=("gds", "netlist", "names"))
+    parser.add_argument("--out", default="build")
+    args = parser.parse_args(argv)
+    out = pathlib.Path(args.out)
+    if args.what == "gds":
+        paths = write_gds(out / "gds")
+    elif args.what == "netlist":
+        paths = write_netlists(out / "spice")
+    else:
+        for name, _, _ in cells():
+            print(name)
+        return 0
+    print(f"wrote {len(paths)} files in {out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,89 @@
+"""The primitive gallery: every size that signoff/primitives.toml signs off."""
+
+import klayout.db as db
+
+from . import mos as mos_module
+from .geometry import Drawing
+from .mos import Mos
+
+GALLERY_MOS = (
+    Mos("nfet_01v8", 0.42, 0.15, sd_contacts=4),
+    Mos("nfet_01v8", 1.0, 0.15, nf=2, sd_contacts=4),
+    Mos("nfet_01v8", 2.0, 0.5, nf=4, dummies=1, sd_contacts=3),
+    Mos("nfet_01v8", 1.0, 4.0),
+    Mos("nfet_01v8", 2.0, 0.15, nf=8, gate_contact="both", sd_contacts=6),
+    Mos("nfet_01v8_lvt", 0.42, 0.15, sd_contacts=4),
+    Mos("nfet_01v8_lvt", 2.0, 0.5, nf=2, gate_contact="top", sd_contacts=3),
+    Mos("nfet_01v8_lvt", 1.0, 4.0, dummies=1),
+    Mos("pfet_01v8", 0.42, 0.15, sd_contacts=6),
+    Mos("pfet_01v8", 1.0, 0.15, nf=2, sd_contacts=6),
+    Mos("pfet_01v8", 2.0, 0.5, nf=4, dummies=1, sd_contacts=4),
+    Mos("pfet_01v8", 1.0, 4.0),
+    Mos("pfet_01v8", 2.0, 0.15, nf=8, gate_contact="both", sd_contacts=8),
+)
+
+PORTS = ("D", "G", "S", "B")
+
+
+def mos_cell(layout: db.Layout, device: Mos) -> db.Cell:
+    """A gallery cell: the device with its four ports labelled on met1."""
+    core, pins = mos_module.draw(layout, device)
+    top = layout.create_cell(device.name)
+    drawing = Drawing(layout, top)
+    drawing.place(core, db.Trans())
+    for net in PORTS:
+        drawing.label(pins[net])
+    return top
+
+
+def mos_netlist(device: Mos) -> str:
+    lines = [f".subckt {device.name} {' '.join(PORTS)}"]
+    lines += device.spice_lines("M", "D", "G", "S", "B")
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
+def mos_drive_deck() -> str:
+    """The mos_drive bench: each gallery cell against the kit device of the same W, L and fingers.
+
+    The kit side is one kit device per finger, as the extraction reports the
+    drawn cell, so the comparison sees the layout (contacts, wiring, widths)
+    and not the model's own multi-finger correction.
+    """
+    lines = [
+        "mos_drive: drawn gallery devices against kit devices at |VGS| = |VDS| = VDD",
+        "vdd vdd 0 {vdd}",
+    ]
+    errors = {"nfet_01v8": [], "nfet_01v8_lvt": [], "pfet_01v8": []}
+    for index, device in enumerate(GALLERY_MOS):
+        tag = f"c{index}"
+        if device.polarity == "n":
+            drain, gate, source, body = f"d{tag}", "vdd", "0", "0"
+            kit_drain = f"k{tag}"
+        else:
+            drain, gate, source, body = f"d{tag}", "0", "vdd", "vdd"
+            kit_drain = f"k{tag}"
+        rail = "0" if device.polarity == "p" else "vdd"
+        lines.append(f"vm{tag} {rail} {drain} 0")
+        lines.append(f"vk{tag} {rail} {kit_drain} 0")
+        lines.append(f"x{tag} {drain} {gate} {source} {body} {device.name}")
+        for finger in range(device.nf):
+            lines.append(
+                f"xk{tag}_{finger} {kit_drain} {gate} {source} {body} sky130_fd_pr__{device.device} "
+                f"w={device.w:g} l={device.l:g}"
+            )
+        errors[device.device].append(tag)
+    lines += [".control", "set num_threads=1", "op"]
+    for index, device in enumerate(GALLERY_MOS):
+        lines.append(f"let err_{device.name} = 100 * (i(vmc{index}) / i(vkc{index}) - 1)")
+        lines.append(f"print err_{device.name}")
+    for device, tags in errors.items():
+        figure = {"nfet_01v8": "nfet_err_pct", "nfet_01v8_lvt": "nfet_lvt_err_pct",
+                  "pfet_01v8": "pfet_err_pct"}[device]
+        terms = [f"abs(1 - i(vm{tag}) / i(vk{tag}))" for tag in tags]
+        lines.append(f"let {figure} = 0")
+        for term in terms:
+            lines.append(f"let {figure} = max({figure}, 100 * {term})")
+        lines.append(f"print {figure}")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"

@@ -1,0 +1,123 @@
+"""Pixel variants: variants/NAME.yaml read into frozen dataclasses.
+
+Every key is required, no other key is accepted, and each value is held to
+its range; an error names the key by its path (schmitt.m3.w).
+"""
+
+import dataclasses
+import pathlib
+from dataclasses import dataclass
+
+import yaml
+
+KITS = ("sky130",)
+
+
+class VariantError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Device:
+    w: float
+    l: float
+    nf: int
+
+    RANGES = {"w": (0.42, 100.0), "l": (0.15, 20.0), "nf": (1, 64)}
+
+
+@dataclass(frozen=True)
+class Schmitt:
+    m1: Device
+    m2: Device
+    m3: Device
+    m4: Device
+    m5: Device
+    m6: Device
+
+
+@dataclass(frozen=True)
+class GuardRing:
+    width: float
+    spacing: float
+
+    RANGES = {"width": (0.29, 5.0), "spacing": (0.27, 10.0)}
+
+
+@dataclass(frozen=True)
+class Variant:
+    name: str
+    kit: str
+    vdd: float
+    schmitt: Schmitt
+    guard_ring: GuardRing
+
+    RANGES = {"vdd": (1.6, 2.0)}
+
+
+# the feedback devices keep width for the planted shrink fault
+FEEDBACK_MIN_W = 1.0
+
+
+def _build(kind, data, path: str):
+    if not isinstance(data, dict):
+        raise VariantError(f"{path or 'variant'}: expected a mapping, got {type(data).__name__}")
+    fields = {field.name: field for field in dataclasses.fields(kind)}
+    for key in data:
+        if key not in fields:
+            raise VariantError(f"{_join(path, key)}: unknown key")
+    values = {}
+    for name, field in fields.items():
+        key = _join(path, name)
+        if name not in data:
+            raise VariantError(f"{key}: missing")
+        value = data[name]
+        if dataclasses.is_dataclass(field.type):
+            values[name] = _build(field.type, value, key)
+            continue
+        values[name] = _scalar(field.type, value, key, getattr(kind, "RANGES", {}).get(name))
+    return kind(**values)
+
+
+def _scalar(kind, value, key: str, bounds):
+    if kind is float:
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise VariantError(f"{key}: expected a number, got {value!r}")
+        value = float(value)
+    elif kind is int:
+        if isinstance(value, bool) or not isinstance(value, int):
+            raise VariantError(f"{key}: expected a whole number, got {value!r}")
+    elif kind is str:
+        if not isinstance(value, str):
+            raise VariantError(f"{key}: expected text, got {value!r}")
+    if bounds is not None and not bounds[0] <= value <= bounds[1]:
+        raise VariantError(f"{key}: {value} is outside {bounds[0]} to {bounds[1]}")
+    return value
+
+
+def _join(path: str, key: str) -> str:
+    return f"{path}.{key}" if path else key
+
+
+def parse(data) -> Variant:
+    variant = _build(Variant, data, "")
+    if variant.kit not in KITS:
+        raise VariantError(f"kit: {variant.kit!r} is not a kit of this library ({', '.join(KITS)})")
+    for name in ("m3", "m6"):
+        device = getattr(variant.schmitt, name)
+        if device.w < FEEDBACK_MIN_W:
+            raise VariantError(f"schmitt.{name}.w: {device.w} is below {FEEDBACK_MIN_W} um for a feedback device")
+    return variant
+
+
+def load(path) -> Variant:
+    path = pathlib.Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise VariantError(f"{path}: {error.strerror}") from error
+    try:
+        data = yaml.safe_load(text)
+    except yaml.YAMLError as error:
+        raise VariantError(f"{path}: not YAML ({error})") from error
+    return parse(data)
