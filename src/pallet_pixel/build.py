@@ -6,7 +6,7 @@ import sys
 
 import klayout.db as db
 
-from . import gallery
+from . import gallery, schmitt, variant
 
 HEADER = "* {cell}: schematic netlist written by python -m pallet_pixel.build from the generator parameters\n"
 
@@ -22,8 +22,17 @@ def gallery_cells():
         yield device.name, (lambda layout, d=device: gallery.mos_cell(layout, d)), gallery.mos_netlist(device)
 
 
+VARIANT = pathlib.Path(__file__).resolve().parents[2] / "variants" / "base.yaml"
+
+
+def pixel_cells(path=VARIANT):
+    base = variant.load(path)
+    yield schmitt.CELL, (lambda layout: schmitt.draw(layout, base)), schmitt.netlist(base)
+
+
 def cells():
     yield from gallery_cells()
+    yield from pixel_cells()
 
 
 def write_gds(out: pathlib.Path) -> list[pathlib.Path]:

@@ -181,7 +181,7 @@ def _draw(d: Drawing, mos: Mos) -> dict[str, Pin]:
     pad_x1 = min(columns[first] - rule("m1.4") - rule("li.3"), -rule("m1.2"))
     mcon_x1 = pad_x1 - rule("m1.5")
     mcon_x0 = mcon_x1 - rule("ct.1")
-    li_x0 = mcon_x0 - 30
+    li_x0 = mcon_x0 - rule("m1.4")
     gate_x0 = sd_width + first * pitch
     gate_x1 = sd_width + (last - 1) * pitch + length
 
@@ -203,8 +203,9 @@ def _draw(d: Drawing, mos: Mos) -> dict[str, Pin]:
     bar_lo = gate_bar(False)
     mcon_row(d, mcon_x0, mcon_x1, bar_lo[0])
     pad_margin = rule("m1.5")
-    gate_pad = d.box("met1", mcon_x0 - pad_margin, bar_lo[0] - pad_margin,
-                     mcon_x1 + pad_margin, bar_lo[1] + pad_margin)
+    # wide enough in x for a via1 with its two-side enclosure (via.5a)
+    pad_x0 = min(mcon_x0 - pad_margin, mcon_x1 + pad_margin - rule("via.1a") - 2 * rule("via.5a"))
+    gate_pad = d.box("met1", pad_x0, bar_lo[0] - pad_margin, mcon_x1 + pad_margin, bar_lo[1] + pad_margin)
     if top_bar:
         bar_hi = gate_bar(True)
         d.box("li1", li_x0, bar_lo[0], li_x0 + rule("li.1"), bar_hi[1])

@@ -1,0 +1,171 @@
+Design review
+=============
+
+The table below lists the findings of the plan's design review and of a
+second review of the plan. Each row gives the case that failed, its severity,
+the fix or the reason there is none, and the test or run that covers it. The
+design review worked its cases by hand and with short schematic ngspice runs,
+and no requirement of the specification was eased. The second
+review was a reading of the plan and the specification, with nothing
+simulated, and both of its cases hold for the plan as written. Where a
+covering test is not built yet, the last column names the pending signoff row
+that will hold it by its key.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 28 23
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR1
+     - An osc window of 12 / (100 Hz/nA * Iph) spans 36 periods of a
+       300 Hz/nA pixel at any Iph, so the nine points of one run cost about
+       315 periods. The 14 osc runs then take 31 to 56 CPU minutes by
+       themselves, and CI runs past its 60 minute limit on two cores.
+     - fatal
+     - The window is now 10 / (300 Hz/nA * Iph), ten periods of the target
+       pixel. Each bench is budgeted in periods (the plan, section 7),
+       including the mirror, mos_drive and the layout faults that
+       re-extract the pixel. The cost of one period is to be measured on the
+       extracted pixel.
+     - ``.ci/run`` prints the time of each CI step. The osc bench with its new
+       window is pending in ``pfm_pixel:spec:oscillation`` and
+       ``pfm_pixel:spec:oscillation_100na``, and the timed signoff run of
+       the extracted pixel waits for ``pallet-pixel:cell:pfm_pixel``.
+   * - DR2
+     - The gates of Mx and Mr were on OUT, which carries 10 kOhm and 1 nF.
+       With a 1 kOhm driver OUT sags to 1.64 V, and at ss, 37 C the I0 of a
+       unit device at VH fell by a factor of 10 to 13 (0.37 uA down to
+       37 nA). T_pulse at 30 nA grew from 0.9 to 4.3 us. At fs and 1.6 V the
+       pull-up no longer reached VH for Iph of 20 nA and above, and OUT
+       stayed high.
+     - serious
+     - Mr is gated by the ST output (STO) and Mx by OUTI, an unloaded copy
+       of the second inverter (the plan, section 1). The charge bench drives
+       the gates in the same way as the pixel does, with the electrode on
+       OUT.
+     - Pending. The transfer and charge benches at ss and fs are in
+       ``pallet-pixel:bench:iph_sweep``, ``pallet-pixel:bench:charge`` and
+       ``pfm_pixel:spec:pulse_width``, oscillation at 100 nA in
+       ``pfm_pixel:spec:oscillation_100na``, and the osc row at fs, 1.6 V in
+       ``pallet-pixel:review:corner_crossings``. The cells are
+       ``pallet-pixel:cell:charge_path`` and
+       ``pallet-pixel:cell:delay_cell``.
+   * - DR3
+     - While charging ran until OUT fell, VPD went past VH by
+       I0 * Td_f / C, about 50 mV or 10% of Vhys at tt. At 10 and 30 nA the
+       edge-counted period came out 9% longer than
+       C * Vhys / Iph + Td_r + T_pulse, so the planned 5% check could not
+       pass, and k ended up near 258 Hz/nA against a target of 300 Hz/nA.
+     - fatal
+     - Charging stops when the ST flips (DR2), which keeps the overshoot
+       under 2% of Vhys. The closed form takes dV from the VPD swing of the
+       same transfer run, and the static Vhys is set against that swing
+       (the plan, section 6).
+     - The static Vhys comes from the hysteresis bench, which runs now
+       (``vhys_v``). The closed-form period test at tt is pending in
+       ``pallet-pixel:proof:closed_form_period``, and the VPD maximum and
+       minimum of the transfer bench in ``pallet-pixel:bench:iph_sweep``.
+       The gain itself is ``pfm_pixel:spec:gain``.
+   * - DR4
+     - The planted fault "ST feedback shrunk" narrowed M3 and M6, but both
+       were already at the kit minimum of 0.42 um. A narrower device has no
+       model and ngspice aborts, which does not count as a catch.
+       Lengthening them to 20 um only moved k from 255 to about 390 Hz/nA,
+       still inside the 400 Hz/nA limit.
+     - fatal
+     - M3 and M6 are drawn at least 1 um wide. The fault cuts them to
+       0.42 um and lengthens them within the model's 20 um, so Vhys drops
+       to about 0.2 V. Once DR2 is in, k goes as 1 / Vhys and reaches about
+       650 Hz/nA by the design review's estimate, while the loop still
+       oscillates. With M3 now
+       nfet 1/13 um and M6 pfet 1/0.45 um, the fault at 0.42 um wide and
+       16 um long gave a Vhys of about 0.20 V in a schematic run.
+     - The variant loader rejects M3 or M6 narrower than 1 um. The fault,
+       which must fail ``pfm_pixel:spec:gain`` and prints the Vhys of the
+       patched variant from the hysteresis bench, is pending in
+       ``pallet-pixel:fault:st_feedback_shrunk``.
+   * - DR5
+     - The headroom budget was set at ss, but the kit's slowest nfet corner
+       is fs (Vth0 +27 mV, u0 -5%). There VH was 0.91 V and I0 at VH was
+       half of its ss value. Going to 1.6 V lowered the highest reachable
+       VPD by about 0.16 V and VH by only 0.07 V.
+     - serious
+     - Headroom and I0 at VH are budgeted at the worst of the five corners,
+       at 27 and 37 C, and at both 1.8 V and 1.6 V (the plan, section 2).
+       With nfet_01v8 the 1 uA point sat at VH at fs, 1.8 V, so the charging
+       path uses nfet_01v8_lvt and VH is moved down to about 0.8 V. The
+       Schmitt trigger is now M1, M2 nfet 1/0.8 um, M3 nfet 1/13 um, M4, M5
+       pfet 0.42/5 um and M6 pfet 1/0.45 um, all with one finger. A
+       schematic sweep gave VH 0.803 V and VL 0.247 V at tt, 27 C, and VH
+       from 0.765 to 0.835 V over the five corners at 27 and 37 C. The
+       highest VH is at fs, so fs and not ss sets the NMOS headroom.
+     - The hysteresis bench runs in signoff at tt, ss, ff, sf and fs, at 27
+       and 37 C, and the hand calculation of VH and VL is compared with it
+       at tt, 27 C. The extracted figures are in ``doc/results.md``. The
+       mos_drive bench of the primitive gallery compares the drawn
+       nfet_01v8_lvt with the kit device. I0 at VH at each corner is pending
+       in ``pallet-pixel:bench:charge``, the charging path in
+       ``pallet-pixel:cell:charge_path``, and the 1.6 V cases in
+       ``pallet-pixel:bench:line`` and
+       ``pallet-pixel:review:corner_crossings``.
+   * - DR6
+     - A 1 kOhm output driver sized at ss is about 1.09 kOhm at sf, the
+       slowest pfet corner, before any contact resistance. OUT then peaks at
+       0.903 to 0.907 VDD, only 5 to 13 mV above the 0.9 VDD level at which
+       the osc bench counts a pulse, and a little series resistance takes
+       the count to zero.
+     - serious
+     - The driver is budgeted at 300 Ohm or less at sf, 37 C after
+       extraction, which keeps the OUT peak at 0.97 VDD or higher.
+     - The mos_drive bench compares the drawn pfet_01v8 with the kit device.
+       The lowest OUT peak over VDD, printed by the osc bench at each corner,
+       is pending in ``pfm_pixel:spec:oscillation``, the output driver in
+       ``pallet-pixel:cell:delay_cell`` and the electrode load in
+       ``pallet-pixel:bench:electrode``.
+   * - DR7
+     - A dead-time budget of 3% at 30 nA was already spent by a T_pulse of
+       up to 3 us before Td_r was counted. A least-squares line through the
+       origin over the ten points keeps the error at 5% only up to about 7%
+       dead time. A 1 us floor on T_pulse also forced a long Td_f, which
+       made DR3 worse.
+     - minor
+     - Td_r + T_pulse may take up to 6% of the period at 30 nA. T_pulse has
+       a ceiling of 3 us and no floor.
+     - Pending in ``pfm_pixel:spec:linearity`` at each corner and in
+       ``pfm_pixel:spec:pulse_width`` for the ceiling. The hand sizing,
+       which compares T_pulse and the dead time with ngspice, is pending in
+       ``pallet-pixel:proof:hand_sizing``.
+   * - SR1
+     - The 7:10 mirror can be built the wrong way round and still pass. If
+       "7:10" is read like "1:7" (input units to output units), the mirror
+       gets 7 input and 10 output units and a gain of 1.43 in place of 0.7.
+       At Iin = 20 nA it then gives 28.6 nA instead of 14 nA, a mean error
+       of +104%. The rows ``mirror_1to7_sigma`` and ``mirror_7to10_sigma``
+       bound only the sigma, LVS passes because layout and netlist are made
+       from the same parameters, and the dummy query does not look at the
+       ratio. A systematic ratio error of any size passes in the same way.
+     - serious
+     - Not built yet. The mirror parameters become input units and output
+       units (1 and 7 for room light, 10 and 7 for sunlight). A project
+       check bounds the mean ratio error of each mirror and has a test case
+       with the ratio swapped.
+     - Pending in ``pallet-pixel:check:mirror_mean_ratio`` and
+       ``pallet-pixel:primitive:ratioed_mirror``.
+   * - SR2
+     - A pfet mirror front end sources current into VPD, while the pixel
+       needs it sunk. The photodiode (n+ in the p-well) can only sink
+       current, which suits the diode side of the pfet mirror, and the
+       mirror output then pushes current from VDD into VPD. At x7 and 10 nA
+       of photocurrent, 70 nA flows into VPD, so VPD never falls to VL and
+       OUT stays low under light. The mirror rows still pass, because they
+       hold the output at 0.5 V.
+     - serious (fatal for the second release)
+     - Not built yet. The whole front end is specified now. The photodiode
+       feeds the pfet mirror input, and the pfet output drives a 1:1 nfet
+       mirror that sinks current from VPD. Its area is reserved in the
+       floorplan and its mismatch is counted in the ratio error.
+     - Pending in ``pallet-pixel:release2:mirror_front_end``.

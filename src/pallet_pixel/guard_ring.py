@@ -1,0 +1,79 @@
+"""p+ tap guard ring around a box: tap, psdm, licon, li1 and an optional met1 strap."""
+
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from . import layers
+from .geometry import Drawing, Pin
+from .rules import CONTACT, CONTACT_PITCH, MCON_PITCH, contact_row, nm, rule
+
+
+@dataclass(frozen=True)
+class GuardRing:
+    """Ring of tap of `width` um drawn `spacing` um outside an inner box."""
+
+    width: float = 0.41
+    spacing: float = 0.5
+    strap: bool = True
+
+    def __post_init__(self):
+        least = CONTACT + 2 * rule("licon.7")
+        if nm(self.width) < least:
+            raise ValueError(f"width: {self.width} um is below {least / 1000} um (licon.1 + 2 * licon.7)")
+        if nm(self.spacing) < rule("difftap.3"):
+            raise ValueError(f"spacing: {self.spacing} um is below difftap.3")
+
+
+def sides(outer: db.Box, inner: db.Box) -> list[db.Box]:
+    """The four pieces of a ring: bottom and top across the full width, left and right between them."""
+    return [
+        db.Box(outer.left, outer.bottom, outer.right, inner.bottom),
+        db.Box(outer.left, inner.top, outer.right, outer.top),
+        db.Box(outer.left, inner.bottom, inner.left, inner.top),
+        db.Box(inner.right, inner.bottom, outer.right, inner.top),
+    ]
+
+
+def draw(d: Drawing, box: db.Box, ring: GuardRing, net: str = "VSS") -> tuple[db.Box, Pin | None]:
+    """Draw the ring around `box` (nm); returns the outer box and the met1 strap pin."""
+    width = nm(ring.width)
+    inner = box.enlarged(nm(ring.spacing), nm(ring.spacing))
+    outer = inner.enlarged(width, width)
+
+    for piece in sides(outer, inner):
+        d.add("tap", piece)
+    implant = db.Region(outer.enlarged(rule("nsd.5a"), rule("nsd.5a"))) - db.Region(
+        inner.enlarged(-rule("nsd.5a"), -rule("nsd.5a")))
+    d.cell.shapes(layers.index(d.layout, "psdm")).insert(implant)
+
+    # contact rows along the centre line of each side
+    margin = (width - CONTACT) // 2
+    centre = inner.enlarged(margin, margin)
+    line = centre.enlarged(CONTACT, CONTACT)
+    for y in (centre.bottom - CONTACT, centre.top):
+        xs = contact_row(line.left, line.width(), CONTACT, CONTACT_PITCH, 0)
+        d.cuts("licon", xs, [y], CONTACT)
+    for x in (centre.left - CONTACT, centre.right):
+        ys = contact_row(inner.bottom + rule("licon.2"), inner.height() - 2 * rule("licon.2"),
+                         CONTACT, CONTACT_PITCH, 0)
+        d.cuts("licon", [x], ys, CONTACT)
+    for piece in sides(line, centre):
+        d.add("li1", piece)
+
+    strap = None
+    if ring.strap:
+        size = rule("ct.1")
+        for y in (centre.bottom - size, centre.top):
+            xs = contact_row(line.left, line.width(), size, MCON_PITCH, 0)
+            d.cuts("mcon", xs, [y], size)
+        for x in (centre.left - size, centre.right):
+            ys = contact_row(inner.bottom + rule("ct.2"), inner.height() - 2 * rule("ct.2"), size, MCON_PITCH, 0)
+            d.cuts("mcon", [x], ys, size)
+        metal_outer = line.enlarged(rule("m1.4"), rule("m1.4"))
+        metal_inner = centre.enlarged(-rule("m1.4"), -rule("m1.4"))
+        for piece in sides(metal_outer, metal_inner):
+            d.add("met1", piece)
+        bottom = db.Box(metal_outer.left, metal_outer.bottom, metal_outer.right, metal_inner.bottom)
+        strap = Pin(net, "met1", bottom)
+    return outer, strap
