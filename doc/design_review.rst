@@ -48,8 +48,8 @@ that will hold it by its key.
        the gates in the same way as the pixel does, with the electrode on
        OUT.
      - Pending. The transfer and charge benches at ss and fs are in
-       ``pallet-pixel:bench:iph_sweep``, ``pallet-pixel:bench:charge`` and
-       ``pfm_pixel:spec:pulse_width``, oscillation at 100 nA in
+       ``pallet-pixel:bench:iph_sweep`` and
+       ``pallet-pixel:bench:pulse_duty``, oscillation at 100 nA in
        ``pfm_pixel:spec:oscillation_100na``, and the osc row at fs, 1.6 V in
        ``pallet-pixel:review:corner_crossings``. The cells are
        ``pallet-pixel:cell:charge_path`` and
@@ -107,9 +107,9 @@ that will hold it by its key.
        and 37 C, and the hand calculation of VH and VL is compared with it
        at tt, 27 C. The extracted figures are in ``doc/results.md``. The
        mos_drive bench of the primitive gallery compares the drawn
-       nfet_01v8_lvt with the kit device. I0 at VH at each corner is pending
-       in ``pallet-pixel:bench:charge``, the charging path in
-       ``pallet-pixel:cell:charge_path``, and the 1.6 V cases in
+       nfet_01v8_lvt with the kit device. I0 at VH at each corner waits for
+       the charging path in ``pallet-pixel:cell:charge_path`` and its
+       pulse bench in ``pallet-pixel:bench:pulse_duty``, and the 1.6 V cases in
        ``pallet-pixel:bench:line`` and
        ``pallet-pixel:review:corner_crossings``.
    * - DR6
@@ -136,7 +136,7 @@ that will hold it by its key.
      - Td_r + T_pulse may take up to 6% of the period at 30 nA. T_pulse has
        a ceiling of 3 us and no floor.
      - Pending in ``pfm_pixel:spec:linearity`` at each corner and in
-       ``pfm_pixel:spec:pulse_width`` for the ceiling. The hand sizing,
+       ``pallet-pixel:bench:pulse_duty`` for the ceiling. The hand sizing,
        which compares T_pulse and the dead time with ngspice, is pending in
        ``pallet-pixel:proof:hand_sizing``.
    * - SR1
@@ -153,8 +153,10 @@ that will hold it by its key.
        units (1 and 7 for room light, 10 and 7 for sunlight). A project
        check bounds the mean ratio error of each mirror and has a test case
        with the ratio swapped.
-     - Pending in ``pallet-pixel:check:mirror_mean_ratio`` and
-       ``pallet-pixel:primitive:ratioed_mirror``.
+     - Pending in ``pallet-pixel:primitive:ratioed_mirror``, whose reason
+       names the mean ratio check with its swapped-ratio case. The locked
+       pending list has no row of its own for a project check, so the check
+       waits under the mirror it checks.
    * - SR2
      - A pfet mirror front end sources current into VPD, while the pixel
        needs it sunk. The photodiode (n+ in the p-well) can only sink

@@ -1,4 +1,4 @@
-"""Write every layout and schematic netlist: python -m pallet_pixel.build gds|netlist [--out DIR]."""
+"""Write every layout, schematic netlist and generated bench: python -m pallet_pixel.build gds|netlist|benches|names [--out DIR]."""
 
 import argparse
 import pathlib
@@ -58,9 +58,16 @@ def write_netlists(out: pathlib.Path) -> list[pathlib.Path]:
     return written
 
 
+def write_benches(out: pathlib.Path) -> list[pathlib.Path]:
+    out.mkdir(parents=True, exist_ok=True)
+    path = out / "mos_drive.sp"
+    path.write_text(gallery.mos_drive_deck())
+    return [path]
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python -m pallet_pixel.build")
-    parser.add_argument("what", choices=("gds", "netlist", "names"))
+    parser.add_argument("what", choices=("gds", "netlist", "benches", "names"))
     parser.add_argument("--out", default="build")
     args = parser.parse_args(argv)
     out = pathlib.Path(args.out)
@@ -68,6 +75,8 @@ def main(argv: list[str] | None = None) -> int:
         paths = write_gds(out / "gds")
     elif args.what == "netlist":
         paths = write_netlists(out / "spice")
+    elif args.what == "benches":
+        paths = write_benches(out / "benches")
     else:
         for name, _, _ in cells():
             print(name)

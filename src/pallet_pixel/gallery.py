@@ -8,18 +8,23 @@ from .mos import Mos
 
 GALLERY_MOS = (
     Mos("nfet_01v8", 0.42, 0.15, sd_contacts=4),
-    Mos("nfet_01v8", 1.0, 0.15, nf=2, sd_contacts=4),
+    Mos("nfet_01v8", 1.0, 0.15, nf=2, sd_contacts=2),
     Mos("nfet_01v8", 2.0, 0.5, nf=4, dummies=1, sd_contacts=3),
     Mos("nfet_01v8", 1.0, 4.0),
-    Mos("nfet_01v8", 2.0, 0.15, nf=8, gate_contact="both", sd_contacts=6),
+    Mos("nfet_01v8", 2.0, 0.15, nf=8, gate_contact="both", sd_contacts=3),
     Mos("nfet_01v8_lvt", 0.42, 0.15, sd_contacts=4),
     Mos("nfet_01v8_lvt", 2.0, 0.5, nf=2, gate_contact="top", sd_contacts=3),
     Mos("nfet_01v8_lvt", 1.0, 4.0, dummies=1),
-    Mos("pfet_01v8", 0.42, 0.15, sd_contacts=6),
-    Mos("pfet_01v8", 1.0, 0.15, nf=2, sd_contacts=6),
+    Mos("pfet_01v8", 0.42, 0.15, sd_contacts=4),
+    Mos("pfet_01v8", 1.0, 0.15, nf=2, sd_contacts=3),
     Mos("pfet_01v8", 2.0, 0.5, nf=4, dummies=1, sd_contacts=4),
     Mos("pfet_01v8", 1.0, 4.0),
-    Mos("pfet_01v8", 2.0, 0.15, nf=8, gate_contact="both", sd_contacts=8),
+    Mos("pfet_01v8", 2.0, 0.15, nf=8, gate_contact="both", sd_contacts=3),
+    # the sizes of the Schmitt trigger of variants/base.yaml
+    Mos("nfet_01v8", 1.0, 0.8),
+    Mos("nfet_01v8", 1.0, 13.0),
+    Mos("pfet_01v8", 0.42, 5.0),
+    Mos("pfet_01v8", 1.0, 0.45),
 )
 
 PORTS = ("D", "G", "S", "B")

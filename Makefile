@@ -1,0 +1,57 @@
+# pallet-pixel: layouts, netlists, benches and sign-off.
+#   make        builds every layout, netlist and generated bench, then runs signoff on each configuration
+#   make test   runs pytest, then signoff on each configuration, the hand check and doc/results.md
+# Each signoff run leaves build/signoff/NAME/report.json and its log in build/logs/.
+
+PYTHON ?= python3
+BUILD := build
+CONFIGS := primitives pfm_pixel
+LOGS := $(BUILD)/logs
+
+.PHONY: all views gds netlist benches signoff test pytest hand results clean \
+        $(addprefix signoff-,$(CONFIGS))
+
+all: views signoff
+
+views: gds netlist benches
+
+gds:
+	$(PYTHON) -m pallet_pixel.build gds --out $(BUILD)
+
+netlist:
+	$(PYTHON) -m pallet_pixel.build netlist --out $(BUILD)
+
+benches:
+	$(PYTHON) -m pallet_pixel.build benches --out $(BUILD)
+
+# One signoff run per configuration; the verdict is the log's last line. A run
+# that ends in FAIL or ERROR fails the target; OPEN means every failure is on
+# signoff/pending.
+signoff: $(addprefix signoff-,$(CONFIGS))
+
+$(addprefix signoff-,$(CONFIGS)): signoff-%: views
+	@mkdir -p $(LOGS)
+	@echo "signoff run signoff/$*.toml"
+	@signoff run signoff/$*.toml > $(LOGS)/signoff-$*.log 2>&1; \
+	  status=$$?; tail -n 40 $(LOGS)/signoff-$*.log; \
+	  verdict=$$(tail -n 1 $(LOGS)/signoff-$*.log); \
+	  case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) exit $$status ;; *) echo "signoff $*: $$verdict"; exit 1 ;; esac
+	@mkdir -p $(BUILD)/values
+	@cp build/signoff/$*/report.json $(BUILD)/values/$*.report.json
+	@if [ -f spec/values.csv ]; then cp spec/values.csv $(BUILD)/values/$*.values.csv; fi
+
+test: pytest signoff hand results
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# the hand calculation of the Schmitt trigger thresholds against the extracted bench at tt, 27 C
+hand: signoff-pfm_pixel
+	$(PYTHON) -m pallet_pixel.hand --variant variants/base.yaml --values $(BUILD)/values/pfm_pixel.values.csv
+
+# doc/results.md is generated from the signoff reports and the CI step times
+results: signoff hand
+	$(PYTHON) -m pallet_pixel.results --build $(BUILD) --out doc/results.md
+
+clean:
+	rm -rf $(BUILD) spec

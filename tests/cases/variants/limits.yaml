@@ -1,0 +1,14 @@
+# Each range the loader holds, at its limit (loads) and one step past it (refused).
+# Lengths step by the 5 nm grid, vdd by 10 mV, fingers by one.
+- {key: vdd, inside: 1.6, past: 1.59}
+- {key: vdd, inside: 2.0, past: 2.01}
+- {key: schmitt.m1.w, inside: 0.42, past: 0.415}
+- {key: schmitt.m1.w, inside: 100.0, past: 100.005}
+- {key: schmitt.m2.l, inside: 0.15, past: 0.145}
+- {key: schmitt.m2.l, inside: 20.0, past: 20.005}
+- {key: schmitt.m4.nf, inside: 1, past: 0}
+- {key: schmitt.m4.nf, inside: 64, past: 65}
+- {key: guard_ring.width, inside: 0.29, past: 0.285}
+- {key: guard_ring.width, inside: 5.0, past: 5.005}
+- {key: guard_ring.spacing, inside: 0.27, past: 0.265}
+- {key: guard_ring.spacing, inside: 10.0, past: 10.005}

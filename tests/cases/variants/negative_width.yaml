@@ -1,0 +1,16 @@
+# M4 with a negative width
+name: negative_width
+kit: sky130
+vdd: 1.8
+
+schmitt:
+  m1: {w: 1.0, l: 0.8, nf: 1}
+  m2: {w: 1.0, l: 0.8, nf: 1}
+  m3: {w: 1.0, l: 13.0, nf: 1}
+  m4: {w: -0.42, l: 5.0, nf: 1}
+  m5: {w: 0.42, l: 5.0, nf: 1}
+  m6: {w: 1.0, l: 0.45, nf: 1}
+
+guard_ring:
+  width: 0.41
+  spacing: 0.5

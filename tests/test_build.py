@@ -1,0 +1,55 @@
+import subprocess
+import sys
+
+import klayout.db as db
+import pytest
+
+from pallet_pixel import build, gallery, schmitt
+from pallet_pixel.variant import VariantError
+
+CELLS = [device.name for device in gallery.GALLERY_MOS] + [schmitt.CELL]
+
+
+def test_names_lists_every_cell(root):
+    result = subprocess.run([sys.executable, "-m", "pallet_pixel.build", "names"],
+                            capture_output=True, text=True, cwd=root, check=True)
+    assert result.stdout.split() == CELLS
+
+
+def test_write_gds(tmp_path, capsys):
+    assert build.main(["gds", "--out", str(tmp_path)]) == 0
+    assert f"wrote {len(CELLS)} files" in capsys.readouterr().out
+
+    written = sorted(path.name for path in (tmp_path / "gds").iterdir())
+    assert written == sorted(f"{name}.gds" for name in CELLS)
+    for name in CELLS:
+        layout = db.Layout()
+        layout.read(str(tmp_path / "gds" / f"{name}.gds"))
+        assert [cell.name for cell in layout.top_cells()] == [name]
+
+
+def test_write_netlists(tmp_path):
+    assert build.main(["netlist", "--out", str(tmp_path)]) == 0
+
+    written = sorted(path.name for path in (tmp_path / "spice").iterdir())
+    assert written == sorted(f"{name}.spice" for name in CELLS)
+    for name in CELLS:
+        text = (tmp_path / "spice" / f"{name}.spice").read_text()
+        assert f"\n.subckt {name} " in text
+        assert text.rstrip().endswith(".ends")
+
+
+def test_write_bench(tmp_path):
+    assert build.main(["benches", "--out", str(tmp_path)]) == 0
+    assert (tmp_path / "benches" / "mos_drive.sp").read_text() == gallery.mos_drive_deck()
+
+
+def test_missing_variant_refused(tmp_path):
+    with pytest.raises(VariantError, match="absent.yaml"):
+        list(build.pixel_cells(tmp_path / "absent.yaml"))
+
+
+def test_unknown_view_refused(tmp_path):
+    with pytest.raises(SystemExit) as stop:
+        build.main(["lef", "--out", str(tmp_path)])
+    assert stop.value.code == 2

@@ -1,0 +1,71 @@
+import tomllib
+
+import pytest
+
+from pallet_pixel import gallery
+
+NAMES = [device.name for device in gallery.GALLERY_MOS]
+
+
+def signed_off_cells(path) -> list[str]:
+    with open(path, "rb") as handle:
+        return tomllib.load(handle)["library"]["cells"]
+
+
+def sizes(device: str) -> set[tuple[float, float, int]]:
+    return {(item.w, item.l, item.nf) for item in gallery.GALLERY_MOS if item.device == device}
+
+
+def test_signoff_list_is_gallery(root):
+    assert signed_off_cells(root / "signoff" / "primitives.toml") == NAMES
+
+
+@pytest.mark.parametrize("case", ["dropped_cell.toml", "swapped_cells.toml"])
+def test_changed_list_differs(cases, case):
+    assert signed_off_cells(cases / "gallery" / case) != NAMES
+
+
+def test_garbled_list_refused(cases):
+    with pytest.raises(tomllib.TOMLDecodeError):
+        signed_off_cells(cases / "gallery" / "garbled.toml")
+
+
+def test_missing_list_refused(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        signed_off_cells(tmp_path / "primitives.toml")
+
+
+def test_names_unique():
+    assert len(set(NAMES)) == len(NAMES)
+
+
+@pytest.mark.parametrize("name, device", [
+    ("m1", "nfet_01v8"), ("m2", "nfet_01v8"), ("m3", "nfet_01v8"),
+    ("m4", "pfet_01v8"), ("m5", "pfet_01v8"), ("m6", "pfet_01v8"),
+])
+def test_schmitt_size_in_gallery(base_variant, name, device):
+    size = getattr(base_variant.schmitt, name)
+    assert (size.w, size.l, size.nf) in sizes(device)
+
+
+@pytest.mark.parametrize("device, least", [("nfet_01v8", 5), ("pfet_01v8", 5), ("nfet_01v8_lvt", 3)])
+def test_sizes_per_device(device, least):
+    drawn = sizes(device)
+    assert len(drawn) >= least
+    assert (0.42, 0.15, 1) in drawn
+    assert any(l >= 4 for _, l, _ in drawn)
+
+
+@pytest.mark.parametrize("device", ["nfet_01v8", "pfet_01v8"])
+def test_many_fingers(device):
+    assert any(nf >= 8 for _, _, nf in sizes(device))
+
+
+def test_mos_drive_prints_figures():
+    deck = gallery.mos_drive_deck().splitlines()
+    for figure in ("nfet_err_pct", "nfet_lvt_err_pct", "pfet_err_pct"):
+        assert f"print {figure}" in deck
+
+    # one drawn cell per gallery size
+    for name in NAMES:
+        assert sum(line.startswith("x") and line.endswith(f" {name}") for line in deck) == 1
