@@ -1,7 +1,7 @@
 # pallet-pixel: layouts, netlists, benches and sign-off.
 #   make        builds every layout, netlist and generated bench, then runs signoff on each configuration
 #   make test   runs pytest, then signoff on each configuration, the hand check and doc/results.md
-# Each signoff run leaves build/signoff/NAME/report.json and its log in build/logs/.
+# Each signoff run leaves build/signoff/NAME/ (report.json, bench logs) and its output in build/logs/.
 
 PYTHON ?= python3
 BUILD := build
@@ -36,9 +36,6 @@ $(addprefix signoff-,$(CONFIGS)): signoff-%: views
 	  status=$$?; tail -n 40 $(LOGS)/signoff-$*.log; \
 	  verdict=$$(tail -n 1 $(LOGS)/signoff-$*.log); \
 	  case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) exit $$status ;; *) echo "signoff $*: $$verdict"; exit 1 ;; esac
-	@mkdir -p $(BUILD)/values
-	@cp build/signoff/$*/report.json $(BUILD)/values/$*.report.json
-	@if [ -f spec/values.csv ]; then cp spec/values.csv $(BUILD)/values/$*.values.csv; fi
 
 test: pytest signoff hand results
 
@@ -47,7 +44,10 @@ pytest:
 
 # the hand calculation of the Schmitt trigger thresholds against the extracted bench at tt, 27 C
 hand: signoff-pfm_pixel
-	$(PYTHON) -m pallet_pixel.hand --variant variants/base.yaml --values $(BUILD)/values/pfm_pixel.values.csv
+	@mkdir -p $(BUILD)/hand
+	$(PYTHON) -m pallet_pixel.hand --variant variants/base.yaml \
+	  --values $(BUILD)/signoff/pfm_pixel/spec/values.csv > $(BUILD)/hand/hand.txt; \
+	  status=$$?; cat $(BUILD)/hand/hand.txt; exit $$status
 
 # doc/results.md is generated from the signoff reports and the CI step times
 results: signoff hand

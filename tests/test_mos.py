@@ -3,11 +3,6 @@ import pytest
 from pallet_pixel import mos
 from pallet_pixel.mos import Mos
 
-OFF_GRID = pytest.mark.xfail(
-    strict=True, raises=AssertionError,
-    reason="listed miss: an off-grid w or l fails in rules.nm, whose message does not name the key")
-
-
 
 def case_id(value):
     if isinstance(value, dict):
@@ -25,8 +20,9 @@ def case_id(value):
     ({"gate_contact": "left"}, "gate_contact"),
     ({"device": "xfet_01v8"}, "device"),
     ({"dummies": 1, "gate_contact": "both"}, "dummies"),
-    pytest.param({"w": 0.423}, "w", marks=OFF_GRID),
-    pytest.param({"l": 0.151}, "l", marks=OFF_GRID),
+    ({"w": 0.423}, "w"),
+    ({"l": 0.151}, "l"),
+    ({"nf": 1.5}, "nf"),
 ], ids=case_id)
 def test_bad_parameters_name_key(changes, key):
     parameters = {"device": "nfet_01v8", "w": 1.0, "l": 0.15} | changes

@@ -48,8 +48,6 @@ def test_bad_variant_names_key(case, key):
         variant.load(CASES / case)
 
 
-@pytest.mark.xfail(strict=True, raises=pytest.fail.Exception,
-                   reason="listed miss: the loader takes a W or L off the 5 nm grid, which the Mos primitive then refuses")
 def test_off_grid_width_names_key():
     with pytest.raises(VariantError, match=r"^schmitt\.m1\.w: "):
         variant.load(CASES / "off_grid.yaml")

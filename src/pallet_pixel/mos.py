@@ -47,10 +47,13 @@ class Mos:
             raise ValueError(f"w: {self.w} um is outside {MIN_W} to {MAX_W} um")
         if not MIN_L[self.device] <= self.l <= MAX_L:
             raise ValueError(f"l: {self.l} um is outside {MIN_L[self.device]} to {MAX_L} um")
-        nm(self.w)
-        nm(self.l)
-        if self.nf < 1:
-            raise ValueError(f"nf: {self.nf} must be at least 1")
+        for key in ("w", "l"):
+            try:
+                nm(getattr(self, key))
+            except ValueError as error:
+                raise ValueError(f"{key}: {error}") from None
+        if isinstance(self.nf, bool) or not isinstance(self.nf, int) or self.nf < 1:
+            raise ValueError(f"nf: {self.nf} must be a whole number of at least 1")
         if self.dummies < 0:
             raise ValueError(f"dummies: {self.dummies} must not be negative")
         if self.gate_contact not in GATE_CONTACTS:

@@ -10,6 +10,8 @@ from dataclasses import dataclass
 
 import yaml
 
+from .rules import GRID
+
 KITS = ("sky130",)
 
 
@@ -24,6 +26,7 @@ class Device:
     nf: int
 
     RANGES = {"w": (0.42, 100.0), "l": (0.15, 20.0), "nf": (1, 64)}
+    ON_GRID = ("w", "l")
 
 
 @dataclass(frozen=True)
@@ -42,6 +45,7 @@ class GuardRing:
     spacing: float
 
     RANGES = {"width": (0.29, 5.0), "spacing": (0.27, 10.0)}
+    ON_GRID = ("width", "spacing")
 
 
 @dataclass(frozen=True)
@@ -76,6 +80,8 @@ def _build(kind, data, path: str):
             values[name] = _build(field.type, value, key)
             continue
         values[name] = _scalar(field.type, value, key, getattr(kind, "RANGES", {}).get(name))
+        if name in getattr(kind, "ON_GRID", ()) and round(values[name] * 1000) % GRID:
+            raise VariantError(f"{key}: {values[name]} um is off the {GRID} nm grid")
     return kind(**values)
 
 

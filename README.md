@@ -1,0 +1,58 @@
+# pallet-pixel
+
+pallet-pixel is a Python library of layout primitives for SKY130 analog cells,
+drawn with klayout.db, and the pixel it was written for: a pulse-frequency
+modulated (PFM) light-to-frequency stimulator pixel for a sub-retinal implant,
+running from 1.8 V. The photocurrent discharges an integration capacitor, a
+Schmitt trigger fires when the node falls to its lower threshold, and a
+charging path resets it to the upper one, so the output pulse rate follows
+the light.
+
+Every cell is drawn by our own generators. No kit PCell or cell is copied.
+Each layout comes with a schematic netlist made from the same parameters, so
+LVS compares the drawing against what the generator meant.
+
+## What is built now
+
+| part | module | state |
+|---|---|---|
+| multi-finger MOS (nfet_01v8, nfet_01v8_lvt, pfet_01v8) | `pallet_pixel.mos` | drawn, gallery of 17 sizes signed off for DRC, LVS and extraction |
+| p+ tap guard ring | `pallet_pixel.guard_ring` | drawn, used around the Schmitt trigger |
+| six-transistor Schmitt trigger | `pallet_pixel.schmitt` | drawn from `variants/base.yaml`, hysteresis bench at 10 corner-temperatures |
+| pixel variant file | `pallet_pixel.variant` | YAML read into frozen dataclasses |
+| photodiode, MiM array, mirrors, router, whole pixel | | not yet, listed in `signoff/pending` |
+
+The figures of the last runs are in `doc/results.md` and the design review
+table in `doc/design_review.rst`.
+
+## Set-up and use
+
+The machine needs the SKY130 kit under `$PDK_ROOT`, ngspice, Magic, Netgen,
+KLayout and `signoff`. Then:
+
+```
+python3 -m pip install -e ".[test]"
+make          # every layout, netlist and generated bench, then signoff on each configuration
+make test     # pytest, then signoff run on every configuration, the hand check and doc/results.md
+```
+
+Layouts land in `build/gds/CELL.gds` and schematic netlists in
+`build/spice/CELL.spice`. Nothing under `build/` is committed. `.ci/run` does
+the whole job from a clean clone, installing what it needs, and prints the
+time of each step.
+
+## Sign-off
+
+`signoff` is a tool this project needs and does not contain. It reads
+`signoff/primitives.toml` (the MOS gallery) and `signoff/pfm_pixel.toml` (the
+pixel and its cells), runs DRC, LVS, extraction and our benches at every
+corner, and compares the figures with the locked specification in
+`signoff/*.limits.toml`. The last line of a run is its verdict:
+
+| last line | meaning |
+|---|---|
+| `SIGNOFF PASS` | every check passed: only this is signed off |
+| `SIGNOFF OPEN` | every check that failed is on `signoff/pending`, which holds the reason and figure of each open row |
+| `SIGNOFF FAIL` or `SIGNOFF ERROR` | something failed that is not on the list, or the configuration can't be read; CI fails |
+
+A row leaves `signoff/pending` only when what it names passes.
