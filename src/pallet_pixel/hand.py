@@ -1,0 +1,417 @@
+"""Hand calculation of the Schmitt trigger thresholds against the extracted hysteresis bench."""
+
+import argparse
+import csv
+import json
+import math
+import os
+import pathlib
+import shutil
+import subprocess
+import sys
+import tempfile
+from dataclasses import asdict, dataclass
+
+import numpy as np
+
+from . import schmitt
+from .variant import Variant, VariantError, load
+
+CORNER = "tt"
+TEMPERATURE = 27
+WHERE = f"{CORNER} temp={TEMPERATURE}"
+NETLIST = "layout"
+HEADER = ["row", "where", "value", "unit", "netlist"]
+ROWS = {"vh": "st_high_threshold", "vl": "st_low_threshold", "vhys": "st_hysteresis"}
+
+# Taking M2 and M5 at threshold leaves the hand VL about 40 mV low and Vhys
+# 50 mV high. 60 mV covers that and still fails a halved VL, 117 mV off.
+TOLERANCE = 0.06
+
+NAMES = ("m1", "m2", "m3", "m4", "m5", "m6")
+
+# fit sweep
+VGS_STEP = 0.002
+BIAS_STEP = 0.05
+WINDOW = 0.1
+OVERDRIVE = (0.05, 0.25)
+MIN_POINTS = 20
+
+# trip point iteration
+SETTLED = 1e-5
+MAX_ROUNDS = 40
+
+
+class HandError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Fit:
+    """Square law of one device at its reverse body bias, Id = beta / 2 * (VGS - Vt)^2.
+
+    Vt and the bias of a pfet are magnitudes.
+    """
+
+    bias: float
+    vt: float
+    beta: float
+
+
+@dataclass(frozen=True)
+class Thresholds:
+    vh: float
+    vl: float
+
+    @property
+    def vhys(self) -> float:
+        return self.vh - self.vl
+
+
+# thresholds
+
+def high_threshold(vdd: float, beta1: float, beta3: float, vt1: float, vt2: float, vt3: float) -> float:
+    """VH where M1 in saturation carries the current of M3, with M2 at threshold."""
+    # the textbook (VDD + r Vt) / (1 + r) is the case of equal thresholds
+    r = math.sqrt(beta1 / beta3)
+    return (vdd + r * vt1 + vt2 - vt3) / (1 + r)
+
+
+def low_threshold(vdd: float, beta4: float, beta6: float, vt4: float, vt5: float, vt6: float) -> float:
+    """VL where M4 in saturation carries the current of M6, with M5 at threshold."""
+    r = math.sqrt(beta4 / beta6)
+    return (r * (vdd - vt4) + vt6 - vt5) / (1 + r)
+
+
+def high_threshold_equal(vdd: float, r: float, vt: float) -> float:
+    return (vdd + r * vt) / (1 + r)
+
+
+def low_threshold_equal(vdd: float, r: float, vt: float) -> float:
+    return r * (vdd - vt) / (1 + r)
+
+
+def thresholds(vdd: float, fits: dict[str, Fit]) -> Thresholds:
+    vt = {name: fit.vt for name, fit in fits.items()}
+    return Thresholds(
+        high_threshold(vdd, fits["m1"].beta, fits["m3"].beta, vt["m1"], vt["m2"], vt["m3"]),
+        low_threshold(vdd, fits["m4"].beta, fits["m6"].beta, vt["m4"], vt["m5"], vt["m6"]))
+
+
+def thresholds_equal(vdd: float, fits: dict[str, Fit]) -> Thresholds:
+    """The textbook forms, with the Vt of M1 and M4 for every device and so no body effect."""
+    r_n = math.sqrt(fits["m1"].beta / fits["m3"].beta)
+    r_p = math.sqrt(fits["m4"].beta / fits["m6"].beta)
+    return Thresholds(high_threshold_equal(vdd, r_n, fits["m1"].vt), low_threshold_equal(vdd, r_p, fits["m4"].vt))
+
+
+def compare(hand: Thresholds, bench: Thresholds, tolerance: float = TOLERANCE) -> list[str]:
+    """Each figure off the bench by more than the tolerance; empty when all agree."""
+    misses = []
+    for label, name in (("VH", "vh"), ("VL", "vl"), ("Vhys", "vhys")):
+        ours = getattr(hand, name)
+        theirs = getattr(bench, name)
+        if not abs(ours - theirs) <= tolerance:
+            misses.append(f"{label} hand {ours:.4f} V is {ours - theirs:+.4f} V from bench {theirs:.4f} V")
+    return misses
+
+
+# bench figures
+
+def read_bench(path) -> Thresholds:
+    """VH and VL of the extracted hysteresis bench at tt, 27 C from a signoff values.csv."""
+    path = pathlib.Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise HandError(f"{path}: {error.strerror}") from error
+
+    lines = list(csv.reader(text.splitlines()))
+    if not lines or lines[0] != HEADER:
+        found = ",".join(lines[0]) if lines else "nothing"
+        raise HandError(f"{path}: header is {found!r}, expected {','.join(HEADER)!r}")
+
+    found: dict[str, list[float]] = {row: [] for row in ROWS.values()}
+    for number, fields in enumerate(lines[1:], 2):
+        if not fields:
+            continue
+        if len(fields) != len(HEADER):
+            raise HandError(f"{path}:{number}: expected {len(HEADER)} fields, got {len(fields)}")
+        row, where, value, unit, netlist = fields
+        try:
+            number_value = float(value)
+        except ValueError:
+            raise HandError(f"{path}:{number}: value {value!r} of {row} is not a number") from None
+        if not math.isfinite(number_value):
+            raise HandError(f"{path}:{number}: value {value!r} of {row} is not finite")
+        if row not in found or where != WHERE or netlist != NETLIST:
+            continue
+        if unit != "V":
+            raise HandError(f"{path}:{number}: {row} is in {unit!r}, expected V")
+        found[row].append(number_value)
+
+    values = {}
+    for name, row in ROWS.items():
+        if len(found[row]) != 1:
+            count = "no" if not found[row] else f"{len(found[row])}"
+            raise HandError(f"{path}: {count} {row} row at {WHERE!r} from the {NETLIST} netlist")
+        values[name] = found[row][0]
+    bench = Thresholds(values["vh"], values["vl"])
+    if abs(bench.vhys - values["vhys"]) > 1e-5:
+        raise HandError(f"{path}: st_hysteresis {values['vhys']} is not st_high_threshold - st_low_threshold")
+    return bench
+
+
+# device fits
+
+def model_library() -> pathlib.Path:
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise HandError("PDK_ROOT is not set")
+    path = pathlib.Path(root) / "sky130A" / "libs.tech" / "ngspice" / "sky130.lib.spice"
+    if not path.is_file():
+        raise HandError(f"{path}: no such model library")
+    return path
+
+
+def fit_deck(variant: Variant, library: pathlib.Path) -> str:
+    """Every device diode-connected, swept over VGS and over the reverse body bias."""
+    table = schmitt.devices(variant)
+    lines = [
+        "hand fit: the Schmitt trigger's kit devices, diode-connected",
+        f".lib {library} {CORNER}",
+        f".temp {TEMPERATURE}",
+        "vgs gate 0 0",
+        "egate_p gate_p 0 gate 0 -1",
+        "vbias bias 0 0",
+        "ebody_n body_n 0 bias 0 -1",
+    ]
+    for name in NAMES:
+        device = table[name]
+        pfet = device.polarity == "p"
+        gate = "gate_p" if pfet else "gate"
+        body = "0" if name in ("m1", "m4") else ("bias" if pfet else "body_n")
+        lines.append(f"vm{name[1]} {gate} d{name[1]} 0")
+        lines += device.spice_lines(name.upper(), f"d{name[1]}", f"d{name[1]}", "0", body)
+    currents = " ".join(f"i(vm{name[1]})" for name in NAMES)
+    lines += [
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"dc vgs 0 {variant.vdd} {VGS_STEP} vbias 0 {variant.vdd} {BIAS_STEP}",
+        f"wrdata sweep.txt v(bias) {currents}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+@dataclass(frozen=True)
+class Sweep:
+    vgs: np.ndarray
+    bias: np.ndarray
+    root_current: dict[str, np.ndarray]
+
+    def at(self, name: str, bias: float) -> np.ndarray:
+        """sqrt(|Id|) against VGS at one body bias, linear between swept biases."""
+        if not 0 <= bias <= self.bias[-1]:
+            raise HandError(f"{name}: body bias {bias:.3f} V is outside the swept 0 to {self.bias[-1]:g} V")
+        position = bias / (self.bias[1] - self.bias[0])
+        lower = min(int(position), len(self.bias) - 2)
+        share = position - lower
+        table = self.root_current[name]
+        return (1 - share) * table[lower] + share * table[lower + 1]
+
+
+def run_sweep(variant: Variant, runs) -> Sweep:
+    if shutil.which("ngspice") is None:
+        raise HandError("ngspice is not on PATH")
+    library = model_library()
+    runs = pathlib.Path(runs)
+    runs.mkdir(parents=True, exist_ok=True)
+    folder = pathlib.Path(tempfile.mkdtemp(prefix="fit-", dir=runs))
+
+    # the kit's own init, so that ngspice reads the models as the kit intends
+    shutil.copyfile(library.parent / "spinit", folder / ".spiceinit")
+    (folder / "fit.sp").write_text(fit_deck(variant, library))
+    log = folder / "fit.log"
+    try:
+        with log.open("w") as stream:
+            done = subprocess.run(["ngspice", "-b", "fit.sp"], cwd=folder, stdout=stream,
+                                  stderr=subprocess.STDOUT, timeout=600)
+    except subprocess.TimeoutExpired as error:
+        raise HandError(f"ngspice took over {error.timeout:.0f} s, see {log}") from error
+    if done.returncode != 0:
+        raise HandError(f"ngspice ended with status {done.returncode}, see {log}")
+    if not (folder / "sweep.txt").is_file():
+        raise HandError(f"ngspice wrote no sweep.txt, see {log}")
+    return read_sweep(folder / "sweep.txt", variant.vdd)
+
+
+def read_sweep(path: pathlib.Path, vdd: float) -> Sweep:
+    vgs = np.round(np.arange(0, vdd + VGS_STEP / 2, VGS_STEP), 6)
+    bias = np.round(np.arange(0, vdd + BIAS_STEP / 2, BIAS_STEP), 6)
+    columns = ["v-sweep", "v(bias)"] + [f"i(vm{name[1]})" for name in NAMES]
+    try:
+        with path.open() as stream:
+            names = stream.readline().split()
+            data = np.loadtxt(stream, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise HandError(f"{path}: ngspice output unreadable ({error})") from error
+    if names != columns:
+        raise HandError(f"{path}: columns {names}, expected {columns}")
+    if data.shape != (len(vgs) * len(bias), len(columns)):
+        raise HandError(f"{path}: {data.shape[0]} rows of {data.shape[1]}, "
+                        f"expected {len(vgs) * len(bias)} of {len(columns)}")
+    grid = data.reshape(len(bias), len(vgs), len(columns))
+    if not (np.allclose(grid[:, :, 0], vgs[None, :], atol=1e-6)
+            and np.allclose(grid[:, :, 1], bias[:, None], atol=1e-6)):
+        raise HandError(f"{path}: sweep points are not the VGS and bias grid of the deck")
+    root_current = {name: np.sqrt(np.abs(grid[:, :, 2 + index])) for index, name in enumerate(NAMES)}
+    return Sweep(vgs, bias, root_current)
+
+
+def fit_device(sweep: Sweep, name: str, bias: float, low: float, high: float) -> Fit:
+    """Straight line through sqrt(Id) against VGS between low and high."""
+    inside = (sweep.vgs >= low - 1e-9) & (sweep.vgs <= high + 1e-9)
+    if inside.sum() < MIN_POINTS:
+        raise HandError(f"{name}: fit window {low:.3f} to {high:.3f} V holds too few swept points")
+    slope, intercept = np.polyfit(sweep.vgs[inside], sweep.at(name, bias)[inside], 1)
+    if slope <= 0:
+        raise HandError(f"{name}: sqrt(Id) does not rise with VGS between {low:.3f} and {high:.3f} V")
+    return Fit(bias, float(-intercept / slope), float(2 * slope ** 2))
+
+
+def around(vgs: float) -> tuple[float, float]:
+    return vgs - WINDOW, vgs + WINDOW
+
+
+def above(vt: float) -> tuple[float, float]:
+    return vt + OVERDRIVE[0], vt + OVERDRIVE[1]
+
+
+def first_threshold(sweep: Sweep, name: str) -> float:
+    """Vt where the steepest tangent to sqrt(Id) at zero body bias meets the VGS axis."""
+    root = sweep.at(name, 0.0)
+    slope = np.gradient(root, sweep.vgs)
+    steepest = int(np.argmax(slope))
+    return float(sweep.vgs[steepest] - root[steepest] / slope[steepest])
+
+
+def solve(sweep: Sweep, vdd: float) -> dict[str, Fit]:
+    """Trip points, body biases and fits in turn until the trip points settle."""
+    # A window set by a threshold guess far below the device's Vt sees only
+    # leakage, and the fit then walks off, so the first guess is taken from the sweep.
+    vt = {name: first_threshold(sweep, name) for name in NAMES}
+    trip = Thresholds(vdd / 2, vdd / 4)
+    for _ in range(MAX_ROUNDS):
+        x = trip.vh - vt["m2"]
+        y = trip.vl + vt["m5"]
+        # body bias and VGS window of each device at the trip points
+        windows = {
+            "m1": (0.0, around(trip.vh)),
+            "m2": (x, above(vt["m2"])),
+            "m3": (x, around(vdd - x)),
+            "m4": (0.0, around(vdd - trip.vl)),
+            "m5": (vdd - y, above(vt["m5"])),
+            "m6": (vdd - y, around(y)),
+        }
+        fits = {name: fit_device(sweep, name, bias, *window) for name, (bias, window) in windows.items()}
+        vt = {name: fit.vt for name, fit in fits.items()}
+        settled = thresholds(vdd, fits)
+        if abs(settled.vh - trip.vh) < SETTLED and abs(settled.vl - trip.vl) < SETTLED:
+            return fits
+        trip = settled
+    raise HandError(f"trip points did not settle in {MAX_ROUNDS} rounds (VH {trip.vh:.4f} V, VL {trip.vl:.4f} V)")
+
+
+def read_fits(path) -> dict[str, Fit]:
+    path = pathlib.Path(path)
+    try:
+        data = json.loads(path.read_text())
+    except OSError as error:
+        raise HandError(f"{path}: {error.strerror}") from error
+    except json.JSONDecodeError as error:
+        raise HandError(f"{path}: not JSON ({error})") from error
+    if not isinstance(data, dict) or sorted(data) != sorted(NAMES):
+        raise HandError(f"{path}: expected one entry for each of {', '.join(NAMES)}")
+    fits = {}
+    for name in NAMES:
+        entry = data[name]
+        if not isinstance(entry, dict) or sorted(entry) != ["beta", "bias", "vt"]:
+            raise HandError(f"{path}: {name} needs bias, vt and beta")
+        for key, value in entry.items():
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise HandError(f"{path}: {name}.{key} is {value!r}, not a number")
+        if entry["beta"] <= 0:
+            raise HandError(f"{path}: {name}.beta must be positive")
+        fits[name] = Fit(float(entry["bias"]), float(entry["vt"]), float(entry["beta"]))
+    return fits
+
+
+def write_fits(path, fits: dict[str, Fit]) -> None:
+    path = pathlib.Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps({name: asdict(fit) for name, fit in fits.items()}, indent=2) + "\n")
+
+
+# report
+
+def report(variant: Variant, fits: dict[str, Fit], bench: Thresholds) -> tuple[list[str], list[str]]:
+    table = schmitt.devices(variant)
+    lines = [f"Schmitt trigger at {CORNER}, {TEMPERATURE} C, VDD {variant.vdd:g} V",
+             "", "device  kind        |VSB| V   Vt V   beta uA/V^2"]
+    for name in NAMES:
+        device = table[name]
+        fit = fits[name]
+        kind = f"{device.device[:4]} {device.w:g}/{device.l:g}"
+        lines.append(f"{name.upper():<7} {kind:<11} {fit.bias:7.3f} {fit.vt:7.3f} {1e6 * fit.beta:11.2f}")
+
+    hand = thresholds(variant.vdd, fits)
+    equal = thresholds_equal(variant.vdd, fits)
+    lines += ["", "figure  hand V   bench V  hand - bench V"]
+    for label, name in (("VH", "vh"), ("VL", "vl"), ("Vhys", "vhys")):
+        ours = getattr(hand, name)
+        theirs = getattr(bench, name)
+        lines.append(f"{label:<7} {ours:7.4f}  {theirs:7.4f}  {ours - theirs:+8.4f}")
+    lines += ["", f"equal thresholds, Vt of M1 and M4: VH {equal.vh:.4f} V, VL {equal.vl:.4f} V, "
+                  f"Vhys {equal.vhys:.4f} V",
+              f"tolerance {1e3 * TOLERANCE:.0f} mV on VH, VL and Vhys"]
+    return lines, compare(hand, bench)
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="python -m pallet_pixel.hand")
+    parser.add_argument("--variant", required=True)
+    parser.add_argument("--values", required=True, help="values.csv of the pfm_pixel signoff run")
+    parser.add_argument("--fits", help="read Vt and beta from this JSON in place of running ngspice")
+    parser.add_argument("--write-fits", help="write the Vt and beta used to this JSON")
+    parser.add_argument("--runs", default="build/hand", help="folder for one fresh ngspice run folder per run")
+    args = parser.parse_args(argv)
+
+    try:
+        variant = load(args.variant)
+        bench = read_bench(args.values)
+        if args.fits:
+            fits = read_fits(args.fits)
+        else:
+            fits = solve(run_sweep(variant, args.runs), variant.vdd)
+        if args.write_fits:
+            write_fits(args.write_fits, fits)
+        lines, misses = report(variant, fits, bench)
+    except (HandError, VariantError) as error:
+        print(f"hand check ERROR: {error}")
+        return 2
+
+    print("\n".join(lines))
+    print()
+    if misses:
+        print("hand check FAIL: " + "; ".join(misses))
+        return 1
+    print("hand check PASS")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
