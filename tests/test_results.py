@@ -27,7 +27,7 @@ def make_build(tmp_path, drive=None, hysteresis=None):
                 if bench == "mos_drive":
                     text = (drive or {}).get((corner, temperature)) or drive_log({name: -1.0 for name in names})
                 else:
-                    text = (hysteresis or {}).get((corner, temperature)) or (CASES / "hysteresis.log").read_text()
+                    text = (hysteresis or {}).get((corner, temperature)) or (CASES / "hysteresis_run.txt").read_text()
                 (folder / "run.log").write_text(text)
     hand = tmp_path / "hand"
     hand.mkdir()
@@ -74,7 +74,7 @@ def test_drive_limit_edge(tmp_path, value, verdict):
 
 @pytest.mark.parametrize("hot, cold", [(0.84, 0.80), (0.80, 0.84)])
 def test_highest_vh_either_order(tmp_path, hot, cold):
-    template = (CASES / "hysteresis.log").read_text()
+    template = (CASES / "hysteresis_run.txt").read_text()
     hysteresis = {
         ("fs", 27): template.replace("8.0460550000e-01", f"{hot:.10e}"),
         ("fs", 37): template.replace("8.0460550000e-01", f"{cold:.10e}"),
@@ -99,7 +99,7 @@ def test_missing_corner_log_fails(tmp_path):
 
 
 def test_missing_figure_fails(tmp_path):
-    text = "".join(line + "\n" for line in (CASES / "hysteresis.log").read_text().splitlines()
+    text = "".join(line + "\n" for line in (CASES / "hysteresis_run.txt").read_text().splitlines()
                    if not line.startswith("vl_v"))
     build = make_build(tmp_path, hysteresis={("ss", 27): text})
     with pytest.raises(ResultsError, match="no value printed for vl_v"):
@@ -107,7 +107,7 @@ def test_missing_figure_fails(tmp_path):
 
 
 def test_garbled_figure_fails(tmp_path):
-    text = (CASES / "hysteresis.log").read_text().replace("2.3439330000e-01", "2.34e-0l")
+    text = (CASES / "hysteresis_run.txt").read_text().replace("2.3439330000e-01", "2.34e-0l")
     build = make_build(tmp_path, hysteresis={("tt", 37): text})
     with pytest.raises(ResultsError, match="is not a number"):
         results.render(build)
