@@ -4,7 +4,7 @@ Design review
 The table below lists the findings of the plan's design review and of a
 second review of the plan. Each row gives the case that failed, its severity,
 the fix or the reason there is none, and the test or run that covers it. The
-design review worked its cases by hand and with short schematic ngspice runs,
+design review worked its cases with closed-form estimates and short schematic ngspice runs,
 and no requirement of the specification was eased. The second
 review was a reading of the plan and the specification, with nothing
 simulated, and both of its cases hold for the plan as written. Where a

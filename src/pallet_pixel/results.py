@@ -3,6 +3,7 @@
 import argparse
 import datetime
 import json
+import os
 import pathlib
 import re
 import sys
@@ -104,21 +105,23 @@ def drive_section(build: pathlib.Path) -> list[str]:
 
 
 DRIVE_NOTE = [
-    "The drawn cells come out weaker than the kit device because the extraction adds the "
-    "contact and diffusion resistance on top of the model's own source and drain resistance. "
-    "Magic's SKY130 extraction gives 185 Ohm per n-diffusion contact, 585 Ohm per p-diffusion "
-    "contact and 120 or 197 Ohm/sq from the gate edge to the middle of the contact array. At "
-    "L = 0.15 um and full drive (about 0.6 mA/um at ff) this drops 30 to 45 mV on the source "
-    "side, so the cells with L = 0.15 um lose 4 to 7% and the long cells under 2.5%.",
+    "The drawn cells come out weaker than the kit device because the extraction adds contact "
+    "and diffusion resistance on top of the model's own source and drain resistance. Magic's "
+    "SKY130 extraction counts 185 Ohm per n-diffusion contact and 585 Ohm per p-diffusion "
+    "contact, plus 120 or 197 Ohm/sq of diffusion from the gate edge to the contact array. A "
+    "one-finger nfet of W = 2 um, L = 0.15 um with two contact columns extracts with 39.5 Ohm "
+    "on each of source and drain, about 79 Ohm um. At full drive that costs the cells with "
+    "L = 0.15 um 4 to 7% of their current and the longer cells under 3.5%.",
     "",
-    "Three layouts of the short cells were extracted. The first had four to eight contact "
-    "columns per source and drain and gave 9.2% (nfet, 8 fingers) and 9.6% (pfet, 8 fingers). "
-    "A sweep of one to six columns on W = 2 um devices showed that more columns move the middle "
-    "of the array away from the gate faster than they cut the contact resistance, with the "
-    "least error at two or three columns (nfet 5.4% at one finger, 6.7% at eight). The gallery "
-    "now uses the best count for each short cell. The rows for L = 0.15 um stay open in "
-    "signoff/pending with these figures, because no contact count brings the source resistance "
-    "of this extraction under about 75 Ohm um.",
+    "We tried three layouts of the short cells. The first had four to eight contact columns "
+    "per source and drain and gave 9.2% (nfet, 8 fingers) and 9.6% (pfet, 8 fingers). A "
+    "scratch signoff run, not kept in the repository, then swept one to four columns on the "
+    "three short sizes of each type and one to six on W = 2 um nfets. More columns move the "
+    "middle of the array away from the gate faster than they cut the contact resistance, and "
+    "the least error came at two or three columns (nfet 5.4% at one finger, 6.7% at eight). "
+    "The third is the gallery as it stands, with the best count for each short cell, in the "
+    "run above. The nfet_drive and pfet_drive rows stay open in signoff/pending with these "
+    "figures, because no contact count of this extraction brings the short cells under 5%.",
 ]
 
 
@@ -176,7 +179,8 @@ def ci_section(build: pathlib.Path) -> list[str]:
         total += value
         lines.append(f"| {step} | {value:.0f} | {status} |")
     lines += [f"| total | {total:.0f} | |", "",
-              "The budget is 45 minutes (2700 s) on two cores, against a limit of 60.", ""]
+              f"Measured with {os.cpu_count()} cores available. The last step, which writes this file, "
+              "is not in the table. The budget is 45 minutes (2700 s) on two cores, against a limit of 60.", ""]
     return lines
 
 
