@@ -8,7 +8,7 @@ BUILD := build
 CONFIGS := primitives pfm_pixel
 LOGS := $(BUILD)/logs
 
-.PHONY: all views gds netlist benches signoff test pytest hand results clean \
+.PHONY: all views gds netlist benches signoff test pytest hand review results clean \
         $(addprefix signoff-,$(CONFIGS))
 
 all: views signoff
@@ -37,7 +37,7 @@ $(addprefix signoff-,$(CONFIGS)): signoff-%: views
 	  verdict=$$(tail -n 1 $(LOGS)/signoff-$*.log); \
 	  case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) exit $$status ;; *) echo "signoff $*: $$verdict"; exit 1 ;; esac
 
-test: pytest signoff hand results
+test: pytest signoff hand review results
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -48,6 +48,17 @@ hand: signoff-pfm_pixel
 	$(PYTHON) -m pallet_pixel.hand --variant variants/base.yaml \
 	  --values $(BUILD)/signoff/pfm_pixel/spec/values.csv > $(BUILD)/hand/hand.txt; \
 	  status=$$?; cat $(BUILD)/hand/hand.txt; exit $$status
+
+# schematic runs of the plan review cases in doc/design_review.rst
+review:
+	@mkdir -p $(BUILD)/review
+	@for deck in benches/review/*.sp; do \
+	  name=$$(basename $$deck .sp); \
+	  ngspice -b $$deck > $(BUILD)/review/$$name.txt 2>&1 || { cat $(BUILD)/review/$$name.txt; exit 1; }; \
+	  if grep -qi 'error' $(BUILD)/review/$$name.txt || ! grep -qE '^(err_inverted_pct|fixed_dv) = ' $(BUILD)/review/$$name.txt; then \
+	    cat $(BUILD)/review/$$name.txt; echo "review $$name: no figures"; exit 1; fi; \
+	  grep -E '^(gain|err|straight|fixed)' $(BUILD)/review/$$name.txt | sed "s/^/$$name: /"; \
+	done
 
 # doc/results.md is generated from the signoff reports and the CI step times
 results: signoff hand

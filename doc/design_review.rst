@@ -148,6 +148,10 @@ that will hold it by its key.
        bound only the sigma, LVS passes because layout and netlist are made
        from the same parameters, and the dummy query does not look at the
        ratio. A systematic ratio error of any size passes in the same way.
+       A schematic run at tt, 27 C (``make review``, deck
+       ``benches/review/mirror_ratio.sp``) gave a gain of 0.713 with 10
+       input and 7 output units and 1.453 with the units swapped, +108%
+       against 0.7.
      - serious
      - Not built yet. The mirror parameters become input units and output
        units (1 and 7 for room light, 10 and 7 for sunlight). A project
@@ -164,7 +168,11 @@ that will hold it by its key.
        mirror output then pushes current from VDD into VPD. At x7 and 10 nA
        of photocurrent, 70 nA flows into VPD, so VPD never falls to VL and
        OUT stays low under light. The mirror rows still pass, because they
-       hold the output at 0.5 V.
+       hold the output at 0.5 V. In a schematic run at tt, 27 C
+       (``make review``, deck ``benches/review/front_end_sense.sp``) 10 nA
+       through a 1:7 pfet mirror took a 1 pF stand-in for VPD from 1.2 V
+       to the 1.8 V rail within 20 us, and the same mirror through a 1:1
+       nfet mirror pulled it down by 0.95 V.
      - serious (fatal for the second release)
      - Not built yet. The whole front end is specified now. The photodiode
        feeds the pfet mirror input, and the pfet output drives a 1:1 nfet
