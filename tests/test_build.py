@@ -1,3 +1,4 @@
+import struct
 import subprocess
 import sys
 
@@ -26,6 +27,37 @@ def test_write_gds(tmp_path, capsys):
         layout = db.Layout()
         layout.read(str(tmp_path / "gds" / f"{name}.gds"))
         assert [cell.name for cell in layout.top_cells()] == [name]
+
+
+def gds_dates(path) -> list[int]:
+    """The twelve date words of every BGNLIB and BGNSTR record of a GDS file."""
+    data = path.read_bytes()
+    dates = []
+    offset = 0
+    while offset < len(data):
+        length, kind = struct.unpack(">HH", data[offset:offset + 4])
+        if length < 4:
+            raise ValueError(f"{path}: record of length {length} at {offset}")
+        if kind in (0x0102, 0x0502):
+            dates += struct.unpack(">12H", data[offset + 4:offset + 28])
+        if kind == 0x0400:
+            return dates
+        offset += length
+    raise ValueError(f"{path}: no ENDLIB record")
+
+
+def test_gds_has_no_time_stamp(tmp_path):
+    for path in build.write_gds(tmp_path):
+        dates = gds_dates(path)
+        assert dates and not any(dates), path.name
+
+
+def test_gds_dates_reader_sees_a_stamp(tmp_path):
+    layout = build.new_layout()
+    layout.create_cell("stamped")
+    path = tmp_path / "stamped.gds"
+    layout.write(str(path))
+    assert any(gds_dates(path))
 
 
 def test_write_netlists(tmp_path):

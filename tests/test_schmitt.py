@@ -110,8 +110,6 @@ def test_resized_m3_layout(layout, gate_sizes, base_variant, resized):
     assert (1000, 13000) in before and (1000, 13000) not in after
 
 
-@pytest.mark.xfail(strict=True, raises=ValueError,
-                   reason="listed miss: with M1 at nf=2 the met1 drops of IN and OUT clash, so the cell is not drawn")
 def test_two_finger_m1_draws(layout, gate_sizes, cases):
     chosen = variant.load(cases / "variants" / "m1_two_fingers.yaml")
     assert len(transistors(schmitt.netlist(chosen))) == 7

@@ -37,13 +37,16 @@ def cells():
 
 def write_gds(out: pathlib.Path) -> list[pathlib.Path]:
     out.mkdir(parents=True, exist_ok=True)
+    # no time stamp, so the same source gives the same GDS
+    options = db.SaveLayoutOptions()
+    options.gds2_write_timestamps = False
     written = []
     for name, draw, _ in cells():
         layout = new_layout()
         top = draw(layout)
         assert top.name == name, (top.name, name)
         path = out / f"{name}.gds"
-        layout.write(str(path))
+        layout.write(str(path), options)
         written.append(path)
     return written
 

@@ -58,6 +58,10 @@ def netlist(variant: Variant) -> str:
     return "\n".join(lines) + "\n"
 
 
+class DropClash(ValueError):
+    pass
+
+
 class _Wiring:
     def __init__(self, d: Drawing):
         self.d = d
@@ -80,12 +84,30 @@ class _Wiring:
             for other_net, other in self.drops[index + 1:]:
                 grown = box.enlarged(rule("m1.2"), rule("m1.2"))
                 if grown.overlaps(other) and net != other_net:
-                    raise ValueError(f"schmitt: met1 drops of {net} and {other_net} clash at {box} and {other}")
+                    raise DropClash(f"schmitt: met1 drops of {net} and {other_net} clash at {box} and {other}")
+
+
+# The pfet row is slid right in these steps until no two met1 drops of
+# different nets meet in the channel.
+ROW_SHIFT = 2 * DROP_WIDTH
+ROW_SHIFTS = 40
 
 
 def draw(layout: db.Layout, variant: Variant) -> db.Cell:
     """The cell with its ports labelled; pins IN and OUT on met2, VDD and VSS on met1."""
-    top = layout.create_cell(CELL)
+    for step in range(ROW_SHIFTS):
+        top = layout.create_cell(CELL)
+        try:
+            _draw(layout, top, variant, step * ROW_SHIFT)
+        except DropClash as clash:
+            layout.delete_cell(top.cell_index())
+            last = clash
+            continue
+        return top
+    raise DropClash(f"{last} (pfet row slid right {ROW_SHIFTS} times)")
+
+
+def _draw(layout: db.Layout, top: db.Cell, variant: Variant, pfet_shift: int) -> None:
     d = Drawing(layout, top)
     table = devices(variant)
     cores = {name: mos.draw(layout, device) for name, device in table.items()}
@@ -111,7 +133,7 @@ def draw(layout: db.Layout, variant: Variant) -> db.Cell:
     channel_top = track_y[TRACKS[-1]] + TRACK_PITCH
 
     # pfet row, mirrored so that gates and source buses face up
-    x = 0
+    x = pfet_shift
     mirror_frames = {}
     for name, _, _ in PFETS:
         cell, pins = cores[name]
@@ -203,7 +225,6 @@ def draw(layout: db.Layout, variant: Variant) -> db.Cell:
     d.label(Pin("OUT", "met2", pins["OUT"].box))
     d.label(Pin("VDD", "met1", strip))
     d.label(Pin("VSS", "met1", strap.box))
-    return top
 
 
 def _tap_strip(d: Drawing, x0: int, x1: int, y0: int) -> tuple[db.Box, db.Box]:
