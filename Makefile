@@ -55,9 +55,9 @@ review:
 	@for deck in benches/review/*.sp; do \
 	  name=$$(basename $$deck .sp); \
 	  ngspice -b $$deck > $(BUILD)/review/$$name.txt 2>&1 || { cat $(BUILD)/review/$$name.txt; exit 1; }; \
-	  if grep -qi 'error' $(BUILD)/review/$$name.txt || ! grep -qE '^(err_inverted_pct|fixed_dv) = ' $(BUILD)/review/$$name.txt; then \
+	  if grep -qi 'error' $(BUILD)/review/$$name.txt || ! grep -qE '^(err_inverted_pct|fixed_dv|shrunk_vhys_v) = ' $(BUILD)/review/$$name.txt; then \
 	    cat $(BUILD)/review/$$name.txt; echo "review $$name: no figures"; exit 1; fi; \
-	  grep -E '^(gain|err|straight|fixed)' $(BUILD)/review/$$name.txt | sed "s/^/$$name: /"; \
+	  grep -E '^(gain|err|straight|fixed|shrunk)[a-z_]* = ' $(BUILD)/review/$$name.txt | sed "s/^/$$name: /"; \
 	done
 
 # doc/results.md is generated from the signoff reports and the CI step times

@@ -4,8 +4,9 @@ Design review
 The table below lists the findings of the plan's design review and of a
 second review of the plan. Each row gives the case that failed, its severity,
 the fix or the reason there is none, and the test or run that covers it. The
-design review worked its cases with closed-form estimates and short schematic ngspice runs,
-and no requirement of the specification was eased. The second
+design review worked its cases with closed-form estimates and short
+schematic ngspice runs, and no requirement of the specification was eased.
+The second
 review was a reading of the plan and the specification, with nothing
 simulated, and both of its cases hold for the plan as written. Where a
 covering test is not built yet, the last column names the pending signoff row
@@ -81,9 +82,10 @@ that will hold it by its key.
        0.42 um and lengthens them within the model's 20 um, so Vhys drops
        to about 0.2 V. Once DR2 is in, k goes as 1 / Vhys and reaches about
        650 Hz/nA by the design review's estimate, while the loop still
-       oscillates. With M3 now
-       nfet 1/13 um and M6 pfet 1/0.45 um, the fault at 0.42 um wide and
-       16 um long gave a Vhys of about 0.20 V in a schematic run.
+       oscillates. With M3 now nfet 1/13 um and M6 pfet 1/0.45 um, the
+       fault at 0.42 um wide and 16 um long gave VH 0.725 V, VL 0.526 V and
+       a Vhys of 0.199 V in a schematic run at tt, 27 C (``make review``,
+       deck ``benches/review/st_feedback_shrunk.sp``).
      - The variant loader rejects M3 or M6 narrower than 1 um. The fault,
        which must fail ``pfm_pixel:spec:gain`` and prints the Vhys of the
        patched variant from the hysteresis bench, is pending in
@@ -99,10 +101,11 @@ that will hold it by its key.
        With nfet_01v8 the 1 uA point sat at VH at fs, 1.8 V, so the charging
        path uses nfet_01v8_lvt and VH is moved down to about 0.8 V. The
        Schmitt trigger is now M1, M2 nfet 1/0.8 um, M3 nfet 1/13 um, M4, M5
-       pfet 0.42/5 um and M6 pfet 1/0.45 um, all with one finger. A
-       schematic sweep gave VH 0.803 V and VL 0.247 V at tt, 27 C, and VH
-       from 0.765 to 0.835 V over the five corners at 27 and 37 C. The
-       highest VH is at fs, so fs and not ss sets the NMOS headroom.
+       pfet 0.42/5 um and M6 pfet 1/0.45 um, all with one finger. The
+       extracted cell gives VH 0.805 V and VL 0.234 V at tt, 27 C, and VH
+       from 0.766 to 0.837 V over the five corners at 27 and 37 C
+       (``doc/results.md``). The highest VH is at fs, so fs and not ss sets
+       the NMOS headroom.
      - The hysteresis bench runs in signoff at tt, ss, ff, sf and fs, at 27
        and 37 C, and the hand calculation of VH and VL is compared with it
        at tt, 27 C. The extracted figures are in ``doc/results.md``. The
