@@ -1,6 +1,7 @@
 # pallet-pixel: layouts, netlists, benches and sign-off.
 #   make        builds every layout, netlist and generated bench, then runs signoff on each configuration
-#   make test   runs pytest, then signoff on each configuration, the hand check and doc/results.md
+#   make test   runs pytest, then signoff on each configuration, the hand check, the review decks
+#               and doc/results.md
 # Each signoff run leaves build/signoff/NAME/ (report.json, bench logs) and its output in build/logs/.
 
 PYTHON ?= python3

@@ -33,7 +33,7 @@ KLayout and `signoff`. Then:
 ```
 python3 -m pip install -e ".[test]"
 make          # every layout, netlist and generated bench, then signoff on each configuration
-make test     # pytest, then signoff run on every configuration, the hand check and doc/results.md
+make test     # pytest, signoff run on every configuration, the hand check, the review decks, doc/results.md
 ```
 
 Layouts land in `build/gds/CELL.gds` and schematic netlists in
