@@ -178,9 +178,11 @@ def ci_section(build: pathlib.Path) -> list[str]:
             raise ResultsError(f"{path}:{number}: {seconds!r} is not a number") from error
         total += value
         lines.append(f"| {step} | {value:.0f} | {status} |")
+    cores = len(os.sched_getaffinity(0))
     lines += [f"| total | {total:.0f} | |", "",
-              f"Measured with {os.cpu_count()} cores available. The last step, which writes this file, "
-              "is not in the table. The budget is 45 minutes (2700 s) on two cores, against a limit of 60.", ""]
+              f"Measured with {cores} cores available to the run. The last step, which writes this "
+              "file, is not in the table. The budget is 45 minutes (2700 s) on two cores, against a "
+              "limit of 60.", ""]
     return lines
 
 
