@@ -135,3 +135,26 @@ def test_garbled_ci_times_fail(tmp_path):
     (build / "ci" / "steps.tsv").write_text("make\tninety\tok\n")
     with pytest.raises(ResultsError, match="is not a number"):
         results.render(build)
+
+
+def test_drive_limits_from_the_locked_file():
+    assert results.drive_limits() == {"nfet_drive": 5.0, "nfet_lvt_drive": 5.0, "pfet_drive": 5.0}
+
+
+def test_drive_limits_missing_row_fails(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text(results.LIMITS.read_text().replace('name = "pfet_drive"', 'name = "pfet_strength"'))
+    with pytest.raises(ResultsError, match="no max for every drive row"):
+        results.drive_limits(path)
+
+
+def test_drive_limits_garbled_fails(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text("[[spec]\nname = ")
+    with pytest.raises(ResultsError, match="no max for every drive row"):
+        results.drive_limits(path)
+
+
+def test_drive_limits_missing_file_fails(tmp_path):
+    with pytest.raises(ResultsError, match="no max for every drive row"):
+        results.drive_limits(tmp_path / "absent.toml")

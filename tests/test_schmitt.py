@@ -1,5 +1,6 @@
 import klayout.db as db
 import pytest
+import yaml
 
 from pallet_pixel import layers, schmitt, variant
 
@@ -114,3 +115,11 @@ def test_two_finger_m1_draws(layout, gate_sizes, cases):
     chosen = variant.load(cases / "variants" / "m1_two_fingers.yaml")
     assert len(transistors(schmitt.netlist(chosen))) == 7
     assert len(gate_sizes(schmitt.draw(layout, chosen))) == 7
+
+
+@pytest.mark.parametrize("key", ["width", "spacing"])
+def test_least_ring_the_loader_takes_draws(layout, root, key):
+    data = yaml.safe_load((root / "variants" / "base.yaml").read_text())
+    data["guard_ring"][key] = variant.GuardRing.RANGES[key][0]
+    chosen = variant.parse(data)
+    assert schmitt.draw(layout, chosen).name == schmitt.CELL

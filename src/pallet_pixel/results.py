@@ -7,6 +7,7 @@ import os
 import pathlib
 import re
 import sys
+import tomllib
 
 from . import gallery
 
@@ -17,7 +18,7 @@ CORNERS = ("tt", "ss", "ff", "sf", "fs")
 TEMPERATURES = (27, 37)
 DRIVE_FIGURES = {"nfet_01v8": "nfet_drive", "nfet_01v8_lvt": "nfet_lvt_drive", "pfet_01v8": "pfet_drive"}
 HYSTERESIS = ("vh_v", "vl_v", "vhys_v", "idd_peak_up_ua", "idd_mean_up_ua", "idd_peak_down_ua", "idd_mean_down_ua")
-DRIVE_LIMIT_PCT = 5.0
+LIMITS = pathlib.Path(__file__).resolve().parents[2] / "signoff" / "primitives.limits.toml"
 
 
 class ResultsError(Exception):
@@ -67,7 +68,17 @@ def run_name(report: dict, config: str) -> str:
             f"verdict {report.get('verdict', '?')}; inputs by sha256: {digests})")
 
 
+def drive_limits(path: pathlib.Path = LIMITS) -> dict[str, float]:
+    """The max of each drive row of the locked gallery specification."""
+    try:
+        rows = {row["name"]: row for row in tomllib.loads(path.read_text())["spec"]}
+        return {name: float(rows[name]["max"]) for name in DRIVE_FIGURES.values()}
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        raise ResultsError(f"{path}: no max for every drive row ({error!r})") from error
+
+
 def drive_section(build: pathlib.Path) -> list[str]:
+    limits = drive_limits()
     run = build / "signoff" / "primitives"
     report = read_report(run)
     bench = run / "spec" / "mos_drive"
@@ -83,7 +94,7 @@ def drive_section(build: pathlib.Path) -> list[str]:
     lines = ["## Primitive gallery", "",
              "Drive error of each drawn gallery cell against the kit device of the same W, L and "
              "fingers, extracted with resistance, at |VGS| = |VDS| = 1.8 V. The worst of the ten "
-             "corner-temperatures is given for each cell. The limit of each drive row is 5%.", "",
+             "corner-temperatures is given for each cell.", "",
              f"Run: {run_name(report, 'primitives')}.", "",
              "| cell | device | W (um) | L (um) | fingers | worst error (%) | at |",
              "|---|---|---|---|---|---|---|"]
@@ -95,11 +106,11 @@ def drive_section(build: pathlib.Path) -> list[str]:
         current = by_device.get(device.device)
         if current is None or abs(value) > abs(current[0]):
             by_device[device.device] = (value, where, device.name)
-    lines += ["", "| row | worst error (%) | at | cell | meets 5% |", "|---|---|---|---|---|"]
+    lines += ["", "| row | worst error (%) | limit (%) | at | cell | met |", "|---|---|---|---|---|---|"]
     for device, row in DRIVE_FIGURES.items():
         value, where, cell = by_device[device]
-        verdict = "yes" if abs(value) <= DRIVE_LIMIT_PCT else "no, pending"
-        lines.append(f"| {row} | {abs(value):.2f} | {where} | {cell} | {verdict} |")
+        verdict = "yes" if abs(value) <= limits[row] else "no, pending"
+        lines.append(f"| {row} | {abs(value):.2f} | {limits[row]:g} | {where} | {cell} | {verdict} |")
     lines += ["", *DRIVE_NOTE, ""]
     return lines
 

@@ -10,7 +10,7 @@ from dataclasses import dataclass
 
 import yaml
 
-from .rules import GRID
+from .rules import CONTACT, nm, rule
 
 KITS = ("sky130",)
 
@@ -44,7 +44,9 @@ class GuardRing:
     width: float
     spacing: float
 
-    RANGES = {"width": (0.29, 5.0), "spacing": (0.27, 10.0)}
+    # a contact row with its tap enclosure on both sides, and tap spacing
+    RANGES = {"width": ((CONTACT + 2 * rule("licon.7")) / 1000, 5.0),
+              "spacing": (rule("difftap.3") / 1000, 10.0)}
     ON_GRID = ("width", "spacing")
 
 
@@ -80,8 +82,11 @@ def _build(kind, data, path: str):
             values[name] = _build(field.type, value, key)
             continue
         values[name] = _scalar(field.type, value, key, getattr(kind, "RANGES", {}).get(name))
-        if name in getattr(kind, "ON_GRID", ()) and round(values[name] * 1000) % GRID:
-            raise VariantError(f"{key}: {values[name]} um is off the {GRID} nm grid")
+        if name in getattr(kind, "ON_GRID", ()):
+            try:
+                nm(values[name])
+            except ValueError as error:
+                raise VariantError(f"{key}: {error}") from None
     return kind(**values)
 
 

@@ -8,7 +8,7 @@
 - {key: schmitt.m2.l, inside: 20.0, past: 20.005}
 - {key: schmitt.m4.nf, inside: 1, past: 0}
 - {key: schmitt.m4.nf, inside: 64, past: 65}
-- {key: guard_ring.width, inside: 0.29, past: 0.285}
+- {key: guard_ring.width, inside: 0.41, past: 0.405}
 - {key: guard_ring.width, inside: 5.0, past: 5.005}
 - {key: guard_ring.spacing, inside: 0.27, past: 0.265}
 - {key: guard_ring.spacing, inside: 10.0, past: 10.005}
