@@ -5,10 +5,11 @@ import sys
 import klayout.db as db
 import pytest
 
-from pallet_pixel import build, gallery, schmitt
+from pallet_pixel import build, gallery, schmitt, variant
 from pallet_pixel.variant import VariantError
 
-CELLS = [device.name for device in gallery.GALLERY_MOS] + [schmitt.CELL]
+CELLS = ([device.name for device in gallery.GALLERY_MOS] + [schmitt.CELL]
+         + [case.cell for case in variant.load_cases(build.SIZE_CASES) if case.refused is None])
 
 
 def test_names_lists_every_cell(root):

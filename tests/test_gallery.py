@@ -2,7 +2,8 @@ import tomllib
 
 import pytest
 
-from pallet_pixel import gallery
+from pallet_pixel import gallery, layers
+from pallet_pixel.mos import Mos
 
 NAMES = [device.name for device in gallery.GALLERY_MOS]
 
@@ -69,3 +70,24 @@ def test_mos_drive_prints_figures():
     # one drawn cell per gallery size
     for name in NAMES:
         assert sum(line.startswith("x") and line.endswith(f" {name}") for line in deck) == 1
+
+
+def label_texts(cell) -> set[str]:
+    found = set()
+    for layer, datatype in layers.LABEL.values():
+        shapes = cell.begin_shapes_rec(cell.layout().layer(layer, datatype))
+        while not shapes.at_end():
+            found.add(shapes.shape().text_string)
+            shapes.next()
+    return found
+
+
+@pytest.mark.parametrize("device, expected", [
+    (Mos("nfet_01v8", 1.0, 0.8, body_tap=False), {"D", "G", "S"}),
+    (Mos("pfet_01v8", 2.0, 0.15, nf=3, body_tap=False), {"D", "G", "S"}),
+    (Mos("nfet_01v8", 1.0, 0.8), {"D", "G", "S", "B"}),
+])
+def test_cell_labels_only_its_pins(layout, device, expected):
+    assert label_texts(gallery.mos_cell(layout, device)) == expected
+    first = gallery.mos_netlist(device).splitlines()[0].split()
+    assert set(first[2:]) == expected

@@ -71,9 +71,12 @@ def test_schmitt_ring(schmitt_cell, merged, base_variant):
     ring = rings[0]
     hole = only_hole(ring)
 
-    # everything else on tap is the n+ strip on VDD, inside the ring
+    # everything else on tap lies inside the ring: the n+ strip on VDD in the
+    # nwell and a p+ body tap under each of the three nfets
     strips = tap - ring
-    assert strips.count() == 1
+    well = merged(schmitt_cell, "nwell")
+    assert (strips & well).count() == 1
+    assert (strips - well).count() == 3
     assert inside(strips, hole)
 
     # diffusion keeps the ring's spacing

@@ -5,6 +5,7 @@ import pathlib
 import sys
 
 import klayout.db as db
+import yaml
 
 from . import gallery, schmitt, variant
 
@@ -22,7 +23,9 @@ def gallery_cells():
         yield device.name, (lambda layout, d=device: gallery.mos_cell(layout, d)), gallery.mos_netlist(device)
 
 
-VARIANT = pathlib.Path(__file__).resolve().parents[2] / "variants" / "base.yaml"
+ROOT = pathlib.Path(__file__).resolve().parents[2]
+VARIANT = ROOT / "variants" / "base.yaml"
+SIZE_CASES = ROOT / "tests" / "cases" / "variants" / "sizes.yaml"
 
 
 def pixel_cells(path=VARIANT):
@@ -30,9 +33,20 @@ def pixel_cells(path=VARIANT):
     yield schmitt.CELL, (lambda layout: schmitt.draw(layout, base)), schmitt.netlist(base)
 
 
+def size_cells(path=SIZE_CASES, base_path=VARIANT):
+    """Each size case that the loader takes, as a Schmitt trigger cell of its own name."""
+    base = yaml.safe_load(pathlib.Path(base_path).read_text())
+    for case in variant.load_cases(path):
+        if case.refused is None:
+            chosen = variant.case_variant(case, base)
+            yield (case.cell, (lambda layout, chosen=chosen, name=case.cell: schmitt.draw(layout, chosen, name)),
+                   schmitt.netlist(chosen, case.cell))
+
+
 def cells():
     yield from gallery_cells()
     yield from pixel_cells()
+    yield from size_cells()
 
 
 def write_gds(out: pathlib.Path) -> list[pathlib.Path]:

@@ -36,13 +36,18 @@ def mos_cell(layout: db.Layout, device: Mos) -> db.Cell:
     top = layout.create_cell(device.name)
     drawing = Drawing(layout, top)
     drawing.place(core, db.Trans())
-    for net in PORTS:
+    for net in ports(device):
         drawing.label(pins[net])
     return top
 
 
+def ports(device: Mos) -> tuple[str, ...]:
+    """The pins that a drawn device has: B only with a body tap."""
+    return PORTS if device.body_tap else PORTS[:3]
+
+
 def mos_netlist(device: Mos) -> str:
-    lines = [f".subckt {device.name} {' '.join(PORTS)}"]
+    lines = [f".subckt {device.name} {' '.join(ports(device))}"]
     lines += device.spice_lines("M", "D", "G", "S", "B")
     lines.append(".ends")
     return "\n".join(lines) + "\n"

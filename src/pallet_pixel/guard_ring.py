@@ -6,7 +6,7 @@ import klayout.db as db
 
 from . import layers
 from .geometry import Drawing, Pin
-from .rules import CONTACT, CONTACT_PITCH, MCON_PITCH, contact_row, nm, rule
+from .rules import CONTACT, CONTACT_PITCH, MCON_PITCH, contact_row, floor_grid, nm, rule
 
 
 @dataclass(frozen=True)
@@ -47,29 +47,19 @@ def draw(d: Drawing, box: db.Box, ring: GuardRing, net: str = "VSS") -> tuple[db
         inner.enlarged(-rule("nsd.5a"), -rule("nsd.5a")))
     d.cell.shapes(layers.index(d.layout, "psdm")).insert(implant)
 
-    # contact rows along the centre line of each side
-    margin = (width - CONTACT) // 2
+    # Contact rows along the centre line of each side. The corner squares stay
+    # empty: li1 and met1 are one cut wide there, so a corner cut would have two
+    # adjacent sides without enclosure (li.5, m1.5).
+    margin = floor_grid((width - CONTACT) // 2)
     centre = inner.enlarged(margin, margin)
     line = centre.enlarged(CONTACT, CONTACT)
-    for y in (centre.bottom - CONTACT, centre.top):
-        xs = contact_row(line.left, line.width(), CONTACT, CONTACT_PITCH, 0)
-        d.cuts("licon", xs, [y], CONTACT)
-    for x in (centre.left - CONTACT, centre.right):
-        ys = contact_row(inner.bottom + rule("licon.2"), inner.height() - 2 * rule("licon.2"),
-                         CONTACT, CONTACT_PITCH, 0)
-        d.cuts("licon", [x], ys, CONTACT)
+    _side_cuts(d, "licon", centre, CONTACT, CONTACT_PITCH, rule("licon.2"))
     for piece in sides(line, centre):
         d.add("li1", piece)
 
     strap = None
     if ring.strap:
-        size = rule("ct.1")
-        for y in (centre.bottom - size, centre.top):
-            xs = contact_row(line.left, line.width(), size, MCON_PITCH, 0)
-            d.cuts("mcon", xs, [y], size)
-        for x in (centre.left - size, centre.right):
-            ys = contact_row(inner.bottom + rule("ct.2"), inner.height() - 2 * rule("ct.2"), size, MCON_PITCH, 0)
-            d.cuts("mcon", [x], ys, size)
+        _side_cuts(d, "mcon", centre, rule("ct.1"), MCON_PITCH, rule("ct.2"))
         metal_outer = line.enlarged(rule("m1.4"), rule("m1.4"))
         metal_inner = centre.enlarged(-rule("m1.4"), -rule("m1.4"))
         for piece in sides(metal_outer, metal_inner):
@@ -77,3 +67,15 @@ def draw(d: Drawing, box: db.Box, ring: GuardRing, net: str = "VSS") -> tuple[db
         bottom = db.Box(metal_outer.left, metal_outer.bottom, metal_outer.right, metal_inner.bottom)
         strap = Pin(net, "met1", bottom)
     return outer, strap
+
+
+def _side_cuts(d: Drawing, layer: str, centre: db.Box, size: int, pitch: int, space: int) -> None:
+    """Cuts of `size` just outside `centre` on its four sides, clear of the corner squares.
+
+    The bottom and top rows fill the width of `centre`; the left and right
+    columns keep `space` from the ends of those rows.
+    """
+    xs = contact_row(centre.left, centre.width(), size, pitch, 0)
+    d.cuts(layer, xs, [centre.bottom - size, centre.top], size)
+    ys = contact_row(centre.bottom + space, centre.height() - 2 * space, size, pitch, 0)
+    d.cuts(layer, [centre.left - size, centre.right], ys, size)

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from .geometry import Drawing, Pin, mcon_array, mcon_row
-from .rules import CONTACT, CONTACT_PITCH, SD_WIDTH, contact_row, nm, rule
+from .rules import CONTACT, CONTACT_PITCH, SD_WIDTH, WIDE_METAL, contact_row, nm, rule
 
 DEVICES = ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8")
 GATE_CONTACTS = ("bottom", "top", "both")
@@ -232,7 +232,8 @@ def _draw(d: Drawing, mos: Mos) -> dict[str, Pin]:
 
     # met1 stripes on the real columns
     stripe_half = contacts_wide // 2 + rule("m1.4")
-    bus = 300 + 100 * (mos.nf - 1)
+    # the buses widen with the finger count but stay under the m1.3a width
+    bus = min(300 + 100 * (mos.nf - 1), WIDE_METAL - 100)
     s_bus_y1 = min(gate_pad.bottom - rule("m1.2"), -poly_contact_gap - CONTACT - 2 * rule("m1.2"))
     spans = {}
     for k in range(first, last + 1):

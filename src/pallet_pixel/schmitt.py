@@ -4,15 +4,16 @@ The nfet stack (M1, M2 and the feedback device M3) is placed in a row below a
 channel of horizontal met2 tracks, and the pfet stack (M4, M5, M6) in a
 mirrored row above it, inside one nwell with an n+ tap strip that carries VDD.
 Every device pin reaches its track by a vertical met1 drop and a via, so met1
-verticals cross met2 tracks and nothing is wired above met2. A p+ guard ring
-around the cell is the substrate tie and the VSS strap.
+verticals cross met2 tracks and nothing is wired above met2. Each nfet has a p+
+tap strip under its source bus, and a p+ guard ring around the cell is the
+substrate tie and the VSS strap.
 """
 
 import klayout.db as db
 
-from . import guard_ring, mos
+from . import guard_ring, layers, mos
 from .geometry import Drawing, Pin
-from .rules import CONTACT, CONTACT_PITCH, MCON_PITCH, contact_row, nm, rule
+from .rules import CONTACT, CONTACT_PITCH, MCON_PITCH, contact_row, floor_grid, nm, rule
 from .variant import Variant
 
 CELL = "schmitt"
@@ -37,74 +38,93 @@ def devices(variant: Variant) -> dict[str, mos.Mos]:
     table = {}
     for name, _, _ in NFETS:
         size = getattr(sizes, name)
-        table[name] = mos.Mos("nfet_01v8", size.w, size.l, nf=size.nf, body_tap=False)
+        table[name] = mos.Mos("nfet_01v8", size.w, size.l, nf=size.nf)
     for name, _, _ in PFETS:
         size = getattr(sizes, name)
         table[name] = mos.Mos("pfet_01v8", size.w, size.l, nf=size.nf, body_tap=False)
     return table
 
 
-def netlist(variant: Variant) -> str:
+def netlist(variant: Variant, name: str = CELL) -> str:
     """Schematic of the cell: the drain and source of each device as in the plan."""
     table = devices(variant)
     terminals = {
         "m1": ("X", "VSS", "VSS"), "m2": ("OUT", "X", "VSS"), "m3": ("VDD", "X", "VSS"),
         "m4": ("Y", "VDD", "VDD"), "m5": ("OUT", "Y", "VDD"), "m6": ("VSS", "Y", "VDD"),
     }
-    lines = [f".subckt {CELL} {' '.join(PORTS)}"]
-    for name, (drain, source, body) in terminals.items():
-        lines += table[name].spice_lines(name.upper(), drain, GATES[name], source, body)
+    lines = [f".subckt {name} {' '.join(PORTS)}"]
+    for device, (drain, source, body) in terminals.items():
+        lines += table[device].spice_lines(device.upper(), drain, GATES[device], source, body)
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 
 
 class DropClash(ValueError):
-    pass
+    def __init__(self, message: str, final: bool = False):
+        super().__init__(message)
+        self.final = final
 
 
 class _Wiring:
     def __init__(self, d: Drawing):
         self.d = d
-        self.drops: list[tuple[str, db.Box]] = []
+        self.drops: list[tuple[str, int, db.Box]] = []
         self.reach: dict[str, list[int]] = {net: [] for net in TRACKS}
 
     def drop(self, net: str, x: int, y_from: int, track_y: dict[str, int]) -> None:
-        """met1 from a pin at (x, y_from) to the track of `net`, with a via1 there."""
+        """met1 from a pin at (x, y_from) to the track of `net`; the via is placed by finish."""
+        x = floor_grid(x)
         half = DROP_WIDTH // 2
         y = track_y[net]
-        via = rule("via.1a")
-        reach_end = y + (via // 2 + rule("via.5a")) * (1 if y > y_from else -1)
+        reach_end = y + (rule("via.1a") // 2 + rule("via.5a")) * (1 if y > y_from else -1)
         box = self.d.box("met1", x - half, y_from, x + half, reach_end)
-        self.d.box("via", x - via // 2, y - via // 2, x + via // 2, y + via // 2)
-        self.drops.append((net, box))
+        self.drops.append((net, x, box))
         self.reach[net].append(x)
 
-    def check(self) -> None:
-        for index, (net, box) in enumerate(self.drops):
-            for other_net, other in self.drops[index + 1:]:
-                grown = box.enlarged(rule("m1.2"), rule("m1.2"))
-                if grown.overlaps(other) and net != other_net:
-                    raise DropClash(f"schmitt: met1 drops of {net} and {other_net} clash at {box} and {other}")
+    def finish(self, track_y: dict[str, int], final: bool) -> None:
+        """Refuse drops of different nets closer than m1.2, then bridge and via each track."""
+        for index, (net, _, box) in enumerate(self.drops):
+            grown = box.enlarged(rule("m1.2"), rule("m1.2"))
+            for other_net, _, other in self.drops[index + 1:]:
+                if net != other_net and grown.overlaps(other):
+                    raise DropClash(f"schmitt: met1 drops of {net} and {other_net} clash at {box} and {other}",
+                                    final)
+
+        # Drops of one net that land closer than m1.2 apart are joined at the
+        # track, and a via is left out where it would break via.2.
+        half = DROP_WIDTH // 2
+        via = rule("via.1a")
+        for net, y in track_y.items():
+            xs = sorted({x for drop_net, x, _ in self.drops if drop_net == net})
+            last_via = None
+            for index, x in enumerate(xs):
+                if index and x - xs[index - 1] < DROP_WIDTH + rule("m1.2"):
+                    self.d.box("met1", xs[index - 1], y - half, x, y + half)
+                if last_via is None or x - last_via >= via + rule("via.2"):
+                    self.d.box("via", x - via // 2, y - via // 2, x + via // 2, y + via // 2)
+                    last_via = x
 
 
 # The pfet row is slid right in these steps until no two met1 drops of
-# different nets meet in the channel.
+# different nets meet in the channel. Once it has passed the whole nfet row no
+# drop of one row can meet one of the other, so a clash left then is final.
 ROW_SHIFT = 2 * DROP_WIDTH
-ROW_SHIFTS = 40
 
 
-def draw(layout: db.Layout, variant: Variant) -> db.Cell:
+def draw(layout: db.Layout, variant: Variant, name: str = CELL) -> db.Cell:
     """The cell with its ports labelled; pins IN and OUT on met2, VDD and VSS on met1."""
-    for step in range(ROW_SHIFTS):
-        top = layout.create_cell(CELL)
+    shift = 0
+    while True:
+        top = layout.create_cell(name)
         try:
-            _draw(layout, top, variant, step * ROW_SHIFT)
+            _draw(layout, top, variant, shift)
         except DropClash as clash:
             layout.delete_cell(top.cell_index())
-            last = clash
+            if clash.final:
+                raise
+            shift += ROW_SHIFT
             continue
         return top
-    raise DropClash(f"{last} (pfet row slid right {ROW_SHIFTS} times)")
 
 
 def _draw(layout: db.Layout, top: db.Cell, variant: Variant, pfet_shift: int) -> None:
@@ -115,12 +135,14 @@ def _draw(layout: db.Layout, top: db.Cell, variant: Variant, pfet_shift: int) ->
     # nfet row: gate pad bottom left, source bus bottom, drain bus top
     placed: dict[str, dict[str, Pin]] = {}
     frames: dict[str, db.Box] = {}
+    shifts: dict[str, db.Trans] = {}
     x = 0
     for name, _, _ in NFETS:
         cell, pins = cores[name]
         frame = cell.bbox()
         shift = db.Trans(x - frame.left, 0)
         d.place(cell, shift)
+        shifts[name] = shift
         placed[name] = {net: pin.moved(shift) for net, pin in pins.items()}
         frames[name] = frame.transformed(shift)
         x = frames[name].right + DEVICE_GAP
@@ -132,13 +154,17 @@ def _draw(layout: db.Layout, top: db.Cell, variant: Variant, pfet_shift: int) ->
     track_y = {net: base + index * TRACK_PITCH for index, net in enumerate(TRACKS)}
     channel_top = track_y[TRACKS[-1]] + TRACK_PITCH
 
-    # pfet row, mirrored so that gates and source buses face up
+    # The pfet row is mirrored so that gates and source buses face up, and its
+    # devices are aligned at the top: each diffusion then lies as close to the
+    # n+ tap strip as its own device allows (LU.3), and the drains of the
+    # shorter devices drop further to the channel.
+    row_height = max(cores[name][0].bbox().height() for name, _, _ in PFETS)
     x = pfet_shift
     mirror_frames = {}
     for name, _, _ in PFETS:
         cell, pins = cores[name]
         frame = cell.bbox().transformed(db.Trans(db.Trans.M0))
-        shift = db.Trans(db.Trans.M0, x - frame.left, channel_top - frame.bottom)
+        shift = db.Trans(db.Trans.M0, x - frame.left, channel_top + row_height - frame.top)
         d.place(cell, shift)
         placed[name] = {net: pin.moved(shift) for net, pin in pins.items()}
         mirror_frames[name] = cell.bbox().transformed(shift)
@@ -189,17 +215,28 @@ def _draw(layout: db.Layout, top: db.Cell, variant: Variant, pfet_shift: int) ->
         if bottom_net in track_y:
             wiring.drop(bottom_net, d_bus.center().x, d_bus.bottom, track_y)
         if top_net == "VDD":
-            d.box("met1", s_bus.center().x - half, s_bus.top - 10, s_bus.center().x + half, strip.top)
+            x = floor_grid(s_bus.center().x)
+            d.box("met1", x - half, s_bus.top - 10, x + half, strip.top)
         elif top_net in track_y:
             jog_x = frames[name].right + rule("m1.2") + half
             d.box("met1", s_bus.right - 10, s_bus.bottom, jog_x + half, s_bus.top)
             wiring.drop(top_net, jog_x, s_bus.top, track_y)
-    wiring.check()
+    # past the last nfet's jog and its spacing, no pfet drop can meet an nfet drop
+    wiring.finish(track_y, final=pfet_shift > n_right + 2 * (DROP_WIDTH + rule("m1.2")))
 
     # ring around all drawn so far, then the met2 tracks
     ring_box = top.bbox()
     outer, strap = guard_ring.draw(d, ring_box, guard_ring.GuardRing(
         variant.guard_ring.width, variant.guard_ring.spacing))
+
+    # psdm from each nfet body tap down to the ring's psdm: the two would
+    # otherwise stand less than psdm.1 apart at the smaller ring spacings
+    ring_psdm_top = ring_box.bottom - nm(variant.guard_ring.spacing) + rule("nsd.5a")
+    psdm = layers.index(layout, "psdm")
+    for name, _, _ in NFETS:
+        for implant in db.Region(cores[name][0].begin_shapes_rec(psdm)).transformed(shifts[name]).each():
+            box = implant.bbox()
+            d.box("psdm", box.left, ring_psdm_top, box.right, box.bottom)
     pins = {}
     for net, y in track_y.items():
         xs = wiring.reach[net]
@@ -207,7 +244,7 @@ def _draw(layout: db.Layout, top: db.Cell, variant: Variant, pfet_shift: int) ->
         x1 = max(xs) + half
         if net == "VSS":
             # tie the channel's VSS track to the ring on its left side
-            x0 = outer.left + nm(variant.guard_ring.width) // 2
+            x0 = outer.left + floor_grid(nm(variant.guard_ring.width) // 2)
             via = rule("via.1a")
             d.box("via", x0 - via // 2, y - via // 2, x0 + via // 2, y + via // 2)
             d.box("met1", x0 - half, y - half, x0 + half, y + half)
@@ -215,11 +252,11 @@ def _draw(layout: db.Layout, top: db.Cell, variant: Variant, pfet_shift: int) ->
         track = d.box("met2", x0, y - TRACK_WIDTH // 2, x1, y + TRACK_WIDTH // 2)
         pins[net] = Pin(net, "met2", track)
 
-    # M1 source bus down to the ring strap
+    # M1 source bus and every nfet body strap down to the ring strap
     for name, bottom_net, _ in NFETS:
-        if bottom_net == "VSS":
-            bus = placed[name]["S"].box
-            d.box("met1", bus.center().x - half, strap.box.top - 10, bus.center().x + half, bus.bottom + 10)
+        pin = placed[name]["S" if bottom_net == "VSS" else "B"].box
+        x = floor_grid(pin.center().x)
+        d.box("met1", x - half, strap.box.top - 10, x + half, pin.bottom + 10)
 
     d.label(Pin("IN", "met2", pins["IN"].box))
     d.label(Pin("OUT", "met2", pins["OUT"].box))

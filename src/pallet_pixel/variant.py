@@ -4,6 +4,7 @@ Every key is required, no other key is accepted, and each value is held to
 its range; an error names the key by its path (schmitt.m3.w).
 """
 
+import copy
 import dataclasses
 import pathlib
 from dataclasses import dataclass
@@ -25,7 +26,10 @@ class Device:
     l: float
     nf: int
 
-    RANGES = {"w": (0.42, 100.0), "l": (0.15, 20.0), "nf": (1, 64)}
+    RANGES = {"w": (0.42, 10.0), "l": (0.15, 20.0), "nf": (1, 64)}
+    # The wells are tied beyond the ends of the fingers, so a wider device takes
+    # more fingers.
+    REASONS = {"w": "a wider finger puts diffusion over 15 um from a tap, LU.2 and LU.3"}
     ON_GRID = ("w", "l")
 
 
@@ -81,7 +85,8 @@ def _build(kind, data, path: str):
         if dataclasses.is_dataclass(field.type):
             values[name] = _build(field.type, value, key)
             continue
-        values[name] = _scalar(field.type, value, key, getattr(kind, "RANGES", {}).get(name))
+        values[name] = _scalar(field.type, value, key, getattr(kind, "RANGES", {}).get(name),
+                               getattr(kind, "REASONS", {}).get(name))
         if name in getattr(kind, "ON_GRID", ()):
             try:
                 nm(values[name])
@@ -90,7 +95,7 @@ def _build(kind, data, path: str):
     return kind(**values)
 
 
-def _scalar(kind, value, key: str, bounds):
+def _scalar(kind, value, key: str, bounds, reason: str | None = None):
     if kind is float:
         if isinstance(value, bool) or not isinstance(value, (int, float)):
             raise VariantError(f"{key}: expected a number, got {value!r}")
@@ -102,7 +107,8 @@ def _scalar(kind, value, key: str, bounds):
         if not isinstance(value, str):
             raise VariantError(f"{key}: expected text, got {value!r}")
     if bounds is not None and not bounds[0] <= value <= bounds[1]:
-        raise VariantError(f"{key}: {value} is outside {bounds[0]} to {bounds[1]}")
+        because = f" ({reason})" if reason else ""
+        raise VariantError(f"{key}: {value} is outside {bounds[0]} to {bounds[1]}{because}")
     return value
 
 
@@ -132,3 +138,78 @@ def load(path) -> Variant:
     except yaml.YAMLError as error:
         raise VariantError(f"{path}: not YAML ({error})") from error
     return parse(data)
+
+
+# Fixed size cases: keys of a base variant changed, drawn and signed off as a
+# cell of their own, or refused by the loader with a reason.
+
+CASE_SOURCES = ("draw", "low", "high", "past", "combined")
+
+
+@dataclass(frozen=True)
+class Case:
+    changes: tuple[tuple[str, float | int], ...]
+    source: str
+    refused: str | None = None
+
+    @property
+    def cell(self) -> str:
+        parts = [f"{key.removeprefix('schmitt.').replace('.', '_')}_{value:g}" for key, value in self.changes]
+        return "schmitt_" + "_".join(parts).replace(".", "p").replace("-", "m")
+
+    def data(self, base: dict) -> dict:
+        """A copy of the base variant's data with this case's keys set."""
+        data = copy.deepcopy(base)
+        for key, value in self.changes:
+            *parents, name = key.split(".")
+            node = data
+            for parent in parents:
+                node = node.get(parent) if isinstance(node, dict) else None
+            if not isinstance(node, dict) or name not in node:
+                raise VariantError(f"{key}: not a key of the base variant")
+            node[name] = value
+        data["name"] = self.cell
+        return data
+
+
+def load_cases(path) -> list[Case]:
+    """The case list: a YAML sequence of {set: {KEY: VALUE, ...}, source[, refused]}."""
+    path = pathlib.Path(path)
+    try:
+        entries = yaml.safe_load(path.read_text())
+    except OSError as error:
+        raise VariantError(f"{path}: {error.strerror}") from error
+    except yaml.YAMLError as error:
+        raise VariantError(f"{path}: not YAML ({error})") from error
+    if not isinstance(entries, list) or not entries:
+        raise VariantError(f"{path}: expected a list of cases")
+    cases = []
+    for number, entry in enumerate(entries, 1):
+        where = f"{path} case {number}"
+        if not isinstance(entry, dict):
+            raise VariantError(f"{where}: expected a mapping, got {entry!r}")
+        unknown = set(entry) - {"set", "source", "refused"}
+        missing = {"set", "source"} - set(entry)
+        if unknown or missing:
+            raise VariantError(f"{where}: unknown {sorted(unknown)}, missing {sorted(missing)}")
+        if entry["source"] not in CASE_SOURCES:
+            raise VariantError(f"{where}: source {entry['source']!r} is not one of {', '.join(CASE_SOURCES)}")
+        changes = entry["set"]
+        if not isinstance(changes, dict) or not changes:
+            raise VariantError(f"{where}: set must map one or more keys to values")
+        for key, value in changes.items():
+            if isinstance(value, bool) or not isinstance(value, (int, float)):
+                raise VariantError(f"{where}: {key} = {value!r} is not a number")
+        refused = entry.get("refused")
+        if refused is not None and not isinstance(refused, str):
+            raise VariantError(f"{where}: refused must be the text of the loader's reason")
+        cases.append(Case(tuple(changes.items()), entry["source"], refused))
+    cells = [case.cell for case in cases]
+    repeated = sorted({cell for cell in cells if cells.count(cell) > 1})
+    if repeated:
+        raise VariantError(f"{path}: cases repeated: {', '.join(repeated)}")
+    return cases
+
+
+def case_variant(case: Case, base: dict) -> Variant:
+    return parse(case.data(base))

@@ -3,7 +3,7 @@
 - {key: vdd, inside: 1.6, past: 1.59}
 - {key: vdd, inside: 2.0, past: 2.01}
 - {key: schmitt.m1.w, inside: 0.42, past: 0.415}
-- {key: schmitt.m1.w, inside: 100.0, past: 100.005}
+- {key: schmitt.m1.w, inside: 10.0, past: 10.005}
 - {key: schmitt.m2.l, inside: 0.15, past: 0.145}
 - {key: schmitt.m2.l, inside: 20.0, past: 20.005}
 - {key: schmitt.m4.nf, inside: 1, past: 0}
