@@ -127,17 +127,19 @@ def parse(data) -> Variant:
     return variant
 
 
-def load(path) -> Variant:
-    path = pathlib.Path(path)
+def _read_yaml(path: pathlib.Path):
     try:
         text = path.read_text()
     except OSError as error:
         raise VariantError(f"{path}: {error.strerror}") from error
     try:
-        data = yaml.safe_load(text)
+        return yaml.safe_load(text)
     except yaml.YAMLError as error:
         raise VariantError(f"{path}: not YAML ({error})") from error
-    return parse(data)
+
+
+def load(path) -> Variant:
+    return parse(_read_yaml(pathlib.Path(path)))
 
 
 # Fixed size cases: keys of a base variant changed, drawn and signed off as a
@@ -175,12 +177,7 @@ class Case:
 def load_cases(path) -> list[Case]:
     """The case list: a YAML sequence of {set: {KEY: VALUE, ...}, source[, refused]}."""
     path = pathlib.Path(path)
-    try:
-        entries = yaml.safe_load(path.read_text())
-    except OSError as error:
-        raise VariantError(f"{path}: {error.strerror}") from error
-    except yaml.YAMLError as error:
-        raise VariantError(f"{path}: not YAML ({error})") from error
+    entries = _read_yaml(path)
     if not isinstance(entries, list) or not entries:
         raise VariantError(f"{path}: expected a list of cases")
     cases = []
