@@ -5,7 +5,6 @@ import pathlib
 import sys
 
 import klayout.db as db
-import yaml
 
 from . import gallery, schmitt, variant
 
@@ -35,7 +34,7 @@ def pixel_cells(path=VARIANT):
 
 def size_cells(path=SIZE_CASES, base_path=VARIANT):
     """Each size case that the loader takes, as a Schmitt trigger cell of its own name."""
-    base = yaml.safe_load(pathlib.Path(base_path).read_text())
+    base = variant.read_yaml(base_path)
     for case in variant.load_cases(path):
         if case.refused is None:
             chosen = variant.case_variant(case, base)

@@ -35,6 +35,12 @@ def sides(outer: db.Box, inner: db.Box) -> list[db.Box]:
     ]
 
 
+def implant_hole(box: db.Box, ring: GuardRing) -> db.Box:
+    """The hole of the ring's psdm, which encloses the tap on its inner side too."""
+    inner = box.enlarged(nm(ring.spacing), nm(ring.spacing))
+    return inner.enlarged(-rule("nsd.5a"), -rule("nsd.5a"))
+
+
 def draw(d: Drawing, box: db.Box, ring: GuardRing, net: str = "VSS") -> tuple[db.Box, Pin | None]:
     """Draw the ring around `box` (nm); returns the outer box and the met1 strap pin."""
     width = nm(ring.width)
@@ -43,8 +49,7 @@ def draw(d: Drawing, box: db.Box, ring: GuardRing, net: str = "VSS") -> tuple[db
 
     for piece in sides(outer, inner):
         d.add("tap", piece)
-    implant = db.Region(outer.enlarged(rule("nsd.5a"), rule("nsd.5a"))) - db.Region(
-        inner.enlarged(-rule("nsd.5a"), -rule("nsd.5a")))
+    implant = db.Region(outer.enlarged(rule("nsd.5a"), rule("nsd.5a"))) - db.Region(implant_hole(box, ring))
     d.cell.shapes(layers.index(d.layout, "psdm")).insert(implant)
 
     # Contact rows along the centre line of each side. The corner squares stay

@@ -232,7 +232,7 @@ def _draw(d: Drawing, mos: Mos) -> dict[str, Pin]:
 
     # met1 stripes on the real columns
     stripe_half = contacts_wide // 2 + rule("m1.4")
-    # the buses widen with the finger count but stay under the m1.3a width
+    # the buses widen with the finger count but stay under WIDE_METAL
     bus = min(300 + 100 * (mos.nf - 1), WIDE_METAL - 100)
     s_bus_y1 = min(gate_pad.bottom - rule("m1.2"), -poly_contact_gap - CONTACT - 2 * rule("m1.2"))
     spans = {}

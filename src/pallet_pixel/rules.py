@@ -58,7 +58,6 @@ RULES = {
     "ct.4": 0,
     "m1.1": 140,
     "m1.2": 140,
-    "m1.3a": 280,        # met1 spacing of metal wider than WIDE_METAL
     "m1.4": 30,
     "m1.5": 60,
     "m1.6": 83000,       # met1 area, nm2
@@ -107,7 +106,7 @@ CONTACT_PITCH = rule("licon.1") + rule("licon.2")
 MCON_PITCH = rule("ct.1") + rule("ct.2")
 VIA_PITCH = rule("via.1a") + rule("via.2")
 SD_WIDTH = rule("licon.1") + 2 * rule("licon.11")
-WIDE_METAL = 3000
+WIDE_METAL = 3000    # met1 wider than this takes the 0.28 um spacing of m1.3ab
 
 
 def contact_count(span: int, size: int, pitch: int, margin: int) -> int:

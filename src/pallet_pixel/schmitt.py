@@ -226,12 +226,12 @@ def _draw(layout: db.Layout, top: db.Cell, variant: Variant, pfet_shift: int) ->
 
     # ring around all drawn so far, then the met2 tracks
     ring_box = top.bbox()
-    outer, strap = guard_ring.draw(d, ring_box, guard_ring.GuardRing(
-        variant.guard_ring.width, variant.guard_ring.spacing))
+    ring = guard_ring.GuardRing(variant.guard_ring.width, variant.guard_ring.spacing)
+    outer, strap = guard_ring.draw(d, ring_box, ring)
 
     # psdm from each nfet body tap down to the ring's psdm: the two would
     # otherwise stand less than psdm.1 apart at the smaller ring spacings
-    ring_psdm_top = ring_box.bottom - nm(variant.guard_ring.spacing) + rule("nsd.5a")
+    ring_psdm_top = guard_ring.implant_hole(ring_box, ring).bottom
     psdm = layers.index(layout, "psdm")
     for name, _, _ in NFETS:
         for implant in db.Region(cores[name][0].begin_shapes_rec(psdm)).transformed(shifts[name]).each():

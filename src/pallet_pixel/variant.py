@@ -127,7 +127,9 @@ def parse(data) -> Variant:
     return variant
 
 
-def _read_yaml(path: pathlib.Path):
+def read_yaml(path):
+    """The data of a YAML file; a missing or garbled file raises VariantError naming it."""
+    path = pathlib.Path(path)
     try:
         text = path.read_text()
     except OSError as error:
@@ -139,7 +141,7 @@ def _read_yaml(path: pathlib.Path):
 
 
 def load(path) -> Variant:
-    return parse(_read_yaml(pathlib.Path(path)))
+    return parse(read_yaml(path))
 
 
 # Fixed size cases: keys of a base variant changed, drawn and signed off as a
@@ -177,7 +179,7 @@ class Case:
 def load_cases(path) -> list[Case]:
     """The case list: a YAML sequence of {set: {KEY: VALUE, ...}, source[, refused]}."""
     path = pathlib.Path(path)
-    entries = _read_yaml(path)
+    entries = read_yaml(path)
     if not isinstance(entries, list) or not entries:
         raise VariantError(f"{path}: expected a list of cases")
     cases = []
