@@ -25,6 +25,11 @@ def gallery_cells():
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 VARIANT = ROOT / "variants" / "base.yaml"
 SIZE_CASES = ROOT / "tests" / "cases" / "variants" / "sizes.yaml"
+# every list of size cases, one per generator
+SIZE_CASE_FILES = (SIZE_CASES,)
+
+# the generator of each size case: draw(layout, variant, name) and netlist(variant, name)
+CASE_GENERATORS = {"schmitt": (schmitt.draw, schmitt.netlist)}
 
 
 def pixel_cells(path=VARIANT):
@@ -32,14 +37,16 @@ def pixel_cells(path=VARIANT):
     yield schmitt.CELL, (lambda layout: schmitt.draw(layout, base)), schmitt.netlist(base)
 
 
-def size_cells(path=SIZE_CASES, base_path=VARIANT):
-    """Each size case that the loader takes, as a Schmitt trigger cell of its own name."""
+def size_cells(paths=SIZE_CASE_FILES, base_path=VARIANT):
+    """Each size case that the loader takes, as a cell of its own name."""
     base = variant.read_yaml(base_path)
-    for case in variant.load_cases(path):
-        if case.refused is None:
-            chosen = variant.case_variant(case, base)
-            yield (case.cell, (lambda layout, chosen=chosen, name=case.cell: schmitt.draw(layout, chosen, name)),
-                   schmitt.netlist(chosen, case.cell))
+    for path in paths:
+        for case in variant.load_cases(path):
+            if case.refused is None:
+                chosen = variant.case_variant(case, base)
+                draw, netlist = CASE_GENERATORS[case.generator]
+                yield (case.cell, (lambda layout, chosen=chosen, name=case.cell, draw=draw: draw(layout, chosen, name)),
+                       netlist(chosen, case.cell))
 
 
 def cells():

@@ -149,6 +149,9 @@ def load(path) -> Variant:
 
 CASE_SOURCES = ("draw", "low", "high", "past", "combined")
 
+# sections drawn as a cell of their own; every other key is drawn by the Schmitt trigger
+DRAWN_SECTIONS = ()
+
 
 @dataclass(frozen=True)
 class Case:
@@ -157,9 +160,22 @@ class Case:
     refused: str | None = None
 
     @property
+    def generator(self) -> str:
+        """The cell that the case draws: the section of its keys, or the Schmitt trigger."""
+        sections = {key.split(".")[0] for key, _ in self.changes}
+        drawn = sections & set(DRAWN_SECTIONS)
+        if not drawn:
+            return "schmitt"
+        if len(sections) > 1:
+            raise VariantError(f"{', '.join(key for key, _ in self.changes)}: a case changes the keys "
+                               "of one drawn section only")
+        return drawn.pop()
+
+    @property
     def cell(self) -> str:
-        parts = [f"{key.removeprefix('schmitt.').replace('.', '_')}_{value:g}" for key, value in self.changes]
-        return "schmitt_" + "_".join(parts).replace(".", "p").replace("-", "m")
+        prefix = self.generator + "."
+        parts = [f"{key.removeprefix(prefix).replace('.', '_')}_{value:g}" for key, value in self.changes]
+        return f"{self.generator}_" + "_".join(parts).replace(".", "p").replace("-", "m")
 
     def data(self, base: dict) -> dict:
         """A copy of the base variant's data with this case's keys set."""
@@ -202,7 +218,12 @@ def load_cases(path) -> list[Case]:
         refused = entry.get("refused")
         if refused is not None and not isinstance(refused, str):
             raise VariantError(f"{where}: refused must be the text of the loader's reason")
-        cases.append(Case(tuple(changes.items()), entry["source"], refused))
+        case = Case(tuple(changes.items()), entry["source"], refused)
+        try:
+            case.generator
+        except VariantError as error:
+            raise VariantError(f"{where}: {error}") from None
+        cases.append(case)
     cells = [case.cell for case in cases]
     repeated = sorted({cell for cell in cells if cells.count(cell) > 1})
     if repeated:
