@@ -1,15 +1,18 @@
 # pallet-pixel: layouts, netlists, benches and sign-off.
 #   make        builds every layout, netlist and generated bench, then runs signoff on each configuration
-#   make test   runs pytest, then signoff on each configuration, the hand check, the review decks
+#   make test   runs pytest, the guard-ring check, then signoff on each configuration, the hand check, the review decks
 #               and doc/results.md
 # Each signoff run leaves build/signoff/NAME/ (report.json, bench logs) and its output in build/logs/.
 
 PYTHON ?= python3
+# Every step imports this checkout's package. signoff plants a fault in a copy of
+# the project, and the copy must not import the original through pip's install.
+export PYTHONPATH := $(CURDIR)/src$(if $(PYTHONPATH),:$(PYTHONPATH))
 BUILD := build
 CONFIGS := primitives pfm_pixel
 LOGS := $(BUILD)/logs
 
-.PHONY: all views gds netlist benches signoff test pytest hand review results clean \
+.PHONY: all views gds netlist benches signoff test pytest check-rings hand review results clean \
         $(addprefix signoff-,$(CONFIGS))
 
 all: views signoff
@@ -38,10 +41,17 @@ $(addprefix signoff-,$(CONFIGS)): signoff-%: views
 	  verdict=$$(tail -n 1 $(LOGS)/signoff-$*.log); \
 	  case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) exit $$status ;; *) echo "signoff $*: $$verdict"; exit 1 ;; esac
 
-test: pytest signoff hand review results
+test: pytest check-rings signoff hand review results
 
 pytest:
 	$(PYTHON) -m pytest -q tests
+
+# every built cell that sits in a guard ring: the ring is closed and holds the
+# cell's diffusion, and a light window carries no metal
+check-rings: gds
+	@mkdir -p $(LOGS)
+	$(PYTHON) -m pallet_pixel.ring_check --built $(BUILD) > $(LOGS)/check-rings.log; \
+	  status=$$?; grep -v '^pass ' $(LOGS)/check-rings.log | grep -v ': pass ' ; exit $$status
 
 # the hand calculation of the Schmitt trigger thresholds against the extracted bench at tt, 27 C
 hand: signoff-pfm_pixel

@@ -55,6 +55,19 @@ def cells():
     yield from size_cells()
 
 
+# cells that sit in a p+ guard ring, and those with a light window, by name prefix
+RINGED = ("schmitt",)
+WINDOWED = ()
+
+
+def ringed_cells():
+    """Each built layout that holds a ringed cell: (cell, cells to ring, cells with a window)."""
+    for name, _, _ in cells():
+        kind = name.split("_")[0]
+        if kind in RINGED:
+            yield name, [name], [name] if kind in WINDOWED else []
+
+
 def write_gds(out: pathlib.Path) -> list[pathlib.Path]:
     out.mkdir(parents=True, exist_ok=True)
     # no time stamp, so the same source gives the same GDS
