@@ -187,42 +187,53 @@ def check_verdict(report: dict, check: str, cell: str) -> str:
     return "pass" if not failed else "fail (" + "; ".join(failed) + ")"
 
 
-def size_section(build_dir: pathlib.Path, cases_path: pathlib.Path = build.SIZE_CASES,
+CASE_TITLES = {"schmitt": "Schmitt trigger", "photodiode": "photodiode", "mim": "MiM array"}
+
+
+def size_section(build_dir: pathlib.Path, cases_paths=build.SIZE_CASE_FILES,
                  base_path: pathlib.Path = build.VARIANT) -> list[str]:
     run = build_dir / "signoff" / "pfm_pixel"
     report = read_report(run)
     try:
-        cases = variant.load_cases(cases_path)
         base = variant.read_yaml(base_path)
+        lists = [(path, variant.load_cases(path)) for path in cases_paths]
     except variant.VariantError as error:
         raise ResultsError(f"size cases: {error}") from error
-    lines = ["## Size cases of the Schmitt trigger", "",
-             "Each case changes keys of variants/base.yaml, as listed in "
-             "tests/cases/variants/sizes.yaml. A case that the loader takes is drawn as a cell "
-             "of its own name and signed off for DRC (the kit's KLayout deck and Magic's full "
+    lines = ["## Size cases", "",
+             "Each case changes keys of variants/base.yaml. A case that the loader takes is drawn as "
+             "a cell of its own name and signed off for DRC (the kit's KLayout deck and Magic's full "
              "rules) and LVS as a cell of signoff/pfm_pixel.toml. A refused case gives the "
              "loader's message. The sources are the random draw of seed 20261223 that found "
              "DRC errors (draw), the ends of each range (low, high), values beyond a range "
              "(past) and keys that together push the distance from diffusion to a tap "
              "(combined).", "",
-             f"Run: {run_name(report, 'pfm_pixel', SIZE_FILES)}.", "",
-             "| case | keys | source | loader | DRC | LVS |", "|---|---|---|---|---|---|"]
-    for case in cases:
-        keys = ", ".join(f"{key} {value:g}" for key, value in case.changes)
-        try:
-            variant.case_variant(case, base)
-        except variant.VariantError as error:
-            if case.refused is None or case.refused not in str(error):
-                raise ResultsError(f"{case.cell}: refused as {error}, the list expects "
-                                   f"{case.refused or 'it to load'}") from error
-            lines.append(f"| {case.cell} | {keys} | {case.source} | refused: {error} | | |")
-            continue
-        if case.refused is not None:
-            raise ResultsError(f"{case.cell}: the loader takes it, the list expects {case.refused!r}")
-        lines.append(f"| {case.cell} | {keys} | {case.source} | taken | "
-                     f"{check_verdict(report, 'drc', case.cell)} | {check_verdict(report, 'lvs', case.cell)} |")
-    lines += ["", *SIZE_NOTE, ""]
+             f"Run: {run_name(report, 'pfm_pixel', SIZE_FILES)}.", ""]
+    for path, cases in lists:
+        generators = sorted({case.generator for case in cases})
+        title = ", ".join(CASE_TITLES.get(name, name) for name in generators)
+        lines += [f"### {title[0].upper() + title[1:]}", "",
+                  f"Cases of {path.relative_to(build.ROOT) if path.is_relative_to(build.ROOT) else path}.", "",
+                  "| case | keys | source | loader | DRC | LVS |", "|---|---|---|---|---|---|"]
+        for case in cases:
+            lines.append(case_row(report, case, base))
+        lines.append("")
+    lines += [*SIZE_NOTE, ""]
     return lines
+
+
+def case_row(report: dict, case: variant.Case, base: dict) -> str:
+    keys = ", ".join(f"{key} {value:g}" for key, value in case.changes)
+    try:
+        variant.case_variant(case, base)
+    except variant.VariantError as error:
+        if case.refused is None or case.refused not in str(error):
+            raise ResultsError(f"{case.cell}: refused as {error}, the list expects "
+                               f"{case.refused or 'it to load'}") from error
+        return f"| {case.cell} | {keys} | {case.source} | refused: {error} | | |"
+    if case.refused is not None:
+        raise ResultsError(f"{case.cell}: the loader takes it, the list expects {case.refused!r}")
+    return (f"| {case.cell} | {keys} | {case.source} | taken | "
+            f"{check_verdict(report, 'drc', case.cell)} | {check_verdict(report, 'lvs', case.cell)} |")
 
 
 SIZE_NOTE = [
@@ -243,6 +254,52 @@ SIZE_NOTE = [
     "tap strip, so a short pfet beside a tall one stays close to it. The combined cases hold "
     "the widest finger with the widest buses and the widest ring spacing.",
 ]
+
+
+def ring_section(build_dir: pathlib.Path) -> list[str]:
+    """The guard-ring check over every built cell, from its log."""
+    path = build_dir / "logs" / "check-rings.log"
+    if not path.is_file():
+        raise ResultsError(f"{path}: missing; run make check-rings first")
+    lines = path.read_text().splitlines()
+    summary = [line for line in lines if line.startswith("ring check: ")]
+    match = re.fullmatch(r"ring check: (\d+) passed, (\d+) failed", summary[-1]) if summary else None
+    if match is None:
+        raise ResultsError(f"{path}: no summary line")
+    passed, failed = int(match.group(1)), int(match.group(2))
+    findings = [line for line in lines if not line.startswith("ring check: ")]
+    if len(findings) != passed + failed:
+        raise ResultsError(f"{path}: {len(findings)} findings against a summary of {passed + failed}")
+    rings = sum(": pass ring: " in line for line in findings)
+    windows = sum(": pass window: " in line for line in findings)
+    out = ["## Guard rings and light windows", "",
+           "`make check-rings` (python -m pallet_pixel.ring_check --built build) reads every built "
+           "layout that holds a ringed cell. Each Schmitt trigger and photodiode must sit in a closed "
+           "ring of p+ tap with contacts on all four sides, whose hole holds all of the cell's "
+           "diffusion, and a photodiode's light window (its areaid.diode marker) must carry no li1, "
+           "metal or MiM plate.", "",
+           f"In this build {rings} rings were closed and {windows} light windows clear; "
+           f"{failed} findings failed.", ""]
+    out += [f"- {line}" for line in findings if ": pass " not in line]
+    return out + ([""] if failed else [])
+
+
+def faults_section(build_dir: pathlib.Path) -> list[str]:
+    """signoff's faults check of each configuration."""
+    lines = ["## Planted faults", "",
+             "Each fault is a patch to a copy of the project, and signoff's faults check passes it "
+             "only when the item it names fails on the copy (or our command prints the expected "
+             "words) while it passes on the project itself.", "",
+             "| configuration | fault | status | what signoff saw |", "|---|---|---|---|"]
+    for config in ("primitives", "pfm_pixel"):
+        report = read_report(build_dir / "signoff" / config)
+        check = report.get("checks", {}).get("faults")
+        if check is None:
+            raise ResultsError(f"{config}: the run has no faults check")
+        for item in check.get("items", []):
+            text = item.get("text", "").replace("|", "/")
+            lines.append(f"| {config} | {item.get('name', '?')} | {item.get('status', '?')} | {text} |")
+    return lines + [""]
 
 
 def hand_section(build: pathlib.Path) -> list[str]:
@@ -287,6 +344,8 @@ def render(build: pathlib.Path) -> str:
     lines += drive_section(build)
     lines += hysteresis_section(build)
     lines += size_section(build)
+    lines += ring_section(build)
+    lines += faults_section(build)
     lines += hand_section(build)
     lines += ci_section(build)
     return "\n".join(lines)
