@@ -1,3 +1,4 @@
+import os
 import struct
 import subprocess
 import sys
@@ -5,16 +6,21 @@ import sys
 import klayout.db as db
 import pytest
 
-from pallet_pixel import build, gallery, schmitt, variant
+from pallet_pixel import build, gallery, photodiode, schmitt, variant
 from pallet_pixel.variant import VariantError
 
-CELLS = ([device.name for device in gallery.GALLERY_MOS] + [schmitt.CELL]
-         + [case.cell for case in variant.load_cases(build.SIZE_CASES) if case.refused is None])
+CELLS = ([device.name for device in gallery.GALLERY_MOS]
+         + [photodiode.cell_name(sizes, ring) for sizes, ring in gallery.GALLERY_PHOTODIODES]
+         + [schmitt.CELL, photodiode.CELL]
+         + [case.cell for path in build.SIZE_CASE_FILES for case in variant.load_cases(path)
+            if case.refused is None])
 
 
 def test_names_lists_every_cell(root):
+    # the subprocess reads this checkout too, whichever one pip installed
+    env = dict(os.environ, PYTHONPATH=str(root / "src"))
     result = subprocess.run([sys.executable, "-m", "pallet_pixel.build", "names"],
-                            capture_output=True, text=True, cwd=root, check=True)
+                            capture_output=True, text=True, cwd=root, check=True, env=env)
     assert result.stdout.split() == CELLS
 
 

@@ -14,6 +14,9 @@ CASES = variant.load_cases(build.SIZE_CASES)
 TAKEN = [case for case in CASES if case.refused is None]
 REFUSED = [case for case in CASES if case.refused is not None]
 BASE = yaml.safe_load(build.VARIANT.read_text())
+# the drawn cases of every list, in the order that build writes them
+EVERY_TAKEN = [case.cell for path in build.SIZE_CASE_FILES for case in variant.load_cases(path)
+               if case.refused is None]
 
 # the draw of seed 20261223 that found DRC errors, one key each
 DRAW_FINDINGS = [
@@ -72,11 +75,11 @@ def test_draw_findings_kept(key, value):
 def test_config_lists_every_drawn_case(root):
     with open(root / "signoff" / "pfm_pixel.toml", "rb") as handle:
         config = tomllib.load(handle)
-    assert config["library"]["cells"] == [case.cell for case in TAKEN]
+    assert config["library"]["cells"] == EVERY_TAKEN
 
 
 def test_build_writes_every_drawn_case():
-    assert [name for name, _, _ in build.size_cells()] == [case.cell for case in TAKEN]
+    assert [name for name, _, _ in build.size_cells()] == EVERY_TAKEN
 
 
 # the loader's verdict on each case

@@ -6,7 +6,7 @@ import sys
 
 import klayout.db as db
 
-from . import gallery, schmitt, variant
+from . import gallery, photodiode, schmitt, variant
 
 HEADER = "* {cell}: schematic netlist written by python -m pallet_pixel.build from the generator parameters\n"
 
@@ -20,21 +20,28 @@ def new_layout() -> db.Layout:
 def gallery_cells():
     for device in gallery.GALLERY_MOS:
         yield device.name, (lambda layout, d=device: gallery.mos_cell(layout, d)), gallery.mos_netlist(device)
+    for sizes, ring in gallery.GALLERY_PHOTODIODES:
+        name = photodiode.cell_name(sizes, ring)
+        yield (name, (lambda layout, s=sizes, r=ring, n=name: photodiode.cell(layout, s, r, n)),
+               photodiode.spice(sizes, name))
 
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 VARIANT = ROOT / "variants" / "base.yaml"
 SIZE_CASES = ROOT / "tests" / "cases" / "variants" / "sizes.yaml"
+PHOTODIODE_SIZE_CASES = ROOT / "tests" / "cases" / "variants" / "photodiode_sizes.yaml"
 # every list of size cases, one per generator
-SIZE_CASE_FILES = (SIZE_CASES,)
+SIZE_CASE_FILES = (SIZE_CASES, PHOTODIODE_SIZE_CASES)
 
 # the generator of each size case: draw(layout, variant, name) and netlist(variant, name)
-CASE_GENERATORS = {"schmitt": (schmitt.draw, schmitt.netlist)}
+CASE_GENERATORS = {"schmitt": (schmitt.draw, schmitt.netlist),
+                   "photodiode": (photodiode.draw, photodiode.netlist)}
 
 
 def pixel_cells(path=VARIANT):
     base = variant.load(path)
     yield schmitt.CELL, (lambda layout: schmitt.draw(layout, base)), schmitt.netlist(base)
+    yield photodiode.CELL, (lambda layout: photodiode.draw(layout, base)), photodiode.netlist(base)
 
 
 def size_cells(paths=SIZE_CASE_FILES, base_path=VARIANT):

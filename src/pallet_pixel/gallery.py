@@ -4,7 +4,9 @@ import klayout.db as db
 
 from . import mos as mos_module
 from .geometry import Drawing
+from .guard_ring import GuardRing
 from .mos import Mos
+from .variant import Photodiode
 
 GALLERY_MOS = (
     Mos("nfet_01v8", 0.42, 0.15, sd_contacts=4),
@@ -25,6 +27,14 @@ GALLERY_MOS = (
     Mos("nfet_01v8", 1.0, 13.0),
     Mos("pfet_01v8", 0.42, 5.0),
     Mos("pfet_01v8", 1.0, 0.45),
+)
+
+# photodiodes beside the base variant's: the densest fingers in the tightest
+# ring, a 16 um window, and one wide finger in the widest ring
+GALLERY_PHOTODIODES = (
+    (Photodiode(fingers=8, finger_width=0.25, finger_length=4.0, pitch=0.52), GuardRing(0.41, 0.27)),
+    (Photodiode(fingers=12, finger_width=0.5, finger_length=16.0, pitch=1.4), GuardRing(0.41, 0.5)),
+    (Photodiode(fingers=1, finger_width=1.0, finger_length=2.0, pitch=1.27), GuardRing(5.0, 10.0)),
 )
 
 PORTS = ("D", "G", "S", "B")

@@ -43,6 +43,29 @@ class Schmitt:
     m6: Device
 
 
+# A finger's head holds a contact with its diffusion enclosure on both sides.
+FINGER_MIN = CONTACT + 2 * rule("licon.5a")
+
+
+@dataclass(frozen=True)
+class Photodiode:
+    fingers: int
+    finger_width: float
+    finger_length: float
+    pitch: float
+
+    # The upper limits are ours, not the kit's. LU.2 sets none, because Magic
+    # leaves n+ under the diode marker out of it, and the n+ heads lie within
+    # 13 um of the ring's top row of contacts at every ring size.
+    RANGES = {"fingers": (1, 32),
+              "finger_width": (FINGER_MIN / 1000, 1.0),
+              "finger_length": (0.5, 20.0),
+              "pitch": ((FINGER_MIN + rule("difftap.3")) / 1000, 5.0)}
+    REASONS = {"finger_width": ("a contact in the head, licon.1 and licon.5a", None),
+               "pitch": ("the narrowest finger and difftap.3", None)}
+    ON_GRID = ("finger_width", "finger_length", "pitch")
+
+
 @dataclass(frozen=True)
 class GuardRing:
     width: float
@@ -60,6 +83,7 @@ class Variant:
     kit: str
     vdd: float
     schmitt: Schmitt
+    photodiode: Photodiode
     guard_ring: GuardRing
 
     RANGES = {"vdd": (1.6, 2.0)}
@@ -95,7 +119,7 @@ def _build(kind, data, path: str):
     return kind(**values)
 
 
-def _scalar(kind, value, key: str, bounds, reason: str | None = None):
+def _scalar(kind, value, key: str, bounds, reason: str | tuple | None = None):
     if kind is float:
         if isinstance(value, bool) or not isinstance(value, (int, float)):
             raise VariantError(f"{key}: expected a number, got {value!r}")
@@ -107,6 +131,8 @@ def _scalar(kind, value, key: str, bounds, reason: str | None = None):
         if not isinstance(value, str):
             raise VariantError(f"{key}: expected text, got {value!r}")
     if bounds is not None and not bounds[0] <= value <= bounds[1]:
+        if isinstance(reason, tuple):
+            reason = reason[0] if value < bounds[0] else reason[1]
         because = f" ({reason})" if reason else ""
         raise VariantError(f"{key}: {value} is outside {bounds[0]} to {bounds[1]}{because}")
     return value
@@ -124,6 +150,10 @@ def parse(data) -> Variant:
         device = getattr(variant.schmitt, name)
         if device.w < FEEDBACK_MIN_W:
             raise VariantError(f"schmitt.{name}.w: {device.w} is below {FEEDBACK_MIN_W} um for a feedback device")
+    photodiode = variant.photodiode
+    if nm(photodiode.pitch) < nm(photodiode.finger_width) + rule("difftap.3"):
+        raise VariantError(f"photodiode.pitch: {photodiode.pitch} is below finger_width {photodiode.finger_width} "
+                           f"+ {rule('difftap.3') / 1000} um (difftap.3)")
     return variant
 
 
@@ -150,7 +180,7 @@ def load(path) -> Variant:
 CASE_SOURCES = ("draw", "low", "high", "past", "combined")
 
 # sections drawn as a cell of their own; every other key is drawn by the Schmitt trigger
-DRAWN_SECTIONS = ()
+DRAWN_SECTIONS = ("photodiode",)
 
 
 @dataclass(frozen=True)

@@ -11,6 +11,12 @@ schmitt:
   m5: {w: 0.42, l: 5.0, nf: 1}
   m6: {w: 1.0, l: 0.45, nf: 1}
 
+photodiode:
+  fingers: 4
+  finger_width: 0.25
+  finger_length: 4.0
+  pitch: 1.3
+
 guard_ring:
   width: 0.41
   spacing: 0.5

@@ -1,0 +1,23 @@
+# photodiode without its pitch
+name: photodiode_missing_pitch
+kit: sky130
+vdd: 1.8
+
+# Schmitt trigger, W and L in um
+schmitt:
+  m1: {w: 1.0, l: 0.8, nf: 1}
+  m2: {w: 1.0, l: 0.8, nf: 1}
+  m3: {w: 1.0, l: 13.0, nf: 1}
+  m4: {w: 0.42, l: 5.0, nf: 1}
+  m5: {w: 0.42, l: 5.0, nf: 1}
+  m6: {w: 1.0, l: 0.45, nf: 1}
+
+photodiode:
+  fingers: 4
+  finger_width: 0.25
+  finger_length: 4.0
+
+# p+ tap ring around each sensitive cell, um
+guard_ring:
+  width: 0.41
+  spacing: 0.5

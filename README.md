@@ -17,10 +17,11 @@ LVS compares the drawing against what the generator meant.
 | part | module | state |
 |---|---|---|
 | multi-finger MOS (nfet_01v8, nfet_01v8_lvt, pfet_01v8) | `pallet_pixel.mos` | drawn, gallery of 17 sizes signed off for DRC, LVS and extraction |
-| p+ tap guard ring | `pallet_pixel.guard_ring` | drawn, used around the Schmitt trigger |
+| p+ tap guard ring | `pallet_pixel.guard_ring` | drawn, used around the Schmitt trigger and the photodiode |
 | six-transistor Schmitt trigger | `pallet_pixel.schmitt` | drawn from `variants/base.yaml`, hysteresis bench at 10 corner-temperatures, and 53 size cases signed off for DRC and LVS |
+| interdigitated n+ finger photodiode (pw2nd segments) in its own p+ ring | `pallet_pixel.photodiode` | drawn from `variants/base.yaml`, three gallery sizes and 10 size cases signed off for DRC and LVS |
 | pixel variant file | `pallet_pixel.variant` | YAML read into frozen dataclasses, ranges held with their reasons |
-| photodiode, MiM array, mirrors, router, whole pixel | | not yet, listed in `signoff/pending` |
+| MiM array, mirrors, router, whole pixel | | not yet, listed in `signoff/pending` |
 
 The figures of the last runs are in `doc/results.md` and the design review
 table in `doc/design_review.rst`.
@@ -39,14 +40,15 @@ make test     # pytest, signoff run on every configuration, the hand check, the 
 Layouts land in `build/gds/CELL.gds` and schematic netlists in
 `build/spice/CELL.spice`. Nothing under `build/` is committed.
 
-The size cases in `tests/cases/variants/sizes.yaml` change one or two keys of
-the base variant each: the sizes where a random draw once found DRC errors,
-both ends of every range, and values beyond a range, which the loader must
-refuse with its reason. `make` draws each case that the loader takes as a cell
-of its own name (`schmitt_m2_l_5`, for example), and `signoff/pfm_pixel.toml`
-signs it off for DRC and LVS beside the Schmitt trigger itself. `.ci/run` does
-the whole job from a clean clone, installing what it needs, and prints the
-time of each step.
+The size cases in `tests/cases/variants/sizes.yaml` (Schmitt trigger) and
+`photodiode_sizes.yaml` change one or two keys of the base variant each: the
+sizes where a random draw once found DRC errors, both ends of every range, and
+values beyond a range, which the loader must refuse with its reason. `make`
+draws each case that the loader takes as a cell of its own name
+(`schmitt_m2_l_5` or `photodiode_pitch_5`, for example), and
+`signoff/pfm_pixel.toml` signs it off for DRC and LVS beside the Schmitt
+trigger and the photodiode themselves. `.ci/run` does the whole job from a
+clean clone, installing what it needs, and prints the time of each step.
 
 ## Sign-off
 
