@@ -170,7 +170,7 @@ def test_netlist_keeps_odd_sizes():
     assert "area=19.895025 perim=41.98" in photodiode.spice(Photodiode(1, 0.995, 19.995, 1.265), "odd")
 
 
-# sign-off lists
+# sign-off lists and the ring check
 
 def test_gallery_photodiodes_signed_off(root):
     with open(root / "signoff" / "primitives.toml", "rb") as handle:
@@ -187,6 +187,15 @@ def test_base_photodiode_signed_off(root):
     listed = [cell for cell in config["cell"] if cell["name"] == photodiode.CELL]
     assert len(listed) == 1
     assert (listed[0]["ports"], listed[0]["parasitics"]) == ("VPD VSS", "c")
+
+
+def test_every_photodiode_is_ring_and_window_checked():
+    built = [name for name, _, _ in build.cells() if name.startswith(photodiode.CELL)]
+    listed = {name: (ringed, windowed) for name, ringed, windowed in build.ringed_cells()}
+    assert len(built) == 1 + len(gallery.GALLERY_PHOTODIODES) + len(
+        [case for case in variant.load_cases(build.PHOTODIODE_SIZE_CASES) if case.refused is None])
+    assert all(listed.get(name) == ([name], [name]) for name in built)
+
 
 
 # loader
@@ -249,3 +258,4 @@ def test_pitch_at_least_width_and_spacing_loads(width, pitch):
 def test_bad_photodiode_names_key(cases, case, key):
     with pytest.raises(VariantError, match=rf"^{re.escape(key)}: "):
         variant.load(cases / "variants" / case)
+

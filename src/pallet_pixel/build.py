@@ -63,8 +63,8 @@ def cells():
 
 
 # cells that sit in a p+ guard ring, and those with a light window, by name prefix
-RINGED = ("schmitt",)
-WINDOWED = ()
+RINGED = ("schmitt", "photodiode")
+WINDOWED = ("photodiode",)
 
 
 def ringed_cells():
