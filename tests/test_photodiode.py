@@ -197,7 +197,6 @@ def test_every_photodiode_is_ring_and_window_checked():
     assert all(listed.get(name) == ([name], [name]) for name in built)
 
 
-
 # loader
 
 def test_base_loads(base_variant):
