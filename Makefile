@@ -12,7 +12,7 @@ BUILD := build
 CONFIGS := primitives pfm_pixel
 LOGS := $(BUILD)/logs
 
-.PHONY: all views gds netlist benches signoff test pytest check-rings hand review results clean \
+.PHONY: all views gds netlist benches signoff test pytest check-rings check-diodes hand review results clean \
         $(addprefix signoff-,$(CONFIGS))
 
 all: views signoff
@@ -41,7 +41,7 @@ $(addprefix signoff-,$(CONFIGS)): signoff-%: views
 	  verdict=$$(tail -n 1 $(LOGS)/signoff-$*.log); \
 	  case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) exit $$status ;; *) echo "signoff $*: $$verdict"; exit 1 ;; esac
 
-test: pytest check-rings signoff hand review results
+test: pytest check-rings signoff check-diodes hand review results
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -52,6 +52,13 @@ check-rings: gds
 	@mkdir -p $(LOGS)
 	$(PYTHON) -m pallet_pixel.ring_check --built $(BUILD) > $(LOGS)/check-rings.log; \
 	  status=$$?; grep -v '^pass ' $(LOGS)/check-rings.log | grep -v ': pass ' ; exit $$status
+
+# each photodiode's diode segments in signoff's extracted netlist against the
+# schematic, in area and perimeter; signoff's LVS compares only the summed area
+check-diodes: signoff
+	@mkdir -p $(LOGS)
+	$(PYTHON) -m pallet_pixel.diode_check --built $(BUILD) > $(LOGS)/check-diodes.log; \
+	  status=$$?; grep -v '^pass ' $(LOGS)/check-diodes.log; exit $$status
 
 # the hand calculation of the Schmitt trigger thresholds against the extracted bench at tt, 27 C
 hand: signoff-pfm_pixel
