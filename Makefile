@@ -79,7 +79,7 @@ review:
 	done
 
 # doc/results.md is generated from the signoff reports and the CI step times
-results: signoff hand
+results: signoff check-rings check-diodes hand
 	$(PYTHON) -m pallet_pixel.results --build $(BUILD) --out doc/results.md
 
 clean:

@@ -18,6 +18,8 @@ def drive_log(errors: dict[str, float]) -> str:
 
 TAKEN = [case.cell for path in build_module.SIZE_CASE_FILES
          for case in variant.load_cases(path) if case.refused is None]
+DIODE_LOG = ("pass photodiode: every diode segment matches in area and perimeter\n"
+             "diode check: 1 passed, 0 failed\n")
 FAULTS = {"primitives": [], "pfm_pixel": [{"name": "guard_ring_gap", "status": "pass",
                                            "text": "the command exited with 2 and printed 'ring is open'"}]}
 RING_LOG = ("schmitt.gds: pass ring: schmitt at (0.000, 0.000): closed ring centred at (9.0, 7.0) holds "
@@ -57,6 +59,7 @@ def make_build(tmp_path, drive=None, hysteresis=None, checks=None):
     (hand / "hand.txt").write_text("hand check PASS\n")
     (tmp_path / "logs").mkdir()
     (tmp_path / "logs" / "check-rings.log").write_text(RING_LOG)
+    (tmp_path / "logs" / "check-diodes.log").write_text(DIODE_LOG)
     return tmp_path
 
 
@@ -285,3 +288,27 @@ def test_run_without_faults_check_fails(tmp_path):
     del checks["faults"]
     with pytest.raises(ResultsError, match="pfm_pixel: the run has no faults check"):
         results.render(make_build(tmp_path, checks=checks))
+
+
+def test_diode_segments_counted(tmp_path):
+    text = results.render(make_build(tmp_path))
+    assert "In this build 1 photodiode cells matched segment by segment and 0 did not." in text
+
+
+def test_failed_diode_cell_listed(tmp_path):
+    build = make_build(tmp_path)
+    (build / "logs" / "check-diodes.log").write_text(
+        "FAIL photodiode: sky130_fd_pr__diode_pw2nd_05v5 VSS VPD: 4 in the schematic, 3 extracted\n"
+        "FAIL photodiode: sky130_fd_pr__diode_pw2nd_05v5 VSS VPD segment 0: perim 5 extracted against 8.5\n"
+        "diode check: 0 passed, 1 failed\n")
+    text = results.render(build)
+    assert "In this build 0 photodiode cells matched segment by segment and 1 did not." in text
+    assert "- FAIL photodiode: sky130_fd_pr__diode_pw2nd_05v5 VSS VPD: 4 in the schematic, 3 extracted" in text
+
+
+@pytest.mark.parametrize("log", ["", "pass photodiode: ok\n", "pass a: ok\ndiode check: 2 passed, 0 failed\n"])
+def test_diode_log_without_matching_summary_fails(tmp_path, log):
+    build = make_build(tmp_path)
+    (build / "logs" / "check-diodes.log").write_text(log)
+    with pytest.raises(ResultsError, match="check-diodes.log"):
+        results.render(build)

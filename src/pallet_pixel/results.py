@@ -284,6 +284,32 @@ def ring_section(build_dir: pathlib.Path) -> list[str]:
     return out + ([""] if failed else [])
 
 
+def diode_section(build_dir: pathlib.Path) -> list[str]:
+    """The diode segment check of every photodiode, from its log."""
+    path = build_dir / "logs" / "check-diodes.log"
+    if not path.is_file():
+        raise ResultsError(f"{path}: missing; run make check-diodes first")
+    lines = path.read_text().splitlines()
+    summary = [line for line in lines if line.startswith("diode check: ")]
+    match = re.fullmatch(r"diode check: (\d+) passed, (\d+) failed", summary[-1]) if summary else None
+    if match is None:
+        raise ResultsError(f"{path}: no summary line")
+    passed, failed = int(match.group(1)), int(match.group(2))
+    cells = {line.split()[1].rstrip(":") for line in lines if line.startswith(("pass ", "FAIL "))}
+    if len(cells) != passed + failed:
+        raise ResultsError(f"{path}: {len(cells)} cells against a summary of {passed + failed}")
+    out = ["## Photodiode segments", "",
+           "signoff's LVS merges parallel diodes and compares their summed area only. "
+           "`make check-diodes` (python -m pallet_pixel.diode_check) stands in for the rest: each "
+           "diode of a photodiode's schematic must have one diode in signoff's extracted netlist with "
+           "the same nodes, and area and perimeter within 1%. Magic takes both over the n+ under the "
+           "diode marker, so the edge where a finger runs on into its contact head counts as "
+           "perimeter, although the junction goes on under the head.", "",
+           f"In this build {passed} photodiode cells matched segment by segment and {failed} did not.", ""]
+    out += [f"- {line}" for line in lines if line.startswith("FAIL ")]
+    return out + ([""] if failed else [])
+
+
 def faults_section(build_dir: pathlib.Path) -> list[str]:
     """signoff's faults check of each configuration."""
     lines = ["## Planted faults", "",
@@ -345,6 +371,7 @@ def render(build: pathlib.Path) -> str:
     lines += hysteresis_section(build)
     lines += size_section(build)
     lines += ring_section(build)
+    lines += diode_section(build)
     lines += faults_section(build)
     lines += hand_section(build)
     lines += ci_section(build)
