@@ -1,7 +1,7 @@
 # pallet-pixel: layouts, netlists, benches and sign-off.
 #   make        builds every layout, netlist and generated bench, then runs signoff on each configuration
-#   make test   runs pytest, the guard-ring check, then signoff on each configuration, the hand check, the review decks
-#               and doc/results.md
+#   make test   runs pytest, the guard-ring check, then signoff on each configuration, the hand check,
+#               the MiM check, the review decks and doc/results.md
 # Each signoff run leaves build/signoff/NAME/ (report.json, bench logs) and its output in build/logs/.
 
 PYTHON ?= python3
@@ -12,7 +12,7 @@ BUILD := build
 CONFIGS := primitives pfm_pixel
 LOGS := $(BUILD)/logs
 
-.PHONY: all views gds netlist benches signoff test pytest check-rings hand review results clean \
+.PHONY: all views gds netlist benches signoff test pytest check-rings hand mim-check review results clean \
         $(addprefix signoff-,$(CONFIGS))
 
 all: views signoff
@@ -41,7 +41,7 @@ $(addprefix signoff-,$(CONFIGS)): signoff-%: views
 	  verdict=$$(tail -n 1 $(LOGS)/signoff-$*.log); \
 	  case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) exit $$status ;; *) echo "signoff $*: $$verdict"; exit 1 ;; esac
 
-test: pytest check-rings signoff hand review results
+test: pytest check-rings signoff hand mim-check review results
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -59,6 +59,13 @@ hand: signoff-pfm_pixel
 	$(PYTHON) -m pallet_pixel.hand --variant variants/base.yaml \
 	  --values $(BUILD)/signoff/pfm_pixel/spec/values.csv > $(BUILD)/hand/hand.txt; \
 	  status=$$?; cat $(BUILD)/hand/hand.txt; exit $$status
+
+# the extracted capacitance of the gallery's MiM arrays against the hand value at tt, 27 C
+mim-check: signoff-primitives
+	@mkdir -p $(BUILD)/hand
+	$(PYTHON) -m pallet_pixel.mim_check \
+	  --values $(BUILD)/signoff/primitives/spec/values.csv > $(BUILD)/hand/mim.txt; \
+	  status=$$?; cat $(BUILD)/hand/mim.txt; exit $$status
 
 # schematic runs of the plan review cases in doc/design_review.rst
 review:

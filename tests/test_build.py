@@ -8,8 +8,9 @@ import pytest
 from pallet_pixel import build, gallery, schmitt, variant
 from pallet_pixel.variant import VariantError
 
-CELLS = ([device.name for device in gallery.GALLERY_MOS] + [schmitt.CELL]
-         + [case.cell for case in variant.load_cases(build.SIZE_CASES) if case.refused is None])
+CELLS = ([device.name for device in gallery.GALLERY_MOS] + [gallery.mim_name(array) for array in gallery.GALLERY_MIM]
+         + [schmitt.CELL]
+         + [case.cell for path in build.SIZE_CASE_FILES for case in variant.load_cases(path) if case.refused is None])
 
 
 def test_names_lists_every_cell(root):
@@ -75,6 +76,7 @@ def test_write_netlists(tmp_path):
 def test_write_bench(tmp_path):
     assert build.main(["benches", "--out", str(tmp_path)]) == 0
     assert (tmp_path / "benches" / "mos_drive.sp").read_text() == gallery.mos_drive_deck()
+    assert (tmp_path / "benches" / "mim_cap.sp").read_text() == gallery.mim_cap_deck()
 
 
 def test_missing_variant_refused(tmp_path):

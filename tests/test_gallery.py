@@ -2,10 +2,12 @@ import tomllib
 
 import pytest
 
-from pallet_pixel import gallery, layers
+from pallet_pixel import gallery, layers, mim_check
 from pallet_pixel.mos import Mos
 
-NAMES = [device.name for device in gallery.GALLERY_MOS]
+MOS_NAMES = [device.name for device in gallery.GALLERY_MOS]
+MIM_NAMES = [gallery.mim_name(array) for array in gallery.GALLERY_MIM]
+NAMES = MOS_NAMES + MIM_NAMES
 
 
 def signed_off_cells(path) -> list[str]:
@@ -68,7 +70,7 @@ def test_mos_drive_prints_figures():
         assert f"print {figure}" in deck
 
     # one drawn cell per gallery size
-    for name in NAMES:
+    for name in MOS_NAMES:
         assert sum(line.startswith("x") and line.endswith(f" {name}") for line in deck) == 1
 
 
@@ -91,3 +93,47 @@ def test_cell_labels_only_its_pins(layout, device, expected):
     assert label_texts(gallery.mos_cell(layout, device)) == expected
     first = gallery.mos_netlist(device).splitlines()[0].split()
     assert set(first[2:]) == expected
+
+
+# MiM arrays
+
+def test_mim_names_unique_and_apart_from_size_cases():
+    assert len(set(MIM_NAMES)) == len(MIM_NAMES)
+    assert all(name.startswith("mim_w") for name in MIM_NAMES)
+
+
+def test_base_array_in_gallery(base_variant):
+    assert base_variant.mim in gallery.GALLERY_MIM
+
+
+def test_gallery_holds_stacked_and_unstacked():
+    assert {array.stacked for array in gallery.GALLERY_MIM} == {True, False}
+
+
+def test_mim_cap_deck_prints_each_array():
+    deck = gallery.mim_cap_deck().splitlines()
+    assert deck[0].startswith("mim_cap: ")
+    assert "set num_threads=1" in deck
+    for array in gallery.GALLERY_MIM:
+        name = gallery.mim_name(array)
+        assert sum(line.startswith("x") and line.endswith(f" 0 {name}") for line in deck) == 1
+        assert f"print {gallery.mim_figure(array)}" in deck
+
+
+def test_mim_rows_read_the_figures_of_their_arrays(root):
+    with open(root / "signoff" / "primitives.toml", "rb") as handle:
+        rows = {row["name"]: row for row in tomllib.load(handle)["spec"]}
+    assert set(mim_check.ROWS) <= set(rows)
+    for name, array in mim_check.ROWS.items():
+        assert rows[name]["figure"] == f"mim_cap.{gallery.mim_figure(array)}"
+        assert rows[name]["unit"] == "pF"
+    assert sorted(map(gallery.mim_name, mim_check.ROWS.values())) == sorted(MIM_NAMES)
+
+
+def test_pixel_array_row_holds_the_budget(root, base_variant):
+    with open(root / "signoff" / "primitives.toml", "rb") as handle:
+        rows = {row["name"]: row for row in tomllib.load(handle)["spec"]}
+    row = rows["mim_c_pixel_array"]
+    assert row["figure"] == f"mim_cap.{gallery.mim_figure(base_variant.mim)}"
+    assert (row["min"], row["max"]) == (5, 7)
+    assert not row.get("stretch", False)

@@ -20,6 +20,7 @@ def test_base_loads(base_variant):
     assert base_variant.schmitt.m4 == variant.Device(0.42, 5.0, 1)
     assert base_variant.schmitt.m6 == variant.Device(1.0, 0.45, 1)
     assert base_variant.guard_ring == variant.GuardRing(0.41, 0.5)
+    assert base_variant.mim == variant.Mim(4.2, 4.2, rows=7, columns=10, stacked=True)
 
 
 def test_base_is_frozen(base_variant):
@@ -90,10 +91,8 @@ def _key_value(loaded, key):
 
 
 def test_limits_cover_every_range():
-    ranges = {}
-    for kind in (variant.Variant, variant.Device, variant.GuardRing):
-        ranges.update(kind.RANGES)
-    expected = {(name, bound) for name, bounds in ranges.items() for bound in bounds}
+    kinds = (variant.Variant, variant.Device, variant.GuardRing, variant.Mim)
+    expected = {(name, bound) for kind in kinds for name, bounds in kind.RANGES.items() for bound in bounds}
     covered = {(case["key"].split(".")[-1], case["inside"]) for case in LIMITS}
     assert covered == expected
 

@@ -6,7 +6,7 @@ import sys
 
 import klayout.db as db
 
-from . import gallery, schmitt, variant
+from . import gallery, mim, schmitt, variant
 
 HEADER = "* {cell}: schematic netlist written by python -m pallet_pixel.build from the generator parameters\n"
 
@@ -20,16 +20,20 @@ def new_layout() -> db.Layout:
 def gallery_cells():
     for device in gallery.GALLERY_MOS:
         yield device.name, (lambda layout, d=device: gallery.mos_cell(layout, d)), gallery.mos_netlist(device)
+    for array in gallery.GALLERY_MIM:
+        yield (gallery.mim_name(array), (lambda layout, a=array: gallery.mim_cell(layout, a)),
+               gallery.mim_netlist(array))
 
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 VARIANT = ROOT / "variants" / "base.yaml"
 SIZE_CASES = ROOT / "tests" / "cases" / "variants" / "sizes.yaml"
+MIM_SIZE_CASES = ROOT / "tests" / "cases" / "variants" / "mim_sizes.yaml"
 # every list of size cases, one per generator
-SIZE_CASE_FILES = (SIZE_CASES,)
+SIZE_CASE_FILES = (SIZE_CASES, MIM_SIZE_CASES)
 
 # the generator of each size case: draw(layout, variant, name) and netlist(variant, name)
-CASE_GENERATORS = {"schmitt": (schmitt.draw, schmitt.netlist)}
+CASE_GENERATORS = {"schmitt": (schmitt.draw, schmitt.netlist), "mim": (mim.draw, mim.netlist)}
 
 
 def pixel_cells(path=VARIANT):
@@ -94,11 +98,17 @@ def write_netlists(out: pathlib.Path) -> list[pathlib.Path]:
     return written
 
 
+BENCHES = {"mos_drive.sp": gallery.mos_drive_deck, "mim_cap.sp": gallery.mim_cap_deck}
+
+
 def write_benches(out: pathlib.Path) -> list[pathlib.Path]:
     out.mkdir(parents=True, exist_ok=True)
-    path = out / "mos_drive.sp"
-    path.write_text(gallery.mos_drive_deck())
-    return [path]
+    written = []
+    for name, deck in BENCHES.items():
+        path = out / name
+        path.write_text(deck())
+        written.append(path)
+    return written
 
 
 def main(argv: list[str] | None = None) -> int:

@@ -2,9 +2,11 @@
 
 import klayout.db as db
 
+from . import mim
 from . import mos as mos_module
 from .geometry import Drawing
 from .mos import Mos
+from .variant import Mim
 
 GALLERY_MOS = (
     Mos("nfet_01v8", 0.42, 0.15, sd_contacts=4),
@@ -26,6 +28,16 @@ GALLERY_MOS = (
     Mos("pfet_01v8", 0.42, 5.0),
     Mos("pfet_01v8", 1.0, 0.45),
 )
+
+GALLERY_MIM = (
+    Mim(5.0, 4.0, rows=2, columns=2, stacked=False),
+    Mim(6.0, 4.5, rows=1, columns=3, stacked=True),
+    # the array of variants/base.yaml
+    Mim(4.2, 4.2, rows=7, columns=10, stacked=True),
+)
+
+# the MiM arrays' bench: one AC point, C = Im(I) / (2 pi f)
+MIM_FREQUENCY = 100e3
 
 PORTS = ("D", "G", "S", "B")
 
@@ -95,5 +107,39 @@ def mos_drive_deck() -> str:
         for term in terms:
             lines.append(f"let {figure} = max({figure}, 100 * {term})")
         lines.append(f"print {figure}")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def mim_name(array: Mim) -> str:
+    name = f"mim_w{array.w:g}_l{array.l:g}_r{array.rows}_c{array.columns}".replace(".", "p")
+    return name + ("_stacked" if array.stacked else "")
+
+
+def mim_cell(layout: db.Layout, array: Mim) -> db.Cell:
+    return mim.array(layout, array, mim_name(array))
+
+
+def mim_netlist(array: Mim) -> str:
+    return mim.netlist_of(array, mim_name(array))
+
+
+def mim_figure(array: Mim) -> str:
+    return f"c_{mim_name(array)}_pf"
+
+
+def mim_cap_deck() -> str:
+    """The mim_cap bench: each gallery array between a source on VPD and ground, AC at one frequency."""
+    lines = [
+        "mim_cap: capacitance from VPD to VSS of each gallery MiM array, from the AC current at one frequency",
+    ]
+    for index, array in enumerate(GALLERY_MIM):
+        lines.append(f"v{index} vpd{index} 0 dc {{vdd / 2}} ac 1")
+        lines.append(f"x{index} vpd{index} 0 {mim_name(array)}")
+    lines += [".control", "set num_threads=1", f"ac lin 1 {MIM_FREQUENCY:g} {MIM_FREQUENCY:g}"]
+    for index, array in enumerate(GALLERY_MIM):
+        # the source's current flows into its positive node, so a capacitor draws -j w C
+        lines.append(f"let {mim_figure(array)} = -1e12 * imag(i(v{index})) / (2 * pi * real(frequency))")
+        lines.append(f"print {mim_figure(array)}")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"

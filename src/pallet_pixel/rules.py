@@ -71,6 +71,30 @@ RULES = {
     "m2.4": 55,
     "m2.5": 85,
     "m2.6": 67600,       # met2 area, nm2
+    # via3, met3 and met4
+    "via3.1": 200,       # via3 size
+    "via3.2": 200,       # via3 spacing
+    "via3.4": 60,        # met3 enclosure of via3
+    "via3.5": 90,        # met3 enclosure of via3, two adjacent sides
+    "m4.3": 65,          # met4 enclosure of via3
+    # via4 and met5
+    "via4.1": 800,       # via4 size
+    "via4.2": 800,       # via4 spacing
+    "via4.4": 190,       # met4 enclosure of via4
+    "m5.3": 310,         # met5 enclosure of via4
+    # MiM capacitors: capm on met3 (cap_mim_m3_1), cap2m on met4 (cap_mim_m3_2)
+    "capm.1": 1000,      # capm width
+    "capm.2a": 840,      # capm spacing
+    "capm.3": 140,       # met3 enclosure of capm
+    "capm.4": 140,       # capm enclosure of via3
+    "capm.5": 140,       # capm spacing to via3
+    "cap2m.1": 1000,     # cap2m width
+    "cap2m.2a": 840,     # cap2m spacing
+    "cap2m.2b": 1200,    # spacing of met4 plates under cap2m
+    "cap2m.3": 140,      # met4 enclosure of cap2m
+    "cap2m.4": 200,      # cap2m enclosure of via4
+    "cap2m.5": 200,      # cap2m spacing to via4
+    "cap2m.8": 140,      # cap2m spacing to via3; Magic's 0.08 um is taken from via3 grown by via3.4
 }
 
 

@@ -55,12 +55,37 @@ class GuardRing:
 
 
 @dataclass(frozen=True)
+class Mim:
+    """The integration capacitor: rows x columns of active units inside a ring of dummies."""
+
+    w: float
+    l: float
+    rows: int
+    columns: int
+    stacked: bool
+
+    RANGES = {"w": (4.0, 21.48), "l": (4.0, 15.585), "rows": (1, 8), "columns": (1, 12)}
+    REASONS = {
+        "w": "from 4 um, the smallest unit of the extraction budget, to the widest unit that fits "
+             "the 70 um core width with its ring",
+        "l": "from 4 um, the smallest unit of the extraction budget, to the longest unit that fits "
+             "the 50 um core height with its ring",
+        "rows": "4 um units fill the 70 x 50 um core with at most 12 columns and 8 rows, with the ring "
+                "140 units or 280 devices to extract, the budget",
+        "columns": "4 um units fill the 70 x 50 um core with at most 12 columns and 8 rows, with the ring "
+                   "140 units or 280 devices to extract, the budget",
+    }
+    ON_GRID = ("w", "l")
+
+
+@dataclass(frozen=True)
 class Variant:
     name: str
     kit: str
     vdd: float
     schmitt: Schmitt
     guard_ring: GuardRing
+    mim: Mim
 
     RANGES = {"vdd": (1.6, 2.0)}
 
@@ -106,6 +131,9 @@ def _scalar(kind, value, key: str, bounds, reason: str | None = None):
     elif kind is str:
         if not isinstance(value, str):
             raise VariantError(f"{key}: expected text, got {value!r}")
+    elif kind is bool:
+        if not isinstance(value, bool):
+            raise VariantError(f"{key}: expected true or false, got {value!r}")
     if bounds is not None and not bounds[0] <= value <= bounds[1]:
         because = f" ({reason})" if reason else ""
         raise VariantError(f"{key}: {value} is outside {bounds[0]} to {bounds[1]}{because}")
@@ -150,12 +178,12 @@ def load(path) -> Variant:
 CASE_SOURCES = ("draw", "low", "high", "past", "combined")
 
 # sections drawn as a cell of their own; every other key is drawn by the Schmitt trigger
-DRAWN_SECTIONS = ()
+DRAWN_SECTIONS = ("mim",)
 
 
 @dataclass(frozen=True)
 class Case:
-    changes: tuple[tuple[str, float | int], ...]
+    changes: tuple[tuple[str, float | int | bool], ...]
     source: str
     refused: str | None = None
 
@@ -174,7 +202,7 @@ class Case:
     @property
     def cell(self) -> str:
         prefix = self.generator + "."
-        parts = [f"{key.removeprefix(prefix).replace('.', '_')}_{value:g}" for key, value in self.changes]
+        parts = [f"{key.removeprefix(prefix).replace('.', '_')}_{_word(value)}" for key, value in self.changes]
         return f"{self.generator}_" + "_".join(parts).replace(".", "p").replace("-", "m")
 
     def data(self, base: dict) -> dict:
@@ -190,6 +218,13 @@ class Case:
             node[name] = value
         data["name"] = self.cell
         return data
+
+
+def _word(value) -> str:
+    """A case value as it appears in a cell name: true, false or the number."""
+    if isinstance(value, bool):
+        return str(value).lower()
+    return f"{value:g}"
 
 
 def load_cases(path) -> list[Case]:
@@ -213,8 +248,8 @@ def load_cases(path) -> list[Case]:
         if not isinstance(changes, dict) or not changes:
             raise VariantError(f"{where}: set must map one or more keys to values")
         for key, value in changes.items():
-            if isinstance(value, bool) or not isinstance(value, (int, float)):
-                raise VariantError(f"{where}: {key} = {value!r} is not a number")
+            if not isinstance(value, (bool, int, float)):
+                raise VariantError(f"{where}: {key} = {value!r} is not a number or true or false")
         refused = entry.get("refused")
         if refused is not None and not isinstance(refused, str):
             raise VariantError(f"{where}: refused must be the text of the loader's reason")

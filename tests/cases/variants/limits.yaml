@@ -12,3 +12,11 @@
 - {key: guard_ring.width, inside: 5.0, past: 5.005}
 - {key: guard_ring.spacing, inside: 0.27, past: 0.265}
 - {key: guard_ring.spacing, inside: 10.0, past: 10.005}
+- {key: mim.w, inside: 4.0, past: 3.995}
+- {key: mim.w, inside: 21.48, past: 21.485}
+- {key: mim.l, inside: 4.0, past: 3.995}
+- {key: mim.l, inside: 15.585, past: 15.59}
+- {key: mim.rows, inside: 1, past: 0}
+- {key: mim.rows, inside: 8, past: 9}
+- {key: mim.columns, inside: 1, past: 0}
+- {key: mim.columns, inside: 12, past: 13}

@@ -14,3 +14,10 @@ schmitt:
 guard_ring:
   width: 0.41
   spacing: 0.5
+
+mim:
+  w: 4.2
+  l: 4.2
+  rows: 7
+  columns: 10
+  stacked: true

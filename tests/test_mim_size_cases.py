@@ -1,0 +1,118 @@
+import re
+import tomllib
+
+import klayout.db as db
+import pytest
+import yaml
+
+from pallet_pixel import build, layers, mim, variant
+from pallet_pixel.variant import Mim, VariantError
+
+CASES = variant.load_cases(build.MIM_SIZE_CASES)
+TAKEN = [case for case in CASES if case.refused is None]
+REFUSED = [case for case in CASES if case.refused is not None]
+BASE = yaml.safe_load(build.VARIANT.read_text())
+RANGED = {f"mim.{key}": bounds for key, bounds in Mim.RANGES.items()}
+
+
+def single(case) -> tuple[str, float | int | bool] | None:
+    return case.changes[0] if len(case.changes) == 1 else None
+
+
+def flat(cell: db.Cell, name: str) -> db.Region:
+    return db.Region(cell.begin_shapes_rec(cell.layout().layer(*layers.DRAWING[name])))
+
+
+# the list itself
+
+def test_every_case_draws_the_mim_array():
+    assert {case.generator for case in CASES} == {"mim"}
+    assert all(case.cell.startswith("mim_") for case in CASES)
+
+
+@pytest.mark.parametrize("key", sorted(RANGED))
+def test_each_range_at_both_ends(key):
+    taken = {single(case) for case in TAKEN}
+    low, high = RANGED[key]
+    assert (key, low) in taken
+    assert (key, high) in taken
+
+
+@pytest.mark.parametrize("key", sorted(RANGED))
+def test_each_range_refused_past_both_ends(key):
+    past = [single(case) for case in REFUSED if single(case) and single(case)[0] == key]
+    low, high = RANGED[key]
+    assert any(value < low for _, value in past)
+    assert any(value > high for _, value in past)
+
+
+def test_stacked_both_ways_and_refused_otherwise():
+    taken = {single(case) for case in TAKEN}
+    assert ("mim.stacked", True) in taken and ("mim.stacked", False) in taken
+    assert any(key == "mim.stacked" and not isinstance(value, bool)
+               for key, value in (single(case) for case in REFUSED))
+
+
+def test_config_lists_every_drawn_case(root):
+    with open(root / "signoff" / "pfm_pixel.toml", "rb") as handle:
+        config = tomllib.load(handle)
+    cells = config["library"]["cells"]
+    assert cells[-len(TAKEN):] == [case.cell for case in TAKEN]
+    assert config["library"]["parasitics"] == "c"
+
+
+def test_build_writes_every_drawn_case():
+    assert [name for name, _, _ in build.size_cells((build.MIM_SIZE_CASES,))] == [case.cell for case in TAKEN]
+
+
+# the loader's verdict on each case
+
+@pytest.mark.parametrize("case", REFUSED, ids=lambda case: case.cell)
+def test_refused_case_names_key_and_reason(case):
+    key = case.changes[0][0]
+    with pytest.raises(VariantError, match=rf"^{re.escape(key)}: .*{re.escape(case.refused)}"):
+        variant.case_variant(case, BASE)
+
+
+@pytest.mark.parametrize("case", TAKEN, ids=lambda case: case.cell)
+def test_taken_case_draws_its_sizes(layout, case):
+    chosen = variant.case_variant(case, BASE).mim
+    key, value = single(case)
+    assert getattr(chosen, key.removeprefix("mim.")) == value
+
+    cell = mim.draw(layout, variant.case_variant(case, BASE), case.cell)
+    assert cell.name == case.cell
+    capm = [polygon.bbox() for polygon in flat(cell, "capm").each()]
+    assert len(capm) == (chosen.rows + 2) * (chosen.columns + 2)
+    assert {(box.width(), box.height()) for box in capm} == {(round(chosen.w * 1000), round(chosen.l * 1000))}
+    assert flat(cell, "cap2m").count() == (len(capm) if chosen.stacked else 0)
+
+
+# cases with true or false
+
+def test_bool_case_names_its_cell():
+    case = variant.Case((("mim.stacked", False),), "low")
+    assert case.cell == "mim_stacked_false"
+    assert variant.case_variant(case, BASE).mim.stacked is False
+
+
+def test_bool_on_a_number_key_refused_by_the_loader():
+    case = variant.Case((("mim.rows", True),), "past")
+    with pytest.raises(VariantError, match=r"^mim\.rows: expected a whole number, got True"):
+        variant.case_variant(case, BASE)
+
+
+def test_case_list_takes_true_and_false_but_not_text(tmp_path):
+    path = tmp_path / "cases.yaml"
+    path.write_text("- {set: {mim.stacked: false}, source: low}\n")
+    assert variant.load_cases(path)[0].changes == (("mim.stacked", False),)
+    path.write_text("- {set: {mim.stacked: 'no'}, source: low}\n")
+    with pytest.raises(VariantError, match="is not a number or true or false"):
+        variant.load_cases(path)
+
+
+def test_case_of_two_sections_refused(tmp_path):
+    path = tmp_path / "cases.yaml"
+    path.write_text("- {set: {mim.rows: 2, schmitt.m1.w: 1.0}, source: combined}\n")
+    with pytest.raises(VariantError, match="changes the keys of one drawn section only"):
+        variant.load_cases(path)

@@ -19,8 +19,9 @@ LVS compares the drawing against what the generator meant.
 | multi-finger MOS (nfet_01v8, nfet_01v8_lvt, pfet_01v8) | `pallet_pixel.mos` | drawn, gallery of 17 sizes signed off for DRC, LVS and extraction |
 | p+ tap guard ring | `pallet_pixel.guard_ring` | drawn, used around the Schmitt trigger |
 | six-transistor Schmitt trigger | `pallet_pixel.schmitt` | drawn from `variants/base.yaml`, hysteresis bench at 10 corner-temperatures, and 53 size cases signed off for DRC and LVS |
+| MiM integration capacitor (cap_mim_m3_1 units stacked with cap_mim_m3_2, in a ring of dummies) | `pallet_pixel.mim` | drawn from `variants/base.yaml`, three gallery arrays signed off with their extracted capacitance, checked against the hand value by `make mim-check`, and 10 size cases signed off for DRC and LVS |
 | pixel variant file | `pallet_pixel.variant` | YAML read into frozen dataclasses, ranges held with their reasons |
-| photodiode, MiM array, mirrors, router, whole pixel | | not yet, listed in `signoff/pending` |
+| photodiode, mirrors, router, whole pixel | | not yet, listed in `signoff/pending` |
 
 The figures of the last runs are in `doc/results.md` and the design review
 table in `doc/design_review.rst`.
@@ -33,14 +34,14 @@ KLayout and `signoff`. Then:
 ```
 python3 -m pip install -e ".[test]"
 make          # every layout, netlist and generated bench, then signoff on each configuration
-make test     # pytest, signoff run on every configuration, the hand check, the review decks, doc/results.md
+make test     # pytest, signoff run on every configuration, the hand and MiM checks, the review decks, doc/results.md
 ```
 
 Layouts land in `build/gds/CELL.gds` and schematic netlists in
 `build/spice/CELL.spice`. Nothing under `build/` is committed.
 
-The size cases in `tests/cases/variants/sizes.yaml` change one or two keys of
-the base variant each: the sizes where a random draw once found DRC errors,
+The size cases in `tests/cases/variants/sizes.yaml` (the Schmitt trigger) and
+`mim_sizes.yaml` (the MiM array) change one or two keys of the base variant each: the sizes where a random draw once found DRC errors,
 both ends of every range, and values beyond a range, which the loader must
 refuse with its reason. `make` draws each case that the loader takes as a cell
 of its own name (`schmitt_m2_l_5`, for example), and `signoff/pfm_pixel.toml`
@@ -51,7 +52,7 @@ time of each step.
 ## Sign-off
 
 `signoff` is a tool this project needs and does not contain. It reads
-`signoff/primitives.toml` (the MOS gallery) and `signoff/pfm_pixel.toml` (the
+`signoff/primitives.toml` (the MOS and MiM gallery) and `signoff/pfm_pixel.toml` (the
 pixel and its cells), runs DRC, LVS, extraction and our benches at every
 corner, and compares the figures with the locked specification in
 `signoff/*.limits.toml`. The last line of a run is its verdict:
