@@ -11,6 +11,7 @@ from pallet_pixel.variant import VariantError
 
 CELLS = ([device.name for device in gallery.GALLERY_MOS]
          + [photodiode.cell_name(sizes, ring) for sizes, ring in gallery.GALLERY_PHOTODIODES]
+         + [gallery.mim_name(array) for array in gallery.GALLERY_MIM]
          + [schmitt.CELL, photodiode.CELL]
          + [case.cell for path in build.SIZE_CASE_FILES for case in variant.load_cases(path)
             if case.refused is None])
@@ -81,6 +82,7 @@ def test_write_netlists(tmp_path):
 def test_write_bench(tmp_path):
     assert build.main(["benches", "--out", str(tmp_path)]) == 0
     assert (tmp_path / "benches" / "mos_drive.sp").read_text() == gallery.mos_drive_deck()
+    assert (tmp_path / "benches" / "mim_cap.sp").read_text() == gallery.mim_cap_deck()
 
 
 def test_missing_variant_refused(tmp_path):

@@ -20,8 +20,9 @@ LVS compares the drawing against what the generator meant.
 | p+ tap guard ring | `pallet_pixel.guard_ring` | drawn, used around the Schmitt trigger and the photodiode |
 | six-transistor Schmitt trigger | `pallet_pixel.schmitt` | drawn from `variants/base.yaml`, hysteresis bench at 10 corner-temperatures, and 53 size cases signed off for DRC and LVS |
 | interdigitated n+ finger photodiode (pw2nd segments) in its own p+ ring | `pallet_pixel.photodiode` | drawn from `variants/base.yaml`, three gallery sizes and 10 size cases signed off for DRC and LVS |
+| MiM integration capacitor (cap_mim_m3_1 units stacked with cap_mim_m3_2, in a ring of dummies) | `pallet_pixel.mim` | drawn from `variants/base.yaml`, three gallery arrays signed off with their extracted capacitance, checked against the hand value by `make mim-check`, and 10 size cases signed off for DRC and LVS |
 | pixel variant file | `pallet_pixel.variant` | YAML read into frozen dataclasses, ranges held with their reasons |
-| MiM array, mirrors, router, whole pixel | | not yet, listed in `signoff/pending` |
+| mirrors, router, whole pixel | | not yet, listed in `signoff/pending` |
 
 The figures of the last runs are in `doc/results.md` and the design review
 table in `doc/design_review.rst`.
@@ -34,18 +35,18 @@ KLayout and `signoff`. Then:
 ```
 python3 -m pip install -e ".[test]"
 make          # every layout, netlist and generated bench, then signoff on each configuration
-make test     # pytest, signoff run on every configuration, the hand check, the review decks, doc/results.md
+make test     # pytest, signoff run on every configuration, the hand and MiM checks, the review decks, doc/results.md
 ```
 
 Layouts land in `build/gds/CELL.gds` and schematic netlists in
 `build/spice/CELL.spice`. Nothing under `build/` is committed.
 
-The size cases in `tests/cases/variants/sizes.yaml` (Schmitt trigger) and
-`photodiode_sizes.yaml` change one or two keys of the base variant each: the
-sizes where a random draw once found DRC errors, both ends of every range, and
-values beyond a range, which the loader must refuse with its reason. `make`
-draws each case that the loader takes as a cell of its own name
-(`schmitt_m2_l_5` or `photodiode_pitch_5`, for example), and
+The size cases in `tests/cases/variants/sizes.yaml` (Schmitt trigger),
+`photodiode_sizes.yaml` and `mim_sizes.yaml` change one or two keys of the base
+variant each: the sizes where a random draw once found DRC errors, both ends of
+every range, and values beyond a range, which the loader must refuse with its
+reason. `make` draws each case that the loader takes as a cell of its own name
+(`schmitt_m2_l_5`, `photodiode_pitch_5` or `mim_rows_8`, for example), and
 `signoff/pfm_pixel.toml` signs it off for DRC and LVS beside the Schmitt
 trigger and the photodiode themselves. `.ci/run` does the whole job from a
 clean clone, installing what it needs, and prints the time of each step.
@@ -53,7 +54,7 @@ clean clone, installing what it needs, and prints the time of each step.
 ## Sign-off
 
 `signoff` is a tool this project needs and does not contain. It reads
-`signoff/primitives.toml` (the MOS gallery) and `signoff/pfm_pixel.toml` (the
+`signoff/primitives.toml` (the MOS and MiM gallery) and `signoff/pfm_pixel.toml` (the
 pixel and its cells), runs DRC, LVS, extraction and our benches at every
 corner, and compares the figures with the locked specification in
 `signoff/*.limits.toml`. The last line of a run is its verdict:
