@@ -348,3 +348,28 @@ def test_unknown_key_named():
 def test_gallery_arrays_within_the_ranges(array):
     data = with_mim(w=array.w, l=array.l, rows=array.rows, columns=array.columns, stacked=array.stacked)
     assert variant.parse(data).mim == array
+
+
+# the largest array in a given room
+
+def test_fit_at_the_outline_edge():
+    ten = mim.plan(Mim(4.2, 4.2, rows=7, columns=10, stacked=True)).outline
+    assert mim.fit(ten.width(), ten.height(), 4.2, 4.2, True) == Mim(4.2, 4.2, 7, 10, True)
+    assert mim.fit(ten.width() - 5, ten.height(), 4.2, 4.2, True).columns == 9
+    assert mim.fit(ten.width(), ten.height() - 5, 4.2, 4.2, True).rows == 6
+
+
+def test_fit_takes_the_most_units_in_either_shape():
+    # a tall room and a wide room of equal area give their own best shapes
+    wide = mim.fit(70000, 20000, 4.2, 4.2, True)
+    tall = mim.fit(20000, 50000, 4.2, 4.2, True)
+    assert wide.columns > wide.rows and tall.rows > tall.columns
+
+
+def test_fit_keeps_to_the_ranges():
+    huge = mim.fit(10 ** 7, 10 ** 7, 4.2, 4.2, True)
+    assert (huge.rows, huge.columns) == (Mim.RANGES["rows"][1], Mim.RANGES["columns"][1])
+
+
+def test_fit_nothing():
+    assert mim.fit(5000, 5000, 4.2, 4.2, True) is None

@@ -176,3 +176,19 @@ def draw(layout: db.Layout, variant: Variant, name: str = CELL) -> db.Cell:
 
 def netlist(variant: Variant, name: str = CELL) -> str:
     return netlist_of(variant.mim, name)
+
+
+def fit(width: int, height: int, w: float, l: float, stacked: bool) -> Mim | None:
+    """The array of most active units, within the loader's ranges, whose outline fits width x height (nm)."""
+    best = None
+    rows_low, rows_high = Mim.RANGES["rows"]
+    columns_low, columns_high = Mim.RANGES["columns"]
+    for rows in range(rows_low, rows_high + 1):
+        for columns in range(columns_low, columns_high + 1):
+            candidate = Mim(w, l, rows, columns, stacked)
+            outline = plan(candidate).outline
+            if outline.width() > width or outline.height() > height:
+                continue
+            if best is None or rows * columns > best.rows * best.columns:
+                best = candidate
+    return best
