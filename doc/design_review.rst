@@ -182,3 +182,47 @@ that will hold it by its key.
        mirror that sinks current from VPD. Its area is reserved in the
        floorplan and its mismatch is counted in the ratio error.
      - Pending in ``pallet-pixel:release2:mirror_front_end``.
+
+Points the first review found sound
+------------------------------------
+
+The first review also worked some points of the plan that needed no fix. The
+ones that the photodiode, MiM array and guard-ring work touches are listed
+here with the run that now holds them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 54
+
+   * - id
+     - point
+     - covered by
+   * - PS1
+     - A stacked m3_1 + m3_2 array holds 6.5 to 7.2 pF in 70 x 50 um, while
+       m3_1 alone holds about 3.6 pF.
+     - Partly held. With the generator's ring spacing (1.82 um beside and
+       1.48 um above and below the active units, for cap2m.2b and Magic's
+       cap2m.11) and its tie strip, the core holds 7 x 10 stacked units of
+       4.2 um beside the base photodiode, 5.39 pF by hand, inside the
+       5 to 7 pF budget but under the review's 6.5 pF. The figure comes from
+       ``make results`` (section "MiM capacity of the pixel core" of
+       ``doc/results.md``). The extracted base array is held to 5 to 7 pF
+       by the row ``mim_c_pixel_array`` of ``signoff/primitives.toml``, and
+       ``make mim-check`` compares each gallery array's extracted C with the
+       hand value within 10%. The pixel's own C_total waits for
+       ``pallet-pixel:cell:pfm_pixel``.
+   * - PS2
+     - The via-removal fault fails its item for the right reason.
+     - The ``[[fault]]`` entry ``mim_via_removed`` of
+       ``signoff/primitives.toml``: the patch drops every via3 and via4 of
+       the array generator, and signoff's faults check finds
+       ``lvs:mim_w4p2_l4p2_r7_c10_stacked`` failing on the copy, as listed
+       in the section "Planted faults" of ``doc/results.md``.
+   * - PS3
+     - Extraction cannot see a missing guard ring (the plan, section 4), so
+       an own check is the only guard.
+     - ``make check-rings`` (``python -m pallet_pixel.ring_check``) on
+       every built Schmitt trigger and photodiode, with its tests in
+       ``tests/test_ring_check.py``, and the ``[[fault]]`` entry
+       ``guard_ring_gap`` of ``signoff/pfm_pixel.toml``, whose patch leaves
+       one side of the ring out and which the check must name as open.

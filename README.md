@@ -22,6 +22,8 @@ LVS compares the drawing against what the generator meant.
 | interdigitated n+ finger photodiode (pw2nd segments) in its own p+ ring | `pallet_pixel.photodiode` | drawn from `variants/base.yaml`, three gallery sizes and 10 size cases signed off for DRC and LVS |
 | MiM integration capacitor (cap_mim_m3_1 units stacked with cap_mim_m3_2, in a ring of dummies) | `pallet_pixel.mim` | drawn from `variants/base.yaml`, three gallery arrays signed off with their extracted capacitance, checked against the hand value by `make mim-check`, and 10 size cases signed off for DRC and LVS |
 | pixel variant file | `pallet_pixel.variant` | YAML read into frozen dataclasses, ranges held with their reasons |
+| guard-ring and light-window check | `pallet_pixel.ring_check` | `make check-rings`: every built Schmitt trigger and photodiode sits in a closed p+ ring that holds its diffusion, and no metal crosses a light window |
+| diode segment check | `pallet_pixel.diode_check` | `make check-diodes`: each photodiode segment in signoff's extracted netlist against the schematic, in area and perimeter, which signoff's LVS does not compare |
 | mirrors, router, whole pixel | | not yet, listed in `signoff/pending` |
 
 The figures of the last runs are in `doc/results.md` and the design review
@@ -35,7 +37,7 @@ KLayout and `signoff`. Then:
 ```
 python3 -m pip install -e ".[test]"
 make          # every layout, netlist and generated bench, then signoff on each configuration
-make test     # pytest, signoff run on every configuration, the hand and MiM checks, the review decks, doc/results.md
+make test     # pytest, the ring check, signoff on every configuration, the diode, hand and MiM checks, the review decks, doc/results.md
 ```
 
 Layouts land in `build/gds/CELL.gds` and schematic netlists in
