@@ -279,8 +279,10 @@ def test_smallest_unit_fills_the_core_within_the_count_ranges():
 
     assert most(0, "columns") == Mim.RANGES["columns"][1]
     assert most(1, "rows") == Mim.RANGES["rows"][1]
-    units = (Mim.RANGES["columns"][1] + 2) * (Mim.RANGES["rows"][1] + 2)
-    assert 2 * units == 280
+    # stacked, one column fewer fits, and each unit is two devices
+    stacked = mim.fit(CORE[0], CORE[1], low, low, True)
+    assert (stacked.rows, stacked.columns) == (Mim.RANGES["rows"][1], Mim.RANGES["columns"][1] - 1)
+    assert 2 * (stacked.columns + 2) * (stacked.rows + 2) == 260
 
 
 # the loader

@@ -256,6 +256,18 @@ SIZE_NOTE = [
     "spacing adds nothing to the nfets' distance to a tap, and the pfet row is aligned on the "
     "tap strip, so a short pfet beside a tall one stays close to it. The combined cases hold "
     "the widest finger with the widest buses and the widest ring spacing.",
+    "",
+    "The photodiode's upper ends (32 fingers, 1 um wide, 20 um long, 5 um pitch) are our choice "
+    "and not rule limits. The lower ends come from a contact in each finger's head and from "
+    "difftap.3 between fingers, which is why the loader refuses a pitch under the finger width "
+    "plus 0.27 um. Magic's LU.2 leaves n+ under the diode marker out, so only the contact heads "
+    "are held within 15 um of a tap. The fingers of a large window are not, and they rely on the "
+    "cathode staying reverse biased, as it does in the pixel.",
+    "",
+    "The MiM array's units run from 4 um, the smallest that the extraction budget allows, to the "
+    "largest unit whose array with its ring fits the core (21.48 um wide, 15.585 um long). Rows and "
+    "columns stop at 8 and 12, which fill the core with 4 um units unstacked. Stacked, 11 columns "
+    "fit, and the ring brings that to 130 units or 260 devices to extract.",
 ]
 
 

@@ -93,10 +93,10 @@ class Mim:
              "the 70 um core width with its ring",
         "l": "from 4 um, the smallest unit of the extraction budget, to the longest unit that fits "
              "the 50 um core height with its ring",
-        "rows": "4 um units fill the 70 x 50 um core with at most 12 columns and 8 rows, with the ring "
-                "140 units or 280 devices to extract, the budget",
-        "columns": "4 um units fill the 70 x 50 um core with at most 12 columns and 8 rows, with the ring "
-                   "140 units or 280 devices to extract, the budget",
+        "rows": "4 um units fill the 70 x 50 um core with at most 12 columns (11 stacked) and 8 rows; "
+                "with the ring that is at most 260 devices to extract, the budget",
+        "columns": "4 um units fill the 70 x 50 um core with at most 12 columns (11 stacked) and 8 rows; "
+                   "with the ring that is at most 260 devices to extract, the budget",
     }
     ON_GRID = ("w", "l")
 

@@ -17,11 +17,11 @@
 - {set: {mim.rows: 1}, source: low}
 - {set: {mim.rows: 8}, source: high}
 - {set: {mim.rows: 0}, source: past, refused: "is outside 1 to 8"}
-- {set: {mim.rows: 9}, source: past, refused: "is outside 1 to 8 (4 um units fill the 70 x 50 um core with at most 12 columns and 8 rows, with the ring 140 units or 280 devices to extract, the budget)"}
+- {set: {mim.rows: 9}, source: past, refused: "is outside 1 to 8 (4 um units fill the 70 x 50 um core with at most 12 columns (11 stacked) and 8 rows; with the ring that is at most 260 devices to extract, the budget)"}
 - {set: {mim.columns: 1}, source: low}
 - {set: {mim.columns: 12}, source: high}
 - {set: {mim.columns: 0}, source: past, refused: "is outside 1 to 12"}
-- {set: {mim.columns: 13}, source: past, refused: "is outside 1 to 12 (4 um units fill the 70 x 50 um core with at most 12 columns and 8 rows, with the ring 140 units or 280 devices to extract, the budget)"}
+- {set: {mim.columns: 13}, source: past, refused: "is outside 1 to 12 (4 um units fill the 70 x 50 um core with at most 12 columns (11 stacked) and 8 rows; with the ring that is at most 260 devices to extract, the budget)"}
 - {set: {mim.stacked: false}, source: low}
 - {set: {mim.stacked: true}, source: high}
 - {set: {mim.stacked: 1}, source: past, refused: "expected true or false, got 1"}
