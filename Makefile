@@ -86,7 +86,7 @@ review:
 	done
 
 # doc/results.md is generated from the signoff reports and the CI step times
-results: signoff check-rings check-diodes hand
+results: signoff check-rings check-diodes hand mim-check
 	$(PYTHON) -m pallet_pixel.results --build $(BUILD) --out doc/results.md
 
 clean:

@@ -57,6 +57,7 @@ def make_build(tmp_path, drive=None, hysteresis=None, checks=None):
     hand = tmp_path / "hand"
     hand.mkdir()
     (hand / "hand.txt").write_text("hand check PASS\n")
+    (hand / "mim.txt").write_text("mim check PASS\n")
     shutil.copy(pathlib.Path(__file__).parent / "cases" / "mim" / "primitives.values.csv",
                 tmp_path / "signoff" / "primitives" / "spec" / "values.csv")
     (tmp_path / "logs").mkdir()
@@ -352,3 +353,18 @@ def test_capacity_without_mim_values_fails(tmp_path):
     (build / "signoff" / "primitives" / "spec" / "values.csv").unlink()
     with pytest.raises(ResultsError, match="capacity: .*values.csv"):
         results.render(build)
+
+
+def test_missing_mim_check_output_fails(tmp_path):
+    build = make_build(tmp_path)
+    (build / "hand" / "mim.txt").unlink()
+    with pytest.raises(ResultsError, match="mim.txt: missing; run make mim-check"):
+        results.render(build)
+
+
+def test_size_case_inputs_of_every_generator_grouped():
+    report = {"version": "1", "verdict": "OPEN", "inputs": {
+        "build/gds/photodiode.gds": "a" * 64, "build/gds/photodiode_pitch_5.gds": "b" * 64,
+        "build/gds/mim_rows_8.gds": "c" * 64, "build/gds/schmitt_m1_l_20.gds": "d" * 64}}
+    text = results.run_name(report, "pfm_pixel", results.SIZE_FILES)
+    assert f"build/gds/photodiode.gds {'a' * 12}; 3 files of the size cases" in text

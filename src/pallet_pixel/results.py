@@ -24,7 +24,7 @@ PIXEL_LIMITS = LIMITS.with_name("pfm_pixel.limits.toml")
 # the sizing budget of C_total (architecture, section 2)
 C_TOTAL_PF = (5.0, 7.0)
 # the drawn size cases, given as one digest in a run's inputs
-SIZE_FILES = ("/schmitt_", "files of the size cases")
+SIZE_FILES = (("/schmitt_", "/photodiode_", "/mim_"), "files of the size cases")
 
 
 class ResultsError(Exception):
@@ -67,15 +67,16 @@ def corner_runs(bench: pathlib.Path) -> list[tuple[str, int, pathlib.Path]]:
     return runs
 
 
-def run_name(report: dict, config: str, grouped: tuple[str, str] | None = None) -> str:
+def run_name(report: dict, config: str, grouped: tuple | None = None) -> str:
     """The command, version, verdict and input digests of a run.
 
-    grouped is a path fragment and a name: the inputs whose path holds the
-    fragment are given as their count and one sha256 over their sorted path
-    and digest lines.
+    grouped is a path fragment (or a tuple of them) and a name: the inputs
+    whose path holds a fragment are given as their count and one sha256 over
+    their sorted path and digest lines.
     """
     inputs = sorted(report.get("inputs", {}).items())
-    group = [(path, digest) for path, digest in inputs if grouped and grouped[0] in path]
+    fragments = () if not grouped else (grouped[0],) if isinstance(grouped[0], str) else grouped[0]
+    group = [(path, digest) for path, digest in inputs if any(fragment in path for fragment in fragments)]
     digests = ", ".join(f"{path} {digest[:12]}" for path, digest in inputs if (path, digest) not in group)
     if group:
         lines = "".join(f"{path} {digest}\n" for path, digest in group)
@@ -421,12 +422,17 @@ def capacity_section(build_dir: pathlib.Path, base_path: pathlib.Path = build.VA
 
 def hand_section(build: pathlib.Path) -> list[str]:
     path = build / "hand" / "hand.txt"
-    if not path.is_file():
-        raise ResultsError(f"{path}: missing; run make hand first")
+    mim_path = build / "hand" / "mim.txt"
+    for needed, target in ((path, "hand"), (mim_path, "mim-check")):
+        if not needed.is_file():
+            raise ResultsError(f"{needed}: missing; run make {target} first")
     return ["## Hand calculation", "",
             "Output of `make hand` (python -m pallet_pixel.hand), the square-law thresholds with "
             "Vt and beta fitted from DC runs of the kit devices, against the bench at tt, 27 C:", "",
-            "```", *path.read_text().rstrip().splitlines(), "```", ""]
+            "```", *path.read_text().rstrip().splitlines(), "```", "",
+            "Output of `make mim-check` (python -m pallet_pixel.mim_check), each gallery array's "
+            "capacitance from the extracted netlist against the hand value:", "",
+            "```", *mim_path.read_text().rstrip().splitlines(), "```", ""]
 
 
 def ci_section(build: pathlib.Path) -> list[str]:
