@@ -203,8 +203,9 @@ here with the run that now holds them.
      - Partly held. With the generator's ring spacing (1.82 um beside and
        1.48 um above and below the active units, for cap2m.2b and Magic's
        cap2m.11) and its tie strip, the core holds 7 x 10 stacked units of
-       4.2 um beside the base photodiode, 5.39 pF by hand, inside the
-       5 to 7 pF budget but under the review's 6.5 pF. The figure comes from
+       4.2 um beside the base photodiode. The hand formula gives 5.39 pF,
+       inside the 5 to 7 pF budget but under the review's 6.5 pF. The
+       figure comes from
        ``make results`` (section "MiM capacity of the pixel core" of
        ``doc/results.md``). The extracted base array is held to 5 to 7 pF
        by the row ``mim_c_pixel_array`` of ``signoff/primitives.toml``, and

@@ -323,7 +323,7 @@ def test_capacity_of_the_core(tmp_path):
     text = results.render(make_build(tmp_path))
     assert row_of(text, "beside the photodiode") == "| beside the photodiode | 63.53 x 50.00 | 7 x 10 | 70 | 5.39 | yes |"
     assert row_of(text, "above the photodiode") == "| above the photodiode | 70.00 x 43.39 | 6 x 11 | 66 | 5.08 | yes |"
-    assert "The most the core holds is 5.39 pF by hand, 7 x 10 units beside the photodiode." in text
+    assert "The most the core holds is 5.39 pF from the hand formula, 7 x 10 units beside the photodiode." in text
 
 
 @pytest.mark.parametrize("core, expected", [((63.52 + 6.47, 50.0), "7 x 10"), ((63.515 + 6.47, 50.0), "7 x 9")])

@@ -272,20 +272,24 @@ SIZE_NOTE = [
 ]
 
 
-def ring_section(build_dir: pathlib.Path) -> list[str]:
-    """The guard-ring check over every built cell, from its log."""
-    path = build_dir / "logs" / "check-rings.log"
+def check_log(build_dir: pathlib.Path, check: str, target: str) -> tuple[list[str], int, int]:
+    """The lines of an own check's log above its summary, and the summary's passed and failed counts."""
+    path = build_dir / "logs" / f"{target}.log"
     if not path.is_file():
-        raise ResultsError(f"{path}: missing; run make check-rings first")
+        raise ResultsError(f"{path}: missing; run make {target} first")
     lines = path.read_text().splitlines()
-    summary = [line for line in lines if line.startswith("ring check: ")]
-    match = re.fullmatch(r"ring check: (\d+) passed, (\d+) failed", summary[-1]) if summary else None
+    summary = [line for line in lines if line.startswith(f"{check} check: ")]
+    match = re.fullmatch(rf"{check} check: (\d+) passed, (\d+) failed", summary[-1]) if summary else None
     if match is None:
         raise ResultsError(f"{path}: no summary line")
-    passed, failed = int(match.group(1)), int(match.group(2))
-    findings = [line for line in lines if not line.startswith("ring check: ")]
+    return [line for line in lines if line not in summary], int(match.group(1)), int(match.group(2))
+
+
+def ring_section(build_dir: pathlib.Path) -> list[str]:
+    """The guard-ring check over every built cell, from its log."""
+    findings, passed, failed = check_log(build_dir, "ring", "check-rings")
     if len(findings) != passed + failed:
-        raise ResultsError(f"{path}: {len(findings)} findings against a summary of {passed + failed}")
+        raise ResultsError(f"check-rings.log: {len(findings)} findings against a summary of {passed + failed}")
     rings = sum(": pass ring: " in line for line in findings)
     windows = sum(": pass window: " in line for line in findings)
     out = ["## Guard rings and light windows", "",
@@ -302,18 +306,10 @@ def ring_section(build_dir: pathlib.Path) -> list[str]:
 
 def diode_section(build_dir: pathlib.Path) -> list[str]:
     """The diode segment check of every photodiode, from its log."""
-    path = build_dir / "logs" / "check-diodes.log"
-    if not path.is_file():
-        raise ResultsError(f"{path}: missing; run make check-diodes first")
-    lines = path.read_text().splitlines()
-    summary = [line for line in lines if line.startswith("diode check: ")]
-    match = re.fullmatch(r"diode check: (\d+) passed, (\d+) failed", summary[-1]) if summary else None
-    if match is None:
-        raise ResultsError(f"{path}: no summary line")
-    passed, failed = int(match.group(1)), int(match.group(2))
+    lines, passed, failed = check_log(build_dir, "diode", "check-diodes")
     cells = {line.split()[1].rstrip(":") for line in lines if line.startswith(("pass ", "FAIL "))}
     if len(cells) != passed + failed:
-        raise ResultsError(f"{path}: {len(cells)} cells against a summary of {passed + failed}")
+        raise ResultsError(f"check-diodes.log: {len(cells)} cells against a summary of {passed + failed}")
     out = ["## Photodiode segments", "",
            "signoff's LVS merges parallel diodes and compares their summed area only. "
            "`make check-diodes` (python -m pallet_pixel.diode_check) stands in for the rest: each "
@@ -412,9 +408,9 @@ def capacity_section(build_dir: pathlib.Path, base_path: pathlib.Path = build.VA
         return lines
     array, value, direction = best
     base_hand = mim_check.hand_pf(base.mim)
-    lines += ["", f"The most the core holds is {value:.2f} pF by hand, {array.rows} x {array.columns} units "
+    lines += ["", f"The most the core holds is {value:.2f} pF from the hand formula, {array.rows} x {array.columns} units "
               f"{direction}. The base variant draws {base.mim.rows} x {base.mim.columns}, "
-              f"{base_hand:.2f} pF by hand, and its extracted array gave {measured[pixel_row]:.2f} pF at tt, "
+              f"{base_hand:.2f} pF from the hand formula, and its extracted array gave {measured[pixel_row]:.2f} pF at tt, "
               f"27 C ({100 * (measured[pixel_row] / base_hand - 1):+.1f}%, the plate edges).",
               "", f"Run: {run_name(report, 'primitives')}.", ""]
     return lines
