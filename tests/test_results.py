@@ -368,3 +368,8 @@ def test_size_case_inputs_of_every_generator_grouped():
         "build/gds/mim_rows_8.gds": "c" * 64, "build/gds/schmitt_m1_l_20.gds": "d" * 64}}
     text = results.run_name(report, "pfm_pixel", results.SIZE_FILES)
     assert f"build/gds/photodiode.gds {'a' * 12}; 3 files of the size cases" in text
+
+
+def test_true_or_false_case_shown_as_such(tmp_path):
+    text = results.render(make_build(tmp_path))
+    assert row_of(text, "mim_stacked_false").startswith("| mim_stacked_false | mim.stacked false | low | taken |")

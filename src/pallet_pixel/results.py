@@ -226,7 +226,7 @@ def size_section(build_dir: pathlib.Path, cases_paths=build.SIZE_CASE_FILES,
 
 
 def case_row(report: dict, case: variant.Case, base: dict) -> str:
-    keys = ", ".join(f"{key} {value:g}" for key, value in case.changes)
+    keys = case.keys
     try:
         variant.case_variant(case, base)
     except variant.VariantError as error:

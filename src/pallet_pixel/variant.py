@@ -235,6 +235,11 @@ class Case:
         parts = [f"{key.removeprefix(prefix).replace('.', '_')}_{_word(value)}" for key, value in self.changes]
         return f"{self.generator}_" + "_".join(parts).replace(".", "p").replace("-", "m")
 
+    @property
+    def keys(self) -> str:
+        """The changed keys with their values, as a reader would write them."""
+        return ", ".join(f"{key} {_word(value)}" for key, value in self.changes)
+
     def data(self, base: dict) -> dict:
         """A copy of the base variant's data with this case's keys set."""
         data = copy.deepcopy(base)
