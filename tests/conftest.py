@@ -4,6 +4,7 @@ import pathlib
 
 import klayout.db as db
 import pytest
+import yaml
 
 from pallet_pixel import layers, schmitt, variant
 
@@ -69,3 +70,19 @@ def schmitt_layout(base_variant) -> db.Layout:
 @pytest.fixture(scope="session")
 def schmitt_cell(schmitt_layout) -> db.Cell:
     return schmitt_layout.cell(schmitt.CELL)
+
+
+@pytest.fixture
+def variant_with(tmp_path):
+    """Write variants/base.yaml with one key set to a value, and give the file's path."""
+    def write(key: str, value) -> pathlib.Path:
+        data = yaml.safe_load((ROOT / "variants" / "base.yaml").read_text())
+        *parents, name = key.split(".")
+        node = data
+        for parent in parents:
+            node = node[parent]
+        node[name] = value
+        path = tmp_path / "patched.yaml"
+        path.write_text(yaml.safe_dump(data))
+        return path
+    return write

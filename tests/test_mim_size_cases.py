@@ -1,4 +1,3 @@
-import re
 import tomllib
 
 import klayout.db as db
@@ -66,13 +65,6 @@ def test_build_writes_every_drawn_case():
 
 
 # the loader's verdict on each case
-
-@pytest.mark.parametrize("case", REFUSED, ids=lambda case: case.cell)
-def test_refused_case_names_key_and_reason(case):
-    key = case.changes[0][0]
-    with pytest.raises(VariantError, match=rf"^{re.escape(key)}: .*{re.escape(case.refused)}"):
-        variant.case_variant(case, BASE)
-
 
 @pytest.mark.parametrize("case", TAKEN, ids=lambda case: case.cell)
 def test_taken_case_draws_its_sizes(layout, case):

@@ -11,7 +11,6 @@ from pallet_pixel.rules import nm
 from pallet_pixel.variant import Photodiode, VariantError
 
 BASE = yaml.safe_load(build.VARIANT.read_text())
-LIMITS = yaml.safe_load((build.ROOT / "tests" / "cases" / "variants" / "photodiode_limits.yaml").read_text())
 WINDOW_FREE = ("li1", "met1", "met2", "met3", "met4", "met5", "capm", "cap2m")
 LATCH_UP_REACH = 15000    # LU.2, nm
 
@@ -201,35 +200,6 @@ def test_every_photodiode_is_ring_and_window_checked():
 
 def test_base_loads(base_variant):
     assert base_variant.photodiode == Photodiode(fingers=4, finger_width=0.25, finger_length=4.0, pitch=1.3)
-
-
-def with_value(tmp_path, key, value):
-    data = yaml.safe_load(build.VARIANT.read_text())
-    *parents, name = key.split(".")
-    node = data
-    for parent in parents:
-        node = node[parent]
-    node[name] = value
-    path = tmp_path / "patched.yaml"
-    path.write_text(yaml.safe_dump(data))
-    return path
-
-
-def test_limits_cover_every_range():
-    expected = {(f"photodiode.{name}", bound) for name, bounds in Photodiode.RANGES.items() for bound in bounds}
-    assert {(case["key"], case["inside"]) for case in LIMITS} == expected
-
-
-@pytest.mark.parametrize("case", LIMITS, ids=lambda case: f"{case['key']}={case['inside']}")
-def test_limit_inside_loads(tmp_path, case):
-    loaded = variant.load(with_value(tmp_path, case["key"], case["inside"]))
-    assert getattr(loaded.photodiode, case["key"].split(".")[-1]) == case["inside"]
-
-
-@pytest.mark.parametrize("case", LIMITS, ids=lambda case: f"{case['key']}={case['past']}")
-def test_limit_past_refused(tmp_path, case):
-    with pytest.raises(VariantError, match=rf"^{re.escape(case['key'])}: {case['past']} is outside"):
-        variant.load(with_value(tmp_path, case["key"], case["past"]))
 
 
 @pytest.mark.parametrize("width, pitch", [(0.5, 0.765), (1.0, 0.5), (0.25, 0.515)])

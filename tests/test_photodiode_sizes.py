@@ -1,4 +1,3 @@
-import re
 import tomllib
 
 import klayout.db as db
@@ -7,7 +6,6 @@ import yaml
 
 from pallet_pixel import build, layers, photodiode, variant
 from pallet_pixel.rules import nm
-from pallet_pixel.variant import VariantError
 
 CASES = variant.load_cases(build.PHOTODIODE_SIZE_CASES)
 TAKEN = [case for case in CASES if case.refused is None]
@@ -67,13 +65,6 @@ def test_build_writes_every_drawn_case():
 
 
 # the loader's verdict on each case
-
-@pytest.mark.parametrize("case", REFUSED, ids=lambda case: case.cell)
-def test_refused_case_names_key_and_reason(case):
-    key = case.changes[0][0]
-    with pytest.raises(VariantError, match=rf"^{re.escape(key)}: .*{re.escape(case.refused)}$"):
-        variant.case_variant(case, BASE)
-
 
 @pytest.mark.parametrize("case", TAKEN, ids=lambda case: case.cell)
 def test_taken_case_draws_its_sizes(layout, case):

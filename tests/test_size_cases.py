@@ -17,6 +17,8 @@ BASE = yaml.safe_load(build.VARIANT.read_text())
 # the drawn cases of every list, in the order that build writes them
 EVERY_TAKEN = [case.cell for path in build.SIZE_CASE_FILES for case in variant.load_cases(path)
                if case.refused is None]
+EVERY_REFUSED = [case for path in build.SIZE_CASE_FILES for case in variant.load_cases(path)
+                 if case.refused is not None]
 
 # the draw of seed 20261223 that found DRC errors, one key each
 DRAW_FINDINGS = [
@@ -84,7 +86,7 @@ def test_build_writes_every_drawn_case():
 
 # the loader's verdict on each case
 
-@pytest.mark.parametrize("case", REFUSED, ids=lambda case: case.cell)
+@pytest.mark.parametrize("case", EVERY_REFUSED, ids=lambda case: case.cell)
 def test_refused_case_names_key_and_reason(case):
     key = case.changes[0][0]
     with pytest.raises(VariantError, match=rf"^{re.escape(key)}: .*{re.escape(case.refused)}"):

@@ -1,4 +1,5 @@
 import dataclasses
+import re
 import pathlib
 
 import pytest
@@ -72,18 +73,6 @@ def test_missing_file_names_file(tmp_path):
 
 # range limits
 
-def _with_value(tmp_path, key, value):
-    data = yaml.safe_load((ROOT / "variants" / "base.yaml").read_text())
-    *parents, name = key.split(".")
-    node = data
-    for parent in parents:
-        node = node[parent]
-    node[name] = value
-    path = tmp_path / "patched.yaml"
-    path.write_text(yaml.safe_dump(data))
-    return path
-
-
 def _key_value(loaded, key):
     for part in key.split("."):
         loaded = getattr(loaded, part)
@@ -91,19 +80,19 @@ def _key_value(loaded, key):
 
 
 def test_limits_cover_every_range():
-    kinds = (variant.Variant, variant.Device, variant.GuardRing, variant.Mim)
+    kinds = (variant.Variant, variant.Device, variant.Photodiode, variant.GuardRing, variant.Mim)
     expected = {(name, bound) for kind in kinds for name, bounds in kind.RANGES.items() for bound in bounds}
     covered = {(case["key"].split(".")[-1], case["inside"]) for case in LIMITS}
     assert covered == expected
 
 
 @pytest.mark.parametrize("case", LIMITS, ids=lambda case: f"{case['key']}={case['inside']}")
-def test_limit_inside_loads(tmp_path, case):
-    loaded = variant.load(_with_value(tmp_path, case["key"], case["inside"]))
+def test_limit_inside_loads(variant_with, case):
+    loaded = variant.load(variant_with(case["key"], case["inside"]))
     assert _key_value(loaded, case["key"]) == case["inside"]
 
 
 @pytest.mark.parametrize("case", LIMITS, ids=lambda case: f"{case['key']}={case['past']}")
-def test_limit_past_refused(tmp_path, case):
-    with pytest.raises(VariantError, match=rf"^{case['key']}: "):
-        variant.load(_with_value(tmp_path, case["key"], case["past"]))
+def test_limit_past_refused(variant_with, case):
+    with pytest.raises(VariantError, match=rf"^{re.escape(case['key'])}: {case['past']} is outside"):
+        variant.load(variant_with(case["key"], case["past"]))
