@@ -1,7 +1,6 @@
 """Hand calculation of the Schmitt trigger thresholds against the extracted hysteresis bench."""
 
 import argparse
-import csv
 import json
 import math
 import os
@@ -14,14 +13,13 @@ from dataclasses import asdict, dataclass
 
 import numpy as np
 
-from . import schmitt
+from . import schmitt, values
 from .variant import Variant, VariantError, load
 
 CORNER = "tt"
 TEMPERATURE = 27
 WHERE = f"{CORNER} temp={TEMPERATURE}"
 NETLIST = "layout"
-HEADER = ["row", "where", "value", "unit", "netlist"]
 ROWS = {"vh": "st_high_threshold", "vl": "st_low_threshold", "vhys": "st_hysteresis"}
 
 # Taking M2 and M5 at threshold leaves the hand VL about 40 mV low and Vhys
@@ -120,45 +118,14 @@ def compare(hand: Thresholds, bench: Thresholds, tolerance: float = TOLERANCE) -
 
 def read_bench(path) -> Thresholds:
     """VH and VL of the extracted hysteresis bench at tt, 27 C from a signoff values.csv."""
-    path = pathlib.Path(path)
     try:
-        text = path.read_text()
-    except OSError as error:
-        raise HandError(f"{path}: {error.strerror}") from error
-
-    lines = list(csv.reader(text.splitlines()))
-    if not lines or lines[0] != HEADER:
-        found = ",".join(lines[0]) if lines else "nothing"
-        raise HandError(f"{path}: header is {found!r}, expected {','.join(HEADER)!r}")
-
-    found: dict[str, list[float]] = {row: [] for row in ROWS.values()}
-    for number, fields in enumerate(lines[1:], 2):
-        if not fields:
-            continue
-        if len(fields) != len(HEADER):
-            raise HandError(f"{path}:{number}: expected {len(HEADER)} fields, got {len(fields)}")
-        row, where, value, unit, netlist = fields
-        try:
-            number_value = float(value)
-        except ValueError:
-            raise HandError(f"{path}:{number}: value {value!r} of {row} is not a number") from None
-        if not math.isfinite(number_value):
-            raise HandError(f"{path}:{number}: value {value!r} of {row} is not finite")
-        if row not in found or where != WHERE or netlist != NETLIST:
-            continue
-        if unit != "V":
-            raise HandError(f"{path}:{number}: {row} is in {unit!r}, expected V")
-        found[row].append(number_value)
-
-    values = {}
-    for name, row in ROWS.items():
-        if len(found[row]) != 1:
-            count = "no" if not found[row] else f"{len(found[row])}"
-            raise HandError(f"{path}: {count} {row} row at {WHERE!r} from the {NETLIST} netlist")
-        values[name] = found[row][0]
-    bench = Thresholds(values["vh"], values["vl"])
-    if abs(bench.vhys - values["vhys"]) > 1e-5:
-        raise HandError(f"{path}: st_hysteresis {values['vhys']} is not st_high_threshold - st_low_threshold")
+        figures = values.read(path, {row: "V" for row in ROWS.values()}, WHERE, NETLIST)
+    except values.ValuesError as error:
+        raise HandError(str(error)) from None
+    found = {name: figures[row] for name, row in ROWS.items()}
+    bench = Thresholds(found["vh"], found["vl"])
+    if abs(bench.vhys - found["vhys"]) > 1e-5:
+        raise HandError(f"{path}: st_hysteresis {found['vhys']} is not st_high_threshold - st_low_threshold")
     return bench
 
 

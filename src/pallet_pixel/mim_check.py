@@ -1,19 +1,15 @@
 """Extracted capacitance of the gallery's MiM arrays against the hand value: python -m pallet_pixel.mim_check --values CSV."""
 
 import argparse
-import csv
-import math
-import pathlib
 import sys
 
-from . import gallery
+from . import gallery, values
 from .variant import Mim
 
 CORNER = "tt"
 TEMPERATURE = 27
 WHERE = f"{CORNER} temp={TEMPERATURE}"
 NETLIST = "layout"
-HEADER = ["row", "where", "value", "unit", "netlist"]
 
 # kit figures of sky130_fd_pr__cap_mim_m3_1 and _m3_2 (camimc, cpmimc)
 AREA_FF_PER_UM2 = 2.0
@@ -45,54 +41,21 @@ def hand_pf(array: Mim) -> float:
 
 def read_values(path, rows=tuple(ROWS)) -> dict[str, float]:
     """The pF figure of each row at tt, 27 C from the extracted netlist, from a signoff values.csv."""
-    path = pathlib.Path(path)
     try:
-        text = path.read_text()
-    except OSError as error:
-        raise MimCheckError(f"{path}: {error.strerror}") from error
-
-    lines = list(csv.reader(text.splitlines()))
-    if not lines or lines[0] != HEADER:
-        found = ",".join(lines[0]) if lines else "nothing"
-        raise MimCheckError(f"{path}: header is {found!r}, expected {','.join(HEADER)!r}")
-
-    found: dict[str, list[float]] = {row: [] for row in rows}
-    for number, fields in enumerate(lines[1:], 2):
-        if not fields:
-            continue
-        if len(fields) != len(HEADER):
-            raise MimCheckError(f"{path}:{number}: expected {len(HEADER)} fields, got {len(fields)}")
-        row, where, value, unit, netlist = fields
-        if row not in found or where != WHERE or netlist != NETLIST:
-            continue
-        try:
-            figure = float(value)
-        except ValueError:
-            raise MimCheckError(f"{path}:{number}: value {value!r} of {row} is not a number") from None
-        if not math.isfinite(figure):
-            raise MimCheckError(f"{path}:{number}: value {value!r} of {row} is not finite")
-        if unit != "pF":
-            raise MimCheckError(f"{path}:{number}: {row} is in {unit!r}, expected pF")
-        found[row].append(figure)
-
-    values = {}
-    for row, figures in found.items():
-        if len(figures) != 1:
-            count = "no" if not figures else f"{len(figures)}"
-            raise MimCheckError(f"{path}: {count} {row} row at {WHERE!r} from the {NETLIST} netlist")
-        values[row] = figures[0]
-    return values
+        return values.read(path, {row: "pF" for row in rows}, WHERE, NETLIST)
+    except values.ValuesError as error:
+        raise MimCheckError(str(error)) from None
 
 
-def compare(values: dict[str, float], rows: dict[str, Mim] = ROWS) -> tuple[list[str], list[str]]:
+def compare(figures: dict[str, float], rows: dict[str, Mim] = ROWS) -> tuple[list[str], list[str]]:
     """A table line for each array, and a message for each that is off by more than the tolerance."""
     lines = [f"MiM arrays at {CORNER}, {TEMPERATURE} C, extracted against hand",
              "", f"{'row':<20} {'cell':<30} {'hand pF':>8} {'bench pF':>9} {'error %':>8}"]
     misses = []
     for row, array in rows.items():
         hand = hand_pf(array)
-        error = values[row] / hand - 1
-        lines.append(f"{row:<20} {gallery.mim_name(array):<30} {hand:8.4f} {values[row]:9.4f} {100 * error:+8.2f}")
+        error = figures[row] / hand - 1
+        lines.append(f"{row:<20} {gallery.mim_name(array):<30} {hand:8.4f} {figures[row]:9.4f} {100 * error:+8.2f}")
         if abs(error) > TOLERANCE:
             misses.append(f"{row} is {100 * error:+.1f}% off the hand value {hand:.4f} pF")
     lines += ["", f"tolerance {100 * TOLERANCE:.0f}%"]
