@@ -1,7 +1,7 @@
 # pallet-pixel: layouts, netlists, benches and sign-off.
 #   make        builds every layout, netlist and generated bench, then runs signoff on each configuration
-#   make test   runs pytest, the guard-ring check, then signoff on each configuration, the hand check,
-#               the MiM check, the review decks and doc/results.md
+#   make test   runs pytest, the guard-ring check, then signoff on each configuration, the diode,
+#               hand and MiM checks, the review decks and doc/results.md
 # Each signoff run leaves build/signoff/NAME/ (report.json, bench logs) and its output in build/logs/.
 
 PYTHON ?= python3
@@ -51,7 +51,7 @@ pytest:
 check-rings: gds
 	@mkdir -p $(LOGS)
 	$(PYTHON) -m pallet_pixel.ring_check --built $(BUILD) > $(LOGS)/check-rings.log; \
-	  status=$$?; grep -v '^pass ' $(LOGS)/check-rings.log | grep -v ': pass ' ; exit $$status
+	  status=$$?; grep -v ': pass ' $(LOGS)/check-rings.log; exit $$status
 
 # each photodiode's diode segments in signoff's extracted netlist against the
 # schematic, in area and perimeter; signoff's LVS compares only the summed area
