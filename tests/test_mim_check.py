@@ -6,11 +6,12 @@ from pallet_pixel import gallery, mim_check
 from pallet_pixel.mim_check import MimCheckError
 from pallet_pixel.variant import Mim
 
-# primitives.values.csv is a copy of build/signoff/primitives/spec/values.csv
-# from our signoff run of the extracted mim_cap bench; the values_*.csv cases
-# are edits of it.
+# The fixture is build/signoff/primitives/spec/values.csv of a signoff run of
+# signoff/primitives.toml on the branch that brought the MiM array (committed in
+# 7107303), with the extracted mim_cap bench; the
+# values_*.csv cases are our edits of it.
 CASES = pathlib.Path(__file__).parent / "cases" / "mim"
-VALUES = CASES / "primitives.values.csv"
+VALUES = pathlib.Path(__file__).parent / "fixtures" / "mim" / "primitives.values.csv"
 PIXEL_ROW = "mim_c_pixel_array"
 
 

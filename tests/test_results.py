@@ -58,7 +58,7 @@ def make_build(tmp_path, drive=None, hysteresis=None, checks=None):
     hand.mkdir()
     (hand / "hand.txt").write_text("hand check PASS\n")
     (hand / "mim.txt").write_text("mim check PASS\n")
-    shutil.copy(pathlib.Path(__file__).parent / "cases" / "mim" / "primitives.values.csv",
+    shutil.copy(pathlib.Path(__file__).parent / "fixtures" / "mim" / "primitives.values.csv",
                 tmp_path / "signoff" / "primitives" / "spec" / "values.csv")
     (tmp_path / "logs").mkdir()
     (tmp_path / "logs" / "check-rings.log").write_text(RING_LOG)
