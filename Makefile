@@ -1,7 +1,8 @@
 # pallet-pixel: layouts, netlists, benches and sign-off.
-#   make        builds every layout, netlist and generated bench, then runs signoff on each configuration
-#   make test   runs pytest, the guard-ring check, then signoff on each configuration, the diode,
-#               hand and MiM checks, the review decks and doc/results.md
+#   make        installs the Python packages when missing, builds every layout, netlist and
+#               generated bench, then runs signoff on each configuration
+#   make test   the same build, pytest, the guard-ring check, signoff on each configuration once,
+#               the diode, hand and MiM checks, the review decks and doc/results.md
 # Each signoff run leaves build/signoff/NAME/ (report.json, bench logs) and its output in build/logs/.
 
 PYTHON ?= python3
@@ -11,21 +12,28 @@ export PYTHONPATH := $(CURDIR)/src$(if $(PYTHONPATH),:$(PYTHONPATH))
 BUILD := build
 CONFIGS := primitives pfm_pixel
 LOGS := $(BUILD)/logs
+INSTALLED := $(BUILD)/stamp/installed
 
 .PHONY: all views gds netlist benches signoff test pytest check-rings check-diodes hand mim-check review results clean \
         $(addprefix signoff-,$(CONFIGS))
 
 all: views signoff
 
+# The package's dependencies and pytest, once per build folder and again when
+# pyproject.toml changes. The package itself is imported through PYTHONPATH.
+$(INSTALLED): pyproject.toml
+	$(PYTHON) -m pip install -q --disable-pip-version-check -e ".[test]"
+	@mkdir -p $(@D) && touch $@
+
 views: gds netlist benches
 
-gds:
+gds: | $(INSTALLED)
 	$(PYTHON) -m pallet_pixel.build gds --out $(BUILD)
 
-netlist:
+netlist: | $(INSTALLED)
 	$(PYTHON) -m pallet_pixel.build netlist --out $(BUILD)
 
-benches:
+benches: | $(INSTALLED)
 	$(PYTHON) -m pallet_pixel.build benches --out $(BUILD)
 
 # One signoff run per configuration; the verdict is the log's last line. A run
@@ -43,34 +51,34 @@ $(addprefix signoff-,$(CONFIGS)): signoff-%: views
 
 test: pytest check-rings signoff check-diodes hand mim-check review results
 
-pytest:
+pytest: | $(INSTALLED)
 	$(PYTHON) -m pytest -q tests
 
 # every built cell that sits in a guard ring: the ring is closed and holds the
 # cell's diffusion, and a light window carries no metal
 check-rings: gds
 	@mkdir -p $(LOGS)
-	$(PYTHON) -m pallet_pixel.ring_check --built $(BUILD) > $(LOGS)/check-rings.log; \
+	$(PYTHON) -m pallet_pixel.checks.ring_check --built $(BUILD) > $(LOGS)/check-rings.log; \
 	  status=$$?; grep -v ': pass ' $(LOGS)/check-rings.log; exit $$status
 
 # each photodiode's diode segments in signoff's extracted netlist against the
 # schematic, in area and perimeter; signoff's LVS compares only the summed area
 check-diodes: signoff
 	@mkdir -p $(LOGS)
-	$(PYTHON) -m pallet_pixel.diode_check --built $(BUILD) > $(LOGS)/check-diodes.log; \
+	$(PYTHON) -m pallet_pixel.checks.diode_check --built $(BUILD) > $(LOGS)/check-diodes.log; \
 	  status=$$?; grep -v '^pass ' $(LOGS)/check-diodes.log; exit $$status
 
 # the hand calculation of the Schmitt trigger thresholds against the extracted bench at tt, 27 C
 hand: signoff-pfm_pixel
 	@mkdir -p $(BUILD)/hand
-	$(PYTHON) -m pallet_pixel.hand --variant variants/base.yaml \
+	$(PYTHON) -m pallet_pixel.analysis.hand --variant variants/base.yaml \
 	  --values $(BUILD)/signoff/pfm_pixel/spec/values.csv > $(BUILD)/hand/hand.txt; \
 	  status=$$?; cat $(BUILD)/hand/hand.txt; exit $$status
 
 # the extracted capacitance of the gallery's MiM arrays against the hand value at tt, 27 C
 mim-check: signoff-primitives
 	@mkdir -p $(BUILD)/hand
-	$(PYTHON) -m pallet_pixel.mim_check \
+	$(PYTHON) -m pallet_pixel.checks.mim_check \
 	  --values $(BUILD)/signoff/primitives/spec/values.csv > $(BUILD)/hand/mim.txt; \
 	  status=$$?; cat $(BUILD)/hand/mim.txt; exit $$status
 
@@ -87,7 +95,7 @@ review:
 
 # doc/results.md is generated from the signoff reports and the CI step times
 results: signoff check-rings check-diodes hand mim-check
-	$(PYTHON) -m pallet_pixel.results --build $(BUILD) --out doc/results.md
+	$(PYTHON) -m pallet_pixel.analysis.results --build $(BUILD) --out doc/results.md
 
 clean:
 	rm -rf $(BUILD) spec

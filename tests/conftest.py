@@ -6,7 +6,8 @@ import klayout.db as db
 import pytest
 import yaml
 
-from pallet_pixel import layers, schmitt, variant
+from pallet_pixel import layers, variant
+from pallet_pixel.cells import schmitt
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 

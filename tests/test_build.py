@@ -6,7 +6,9 @@ import sys
 import klayout.db as db
 import pytest
 
-from pallet_pixel import build, gallery, photodiode, schmitt, variant
+from pallet_pixel import build, gallery, variant
+from pallet_pixel.primitives import photodiode
+from pallet_pixel.cells import schmitt
 from pallet_pixel.variant import VariantError
 
 CELLS = ([device.name for device in gallery.GALLERY_MOS]

@@ -2,8 +2,8 @@ import pathlib
 
 import pytest
 
-from pallet_pixel import diode_check
-from pallet_pixel.diode_check import CheckError
+from pallet_pixel.checks import diode_check
+from pallet_pixel.checks.diode_check import CheckError
 
 CASES = pathlib.Path(__file__).parent / "cases" / "diodes"
 SCHEMATIC = CASES / "schematic.spice"

@@ -2,8 +2,9 @@ import tomllib
 
 import pytest
 
-from pallet_pixel import gallery, layers, mim_check
-from pallet_pixel.mos import Mos
+from pallet_pixel import gallery, layers
+from pallet_pixel.checks import mim_check
+from pallet_pixel.primitives.mos import Mos
 
 MOS_NAMES = [device.name for device in gallery.GALLERY_MOS]
 MIM_NAMES = [gallery.mim_name(array) for array in gallery.GALLERY_MIM]

@@ -1,9 +1,9 @@
 import klayout.db as db
 import pytest
 
-from pallet_pixel import guard_ring
+from pallet_pixel.primitives import guard_ring
 from pallet_pixel.geometry import Drawing
-from pallet_pixel.guard_ring import GuardRing
+from pallet_pixel.primitives.guard_ring import GuardRing
 
 BOX = db.Box(0, 0, 5000, 3000)
 

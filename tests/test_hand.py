@@ -5,8 +5,8 @@ import pathlib
 
 import pytest
 
-from pallet_pixel import hand
-from pallet_pixel.hand import HandError, Thresholds
+from pallet_pixel.analysis import hand
+from pallet_pixel.analysis.hand import HandError, Thresholds
 
 # pfm_pixel.values.csv is a copy of build/signoff/pfm_pixel/spec/values.csv from
 # our signoff run of the extracted hysteresis bench. The values_*.csv cases are

@@ -4,7 +4,8 @@ import klayout.db as db
 import pytest
 import yaml
 
-from pallet_pixel import build, gallery, layers, mim, variant
+from pallet_pixel import build, gallery, layers, variant
+from pallet_pixel.primitives import mim
 from pallet_pixel.rules import GRID, rule
 from pallet_pixel.variant import Mim, VariantError
 

@@ -2,8 +2,9 @@ import pathlib
 
 import pytest
 
-from pallet_pixel import gallery, mim_check
-from pallet_pixel.mim_check import MimCheckError
+from pallet_pixel import gallery
+from pallet_pixel.checks import mim_check
+from pallet_pixel.checks.mim_check import MimCheckError
 from pallet_pixel.variant import Mim
 
 # The fixture is build/signoff/primitives/spec/values.csv of a signoff run of

@@ -4,7 +4,8 @@ import klayout.db as db
 import pytest
 import yaml
 
-from pallet_pixel import build, layers, mim, variant
+from pallet_pixel import build, layers, variant
+from pallet_pixel.primitives import mim
 from pallet_pixel.variant import Mim, VariantError
 
 CASES = variant.load_cases(build.MIM_SIZE_CASES)

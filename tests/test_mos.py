@@ -1,7 +1,8 @@
+import klayout.db as db
 import pytest
 
-from pallet_pixel import mos
-from pallet_pixel.mos import Mos
+from pallet_pixel.primitives import mos
+from pallet_pixel.primitives.mos import Mos
 
 
 def case_id(value):
@@ -98,3 +99,28 @@ def test_finger_count(layout, merged, device):
         assert gate.is_box()
         assert gate.bbox().height() == round(device.w * 1000)
         assert gate.bbox().width() == round(device.l * 1000)
+
+
+def test_pins_follow_the_parameters_not_the_layout():
+    # A layout read from a file already holds the core cell; its pins must be the
+    # drawn device's, whatever layout object carried the cell before.
+    device = Mos("nfet_01v8", 2.0, 0.5, nf=2, gate_contact="top")
+    first = db.Layout()
+    first.dbu = 0.001
+    _, drawn = mos.draw(first, device)
+    second = db.Layout()
+    second.dbu = 0.001
+    second.create_cell(device.name + "_core")
+    _, reused = mos.draw(second, device)
+    assert {net: (pin.layer, pin.box) for net, pin in reused.items()} == \
+        {net: (pin.layer, pin.box) for net, pin in drawn.items()}
+    other = Mos("nfet_01v8", 1.0, 0.5)
+    _, other_pins = mos.draw(second, other)
+    assert other_pins["G"].box != drawn["G"].box
+
+
+def test_pins_are_copies():
+    device = Mos("pfet_01v8", 1.0, 1.0)
+    pins = mos.pins(device)
+    pins["D"].box.move(1000, 0)
+    assert mos.pins(device)["D"].box != pins["D"].box

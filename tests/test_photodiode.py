@@ -5,8 +5,9 @@ import klayout.db as db
 import pytest
 import yaml
 
-from pallet_pixel import build, gallery, layers, photodiode, variant
-from pallet_pixel.guard_ring import GuardRing
+from pallet_pixel import build, gallery, layers, variant
+from pallet_pixel.primitives import photodiode
+from pallet_pixel.primitives.guard_ring import GuardRing
 from pallet_pixel.rules import nm
 from pallet_pixel.variant import Photodiode, VariantError
 

@@ -4,7 +4,8 @@ import klayout.db as db
 import pytest
 import yaml
 
-from pallet_pixel import build, layers, photodiode, variant
+from pallet_pixel import build, layers, variant
+from pallet_pixel.primitives import photodiode
 from pallet_pixel.rules import nm
 
 CASES = variant.load_cases(build.PHOTODIODE_SIZE_CASES)

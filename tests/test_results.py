@@ -6,8 +6,9 @@ import shutil
 import pytest
 
 from pallet_pixel import build as build_module
-from pallet_pixel import gallery, results, variant
-from pallet_pixel.results import ResultsError
+from pallet_pixel import gallery, variant
+from pallet_pixel.analysis import results
+from pallet_pixel.analysis.results import ResultsError
 
 CASES = pathlib.Path(__file__).parent / "cases" / "results"
 
@@ -159,6 +160,27 @@ def test_ci_times(tmp_path):
     text = results.render(build)
     assert "| make | 95 | ok |" in text
     assert "| total | 135 | |" in text
+    # the run before .ci/run stopped running signoff twice
+    assert "| test | 169 | ok |" in text
+    assert "| total | 266 | |" in text
+
+
+def test_missing_earlier_ci_times_fail(tmp_path):
+    build = make_build(tmp_path)
+    (build / "ci").mkdir()
+    shutil.copy(CASES / "steps.tsv", build / "ci" / "steps.tsv")
+    with pytest.raises(ResultsError, match="none.tsv"):
+        results.ci_section(build, tmp_path / "none.tsv")
+
+
+def test_empty_earlier_ci_times_fail(tmp_path):
+    build = make_build(tmp_path)
+    (build / "ci").mkdir()
+    shutil.copy(CASES / "steps.tsv", build / "ci" / "steps.tsv")
+    empty = tmp_path / "empty.tsv"
+    empty.write_text("")
+    with pytest.raises(ResultsError, match="no steps"):
+        results.ci_section(build, empty)
 
 
 def test_garbled_ci_times_fail(tmp_path):

@@ -1,10 +1,13 @@
 import klayout.db as db
 import pytest
 
-from pallet_pixel import build, guard_ring, layers, ring_check, schmitt
+from pallet_pixel import build, layers
+from pallet_pixel.primitives import guard_ring
+from pallet_pixel.checks import ring_check
+from pallet_pixel.cells import schmitt
 from pallet_pixel.geometry import Drawing
-from pallet_pixel.guard_ring import GuardRing
-from pallet_pixel.ring_check import CheckError
+from pallet_pixel.primitives.guard_ring import GuardRing
+from pallet_pixel.checks.ring_check import CheckError
 
 ACTIVE = db.Box(0, 0, 5000, 3000)
 RING = GuardRing()

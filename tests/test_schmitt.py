@@ -2,7 +2,8 @@ import klayout.db as db
 import pytest
 import yaml
 
-from pallet_pixel import layers, schmitt, variant
+from pallet_pixel import layers, variant
+from pallet_pixel.cells import schmitt
 
 NFETS = ("m1", "m2", "m3")
 PFETS = ("m4", "m5", "m6")

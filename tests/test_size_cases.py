@@ -5,7 +5,9 @@ import klayout.db as db
 import pytest
 import yaml
 
-from pallet_pixel import build, guard_ring, layers, mos, schmitt, variant
+from pallet_pixel import build, layers, variant
+from pallet_pixel.primitives import guard_ring, mos
+from pallet_pixel.cells import schmitt
 from pallet_pixel.geometry import Drawing
 from pallet_pixel.rules import GRID, WIDE_METAL, rule
 from pallet_pixel.variant import VariantError

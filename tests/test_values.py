@@ -1,7 +1,7 @@
 import pytest
 
-from pallet_pixel import values
-from pallet_pixel.values import ValuesError
+from pallet_pixel.analysis import values
+from pallet_pixel.analysis.values import ValuesError
 
 HEAD = "row,where,value,unit,netlist\n"
 

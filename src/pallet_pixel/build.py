@@ -6,7 +6,9 @@ import sys
 
 import klayout.db as db
 
-from . import gallery, mim, photodiode, schmitt, variant
+from . import gallery, variant
+from .primitives import mim, photodiode
+from .cells import schmitt
 
 HEADER = "* {cell}: schematic netlist written by python -m pallet_pixel.build from the generator parameters\n"
 

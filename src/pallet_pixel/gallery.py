@@ -2,11 +2,11 @@
 
 import klayout.db as db
 
-from . import mim
-from . import mos as mos_module
+from .primitives import mim
+from .primitives import mos as mos_module
 from .geometry import Drawing
-from .guard_ring import GuardRing
-from .mos import Mos
+from .primitives.guard_ring import GuardRing
+from .primitives.mos import Mos
 from .variant import Mim, Photodiode
 
 GALLERY_MOS = (

@@ -1,11 +1,12 @@
 """Multi-finger MOS primitive: nfet_01v8, nfet_01v8_lvt and pfet_01v8 on klayout.db."""
 
+import functools
 from dataclasses import dataclass
 
 import klayout.db as db
 
-from .geometry import Drawing, Pin, mcon_array, mcon_row
-from .rules import CONTACT, CONTACT_PITCH, SD_WIDTH, WIDE_METAL, contact_row, nm, rule
+from ..geometry import Drawing, Pin, mcon_array, mcon_row
+from ..rules import CONTACT, CONTACT_PITCH, SD_WIDTH, WIDE_METAL, contact_row, nm, rule
 
 DEVICES = ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8")
 GATE_CONTACTS = ("bottom", "top", "both")
@@ -100,25 +101,36 @@ def draw(layout: db.Layout, mos: Mos) -> tuple[db.Cell, dict[str, Pin]]:
 
     The diffusion runs along x from 0 with fingers along y; source and drain
     buses lie below and above it, the gate pad to the left. A cell of the same
-    parameters is drawn once.
+    parameters is drawn once, and its pins are worked out again from the
+    parameters, never kept per layout.
     """
     cell_name = mos.name + "_core"
-    existing = layout.cell(cell_name)
-    if existing is not None:
-        return existing, _PINS[(id(layout), cell_name)]
+    cell = layout.cell(cell_name)
+    if cell is None:
+        cell = layout.create_cell(cell_name)
+        _draw_cell(layout, cell, mos)
+    return cell, pins(mos)
 
-    cell = layout.create_cell(cell_name)
-    draw_into = Drawing(layout, cell)
-    pins = _draw(draw_into, mos)
+
+def pins(mos: Mos) -> dict[str, Pin]:
+    """The pins of a device drawn with these parameters, in its cell's coordinates."""
+    return {net: Pin(pin.net, pin.layer, db.Box(pin.box)) for net, pin in _pins(mos).items()}
+
+
+@functools.lru_cache(maxsize=None)
+def _pins(mos: Mos) -> dict[str, Pin]:
+    scratch = db.Layout()
+    scratch.dbu = 0.001
+    return _draw_cell(scratch, scratch.create_cell(mos.name), mos)
+
+
+def _draw_cell(layout: db.Layout, cell: db.Cell, mos: Mos) -> dict[str, Pin]:
+    pins = _draw(Drawing(layout, cell), mos)
     if mos.gate_contact == "top":
         mirror = db.Trans(db.Trans.M0)
         cell.transform(mirror)
         pins = {net: pin.moved(mirror) for net, pin in pins.items()}
-    _PINS[(id(layout), cell_name)] = pins
-    return cell, pins
-
-
-_PINS: dict[tuple[int, str], dict[str, Pin]] = {}
+    return pins
 
 
 def _draw(d: Drawing, mos: Mos) -> dict[str, Pin]:

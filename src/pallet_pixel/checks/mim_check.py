@@ -1,10 +1,11 @@
-"""Extracted capacitance of the gallery's MiM arrays against the hand value: python -m pallet_pixel.mim_check --values CSV."""
+"""Extracted capacitance of the gallery's MiM arrays against the hand value: python -m pallet_pixel.checks.mim_check --values CSV."""
 
 import argparse
 import sys
 
-from . import gallery, values
-from .variant import Mim
+from .. import gallery
+from ..analysis import values
+from ..variant import Mim
 
 CORNER = "tt"
 TEMPERATURE = 27
@@ -63,7 +64,7 @@ def compare(figures: dict[str, float], rows: dict[str, Mim] = ROWS) -> tuple[lis
 
 
 def main(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(prog="python -m pallet_pixel.mim_check")
+    parser = argparse.ArgumentParser(prog="python -m pallet_pixel.checks.mim_check")
     parser.add_argument("--values", required=True, help="values.csv of the primitives signoff run")
     args = parser.parse_args(argv)
 

@@ -1,4 +1,4 @@
-"""Diode segments of the extracted netlist against the schematic: python -m pallet_pixel.diode_check.
+"""Diode segments of the extracted netlist against the schematic: python -m pallet_pixel.checks.diode_check.
 
 signoff's LVS merges parallel diodes and compares their summed area, but not
 their perimeter, and so not the number of segments either. This check stands
@@ -95,7 +95,7 @@ def check_cell(schematic: pathlib.Path, extracted: pathlib.Path, cell: str) -> l
 
 def built_jobs(build_dir: pathlib.Path):
     """Each built photodiode cell with its schematic and the netlist signoff extracted."""
-    from . import build
+    from .. import build
     for name, _, _ in build.cells():
         if name.split("_")[0] != "photodiode":
             continue
@@ -105,7 +105,7 @@ def built_jobs(build_dir: pathlib.Path):
 
 
 def main(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(prog="python -m pallet_pixel.diode_check")
+    parser = argparse.ArgumentParser(prog="python -m pallet_pixel.checks.diode_check")
     parser.add_argument("--built", default="build", help="the build folder after make signoff")
     args = parser.parse_args(argv)
     jobs = list(built_jobs(pathlib.Path(args.built)))

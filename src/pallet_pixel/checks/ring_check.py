@@ -1,4 +1,4 @@
-"""Guard-ring and light-window check on a GDS: python -m pallet_pixel.ring_check.
+"""Guard-ring and light-window check on a GDS: python -m pallet_pixel.checks.ring_check.
 
 Every instance of a ringed cell must sit in a closed ring of p+ tap (tap under
 psdm, with contacts on each side) whose hole holds all of the cell's
@@ -15,7 +15,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from . import layers
+from .. import layers
 
 RING_LAYERS = ("tap", "psdm", "licon", "diff")
 WINDOW = "diode"
@@ -207,7 +207,7 @@ def check(path, ringed: list[str], windowed: list[str]) -> list[Finding]:
 
 
 def main(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(prog="python -m pallet_pixel.ring_check")
+    parser = argparse.ArgumentParser(prog="python -m pallet_pixel.checks.ring_check")
     parser.add_argument("gds", nargs="?", help="one layout to check")
     parser.add_argument("--ring", action="append", default=[], help="a cell that must sit in a closed ring")
     parser.add_argument("--window", action="append", default=[], help="a cell whose light window must be free of metal")
@@ -215,7 +215,7 @@ def main(argv: list[str] | None = None) -> int:
     args = parser.parse_args(argv)
 
     if args.built:
-        from . import build
+        from .. import build
         jobs = [(pathlib.Path(args.built) / "gds" / f"{name}.gds", ring, window)
                 for name, ring, window in build.ringed_cells()]
     elif args.gds:

@@ -4,9 +4,9 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from . import layers
-from .geometry import Drawing, Pin
-from .rules import CONTACT, CONTACT_PITCH, MCON_PITCH, contact_row, floor_grid, nm, rule
+from .. import layers
+from ..geometry import Drawing, Pin
+from ..rules import CONTACT, CONTACT_PITCH, MCON_PITCH, contact_row, floor_grid, nm, rule
 
 
 @dataclass(frozen=True)

@@ -4,10 +4,10 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from . import layers
-from .geometry import Drawing, Pin
-from .rules import contact_row, nm, rule
-from .variant import Mim, Variant
+from .. import layers
+from ..geometry import Drawing, Pin
+from ..rules import contact_row, nm, rule
+from ..variant import Mim, Variant
 
 CELL = "mim_array"
 PORTS = ("VPD", "VSS")

@@ -3,9 +3,9 @@
 import klayout.db as db
 
 from . import guard_ring
-from .geometry import Drawing, Pin
-from .rules import CONTACT, CONTACT_PITCH, MCON_PITCH, contact_row, nm, rule, snap
-from .variant import Photodiode, Variant
+from ..geometry import Drawing, Pin
+from ..rules import CONTACT, CONTACT_PITCH, MCON_PITCH, contact_row, nm, rule, snap
+from ..variant import Photodiode, Variant
 
 CELL = "photodiode"
 PORTS = ("VPD", "VSS")

@@ -13,8 +13,9 @@ from dataclasses import asdict, dataclass
 
 import numpy as np
 
-from . import schmitt, values
-from .variant import Variant, VariantError, load
+from ..cells import schmitt
+from . import values
+from ..variant import Variant, VariantError, load
 
 CORNER = "tt"
 TEMPERATURE = 27
@@ -349,7 +350,7 @@ def report(variant: Variant, fits: dict[str, Fit], bench: Thresholds) -> tuple[l
 
 
 def main(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(prog="python -m pallet_pixel.hand")
+    parser = argparse.ArgumentParser(prog="python -m pallet_pixel.analysis.hand")
     parser.add_argument("--variant", required=True)
     parser.add_argument("--values", required=True, help="values.csv of the pfm_pixel signoff run")
     parser.add_argument("--fits", help="read Vt and beta from this JSON in place of running ngspice")

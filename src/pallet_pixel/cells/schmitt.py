@@ -11,10 +11,11 @@ substrate tie and the VSS strap.
 
 import klayout.db as db
 
-from . import guard_ring, layers, mos
-from .geometry import Drawing, Pin
-from .rules import CONTACT, CONTACT_PITCH, MCON_PITCH, contact_row, floor_grid, nm, rule
-from .variant import Variant
+from ..primitives import guard_ring, mos
+from .. import layers
+from ..geometry import Drawing, Pin
+from ..rules import CONTACT, CONTACT_PITCH, MCON_PITCH, contact_row, floor_grid, nm, rule
+from ..variant import Variant
 
 CELL = "schmitt"
 PORTS = ("IN", "OUT", "VDD", "VSS")

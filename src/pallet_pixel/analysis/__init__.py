@@ -1,0 +1,1 @@
+"""Hand calculations, joins of bench figures and the results page."""

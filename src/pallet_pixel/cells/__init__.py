@@ -1,0 +1,1 @@
+"""Circuit cells of the pixel, each in its own guard ring."""

@@ -1,0 +1,1 @@
+"""Own checks on built layouts and extracted netlists."""

@@ -1,0 +1,1 @@
+"""Drawn devices: MOS, p+ guard ring, finger photodiode, MiM array."""

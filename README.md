@@ -16,14 +16,14 @@ LVS compares the drawing against what the generator meant.
 
 | part | module | state |
 |---|---|---|
-| multi-finger MOS (nfet_01v8, nfet_01v8_lvt, pfet_01v8) | `pallet_pixel.mos` | drawn, gallery of 17 sizes signed off for DRC, LVS and extraction |
-| p+ tap guard ring | `pallet_pixel.guard_ring` | drawn, used around the Schmitt trigger and the photodiode |
-| six-transistor Schmitt trigger | `pallet_pixel.schmitt` | drawn from `variants/base.yaml`, hysteresis bench at 10 corner-temperatures, and 53 size cases signed off for DRC and LVS |
-| interdigitated n+ finger photodiode (pw2nd segments) in its own p+ ring | `pallet_pixel.photodiode` | drawn from `variants/base.yaml`, three gallery sizes and 10 size cases signed off for DRC and LVS |
-| MiM integration capacitor (cap_mim_m3_1 units stacked with cap_mim_m3_2, in a ring of dummies) | `pallet_pixel.mim` | drawn from `variants/base.yaml`, three gallery arrays signed off with their extracted capacitance, checked against the hand value by `make mim-check`, and 10 size cases signed off for DRC and LVS |
+| multi-finger MOS (nfet_01v8, nfet_01v8_lvt, pfet_01v8) | `pallet_pixel.primitives.mos` | drawn, gallery of 17 sizes signed off for DRC, LVS and extraction |
+| p+ tap guard ring | `pallet_pixel.primitives.guard_ring` | drawn, used around the Schmitt trigger and the photodiode |
+| six-transistor Schmitt trigger | `pallet_pixel.cells.schmitt` | drawn from `variants/base.yaml`, hysteresis bench at 10 corner-temperatures, and 53 size cases signed off for DRC and LVS |
+| interdigitated n+ finger photodiode (pw2nd segments) in its own p+ ring | `pallet_pixel.primitives.photodiode` | drawn from `variants/base.yaml`, three gallery sizes and 10 size cases signed off for DRC and LVS |
+| MiM integration capacitor (cap_mim_m3_1 units stacked with cap_mim_m3_2, in a ring of dummies) | `pallet_pixel.primitives.mim` | drawn from `variants/base.yaml`, three gallery arrays signed off with their extracted capacitance, checked against the hand value by `make mim-check`, and 10 size cases signed off for DRC and LVS |
 | pixel variant file | `pallet_pixel.variant` | YAML read into frozen dataclasses, ranges held with their reasons |
-| guard-ring and light-window check | `pallet_pixel.ring_check` | `make check-rings`: every built Schmitt trigger and photodiode sits in a closed p+ ring that holds its diffusion, and no metal crosses a light window |
-| diode segment check | `pallet_pixel.diode_check` | `make check-diodes`: each photodiode segment in signoff's extracted netlist against the schematic, in area and perimeter, which signoff's LVS does not compare |
+| guard-ring and light-window check | `pallet_pixel.checks.ring_check` | `make check-rings`: every built Schmitt trigger and photodiode sits in a closed p+ ring that holds its diffusion, and no metal crosses a light window |
+| diode segment check | `pallet_pixel.checks.diode_check` | `make check-diodes`: each photodiode segment in signoff's extracted netlist against the schematic, in area and perimeter, which signoff's LVS does not compare |
 | mirrors, router, whole pixel | | not yet, listed in `signoff/pending` |
 
 The figures of the last runs are in `doc/results.md` and the design review
@@ -35,10 +35,13 @@ The machine needs the SKY130 kit under `$PDK_ROOT`, ngspice, Magic, Netgen,
 KLayout and `signoff`. Then:
 
 ```
-python3 -m pip install -e ".[test]"
 make          # every layout, netlist and generated bench, then signoff on each configuration
-make test     # pytest, the ring check, signoff on every configuration, the diode, hand and MiM checks, the review decks, doc/results.md
+make test     # the same build, pytest, the ring check, signoff on every configuration, the diode, hand and MiM checks, the review decks, doc/results.md
 ```
+
+Both install the Python packages of `pyproject.toml` with pip when `build/` has
+no record of it, so they are the whole set-up. The package is imported from
+this checkout's `src` through `PYTHONPATH`, which the Makefile sets.
 
 Layouts land in `build/gds/CELL.gds` and schematic netlists in
 `build/spice/CELL.spice`. Nothing under `build/` is committed.
