@@ -43,6 +43,31 @@ class Schmitt:
     m6: Device
 
 
+@dataclass(frozen=True)
+class ChargePath:
+    """Mx (gate OUTI) and Mr (gate STO), nfet_01v8_lvt in series from VDD to VPD."""
+
+    mx: Device
+    mr: Device
+
+
+@dataclass(frozen=True)
+class DelayCell:
+    """Inverter 1 (m7, m8), inverter 2 split into the OUT driver (m9, m10) and the
+    OUTI copy (m11, m12), and the MOS loads (mc1 to mc4); nfets first in each pair."""
+
+    m7: Device
+    m8: Device
+    m9: Device
+    m10: Device
+    m11: Device
+    m12: Device
+    mc1: Device
+    mc2: Device
+    mc3: Device
+    mc4: Device
+
+
 # A finger's head holds a contact with its diffusion enclosure on both sides.
 FINGER_MIN = CONTACT + 2 * rule("licon.5a")
 
@@ -110,6 +135,8 @@ class Variant:
     photodiode: Photodiode
     guard_ring: GuardRing
     mim: Mim
+    charge_path: ChargePath
+    delay_cell: DelayCell
 
     RANGES = {"vdd": (1.6, 2.0)}
 
