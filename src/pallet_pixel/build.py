@@ -8,7 +8,7 @@ import klayout.db as db
 
 from . import gallery, variant
 from .primitives import mim, photodiode
-from .cells import schmitt
+from .cells import delay_cell, schmitt
 
 HEADER = "* {cell}: schematic netlist written by python -m pallet_pixel.build from the generator parameters\n"
 
@@ -49,6 +49,7 @@ def pixel_cells(path=VARIANT):
     base = variant.load(path)
     yield schmitt.CELL, (lambda layout: schmitt.draw(layout, base)), schmitt.netlist(base)
     yield photodiode.CELL, (lambda layout: photodiode.draw(layout, base)), photodiode.netlist(base)
+    yield delay_cell.CELL, (lambda layout: delay_cell.draw(layout, base)), delay_cell.netlist(base)
 
 
 def size_cells(paths=SIZE_CASE_FILES, base_path=VARIANT):
@@ -70,15 +71,16 @@ def cells():
 
 
 # cells that sit in a p+ guard ring, and those with a light window, by name prefix
-RINGED = ("schmitt", "photodiode")
+RINGED = ("schmitt", "photodiode",
+          "delay_cell")
 WINDOWED = ("photodiode",)
 
 
 def ringed_cells():
     """Each built layout that holds a ringed cell: (cell, cells to ring, cells with a window)."""
     for name, _, _ in cells():
-        kind = name.split("_")[0]
-        if kind in RINGED:
+        kind = next((kind for kind in RINGED if name == kind or name.startswith(kind + "_")), None)
+        if kind is not None:
             yield name, [name], [name] if kind in WINDOWED else []
 
 
@@ -108,7 +110,8 @@ def write_netlists(out: pathlib.Path) -> list[pathlib.Path]:
     return written
 
 
-BENCHES = {"mos_drive.sp": gallery.mos_drive_deck, "mim_cap.sp": gallery.mim_cap_deck}
+BENCHES = {"mos_drive.sp": gallery.mos_drive_deck, "mim_cap.sp": gallery.mim_cap_deck,
+           "delay.sp": lambda: delay_cell.bench(variant.load(VARIANT))}
 
 
 def write_benches(out: pathlib.Path) -> list[pathlib.Path]:

@@ -54,7 +54,11 @@ class ChargePath:
 @dataclass(frozen=True)
 class DelayCell:
     """Inverter 1 (m7, m8), inverter 2 split into the OUT driver (m9, m10) and the
-    OUTI copy (m11, m12), and the MOS loads (mc1 to mc4); nfets first in each pair."""
+    OUTI copy (m11, m12), nfets first in each pair, and the MOS load on inverter
+    1's output (mc1 nfet plate on VSS, mc2 pfet plate on VDD).
+
+    Only inverter 1's output carries a load. OUT already carries the electrode,
+    and OUTI must turn Mx on quickly, because its delay adds to the dead time."""
 
     m7: Device
     m8: Device
@@ -64,8 +68,6 @@ class DelayCell:
     m12: Device
     mc1: Device
     mc2: Device
-    mc3: Device
-    mc4: Device
 
 
 # A finger's head holds a contact with its diffusion enclosure on both sides.

@@ -33,15 +33,14 @@ charge_path:
   mr: {w: 2.0, l: 2.0, nf: 1}
 
 # Delay cell: inverter 1 (m7 nfet, m8 pfet), the OUT driver (m9, m10), the OUTI
-# copy (m11, m12) and the MOS loads (mc1 to mc4), W and L in um
+# copy (m11, m12) and the MOS loads on inverter 1's output (mc1 nfet, mc2 pfet),
+# W and L in um
 delay_cell:
-  m7: {w: 1.0, l: 0.5, nf: 1}
-  m8: {w: 0.42, l: 4.0, nf: 1}
-  m9: {w: 5.0, l: 0.15, nf: 2}
+  m7: {w: 0.42, l: 4.0, nf: 1}
+  m8: {w: 0.42, l: 12.0, nf: 1}
+  m9: {w: 2.0, l: 0.15, nf: 1}
   m10: {w: 5.0, l: 0.15, nf: 6}
   m11: {w: 0.42, l: 0.15, nf: 1}
   m12: {w: 1.0, l: 0.15, nf: 1}
-  mc1: {w: 4.0, l: 4.0, nf: 1}
-  mc2: {w: 4.0, l: 4.0, nf: 1}
-  mc3: {w: 1.0, l: 1.0, nf: 1}
-  mc4: {w: 1.0, l: 1.0, nf: 1}
+  mc1: {w: 5.0, l: 5.0, nf: 1}
+  mc2: {w: 5.0, l: 5.0, nf: 1}
