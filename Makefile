@@ -14,7 +14,7 @@ CONFIGS := primitives pfm_pixel
 LOGS := $(BUILD)/logs
 INSTALLED := $(BUILD)/stamp/installed
 
-.PHONY: all views gds netlist benches signoff test pytest check-rings check-diodes hand mim-check review results clean \
+.PHONY: all views gds netlist benches signoff test pytest check-rings check-diodes hand delay-hand mim-check review results clean \
         $(addprefix signoff-,$(CONFIGS))
 
 all: views signoff
@@ -49,7 +49,7 @@ $(addprefix signoff-,$(CONFIGS)): signoff-%: views
 	  verdict=$$(tail -n 1 $(LOGS)/signoff-$*.log); \
 	  case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) exit $$status ;; *) echo "signoff $*: $$verdict"; exit 1 ;; esac
 
-test: pytest check-rings signoff check-diodes hand mim-check review results
+test: pytest check-rings signoff check-diodes hand delay-hand mim-check review results
 
 pytest: | $(INSTALLED)
 	$(PYTHON) -m pytest -q tests
@@ -74,6 +74,13 @@ hand: signoff-pfm_pixel
 	$(PYTHON) -m pallet_pixel.analysis.hand --variant variants/base.yaml \
 	  --values $(BUILD)/signoff/pfm_pixel/spec/values.csv > $(BUILD)/hand/hand.txt; \
 	  status=$$?; cat $(BUILD)/hand/hand.txt; exit $$status
+
+# the hand delays of the delay cell against the extracted delay bench at tt, 27 C
+delay-hand: signoff-pfm_pixel
+	@mkdir -p $(BUILD)/hand
+	$(PYTHON) -m pallet_pixel.analysis.delay_hand --variant variants/base.yaml \
+	  --values $(BUILD)/signoff/pfm_pixel/spec/values.csv > $(BUILD)/hand/delay.txt; \
+	  status=$$?; cat $(BUILD)/hand/delay.txt; exit $$status
 
 # the extracted capacitance of the gallery's MiM arrays against the hand value at tt, 27 C
 mim-check: signoff-primitives

@@ -36,13 +36,17 @@ VARIANT = ROOT / "variants" / "base.yaml"
 SIZE_CASES = ROOT / "tests" / "cases" / "variants" / "sizes.yaml"
 PHOTODIODE_SIZE_CASES = ROOT / "tests" / "cases" / "variants" / "photodiode_sizes.yaml"
 MIM_SIZE_CASES = ROOT / "tests" / "cases" / "variants" / "mim_sizes.yaml"
+DELAY_CELL_SIZE_CASES = ROOT / "tests" / "cases" / "variants" / "delay_cell_sizes.yaml"
 # every list of size cases, one per generator
-SIZE_CASE_FILES = (SIZE_CASES, PHOTODIODE_SIZE_CASES, MIM_SIZE_CASES)
+SIZE_CASE_FILES = (SIZE_CASES, PHOTODIODE_SIZE_CASES,
+                   DELAY_CELL_SIZE_CASES,
+                   MIM_SIZE_CASES)
 
 # the generator of each size case: draw(layout, variant, name) and netlist(variant, name)
 CASE_GENERATORS = {"schmitt": (schmitt.draw, schmitt.netlist),
                    "photodiode": (photodiode.draw, photodiode.netlist),
-                   "mim": (mim.draw, mim.netlist)}
+                   "mim": (mim.draw, mim.netlist),
+                   "delay_cell": (delay_cell.draw, delay_cell.netlist)}
 
 
 def pixel_cells(path=VARIANT):

@@ -14,6 +14,7 @@ from dataclasses import asdict, dataclass
 import numpy as np
 
 from ..cells import schmitt
+from ..primitives.mos import Mos
 from . import values
 from ..variant import Variant, VariantError, load
 
@@ -145,8 +146,19 @@ def model_library() -> pathlib.Path:
 def fit_deck(variant: Variant, library: pathlib.Path) -> str:
     """Every device diode-connected, swept over VGS and over the reverse body bias."""
     table = schmitt.devices(variant)
+    bodies = {name: name not in ("m1", "m4") for name in NAMES}
+    return sweep_deck("hand fit: the Schmitt trigger's kit devices, diode-connected",
+                      {name: table[name] for name in NAMES}, bodies, variant.vdd, library)
+
+
+def sweep_deck(title: str, table: dict[str, Mos], biased: dict[str, bool], vdd: float,
+               library: pathlib.Path) -> str:
+    """Each device diode-connected with its source at 0 V, swept over VGS and the reverse body bias.
+
+    A device that is not biased keeps its body on its source at every bias step.
+    """
     lines = [
-        "hand fit: the Schmitt trigger's kit devices, diode-connected",
+        title,
         f".lib {library} {CORNER}",
         f".temp {TEMPERATURE}",
         "vgs gate 0 0",
@@ -154,20 +166,19 @@ def fit_deck(variant: Variant, library: pathlib.Path) -> str:
         "vbias bias 0 0",
         "ebody_n body_n 0 bias 0 -1",
     ]
-    for name in NAMES:
-        device = table[name]
+    for name, device in table.items():
         pfet = device.polarity == "p"
         gate = "gate_p" if pfet else "gate"
-        body = "0" if name in ("m1", "m4") else ("bias" if pfet else "body_n")
-        lines.append(f"vm{name[1]} {gate} d{name[1]} 0")
-        lines += device.spice_lines(name.upper(), f"d{name[1]}", f"d{name[1]}", "0", body)
-    currents = " ".join(f"i(vm{name[1]})" for name in NAMES)
+        body = ("bias" if pfet else "body_n") if biased[name] else "0"
+        lines.append(f"v{name} {gate} d_{name} 0")
+        lines += device.spice_lines(name.upper(), f"d_{name}", f"d_{name}", "0", body)
+    currents = " ".join(f"i(v{name})" for name in table)
     lines += [
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"dc vgs 0 {variant.vdd} {VGS_STEP} vbias 0 {variant.vdd} {BIAS_STEP}",
+        f"dc vgs 0 {vdd} {VGS_STEP} vbias 0 {vdd} {BIAS_STEP}",
         f"wrdata sweep.txt v(bias) {currents}",
         ".endc",
         ".end",
@@ -193,6 +204,11 @@ class Sweep:
 
 
 def run_sweep(variant: Variant, runs) -> Sweep:
+    return run_deck(lambda library: fit_deck(variant, library), runs, variant.vdd, NAMES)
+
+
+def run_deck(deck, runs, vdd: float, names: tuple[str, ...]) -> Sweep:
+    """Run the sweep deck that deck(model library) writes, in a fresh folder under runs."""
     if shutil.which("ngspice") is None:
         raise HandError("ngspice is not on PATH")
     library = model_library()
@@ -202,7 +218,7 @@ def run_sweep(variant: Variant, runs) -> Sweep:
 
     # the kit's own init, so that ngspice reads the models as the kit intends
     shutil.copyfile(library.parent / "spinit", folder / ".spiceinit")
-    (folder / "fit.sp").write_text(fit_deck(variant, library))
+    (folder / "fit.sp").write_text(deck(library))
     log = folder / "fit.log"
     try:
         with log.open("w") as stream:
@@ -214,21 +230,21 @@ def run_sweep(variant: Variant, runs) -> Sweep:
         raise HandError(f"ngspice ended with status {done.returncode}, see {log}")
     if not (folder / "sweep.txt").is_file():
         raise HandError(f"ngspice wrote no sweep.txt, see {log}")
-    return read_sweep(folder / "sweep.txt", variant.vdd)
+    return read_sweep(folder / "sweep.txt", vdd, names)
 
 
-def read_sweep(path: pathlib.Path, vdd: float) -> Sweep:
+def read_sweep(path: pathlib.Path, vdd: float, names: tuple[str, ...] = NAMES) -> Sweep:
     vgs = np.round(np.arange(0, vdd + VGS_STEP / 2, VGS_STEP), 6)
     bias = np.round(np.arange(0, vdd + BIAS_STEP / 2, BIAS_STEP), 6)
-    columns = ["v-sweep", "v(bias)"] + [f"i(vm{name[1]})" for name in NAMES]
+    columns = ["v-sweep", "v(bias)"] + [f"i(v{name})" for name in names]
     try:
         with path.open() as stream:
-            names = stream.readline().split()
+            names_found = stream.readline().split()
             data = np.loadtxt(stream, ndmin=2)
     except (OSError, ValueError) as error:
         raise HandError(f"{path}: ngspice output unreadable ({error})") from error
-    if names != columns:
-        raise HandError(f"{path}: columns {names}, expected {columns}")
+    if names_found != columns:
+        raise HandError(f"{path}: columns {names_found}, expected {columns}")
     if data.shape != (len(vgs) * len(bias), len(columns)):
         raise HandError(f"{path}: {data.shape[0]} rows of {data.shape[1]}, "
                         f"expected {len(vgs) * len(bias)} of {len(columns)}")
@@ -236,7 +252,7 @@ def read_sweep(path: pathlib.Path, vdd: float) -> Sweep:
     if not (np.allclose(grid[:, :, 0], vgs[None, :], atol=1e-6)
             and np.allclose(grid[:, :, 1], bias[:, None], atol=1e-6)):
         raise HandError(f"{path}: sweep points are not the VGS and bias grid of the deck")
-    root_current = {name: np.sqrt(np.abs(grid[:, :, 2 + index])) for index, name in enumerate(NAMES)}
+    root_current = {name: np.sqrt(np.abs(grid[:, :, 2 + index])) for index, name in enumerate(names)}
     return Sweep(vgs, bias, root_current)
 
 
