@@ -2,7 +2,7 @@
 #   make        installs the Python packages when missing, builds every layout, netlist and
 #               generated bench, then runs signoff on each configuration
 #   make test   the same build, pytest, the guard-ring check, signoff on each configuration once,
-#               the diode, hand and MiM checks, the review decks and doc/results.md
+#               the diode, hand, delay hand and MiM checks, the review decks and doc/results.md
 # Each signoff run leaves build/signoff/NAME/ (report.json, bench logs) and its output in build/logs/.
 
 PYTHON ?= python3

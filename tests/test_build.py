@@ -8,13 +8,13 @@ import pytest
 
 from pallet_pixel import build, gallery, variant
 from pallet_pixel.primitives import photodiode
-from pallet_pixel.cells import schmitt
+from pallet_pixel.cells import delay_cell, schmitt
 from pallet_pixel.variant import VariantError
 
 CELLS = ([device.name for device in gallery.GALLERY_MOS]
          + [photodiode.cell_name(sizes, ring) for sizes, ring in gallery.GALLERY_PHOTODIODES]
          + [gallery.mim_name(array) for array in gallery.GALLERY_MIM]
-         + [schmitt.CELL, photodiode.CELL]
+         + [schmitt.CELL, photodiode.CELL, delay_cell.CELL]
          + [case.cell for path in build.SIZE_CASE_FILES for case in variant.load_cases(path)
             if case.refused is None])
 
