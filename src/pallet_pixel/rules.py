@@ -61,6 +61,7 @@ RULES = {
     "m1.4": 30,
     "m1.5": 60,
     "m1.6": 83000,       # met1 area, nm2
+    "m1.7": 140000,      # met1 hole area, nm2
     # via and met2
     "via.1a": 150,
     "via.2": 170,
@@ -71,6 +72,7 @@ RULES = {
     "m2.4": 55,
     "m2.5": 85,
     "m2.6": 67600,       # met2 area, nm2
+    "m2.7": 140000,      # met2 hole area, nm2
     # via3, met3 and met4
     "via3.1": 200,       # via3 size
     "via3.2": 200,       # via3 spacing
