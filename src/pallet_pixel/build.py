@@ -29,6 +29,8 @@ def gallery_cells():
     for array in gallery.GALLERY_MIM:
         yield (gallery.mim_name(array), (lambda layout, a=array: gallery.mim_cell(layout, a)),
                gallery.mim_netlist(array))
+    for spec in gallery.ROUTED:
+        yield spec.name, (lambda layout, s=spec: gallery.routed_cell(layout, s)), gallery.routed_netlist(spec)
 
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]

@@ -1,10 +1,14 @@
 """The primitive gallery: every size that signoff/primitives.toml signs off."""
 
+from dataclasses import dataclass
+
 import klayout.db as db
 
+from . import route
 from .primitives import mim
 from .primitives import mos as mos_module
-from .geometry import Drawing
+from .geometry import Drawing, Pin
+from .rules import contact_row, rule
 from .primitives.guard_ring import GuardRing
 from .primitives.mos import Mos
 from .variant import Mim, Photodiode
@@ -151,4 +155,99 @@ def mim_cap_deck() -> str:
         lines.append(f"let {mim_figure(array)} = -1e12 * imag(i(v{index})) / (2 * pi * real(frequency))")
         lines.append(f"print {mim_figure(array)}")
     lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# Routed cells. Each holds sending and receiving nfets: net Nk runs from
+# sender k's drain to receiver k's gate, the receivers' drains share OUT and
+# every source and body is on VSS, so LVS sees every routed connection.
+# Keep-out boxes steer the router and are not drawn; a wall is drawn metal
+# on li1, met1 and met2 that belongs to VSS and blocks the other nets.
+
+ROUTED_DEVICE = Mos("nfet_01v8", 1.0, 0.15)
+# room for wires around the devices and the wall
+ROUTED_MARGIN = 2000
+
+
+@dataclass(frozen=True)
+class Routed:
+    name: str
+    senders: tuple[tuple[int, int], ...]
+    receivers: tuple[tuple[int, int], ...]
+    keepout: tuple[tuple[int, int, int, int], ...] = ()
+    wall: tuple[int, int, int, int] | None = None
+
+    @property
+    def ports(self) -> tuple[str, ...]:
+        return tuple(f"IN{k + 1}" for k in range(len(self.senders))) + ("OUT", "VSS")
+
+
+ROUTED = (
+    # five nets through a corridor of five tracks (rows 17 to 21), 9 um long
+    Routed("route_channel",
+           senders=tuple((0, 4000 * k) for k in range(5)),
+           receivers=tuple((20000, 4000 * k) for k in range(5)),
+           keepout=((5060, -10000, 14260, 7520), (5060, 9960, 14260, 30000))),
+    # two nets along rows and two along columns, crossing in the middle
+    Routed("route_crossing",
+           senders=((0, 4000), (0, 8000), (5000, -4000), (9000, -4000)),
+           receivers=((15000, 4000), (15000, 8000), (5000, 14000), (9000, 14000))),
+    # one net round a VSS wall that stands across its way
+    Routed("route_detour", senders=((0, 0),), receivers=((9000, 0),),
+           wall=(4450, -5000, 4910, 6000)),
+)
+
+
+def _placed(layout: db.Layout, drawing: Drawing, x: int, y: int) -> dict[str, Pin]:
+    """An nfet of ROUTED_DEVICE placed near (x, y), moved so that each of its pins holds a track point."""
+    core, found = mos_module.draw(layout, ROUTED_DEVICE)
+    placed = [pin.moved(db.Trans(x, y)) for pin in found.values()]
+    dx, dy = route.offset_to_tracks(placed)
+    trans = db.Trans(x + dx, y + dy)
+    drawing.place(core, trans)
+    return {net: pin.moved(trans) for net, pin in found.items()}
+
+
+def routed_cell(layout: db.Layout, spec: Routed) -> db.Cell:
+    top = layout.create_cell(spec.name)
+    drawing = Drawing(layout, top)
+    senders = [_placed(layout, drawing, x, y) for x, y in spec.senders]
+    receivers = [_placed(layout, drawing, x, y) for x, y in spec.receivers]
+
+    vss = [pins[net] for pins in senders + receivers for net in ("S", "B")]
+    if spec.wall is not None:
+        x0, y0, x1, y1 = spec.wall
+        for layer in ("li1", "met1", "met2"):
+            drawing.box(layer, x0, y0, x1, y1)
+        mcon, via = rule("ct.1"), rule("via.1a")
+        ys = contact_row(y0, y1 - y0, mcon, mcon + rule("ct.2"), rule("m1.5"))
+        drawing.cuts("mcon", [(x0 + x1 - mcon) // 2], ys, mcon)
+        ys = contact_row(y0, y1 - y0, via, via + rule("via.2"), rule("via.5a"))
+        drawing.cuts("via", [(x0 + x1 - via) // 2], ys, via)
+        vss.append(Pin("VSS", "met2", db.Box(x0, y0, x1, y1)))
+
+    nets = [route.Net(f"N{k + 1}", [sender["D"], receiver["G"]])
+            for k, (sender, receiver) in enumerate(zip(senders, receivers))]
+    nets.append(route.Net("OUT", [pins["D"] for pins in receivers]))
+    nets.append(route.Net("VSS", vss))
+    obstacles = route.obstacles_of(top)
+    for box in spec.keepout:
+        for layer in route.LAYERS:
+            obstacles[layer].insert(db.Box(*box))
+    area = top.bbox().enlarged(ROUTED_MARGIN, ROUTED_MARGIN)
+    route.route(drawing, nets, obstacles, area)
+
+    for k, pins in enumerate(senders):
+        drawing.label(Pin(f"IN{k + 1}", "met1", pins["G"].box))
+    drawing.label(Pin("OUT", "met1", receivers[0]["D"].box))
+    drawing.label(Pin("VSS", "met1", senders[0]["B"].box))
+    return top
+
+
+def routed_netlist(spec: Routed) -> str:
+    lines = [f".subckt {spec.name} {' '.join(spec.ports)}"]
+    for k in range(len(spec.senders)):
+        lines += ROUTED_DEVICE.spice_lines(f"MS{k + 1}", f"N{k + 1}", f"IN{k + 1}", "VSS", "VSS")
+        lines += ROUTED_DEVICE.spice_lines(f"MR{k + 1}", "OUT", f"N{k + 1}", "VSS", "VSS")
+    lines.append(".ends")
     return "\n".join(lines) + "\n"
