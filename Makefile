@@ -3,6 +3,9 @@
 #               generated bench, then runs signoff on each configuration
 #   make test   the same build, pytest, the guard-ring check, signoff on each configuration once,
 #               the diode, hand and MiM checks, the review decks and doc/results.md
+#   make attempt-drive-first, attempt-drive-sweep
+#               the MOS layouts of one drive-row attempt (doc/attempts), signed off against
+#               the locked primitives limits; neither make nor make test runs them
 # Each signoff run leaves build/signoff/NAME/ (report.json, bench logs) and its output in build/logs/.
 
 PYTHON ?= python3
@@ -11,11 +14,12 @@ PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)/src$(if $(PYTHONPATH),:$(PYTHONPATH))
 BUILD := build
 CONFIGS := primitives pfm_pixel
+ATTEMPTS := drive-first drive-sweep
 LOGS := $(BUILD)/logs
 INSTALLED := $(BUILD)/stamp/installed
 
 .PHONY: all views gds netlist benches signoff test pytest check-rings check-diodes hand mim-check review results clean \
-        $(addprefix signoff-,$(CONFIGS))
+        $(addprefix signoff-,$(CONFIGS)) $(addprefix attempt-,$(ATTEMPTS))
 
 all: views signoff
 
@@ -48,6 +52,21 @@ $(addprefix signoff-,$(CONFIGS)): signoff-%: views
 	  status=$$?; tail -n 40 $(LOGS)/signoff-$*.log; \
 	  verdict=$$(tail -n 1 $(LOGS)/signoff-$*.log); \
 	  case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) exit $$status ;; *) echo "signoff $*: $$verdict"; exit 1 ;; esac
+
+# one attempt set's views in build/attempts/SET and its own run in build/signoff/primitives-SET
+attempt_set = $(subst -,_,$*)
+
+$(addprefix attempt-,$(ATTEMPTS)): attempt-%: | $(INSTALLED)
+	@mkdir -p $(LOGS)
+	rm -rf $(BUILD)/attempts/$(attempt_set)
+	$(PYTHON) -m pallet_pixel.build gds --set $(attempt_set) --out $(BUILD)/attempts/$(attempt_set)
+	$(PYTHON) -m pallet_pixel.build netlist --set $(attempt_set) --out $(BUILD)/attempts/$(attempt_set)
+	$(PYTHON) -m pallet_pixel.build benches --set $(attempt_set) --out $(BUILD)/attempts/$(attempt_set)
+	@echo "signoff run signoff/attempts/primitives.toml -D set=$(attempt_set)"
+	@signoff run signoff/attempts/primitives.toml -D set=$(attempt_set) > $(LOGS)/attempt-$*.log 2>&1; \
+	  status=$$?; tail -n 40 $(LOGS)/attempt-$*.log; \
+	  verdict=$$(tail -n 1 $(LOGS)/attempt-$*.log); \
+	  case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) exit $$status ;; *) echo "attempt $*: $$verdict"; exit 1 ;; esac
 
 test: pytest check-rings signoff check-diodes hand mim-check review results
 

@@ -1,4 +1,4 @@
-"""Write every layout, schematic netlist and generated bench: python -m pallet_pixel.build gds|netlist|benches|names [--out DIR]."""
+"""Write every layout, schematic netlist and generated bench: python -m pallet_pixel.build gds|netlist|benches|names [--set SET] [--out DIR]."""
 
 import argparse
 import pathlib
@@ -19,9 +19,13 @@ def new_layout() -> db.Layout:
     return layout
 
 
-def gallery_cells():
-    for device in gallery.GALLERY_MOS:
+def mos_cells(devices):
+    for device in devices:
         yield device.name, (lambda layout, d=device: gallery.mos_cell(layout, d)), gallery.mos_netlist(device)
+
+
+def gallery_cells():
+    yield from mos_cells(gallery.GALLERY_MOS)
     for sizes, ring in gallery.GALLERY_PHOTODIODES:
         name = photodiode.cell_name(sizes, ring)
         yield (name, (lambda layout, s=sizes, r=ring, n=name: photodiode.cell(layout, s, r, n)),
@@ -63,6 +67,10 @@ def size_cells(paths=SIZE_CASE_FILES, base_path=VARIANT):
                        netlist(chosen, case.cell))
 
 
+# the set of every signed-off cell; the others are gallery.ATTEMPT_SETS
+MAIN = "main"
+
+
 def cells():
     yield from gallery_cells()
     yield from pixel_cells()
@@ -82,28 +90,32 @@ def ringed_cells():
             yield name, [name], [name] if kind in WINDOWED else []
 
 
-def write_gds(out: pathlib.Path) -> list[pathlib.Path]:
+def set_cells(name: str):
+    return cells() if name == MAIN else mos_cells(gallery.ATTEMPT_SETS[name])
+
+
+def write_gds(out: pathlib.Path, name: str = MAIN) -> list[pathlib.Path]:
     out.mkdir(parents=True, exist_ok=True)
     # no time stamp, so the same source gives the same GDS
     options = db.SaveLayoutOptions()
     options.gds2_write_timestamps = False
     written = []
-    for name, draw, _ in cells():
+    for cell, draw, _ in set_cells(name):
         layout = new_layout()
         top = draw(layout)
-        assert top.name == name, (top.name, name)
-        path = out / f"{name}.gds"
+        assert top.name == cell, (top.name, cell)
+        path = out / f"{cell}.gds"
         layout.write(str(path), options)
         written.append(path)
     return written
 
 
-def write_netlists(out: pathlib.Path) -> list[pathlib.Path]:
+def write_netlists(out: pathlib.Path, name: str = MAIN) -> list[pathlib.Path]:
     out.mkdir(parents=True, exist_ok=True)
     written = []
-    for name, _, netlist in cells():
-        path = out / f"{name}.spice"
-        path.write_text(HEADER.format(cell=name) + netlist)
+    for cell, _, netlist in set_cells(name):
+        path = out / f"{cell}.spice"
+        path.write_text(HEADER.format(cell=cell) + netlist)
         written.append(path)
     return written
 
@@ -111,11 +123,17 @@ def write_netlists(out: pathlib.Path) -> list[pathlib.Path]:
 BENCHES = {"mos_drive.sp": gallery.mos_drive_deck, "mim_cap.sp": gallery.mim_cap_deck}
 
 
-def write_benches(out: pathlib.Path) -> list[pathlib.Path]:
+def set_benches(name: str) -> dict:
+    if name == MAIN:
+        return BENCHES
+    return {"mos_drive.sp": lambda: gallery.mos_drive_deck(gallery.ATTEMPT_SETS[name])}
+
+
+def write_benches(out: pathlib.Path, name: str = MAIN) -> list[pathlib.Path]:
     out.mkdir(parents=True, exist_ok=True)
     written = []
-    for name, deck in BENCHES.items():
-        path = out / name
+    for file_name, deck in set_benches(name).items():
+        path = out / file_name
         path.write_text(deck())
         written.append(path)
     return written
@@ -124,17 +142,19 @@ def write_benches(out: pathlib.Path) -> list[pathlib.Path]:
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python -m pallet_pixel.build")
     parser.add_argument("what", choices=("gds", "netlist", "benches", "names"))
+    parser.add_argument("--set", default=MAIN, choices=(MAIN, *gallery.ATTEMPT_SETS),
+                        help="the signed-off cells (main), or the MOS cells of one drive-row attempt")
     parser.add_argument("--out", default="build")
     args = parser.parse_args(argv)
     out = pathlib.Path(args.out)
     if args.what == "gds":
-        paths = write_gds(out / "gds")
+        paths = write_gds(out / "gds", args.set)
     elif args.what == "netlist":
-        paths = write_netlists(out / "spice")
+        paths = write_netlists(out / "spice", args.set)
     elif args.what == "benches":
-        paths = write_benches(out / "benches")
+        paths = write_benches(out / "benches", args.set)
     else:
-        for name, _, _ in cells():
+        for name, _, _ in set_cells(args.set):
             print(name)
         return 0
     print(f"wrote {len(paths)} files in {out}")

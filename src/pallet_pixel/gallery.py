@@ -1,4 +1,4 @@
-"""The primitive gallery: every size that signoff/primitives.toml signs off."""
+"""The primitive gallery that signoff/primitives.toml signs off, and the layouts of the drive-row attempts."""
 
 import klayout.db as db
 
@@ -29,6 +29,41 @@ GALLERY_MOS = (
     Mos("pfet_01v8", 0.42, 5.0),
     Mos("pfet_01v8", 1.0, 0.45),
 )
+
+# Drive-row attempts. These sets are built and signed off only by their own make
+# targets (attempt-drive-first, attempt-drive-sweep), never by make or make test.
+NFET_LVT = tuple(device for device in GALLERY_MOS if device.device == "nfet_01v8_lvt")
+
+# the first gallery (commits 64369c9 and d47432d), four to eight contact columns on the short cells
+DRIVE_FIRST = (
+    Mos("nfet_01v8", 0.42, 0.15, sd_contacts=4),
+    Mos("nfet_01v8", 1.0, 0.15, nf=2, sd_contacts=4),
+    Mos("nfet_01v8", 2.0, 0.5, nf=4, dummies=1, sd_contacts=3),
+    Mos("nfet_01v8", 1.0, 4.0),
+    Mos("nfet_01v8", 2.0, 0.15, nf=8, gate_contact="both", sd_contacts=6),
+    *NFET_LVT,
+    Mos("pfet_01v8", 0.42, 0.15, sd_contacts=6),
+    Mos("pfet_01v8", 1.0, 0.15, nf=2, sd_contacts=6),
+    Mos("pfet_01v8", 2.0, 0.5, nf=4, dummies=1, sd_contacts=4),
+    Mos("pfet_01v8", 1.0, 4.0),
+    Mos("pfet_01v8", 2.0, 0.15, nf=8, gate_contact="both", sd_contacts=8),
+)
+
+# One to four contact columns on each short size, one to six on the W = 2 um nfets.
+# The gallery's nfet_01v8_lvt cells come along unchanged, so the nfet_lvt_drive
+# row is measured too.
+SWEPT_COLUMNS = (
+    *(Mos("nfet_01v8", 0.42, 0.15, sd_contacts=count) for count in range(1, 5)),
+    *(Mos("nfet_01v8", 1.0, 0.15, nf=2, sd_contacts=count) for count in range(1, 5)),
+    *(Mos("nfet_01v8", 2.0, 0.15, sd_contacts=count) for count in range(1, 7)),
+    *(Mos("nfet_01v8", 2.0, 0.15, nf=8, gate_contact="both", sd_contacts=count) for count in range(1, 7)),
+    *(Mos("pfet_01v8", 0.42, 0.15, sd_contacts=count) for count in range(1, 5)),
+    *(Mos("pfet_01v8", 1.0, 0.15, nf=2, sd_contacts=count) for count in range(1, 5)),
+    *(Mos("pfet_01v8", 2.0, 0.15, nf=8, gate_contact="both", sd_contacts=count) for count in range(1, 5)),
+)
+DRIVE_SWEEP = SWEPT_COLUMNS + NFET_LVT
+
+ATTEMPT_SETS = {"drive_first": DRIVE_FIRST, "drive_sweep": DRIVE_SWEEP}
 
 # photodiodes beside the base variant's: the densest fingers in the tightest
 # ring, a 16 um window, and one wide finger in the widest ring
@@ -74,26 +109,29 @@ def mos_netlist(device: Mos) -> str:
     return "\n".join(lines) + "\n"
 
 
-def mos_drive_deck() -> str:
-    """The mos_drive bench: each gallery cell against the kit device of the same W, L and fingers.
+FIGURES = {"nfet_01v8": "nfet_err_pct", "nfet_01v8_lvt": "nfet_lvt_err_pct", "pfet_01v8": "pfet_err_pct"}
+
+
+def mos_drive_deck(devices: tuple[Mos, ...] = GALLERY_MOS) -> str:
+    """The mos_drive bench: each drawn cell against the kit device of the same W, L and fingers.
 
     The kit side is one kit device per finger, as the extraction reports the
     drawn cell, so the comparison sees the layout (contacts, wiring, widths)
-    and not the model's own multi-finger correction.
+    and not the model's own multi-finger correction. A device type with no
+    cell in the set prints no figure, so its row fails instead of reading 0.
     """
     lines = [
         "mos_drive: drawn gallery devices against kit devices at |VGS| = |VDS| = VDD",
         "vdd vdd 0 {vdd}",
     ]
-    errors = {"nfet_01v8": [], "nfet_01v8_lvt": [], "pfet_01v8": []}
-    for index, device in enumerate(GALLERY_MOS):
+    tags = {device: [] for device in FIGURES}
+    for index, device in enumerate(devices):
         tag = f"c{index}"
         if device.polarity == "n":
             drain, gate, source, body = f"d{tag}", "vdd", "0", "0"
-            kit_drain = f"k{tag}"
         else:
             drain, gate, source, body = f"d{tag}", "0", "vdd", "vdd"
-            kit_drain = f"k{tag}"
+        kit_drain = f"k{tag}"
         rail = "0" if device.polarity == "p" else "vdd"
         lines.append(f"vm{tag} {rail} {drain} 0")
         lines.append(f"vk{tag} {rail} {kit_drain} 0")
@@ -103,18 +141,17 @@ def mos_drive_deck() -> str:
                 f"xk{tag}_{finger} {kit_drain} {gate} {source} {body} sky130_fd_pr__{device.device} "
                 f"w={device.w:g} l={device.l:g}"
             )
-        errors[device.device].append(tag)
+        tags[device.device].append(tag)
     lines += [".control", "set num_threads=1", "op"]
-    for index, device in enumerate(GALLERY_MOS):
+    for index, device in enumerate(devices):
         lines.append(f"let err_{device.name} = 100 * (i(vmc{index}) / i(vkc{index}) - 1)")
         lines.append(f"print err_{device.name}")
-    for device, tags in errors.items():
-        figure = {"nfet_01v8": "nfet_err_pct", "nfet_01v8_lvt": "nfet_lvt_err_pct",
-                  "pfet_01v8": "pfet_err_pct"}[device]
-        terms = [f"abs(1 - i(vm{tag}) / i(vk{tag}))" for tag in tags]
+    for device, figure in FIGURES.items():
+        if not tags[device]:
+            continue
         lines.append(f"let {figure} = 0")
-        for term in terms:
-            lines.append(f"let {figure} = max({figure}, 100 * {term})")
+        for tag in tags[device]:
+            lines.append(f"let {figure} = max({figure}, 100 * abs(1 - i(vm{tag}) / i(vk{tag})))")
         lines.append(f"print {figure}")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
