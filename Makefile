@@ -4,7 +4,7 @@
 #   make test   the same build, pytest, the guard-ring check, signoff on each configuration once,
 #               the diode, hand and MiM checks, the review decks and doc/results.md
 #   make attempt-drive-first, attempt-drive-sweep
-#               the MOS layouts of one drive-row attempt (doc/attempts), signed off against
+#               the MOS cells of one drive-row attempt (doc/attempts), signed off against
 #               the locked primitives limits; neither make nor make test runs them
 # Each signoff run leaves build/signoff/NAME/ (report.json, bench logs) and its output in build/logs/.
 
@@ -53,7 +53,8 @@ $(addprefix signoff-,$(CONFIGS)): signoff-%: views
 	  verdict=$$(tail -n 1 $(LOGS)/signoff-$*.log); \
 	  case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) exit $$status ;; *) echo "signoff $*: $$verdict"; exit 1 ;; esac
 
-# one attempt set's views in build/attempts/SET and its own run in build/signoff/primitives-SET
+# one attempt set's views and its table of drive errors in build/attempts/SET, and its
+# own run in build/signoff/primitives-SET
 attempt_set = $(subst -,_,$*)
 
 $(addprefix attempt-,$(ATTEMPTS)): attempt-%: | $(INSTALLED)
@@ -62,11 +63,14 @@ $(addprefix attempt-,$(ATTEMPTS)): attempt-%: | $(INSTALLED)
 	$(PYTHON) -m pallet_pixel.build gds --set $(attempt_set) --out $(BUILD)/attempts/$(attempt_set)
 	$(PYTHON) -m pallet_pixel.build netlist --set $(attempt_set) --out $(BUILD)/attempts/$(attempt_set)
 	$(PYTHON) -m pallet_pixel.build benches --set $(attempt_set) --out $(BUILD)/attempts/$(attempt_set)
+	@echo "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- || echo ', with local changes')"
 	@echo "signoff run signoff/attempts/primitives.toml -D set=$(attempt_set)"
 	@signoff run signoff/attempts/primitives.toml -D set=$(attempt_set) > $(LOGS)/attempt-$*.log 2>&1; \
 	  status=$$?; tail -n 40 $(LOGS)/attempt-$*.log; \
 	  verdict=$$(tail -n 1 $(LOGS)/attempt-$*.log); \
 	  case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) exit $$status ;; *) echo "attempt $*: $$verdict"; exit 1 ;; esac
+	$(PYTHON) -m pallet_pixel.analysis.attempts --set $(attempt_set) --build $(BUILD) > $(BUILD)/attempts/$(attempt_set)/table.md; \
+	  status=$$?; cat $(BUILD)/attempts/$(attempt_set)/table.md; exit $$status
 
 test: pytest check-rings signoff check-diodes hand mim-check review results
 
