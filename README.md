@@ -71,3 +71,23 @@ corner, and compares the figures with the locked specification in
 | `SIGNOFF FAIL` or `SIGNOFF ERROR` | something failed that is not on the list, or the configuration can't be read; CI fails |
 
 A row leaves `signoff/pending` only when what it names passes.
+
+### Drive-row attempts
+
+The rows nfet_drive and pfet_drive are out of reach under the extraction at
+L = 0.15 um, and each of their three attempts has a record in `doc/attempts`.
+The first two attempts are layouts that the gallery no longer holds, so each
+has its own make target, which neither `make` nor `make test` runs:
+
+| target | cells | attempt |
+|---|---|---|
+| `make attempt-drive-first` | the first gallery, 13 MOS cells | 1 |
+| `make attempt-drive-sweep` | one to six contact columns on the short cells, 32 MOS cells, and the three nfet_01v8_lvt gallery cells | 2 |
+| `make signoff-primitives` | the gallery as it stands | 3 |
+
+An attempt target writes its layouts, netlists, bench and a table of each
+cell's worst drive error to `build/attempts/SET`, and runs
+`signoff/attempts/primitives.toml` with `-D set=SET` against the locked
+primitives limits. That configuration is named after the gallery's so that its
+failing drive rows fall under the same rows of `signoff/pending`, and its logs
+go to `build/signoff/primitives-SET`, apart from CI's.
