@@ -2,7 +2,7 @@
 
 ## Layout
 
-The gallery of commit 060efdf keeps, for each short nfet_01v8 cell (L = 0.15 um), the contact count that gave the least error in the sweep of nfet_drive, attempt 2. The longer cells are unchanged.
+The gallery keeps, for each short nfet_01v8 cell (L = 0.15 um), the contact count that gave the least error in the sweep of nfet_drive, attempt 2. It has held these counts since commit 6c2a11e. The longer cells are unchanged.
 
 | cell | W (um) | L (um) | fingers | contact columns |
 |---|---|---|---|---|
@@ -12,20 +12,17 @@ The gallery of commit 060efdf keeps, for each short nfet_01v8 cell (L = 0.15 um)
 
 ## Run
 
-The run was repeated for this record in a clean checkout of commit 060efdf, with that commit's signoff configuration and limits file:
+The run is the gallery's own sign-off, the make target `signoff-primitives`, which CI runs as part of `make test`. It builds every view into build/ and runs `signoff run signoff/primitives.toml`. The figures below come from
 
 ```
-PYTHONPATH=src python3 -m pallet_pixel.build gds --out build
-PYTHONPATH=src python3 -m pallet_pixel.build netlist --out build
-PYTHONPATH=src python3 -m pallet_pixel.build benches --out build
-signoff run signoff/primitives.toml
+taskset -c 0,1 make signoff-primitives
 ```
 
-The run used signoff 1.6c. All 35 of its inputs had the sha256 listed for the run of the Results note, section "Primitive gallery", the deck build/benches/mos_drive.sp among them with 5ef0f386b28a. DRC, LVS and extraction passed on all 17 cells, and the verdict was OPEN.
+at commit 69588c4, with signoff 1.6c. The deck build/benches/mos_drive.sp had sha256 5ef0f386b28a, the same as in the run of the Results note, section "Primitive gallery", and in the earlier run of this record in a checkout of commit 060efdf. DRC, LVS and extraction passed on every cell of the configuration, and the verdict was OPEN. The figures below were read from this run's logs by the gallery section of the Results generator (pallet_pixel.analysis.results), the code that `make results` uses.
 
 ## Result
 
-The row came out at 6.69% at ff 27 C, on nfet_01v8_w2_l0p15_nf8_gboth_c3 (W 2 um, L 0.15 um, 8 fingers), the same figure as in the Results note.
+The row came out at 6.69% at ff 27 C, on nfet_01v8_w2_l0p15_nf8_gboth_c3 (W 2 um, L 0.15 um, 8 fingers), the same figure as in the Results note and in the earlier run.
 
 | cell | worst error (%) | at |
 |---|---|---|

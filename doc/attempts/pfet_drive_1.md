@@ -2,7 +2,7 @@
 
 ## Layout
 
-The first gallery drew the short pfet_01v8 cells (L = 0.15 um) with six to eight contact columns in each source and drain region. This is the gallery of commit 64369c9, which commit d47432d kept unchanged. The longer pfet cells (L = 0.5 and 4 um) were drawn as they are now, and the four Schmitt trigger sizes were not in the gallery yet.
+The first gallery drew the short pfet_01v8 cells (L = 0.15 um) with six to eight contact columns in each source and drain region. This is the gallery of commit 64369c9, which commit d47432d kept unchanged, and the gallery module keeps it as the set DRIVE_FIRST. The longer pfet cells (L = 0.5 and 4 um) were drawn as they are now, and the four Schmitt trigger sizes were not in the gallery yet.
 
 | cell | W (um) | L (um) | fingers | contact columns |
 |---|---|---|---|---|
@@ -12,27 +12,25 @@ The first gallery drew the short pfet_01v8 cells (L = 0.15 um) with six to eight
 
 ## Run
 
-This is the run of nfet_drive, attempt 1, which gives both rows. It was made again for this record in a clean checkout of commit d47432d, with that commit's own signoff configuration and limits file, whose corners and drive rows are those of the locked primitives specification:
+This is the run of nfet_drive, attempt 1, which gives both rows and describes the make target:
 
 ```
-PYTHONPATH=src python3 -m pallet_pixel.build gds --out build
-PYTHONPATH=src python3 -m pallet_pixel.build netlist --out build
-mkdir -p build/benches
-PYTHONPATH=src python3 -c "from pallet_pixel import gallery; open('build/benches/mos_drive.sp', 'w').write(gallery.mos_drive_deck())"
-signoff run signoff/primitives.toml
+taskset -c 0,1 make attempt-drive-first
 ```
 
-The run used signoff 1.6c, and the deck build/benches/mos_drive.sp had sha256 6da24d13dbb2. DRC, LVS and extraction passed on all 13 cells. The verdict was FAIL, because the pending list of that commit did not name the drive rows yet. A checkout of commit 64369c9 gave the same row figures.
+It ran at commit 69588c4 with signoff 1.6c, and the deck build/attempts/drive_first/benches/mos_drive.sp had sha256 6da24d13dbb2. DRC, LVS and extraction passed on all 13 cells, and the verdict was OPEN. The earlier run of this record, in a clean checkout of commit d47432d, used a deck of the same sha256 and gave the same figures to the two decimals given here, and the 13 cells are drawn with the same shapes now as at d47432d.
 
 ## Result
 
-The row came out at 9.60% at fs 27 C, on pfet_01v8_w2_l0p15_nf8_gboth_c8 (W 2 um, L 0.15 um, 8 fingers). This is the 9.6% reported for this layout before.
+The row came out at 9.60% at fs 27 C, on pfet_01v8_w2_l0p15_nf8_gboth_c8 (W 2 um, L 0.15 um, 8 fingers).
 
 | cell | worst error (%) | at |
 |---|---|---|
 | pfet_01v8_w0p42_l0p15_nf1_c6 | -4.60 | ff 27 C |
 | pfet_01v8_w1_l0p15_nf2_c6 | -7.38 | fs 27 C |
 | pfet_01v8_w2_l0p15_nf8_gboth_c8 | -9.60 | fs 27 C |
+
+The longer pfet_01v8 cells of this gallery stay inside the row's limit, the worst of them at -2.53% (pfet_01v8_w2_l0p5_nf4_d1_c4, ff 27 C).
 
 ## What it showed
 

@@ -2,11 +2,19 @@
 
 ## Layout
 
-The three short pfet_01v8 sizes (L = 0.15 um) were drawn with one to four contact columns in each source and drain region, with nothing else changed. The same run swept the short nfets (nfet_drive, attempt 2). No one-finger W = 2 um pfet was drawn, and no pfet got more than four columns.
+The three short pfet_01v8 sizes (L = 0.15 um) were drawn with one to four contact columns in each source and drain region, with nothing else changed. The same run swept the short nfets (nfet_drive, attempt 2), and that record lists the set of cells. No one-finger W = 2 um pfet was drawn, and no pfet got more than four columns.
 
 ## Run
 
-This is the scratch run of nfet_drive, attempt 2, which gives both rows, and that record holds the gallery list and the commands. It was made for this record in a clean checkout of commit 060efdf with the gallery list replaced, and it is not in the repository. The first sweep was a scratch run that was not kept either. The run used signoff 1.6c and the limits file of commit 060efdf. The deck build/benches/mos_drive.sp had sha256 5fbdffd33e0e. DRC, LVS and extraction passed on all 32 cells, and the verdict was OPEN. The row figure of this run, 12.74% for pfets, is the worst over all swept cells and belongs to no gallery. The table gives each cell's own worst error over the ten corner-temperatures.
+This is the run of nfet_drive, attempt 2, which gives both rows and describes the make target:
+
+```
+taskset -c 0,1 make attempt-drive-sweep
+```
+
+It ran at commit 69588c4 with signoff 1.6c, and the deck build/attempts/drive_sweep/benches/mos_drive.sp had sha256 f24a14427d00. DRC, LVS and extraction passed on all 35 cells, and the verdict was OPEN. The row figure of this run, 12.74% at fs 27 C on the one-column pfet_01v8_w2_l0p15_nf8_gboth, is the worst over all swept cells and belongs to no gallery. The table gives each cell's own worst error over the ten corner-temperatures.
+
+The earlier scratch run in a checkout of commit 060efdf, which was not kept, gave every figure of the table below to the two decimals given here, and the same row figure. The swept cells are drawn with the same shapes now as at 060efdf.
 
 ## Result
 

@@ -2,7 +2,7 @@
 
 ## Layout
 
-The gallery of commit 060efdf keeps, for each short pfet_01v8 cell (L = 0.15 um), the contact count that gave the least error in the sweep of pfet_drive, attempt 2. The longer cells are unchanged.
+The gallery keeps, for each short pfet_01v8 cell (L = 0.15 um), the contact count that gave the least error in the sweep of pfet_drive, attempt 2. It has held these counts since commit 6c2a11e. The longer cells are unchanged.
 
 | cell | W (um) | L (um) | fingers | contact columns |
 |---|---|---|---|---|
@@ -12,20 +12,17 @@ The gallery of commit 060efdf keeps, for each short pfet_01v8 cell (L = 0.15 um)
 
 ## Run
 
-This is the run of nfet_drive, attempt 3, which gives both rows. It was repeated for this record in a clean checkout of commit 060efdf, with that commit's signoff configuration and limits file:
+This is the run of nfet_drive, attempt 3, which gives both rows:
 
 ```
-PYTHONPATH=src python3 -m pallet_pixel.build gds --out build
-PYTHONPATH=src python3 -m pallet_pixel.build netlist --out build
-PYTHONPATH=src python3 -m pallet_pixel.build benches --out build
-signoff run signoff/primitives.toml
+taskset -c 0,1 make signoff-primitives
 ```
 
-The run used signoff 1.6c. All 35 of its inputs had the sha256 listed for the run of the Results note, section "Primitive gallery". DRC, LVS and extraction passed on all 17 cells, and the verdict was OPEN.
+It ran at commit 69588c4 with signoff 1.6c, and the deck build/benches/mos_drive.sp had sha256 5ef0f386b28a, as in the run of the Results note, section "Primitive gallery". DRC, LVS and extraction passed on every cell of the configuration, and the verdict was OPEN.
 
 ## Result
 
-The row came out at 6.92% at fs 27 C, on pfet_01v8_w2_l0p15_nf8_gboth_c3 (W 2 um, L 0.15 um, 8 fingers), the same figure as in the Results note.
+The row came out at 6.92% at fs 27 C, on pfet_01v8_w2_l0p15_nf8_gboth_c3 (W 2 um, L 0.15 um, 8 fingers), the same figure as in the Results note and in the earlier run in a checkout of commit 060efdf.
 
 | cell | worst error (%) | at |
 |---|---|---|
