@@ -162,11 +162,14 @@ def test_cuts_on_adjacent_tracks_keep_spacing(cut):
 
 
 def test_encloses_at_the_rule_and_not_past_it():
-    # via.5a on two adjacent sides, via.4a on the others
+    # via.5a on both sides of one axis, via.4a on the others
     x, y = 0, 0
     half = grid.CUT_HALF["via"]
-    fits = db.Box(-half - 85, -half - 55, half + 55, half + 85)
-    assert encloses(fits, "via", "met1", x, y)
+    assert encloses(db.Box(-half - 85, -half - 55, half + 85, half + 55), "via", "met1", x, y)
+    assert encloses(db.Box(-half - 55, -half - 85, half + 55, half + 85), "via", "met1", x, y)
+    # 85 on two adjacent sides leaves the opposite corner short on both of its sides,
+    # which the KLayout deck reports as via.5a and Magic as its directional surround
+    assert not encloses(db.Box(-half - 85, -half - 55, half + 55, half + 85), "via", "met1", x, y)
     assert not encloses(db.Box(-half - 85, -half - 50, half + 55, half + 85), "via", "met1", x, y)
     assert not encloses(db.Box(-half - 80, -half - 55, half + 55, half + 80), "via", "met1", x, y)
     assert not encloses(db.Box(-half - 80, -half - 80, half + 80, half + 80), "via", "met1", x, y)

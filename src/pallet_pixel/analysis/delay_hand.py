@@ -1,12 +1,4 @@
-"""Hand calculation of the delay cell's edges against the extracted delay bench.
-
-Each edge is two stages. Inverter 1 moves MID from its rail to the switching
-point of the copy of inverter 2 that the edge ends on, with the charge of the
-MOS load and the next gates, while IN still ramps as the bench drives it. The
-copy of inverter 2 then moves its own node by VDD/2 from a step. Vt and beta
-come from the square-law fits of analysis.hand, at zero body bias, because
-every source of the cell is on a rail.
-"""
+"""Hand calculation of the delay cell's edges against the extracted delay bench."""
 
 import argparse
 import math
@@ -150,6 +142,13 @@ def saturation(fit: Fit, vdd: float) -> float:
 
 
 def delays(variant: Variant, m: Model) -> Delays:
+    """The four bench figures by hand, each edge in two stages.
+
+    Inverter 1 moves MID from its rail to the switching point of the copy of
+    inverter 2 that the edge ends on, while IN still ramps as the bench drives
+    it. That copy then moves its own node by VDD/2 from a step. Every source
+    of the cell is on a rail, so the fits are taken at zero body bias.
+    """
     rise = delay_cell.RISE_STEPS * delay_cell.STEP_NS * 1e-9
     fall = delay_cell.FALL_STEPS * delay_cell.STEP_NS * 1e-9
     vdd = m.vdd

@@ -1,38 +1,23 @@
-"""Delay cell and output driver of the pixel, drawn and netlisted from one variant.
-
-Inverter 1 (M7, M8) takes the Schmitt trigger's output on IN and drives MID,
-which carries the MOS load (MC1, MC2) and the common input of the split second
-inverter: the large copy (M9, M10) drives OUT into the electrode and the small
-copy (M11, M12) drives OUTI, the gate of Mx. A weak M8 against the load makes
-MID rise slowly, so the falling OUT edge (the pulse tail Td_f) is long while
-OUTI turns Mx on soon after the ST flips.
-
-The layout follows the Schmitt trigger's: nfets in a row below a channel of
-met2 tracks, pfets in a mirrored row above it in one nwell with an n+ tap strip
-on VDD, met1 drops from the pins to the tracks and a p+ guard ring as the VSS
-strap.
-"""
+"""Delay cell and output driver of the pixel, drawn and netlisted from one variant."""
 
 import klayout.db as db
 
-from .. import layers
+from .. import layers, route
 from ..geometry import Drawing, Pin
 from ..primitives import guard_ring, mos
-from ..rules import floor_grid, rule
+from ..rules import CONTACT, CONTACT_PITCH, MCON_PITCH, contact_row, floor_grid, nm, rule
 from ..variant import Variant
-from .schmitt import DEVICE_GAP, DROP_WIDTH, ROW_SHIFT, TRACK_PITCH, TRACK_WIDTH, DropClash, _tap_strip, _Wiring
 
 CELL = "delay_cell"
 PORTS = ("IN", "OUT", "OUTI", "VDD", "VSS")
 
-# (device, source net, drain net); a load has its drain on its source's rail
+# (device, source net, drain net); a load has its drain on its source's rail.
+# A weak M8 against the MOS load on MID makes MID rise slowly, so the falling
+# OUT edge (Td_f, the pulse tail) is long while OUTI still turns Mx on soon
+# after IN rises.
 NFETS = (("m7", "VSS", "MID"), ("m9", "VSS", "OUT"), ("m11", "VSS", "OUTI"), ("mc1", "VSS", "VSS"))
 PFETS = (("m8", "VDD", "MID"), ("m10", "VDD", "OUT"), ("m12", "VDD", "OUTI"), ("mc2", "VDD", "VDD"))
 GATES = {"m7": "IN", "m8": "IN", "m9": "MID", "m10": "MID", "m11": "MID", "m12": "MID", "mc1": "MID", "mc2": "MID"}
-LOADS = ("mc1", "mc2")
-PFET_NAMES = {name for name, _, _ in PFETS}
-
-TRACKS = ("IN", "MID", "OUT", "OUTI")
 
 
 def devices(variant: Variant) -> dict[str, mos.Mos]:
@@ -57,139 +42,143 @@ def netlist(variant: Variant, name: str = CELL) -> str:
     return "\n".join(lines) + "\n"
 
 
+# room between devices and around the rows, in router tracks
+DEVICE_GAP = 3 * route.PITCH
+CHANNEL = 6 * route.PITCH
+MARGIN = 2 * route.PITCH
+
+
 def draw(layout: db.Layout, variant: Variant, name: str = CELL) -> db.Cell:
-    """The cell with its ports labelled; IN, OUT and OUTI on met2, VDD and VSS on met1."""
-    shift = 0
-    while True:
-        top = layout.create_cell(name)
-        try:
-            _draw(layout, top, variant, shift)
-        except DropClash as clash:
-            layout.delete_cell(top.cell_index())
-            if clash.final:
-                raise
-            shift += ROW_SHIFT
-            continue
-        return top
-
-
-def _tie(d: Drawing, frame: db.Box, source: db.Box, drain: db.Box) -> None:
-    """Join a load's drain bus to its source bus by a met1 bar right of the device."""
-    half = DROP_WIDTH // 2
-    x = frame.right + rule("m1.2") + half
-    for bus in (source, drain):
-        d.box("met1", bus.right - 10, bus.bottom, x + half, bus.top)
-    d.box("met1", x - half, min(source.bottom, drain.bottom), x + half, max(source.top, drain.top))
-
-
-def _draw(layout: db.Layout, top: db.Cell, variant: Variant, pfet_shift: int) -> None:
+    """The cell with its ports labelled on met1: IN on M7's gate, OUT and OUTI on the pfet drains."""
+    top = layout.create_cell(name)
     d = Drawing(layout, top)
     table = devices(variant)
-    cores = {name: mos.draw(layout, device) for name, device in table.items()}
-    half = DROP_WIDTH // 2
+    cores = {device: mos.draw(layout, mos_device) for device, mos_device in table.items()}
 
     # nfet row: gate pad bottom left, source bus bottom, drain bus top
     placed = {}
     frames = {}
-    shifts = {}
     x = 0
-    for name, _, _ in NFETS:
-        cell, pins = cores[name]
+    for device, _, _ in NFETS:
+        cell, _ = cores[device]
         frame = cell.bbox()
-        shift = db.Trans(x - frame.left, 0)
-        d.place(cell, shift)
-        shifts[name] = shift
-        placed[name] = {net: pin.moved(shift) for net, pin in pins.items()}
-        frames[name] = frame.transformed(shift)
-        x = frames[name].right + DEVICE_GAP
-    n_top = max(frames[name].top for name, _, _ in NFETS)
-    n_right = x - DEVICE_GAP
+        trans = _on_tracks(cores[device][1], db.Trans(x - frame.left, 0))
+        placed[device] = _place(d, cores[device], trans)
+        frames[device] = frame.transformed(trans)
+        x = frames[device].right + DEVICE_GAP
+    n_top = max(frames[device].top for device, _, _ in NFETS)
 
-    # channel tracks
-    base = n_top + TRACK_PITCH
-    track_y = {net: base + index * TRACK_PITCH for index, net in enumerate(TRACKS)}
-    channel_top = track_y[TRACKS[-1]] + TRACK_PITCH
-
-    # pfet row mirrored and aligned at the top, next to the n+ tap strip (LU.3)
-    row_height = max(cores[name][0].bbox().height() for name, _, _ in PFETS)
-    x = pfet_shift
-    pfet_frames = {}
-    for name, _, _ in PFETS:
-        cell, pins = cores[name]
+    # pfet row mirrored, so that the source buses face the n+ tap strip (LU.3)
+    row_height = max(cores[device][0].bbox().height() for device, _, _ in PFETS)
+    row_top = n_top + CHANNEL + row_height
+    x = 0
+    for device, _, _ in PFETS:
+        cell, _ = cores[device]
         frame = cell.bbox().transformed(db.Trans(db.Trans.M0))
-        shift = db.Trans(db.Trans.M0, x - frame.left, channel_top + row_height - frame.top)
-        d.place(cell, shift)
-        placed[name] = {net: pin.moved(shift) for net, pin in pins.items()}
-        pfet_frames[name] = cell.bbox().transformed(shift)
-        x = pfet_frames[name].right + DEVICE_GAP
-    frames.update(pfet_frames)
-    p_top = max(pfet_frames[name].top for name, _, _ in PFETS)
-    p_right = x - DEVICE_GAP
+        trans = _on_tracks(cores[device][1], db.Trans(db.Trans.M0, x - frame.left, row_top - frame.top))
+        placed[device] = _place(d, cores[device], trans)
+        frames[device] = cell.bbox().transformed(trans)
+        x = frames[device].right + DEVICE_GAP
+    p_top = max(frames[device].top for device, _, _ in PFETS)
+    left = min(frame.left for frame in frames.values())
+    right = max(frame.right for frame in frames.values())
 
-    # n+ tap strip on VDD above the pfets, one nwell over the row
-    right = max(n_right, p_right) + DEVICE_GAP
-    strip_tap, strip = _tap_strip(d, -DEVICE_GAP // 2, right, p_top + rule("m1.2") + 200)
+    # n+ tap strip on VDD above the pfets, its met1 strap centred on a track row
+    strip_y0 = _track_row_above(p_top + MARGIN) - (CONTACT + 2 * rule("licon.7")) // 2
+    strip_tap, strip = _tap_strip(d, left, right, strip_y0)
     well = strip_tap
-    for frame in pfet_frames.values():
-        well += frame
+    for device, _, _ in PFETS:
+        well += frames[device]
     d.add("nwell", well.enlarged(rule("difftap.10"), rule("difftap.10")))
 
-    wiring = _Wiring(d, TRACKS)
-
-    # gates
-    for name, net in GATES.items():
-        pad = placed[name]["G"].box
-        toward = pad.bottom if name in PFET_NAMES else pad.top
-        wiring.drop(net, pad.center().x, toward, track_y)
-
-    # drains to their tracks, loads tied to their rail
-    for name, _, drain_net in NFETS:
-        bus = placed[name]["D"].box
-        if name in LOADS:
-            _tie(d, frames[name], placed[name]["S"].box, bus)
-        else:
-            wiring.drop(drain_net, bus.center().x, bus.top, track_y)
-    for name, _, drain_net in PFETS:
-        bus = placed[name]["D"].box
-        source = placed[name]["S"].box
-        if name in LOADS:
-            _tie(d, frames[name], source, bus)
-        else:
-            wiring.drop(drain_net, bus.center().x, bus.bottom, track_y)
-        # in the mirrored row the source bus is on top, under the strip
-        x = floor_grid(source.center().x)
-        d.box("met1", x - half, source.top - 10, x + half, strip.top)
-    wiring.finish(track_y, final=pfet_shift > n_right + 2 * (DROP_WIDTH + rule("m1.2")))
-
-    # ring around all drawn so far, then the met2 tracks
-    ring_box = top.bbox()
+    # p+ guard ring, the VSS strap, with its bottom side on a track row
     ring = guard_ring.GuardRing(variant.guard_ring.width, variant.guard_ring.spacing)
-    _, strap = guard_ring.draw(d, ring_box, ring)
+    core = top.bbox().enlarged(MARGIN, MARGIN)
+    strap_below = nm(ring.spacing) + floor_grid((nm(ring.width) - CONTACT) // 2) + CONTACT // 2
+    bottom = _track_row_below(core.bottom - strap_below) + strap_below
+    core = db.Box(core.left, bottom, core.right, core.top)
+    outer, strap = guard_ring.draw(d, core, ring)
+    metal = db.Box(strap.box.left, strap.box.bottom, strap.box.right, outer.top - (strap.box.bottom - outer.bottom))
 
     # psdm from each nfet body tap down to the ring's psdm (psdm.1 at small spacings)
-    ring_psdm_top = guard_ring.implant_hole(ring_box, ring).bottom
+    ring_psdm_top = guard_ring.implant_hole(core, ring).bottom
     psdm = layers.index(layout, "psdm")
-    for name, _, _ in NFETS:
-        for implant in db.Region(cores[name][0].begin_shapes_rec(psdm)).transformed(shifts[name]).each():
+    for device, _, _ in NFETS:
+        trans = placed[device][1]
+        for implant in db.Region(cores[device][0].begin_shapes_rec(psdm)).transformed(trans).each():
             box = implant.bbox()
             d.box("psdm", box.left, ring_psdm_top, box.right, box.bottom)
 
-    tracks = {}
-    for net, y in track_y.items():
-        xs = wiring.reach[net]
-        tracks[net] = d.box("met2", min(xs) - half, y - TRACK_WIDTH // 2, max(xs) + half, y + TRACK_WIDTH // 2)
+    # Each nfet's body strap is bridged to its source bus at the right end: the
+    # strap is too thin for a via and too close to the bus for a wire of its
+    # own. A bridge along the whole bus would make wide metal (m1.3ab).
+    pins = {device: found for device, (found, _) in placed.items()}
+    for device, _, _ in NFETS:
+        source, body = pins[device]["S"].box, pins[device]["B"].box
+        end = min(source.right, body.right)
+        d.box("met1", end - route.WIDTH["met1"], body.top, end, source.bottom)
 
-    # nfet source buses and body straps down to the ring strap
-    for name, _, _ in NFETS:
-        pin = placed[name]["S"].box
-        x = floor_grid(pin.center().x)
-        d.box("met1", x - half, strap.box.top - 10, x + half, pin.bottom + 10)
+    # the ring strap widened to a full wire on its track row
+    rail_y = strap.box.center().y
+    rail = d.box("met1", strap.box.left, rail_y - route.HALF["met1"], strap.box.right, rail_y + route.HALF["met1"])
 
-    for net in ("IN", "OUT", "OUTI"):
-        d.label(Pin(net, "met2", tracks[net]))
+    # nets
+    wanted = {net: [] for net in ("IN", "MID", "OUT", "OUTI", "VSS", "VDD")}
+    for device, gate in GATES.items():
+        wanted[gate].append(pins[device]["G"])
+    for device, source, drain in NFETS + PFETS:
+        wanted[source].append(pins[device]["S"])
+        wanted[drain].append(pins[device]["D"])
+        if "B" in pins[device]:
+            wanted[source].append(pins[device]["B"])
+    wanted["VSS"].append(Pin("VSS", "met1", rail))
+    wanted["VDD"].append(Pin("VDD", "met1", strip))
+    nets = [route.Net(net, pins_of_net) for net, pins_of_net in wanted.items()]
+    route.route(d, nets, route.obstacles_of(top), db.Box(rail.left, rail.bottom, rail.right, metal.top))
+
+    d.label(Pin("IN", "met1", pins["m7"]["G"].box))
+    d.label(Pin("OUT", "met1", pins["m10"]["D"].box))
+    d.label(Pin("OUTI", "met1", pins["m12"]["D"].box))
     d.label(Pin("VDD", "met1", strip))
     d.label(Pin("VSS", "met1", strap.box))
+    return top
 
+
+def _on_tracks(pins: dict[str, Pin], trans: db.Trans) -> db.Trans:
+    """The placement moved by the least shift that puts a track point in every pin."""
+    dx, dy = route.offset_to_tracks(pin.moved(trans) for pin in pins.values())
+    return db.Trans(dx, dy) * trans
+
+
+def _place(d: Drawing, core: tuple[db.Cell, dict[str, Pin]], trans: db.Trans) -> tuple[dict[str, Pin], db.Trans]:
+    cell, pins = core
+    d.place(cell, trans)
+    return {net: pin.moved(trans) for net, pin in pins.items()}, trans
+
+
+def _track_row_above(y: int) -> int:
+    return -(-y // route.PITCH) * route.PITCH
+
+
+def _track_row_below(y: int) -> int:
+    return y // route.PITCH * route.PITCH
+
+
+def _tap_strip(d: Drawing, x0: int, x1: int, y0: int) -> tuple[db.Box, db.Box]:
+    """n+ tap along the top of the pfet row with a met1 strap; returns the tap and the strap."""
+    enclose = rule("licon.7")
+    tap = d.box("tap", x0, y0, x1, y0 + CONTACT + 2 * enclose)
+    d.box("nsdm", x0 - rule("nsd.5a"), tap.bottom - rule("nsd.5a"), x1 + rule("nsd.5a"), tap.top + rule("nsd.5a"))
+    xs = contact_row(x0, x1 - x0, CONTACT, CONTACT_PITCH, enclose)
+    licon_y = y0 + enclose
+    d.cuts("licon", xs, [licon_y], CONTACT)
+    d.box("li1", xs[0] - rule("li.5"), licon_y, xs[-1] + CONTACT + rule("li.5"), licon_y + CONTACT)
+    size = rule("ct.1")
+    ms = contact_row(xs[0], xs[-1] + CONTACT - xs[0], size, MCON_PITCH, 0)
+    d.cuts("mcon", ms, [licon_y], size)
+    strap = d.box("met1", ms[0] - rule("m1.5"), licon_y - rule("m1.5"),
+                  ms[-1] + size + rule("m1.5"), licon_y + CONTACT + rule("m1.5"))
+    return tap, strap
 
 
 # The bench's IN edges are linear ramps whose 10-90% parts are the Schmitt

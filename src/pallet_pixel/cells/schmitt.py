@@ -67,10 +67,10 @@ class DropClash(ValueError):
 
 
 class _Wiring:
-    def __init__(self, d: Drawing, tracks: tuple[str, ...] = TRACKS):
+    def __init__(self, d: Drawing):
         self.d = d
         self.drops: list[tuple[str, int, db.Box]] = []
-        self.reach: dict[str, list[int]] = {net: [] for net in tracks}
+        self.reach: dict[str, list[int]] = {net: [] for net in TRACKS}
 
     def drop(self, net: str, x: int, y_from: int, track_y: dict[str, int]) -> None:
         """met1 from a pin at (x, y_from) to the track of `net`; the via is placed by finish."""

@@ -576,12 +576,15 @@ def _errors(region: db.Region, name: str) -> db.Region:
 
 def encloses(box: db.Box, cut: str, layer: str, x: int, y: int) -> bool:
     """True when a box on a metal encloses the cut centred at (x, y) by the rules of that cut."""
+    # The kit's decks fail a cut where two adjacent sides both fall short of
+    # the larger enclosure (KLayout's via.5a corners, Magic's directional
+    # surround), so one axis needs it on both of its sides.
     half = CUT_HALF[cut]
     least, adjacent = ENCLOSURE_ALL[cut, layer], ENCLOSURE_ADJACENT[cut, layer]
-    for low, high in ((box.left - (x - half), (x + half) - box.right), (box.bottom - (y - half), (y + half) - box.top)):
-        sides = (-low, -high)
-        if min(sides) < least or max(sides) < adjacent:
-            return False
+    axes = ((x - half - box.left, box.right - (x + half)), (y - half - box.bottom, box.top - (y + half)))
+    if any(min(sides) < least for sides in axes):
+        return False
+    return any(min(sides) >= adjacent for sides in axes)
     return True
 
 
