@@ -46,6 +46,8 @@ def netlist(variant: Variant, name: str = CELL) -> str:
 DEVICE_GAP = 3 * route.PITCH
 CHANNEL = 6 * route.PITCH
 MARGIN = 2 * route.PITCH
+# the length of a bus that the router is given as its pin
+BUS_END = 6 * route.PITCH
 
 
 def draw(layout: db.Layout, variant: Variant, name: str = CELL) -> db.Cell:
@@ -127,10 +129,8 @@ def draw(layout: db.Layout, variant: Variant, name: str = CELL) -> db.Cell:
     for device, gate in GATES.items():
         wanted[gate].append(pins[device]["G"])
     for device, source, drain in NFETS + PFETS:
-        wanted[source].append(pins[device]["S"])
-        wanted[drain].append(pins[device]["D"])
-        if "B" in pins[device]:
-            wanted[source].append(pins[device]["B"])
+        wanted[source].append(_end(pins[device]["S"]))
+        wanted[drain].append(_end(pins[device]["D"]))
     wanted["VSS"].append(Pin("VSS", "met1", rail))
     wanted["VDD"].append(Pin("VDD", "met1", strip))
     nets = [route.Net(net, pins_of_net) for net, pins_of_net in wanted.items()]
@@ -142,6 +142,16 @@ def draw(layout: db.Layout, variant: Variant, name: str = CELL) -> db.Cell:
     d.label(Pin("VDD", "met1", strip))
     d.label(Pin("VSS", "met1", strap.box))
     return top
+
+
+def _end(pin: Pin) -> Pin:
+    """The left end of a bus as its pin.
+
+    The router tests every track point of a pin, which costs seconds on the
+    buses of 64 fingers, and the rest of the bus still belongs to the net.
+    """
+    box = pin.box
+    return Pin(pin.net, pin.layer, db.Box(box.left, box.bottom, min(box.right, box.left + BUS_END), box.top))
 
 
 def _on_tracks(pins: dict[str, Pin], trans: db.Trans) -> db.Trans:
