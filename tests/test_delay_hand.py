@@ -8,8 +8,8 @@ from pallet_pixel.analysis.delay_hand import Delays
 from pallet_pixel.analysis.hand import Fit, HandError
 
 # The fixture is build/signoff/pfm_pixel/spec/values.csv of a whole signoff run
-# of signoff/pfm_pixel.toml on the delay branch (see the report of that
-# branch); the values_*.csv cases are our edits of it.
+# of signoff/pfm_pixel.toml at 32c7803 on the delay branch, with the routed
+# delay cell; the values_*.csv cases are our edits of it.
 VALUES = pathlib.Path(__file__).parent / "fixtures" / "delay" / "pfm_pixel.values.csv"
 CASES = pathlib.Path(__file__).parent / "cases" / "delay"
 VARIANT = pathlib.Path(__file__).parents[1] / "variants" / "base.yaml"

@@ -17,7 +17,7 @@ LABELS = {"td_r": "Td_r", "td_f": "Td_f", "t_wait": "T_wait", "td_outi_f": "OUTI
 
 NAMES = ("m7", "m8", "m9", "m10", "m11", "m12", "mc1", "mc2")
 
-# The hand figures came within 5% of the extracted bench at tt, 27 C. 20%
+# The hand figures came within 6% of the extracted bench at tt, 27 C. 20%
 # leaves room for the depletion share below, which is a round guess, and
 # still fails a factor of 2 either way. Td_f is about five times Td_r, so a
 # swap of the two fails as well.

@@ -21,8 +21,9 @@ LVS compares the drawing against what the generator meant.
 | six-transistor Schmitt trigger | `pallet_pixel.cells.schmitt` | drawn from `variants/base.yaml`, hysteresis bench at 10 corner-temperatures, and 53 size cases signed off for DRC and LVS |
 | interdigitated n+ finger photodiode (pw2nd segments) in its own p+ ring | `pallet_pixel.primitives.photodiode` | drawn from `variants/base.yaml`, three gallery sizes and 10 size cases signed off for DRC and LVS |
 | MiM integration capacitor (cap_mim_m3_1 units stacked with cap_mim_m3_2, in a ring of dummies) | `pallet_pixel.primitives.mim` | drawn from `variants/base.yaml`, three gallery arrays signed off with their extracted capacitance, checked against the hand value by `make mim-check`, and 10 size cases signed off for DRC and LVS |
+| delay cell and output driver (inverter 1 with a MOS load, then an OUT driver and an OUTI copy) | `pallet_pixel.cells.delay_cell` | drawn from `variants/base.yaml` and wired by the router, delay bench at 10 corner-temperatures, hand delays checked by `make delay-hand`, and 36 size cases signed off for DRC and LVS |
 | pixel variant file | `pallet_pixel.variant` | YAML read into frozen dataclasses, ranges held with their reasons |
-| guard-ring and light-window check | `pallet_pixel.checks.ring_check` | `make check-rings`: every built Schmitt trigger and photodiode sits in a closed p+ ring that holds its diffusion, and no metal crosses a light window |
+| guard-ring and light-window check | `pallet_pixel.checks.ring_check` | `make check-rings`: every built Schmitt trigger, photodiode and delay cell sits in a closed p+ ring that holds its diffusion, and no metal crosses a light window |
 | diode segment check | `pallet_pixel.checks.diode_check` | `make check-diodes`: each photodiode segment in signoff's extracted netlist against the schematic, in area and perimeter, which signoff's LVS does not compare |
 | mirrors, router, whole pixel | | not yet, listed in `signoff/pending` |
 
@@ -36,7 +37,7 @@ KLayout and `signoff`. Then:
 
 ```
 make          # every layout, netlist and generated bench, then signoff on each configuration
-make test     # the same build, pytest, the ring check, signoff on every configuration, the diode, hand and MiM checks, the review decks, doc/results.md
+make test     # the same build, pytest, the ring check, signoff on every configuration, the diode, hand, delay hand and MiM checks, the review decks, doc/results.md
 ```
 
 Both install the Python packages of `pyproject.toml` with pip when `build/` has
