@@ -28,3 +28,52 @@
 - {key: photodiode.finger_length, inside: 20.0, past: 20.005}
 - {key: photodiode.pitch, inside: 0.52, past: 0.515}
 - {key: photodiode.pitch, inside: 5.0, past: 5.005}
+# the delay cell's devices, each key at both ends
+- {key: delay_cell.m7.w, inside: 0.42, past: 0.415}
+- {key: delay_cell.m7.w, inside: 10.0, past: 10.005}
+- {key: delay_cell.m7.l, inside: 0.15, past: 0.145}
+- {key: delay_cell.m7.l, inside: 20.0, past: 20.005}
+- {key: delay_cell.m7.nf, inside: 1, past: 0}
+- {key: delay_cell.m7.nf, inside: 64, past: 65}
+- {key: delay_cell.m8.w, inside: 0.42, past: 0.415}
+- {key: delay_cell.m8.w, inside: 10.0, past: 10.005}
+- {key: delay_cell.m8.l, inside: 0.15, past: 0.145}
+- {key: delay_cell.m8.l, inside: 20.0, past: 20.005}
+- {key: delay_cell.m8.nf, inside: 1, past: 0}
+- {key: delay_cell.m8.nf, inside: 64, past: 65}
+- {key: delay_cell.m9.w, inside: 0.42, past: 0.415}
+- {key: delay_cell.m9.w, inside: 10.0, past: 10.005}
+- {key: delay_cell.m9.l, inside: 0.15, past: 0.145}
+- {key: delay_cell.m9.l, inside: 20.0, past: 20.005}
+- {key: delay_cell.m9.nf, inside: 1, past: 0}
+- {key: delay_cell.m9.nf, inside: 64, past: 65}
+- {key: delay_cell.m10.w, inside: 0.42, past: 0.415}
+- {key: delay_cell.m10.w, inside: 10.0, past: 10.005}
+- {key: delay_cell.m10.l, inside: 0.15, past: 0.145}
+- {key: delay_cell.m10.l, inside: 20.0, past: 20.005}
+- {key: delay_cell.m10.nf, inside: 1, past: 0}
+- {key: delay_cell.m10.nf, inside: 64, past: 65}
+- {key: delay_cell.m11.w, inside: 0.42, past: 0.415}
+- {key: delay_cell.m11.w, inside: 10.0, past: 10.005}
+- {key: delay_cell.m11.l, inside: 0.15, past: 0.145}
+- {key: delay_cell.m11.l, inside: 20.0, past: 20.005}
+- {key: delay_cell.m11.nf, inside: 1, past: 0}
+- {key: delay_cell.m11.nf, inside: 64, past: 65}
+- {key: delay_cell.m12.w, inside: 0.42, past: 0.415}
+- {key: delay_cell.m12.w, inside: 10.0, past: 10.005}
+- {key: delay_cell.m12.l, inside: 0.15, past: 0.145}
+- {key: delay_cell.m12.l, inside: 20.0, past: 20.005}
+- {key: delay_cell.m12.nf, inside: 1, past: 0}
+- {key: delay_cell.m12.nf, inside: 64, past: 65}
+- {key: delay_cell.mc1.w, inside: 0.42, past: 0.415}
+- {key: delay_cell.mc1.w, inside: 10.0, past: 10.005}
+- {key: delay_cell.mc1.l, inside: 0.15, past: 0.145}
+- {key: delay_cell.mc1.l, inside: 20.0, past: 20.005}
+- {key: delay_cell.mc1.nf, inside: 1, past: 0}
+- {key: delay_cell.mc1.nf, inside: 64, past: 65}
+- {key: delay_cell.mc2.w, inside: 0.42, past: 0.415}
+- {key: delay_cell.mc2.w, inside: 10.0, past: 10.005}
+- {key: delay_cell.mc2.l, inside: 0.15, past: 0.145}
+- {key: delay_cell.mc2.l, inside: 20.0, past: 20.005}
+- {key: delay_cell.mc2.nf, inside: 1, past: 0}
+- {key: delay_cell.mc2.nf, inside: 64, past: 65}
