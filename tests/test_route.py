@@ -161,15 +161,22 @@ def test_cuts_on_adjacent_tracks_keep_spacing(cut):
     assert PITCH - grid.CUT_SIZE[cut] >= grid.CUT_SPACING[cut]
 
 
-def test_encloses_at_the_rule_and_not_past_it():
-    # via.5a on two adjacent sides, via.4a on the others
-    x, y = 0, 0
-    half = grid.CUT_HALF["via"]
-    fits = db.Box(-half - 85, -half - 55, half + 55, half + 85)
-    assert encloses(fits, "via", "met1", x, y)
-    assert not encloses(db.Box(-half - 85, -half - 50, half + 55, half + 85), "via", "met1", x, y)
-    assert not encloses(db.Box(-half - 80, -half - 55, half + 55, half + 80), "via", "met1", x, y)
-    assert not encloses(db.Box(-half - 80, -half - 80, half + 80, half + 80), "via", "met1", x, y)
+HALF_VIA = grid.CUT_HALF["via"]
+
+
+@pytest.mark.parametrize("left, bottom, right, top, found", [
+    (85, 55, 85, 55, True),
+    (55, 85, 55, 85, True),
+    (85, 55, 55, 85, False),
+    (55, 55, 85, 85, False),
+    (85, 50, 85, 55, False),
+    (80, 55, 85, 55, False),
+    (85, 55, 85, 50, False),
+])
+def test_encloses_keeps_the_two_side_rule_on_one_axis(left, bottom, right, top, found):
+    # via.4a on every side; no two adjacent sides under via.5a
+    box = db.Box(-HALF_VIA - left, -HALF_VIA - bottom, HALF_VIA + right, HALF_VIA + top)
+    assert encloses(box, "via", "met1", 0, 0) is found
 
 
 # routing
@@ -298,23 +305,40 @@ def test_pocket_blocks_b_behind_a(layout):
         route.route(drawing, nets_of(pins), obstacles, area)
 
 
-def test_device_pins(layout):
-    # two nfets whose drains, gates, sources and bodies are joined pairwise
+@pytest.mark.parametrize("device", gallery.GALLERY_MOS, ids=lambda device: device.name)
+def test_device_pins(layout, device):
+    # two copies of a gallery device whose drains, gates, sources and bodies are joined pairwise
     cell = layout.create_cell("devices")
     drawing = Drawing(layout, cell)
-    device = mos.Mos("nfet_01v8", 1.0, 0.15)
     core, found = mos.draw(layout, device)
-    placed = []
-    for x in (0, 5000):
-        shifted = [pin.moved(db.Trans(x, 0)) for pin in found.values()]
-        dx, dy = route.offset_to_tracks(shifted)
-        trans = db.Trans(x + dx, dy)
-        drawing.place(core, trans)
-        placed.append({net: pin.moved(trans) for net, pin in found.items()})
-    nets = [route.Net(net, [pins[net] for pins in placed]) for net in "DGSB"]
+    placed = [route.place(drawing, core, found, x, 0) for x in (0, core.bbox().width() + 3000)]
+    nets = [route.Net(net, [pins[net] for pins in placed]) for net in found]
     route.route(drawing, nets, route.obstacles_of(cell))
     assert_wired(cell, nets)
     assert rule_errors(cell) == {}
+
+
+def test_place_moves_less_than_a_pitch(layout):
+    cell = layout.create_cell("top")
+    drawing = Drawing(layout, cell)
+    core, found = mos.draw(layout, mos.Mos("pfet_01v8", 1.0, 0.15, nf=2, sd_contacts=3))
+    for x, y in ((0, 0), (1234 - 1234 % GRID, -777 + 777 % GRID)):
+        pins = route.place(drawing, core, found, x, y)
+        dx = pins["D"].box.left - found["D"].box.left - x
+        dy = pins["D"].box.bottom - found["D"].box.bottom - y
+        assert 0 <= dx < PITCH and 0 <= dy < PITCH
+        for pin in pins.values():
+            assert route.track_points(pin.box)
+
+
+def test_offset_refused_where_no_pin_can_be_reached():
+    # a met1 pin ringed closely on met1 and covered on li1 and met2 by foreign shapes
+    pins = [Pin("A", "met1", db.Box(-160, -160, 160, 160))]
+    ring = db.Region(db.Box(-2000, -2000, 2000, 2000)) - db.Region(db.Box(-260, -260, 260, 260))
+    cover = db.Region(db.Box(-2000, -2000, 2000, 2000))
+    obstacles = {"li1": cover, "met1": ring, "met2": cover}
+    with pytest.raises(ValueError, match="no shift lets the router reach every pin; .* can't reach A on met1"):
+        route.offset_to_tracks(pins, obstacles)
 
 
 # garbled input

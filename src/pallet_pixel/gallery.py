@@ -199,13 +199,8 @@ ROUTED = (
 
 
 def _placed(layout: db.Layout, drawing: Drawing, x: int, y: int) -> dict[str, Pin]:
-    """An nfet of ROUTED_DEVICE placed near (x, y), moved so that each of its pins holds a track point."""
     core, found = mos_module.draw(layout, ROUTED_DEVICE)
-    placed = [pin.moved(db.Trans(x, y)) for pin in found.values()]
-    dx, dy = route.offset_to_tracks(placed)
-    trans = db.Trans(x + dx, y + dy)
-    drawing.place(core, trans)
-    return {net: pin.moved(trans) for net, pin in found.items()}
+    return route.place(drawing, core, found, x, y)
 
 
 def routed_cell(layout: db.Layout, spec: Routed) -> db.Cell:

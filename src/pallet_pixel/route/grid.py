@@ -54,11 +54,20 @@ WIDTH = {layer: (PITCH - SPACING[layer]) // (2 * GRID) * (2 * GRID) for layer in
 HALF = {layer: WIDTH[layer] // 2 for layer in LAYERS}
 CUT_HALF = {cut: CUT_SIZE[cut] // 2 for cut in CUTS}
 
+# A cut that lands in a pin may sit off its track point by up to this much
+# in x and y, so that the pin encloses it; the squares of the track point
+# still enclose it by the one-side rule, and by more on the far sides.
+NUDGE = {cut: min((WIDTH[layer] - CUT_SIZE[cut]) // 2 - ENCLOSURE_ALL[cut, layer] for layer in joined)
+         // GRID * GRID for cut, joined in CUTS.items()}
+
 # preferred direction of each layer: "x" runs along rows, "y" along columns
 PREFERRED = {"li1": "y", "met1": "x", "met2": "y"}
 
 # search costs per track step and per cut; li1 is about a hundred times more
 # resistive than met1, so it is only taken for short hops
 STEP = {"li1": 4, "met1": 1, "met2": 1}
+
+# A step against a layer's preferred direction is allowed and costs three
+# steps along it, so short jogs stay on the layer and long runs change layer.
 WRONG_WAY = 3
 CUT_COST = {"mcon": 4, "via": 3}

@@ -1,10 +1,9 @@
 """Maze router for li1, met1 and met2 on one track grid.
 
-Every net grows a tree from its first pin: an A* search over the three layers
-finds the cheapest path from the tree to the nearest unreached pin, and the
-path joins the tree, until every pin is reached. A net that fails is moved to
-the front and every net is routed again, for a fixed number of rounds.
-Nothing is drawn until every net has a route.
+Each net grows a tree from its first pin, adding the cheapest A* path over
+the three layers to the nearest pin it has not reached. A net that fails is
+moved to the front and all nets are routed again, for a fixed number of
+rounds, and nothing is drawn until every net has a route.
 """
 
 import heapq
@@ -16,7 +15,8 @@ import klayout.db as db
 from .. import layers
 from ..geometry import Drawing, Pin
 from ..rules import GRID, rule
-from .grid import (CUT_COST, CUT_HALF, CUT_SPACING, CUTS, ENCLOSURE_ADJACENT, ENCLOSURE_ALL, HALF, LAYERS, MIN_WIDTH, PITCH, PREFERRED,
+from .grid import (CUT_COST, CUT_HALF, CUT_SPACING, CUTS, ENCLOSURE_ADJACENT, ENCLOSURE_ALL, HALF, LAYERS,
+                   MIN_WIDTH, NUDGE, PITCH, PREFERRED,
                    SPACING, STEP, WRONG_WAY)
 
 OBSTACLE_LAYERS = LAYERS + tuple(CUTS)
@@ -31,6 +31,10 @@ NEIGHBOURS = {
 }
 
 HOLE_AREA = {"met1": rule("m1.7"), "met2": rule("m2.7")}
+
+# the cut by which a pin on each layer is best reached: from the layer above,
+# and on met2 from below
+LANDING = {"li1": "mcon", "met1": "via", "met2": "via"}
 
 # room around the pins and obstacles when no area is given
 MARGIN = 4 * PITCH
@@ -78,48 +82,111 @@ def track_points(box: db.Box) -> list[tuple[int, int]]:
     return [(i * PITCH, j * PITCH) for i in xs for j in ys]
 
 
-def offset_to_tracks(pins: Iterable[Pin]) -> tuple[int, int]:
+def offset_to_tracks(pins: Iterable[Pin], obstacles: Mapping[str, db.Region] | None = None) -> tuple[int, int]:
     """A shift (dx, dy) in nm, each in [0, PITCH) on the 5 nm grid, that puts a track point in every pin.
 
     Shifts that let a cut land inside as many pins as possible come first
     (a device's pins are often narrower than a wire, and are best reached
-    through a cut from the layer above), then those that keep the track
-    points deepest inside their pins. Raises ValueError when no shift puts
-    a track point in every pin along an axis.
+    through a cut from the layer above, see LANDING), then those that keep
+    the track points deepest inside their pins. With obstacles (the shapes
+    around the pins, in the same coordinates, as obstacles_of gives them),
+    the first shift at which the router can reach every pin is taken, with
+    pins of different Pin.net names taken as different nets. Raises
+    ValueError when no shift serves.
     """
     pins = list(pins)
+    ranked = _ranked_shifts(pins)
+    if obstacles is None:
+        return ranked[0]
+    missed = None
+    for dx, dy in ranked[:ACCESS_TRIES]:
+        moved = [pin.moved(db.Trans(dx, dy)) for pin in pins]
+        regions = {name: region.moved(dx, dy) for name, region in obstacles.items()}
+        unreached = _unreachable(moved, regions)
+        if not unreached:
+            return dx, dy
+        if missed is None:
+            missed = unreached
+    raise ValueError(f"no shift lets the router reach every pin; at the best one it can't reach "
+                     f"{'; '.join(pin.net + ' on ' + describe(pin) for pin in missed)}")
 
-    def fits(layer: str, low: int, high: int) -> bool:
-        for cut, joined in CUTS.items():
-            if layer in joined:
-                half = CUT_HALF[cut]
-                sides = (low - half, high - half)
-                if min(sides) >= ENCLOSURE_ALL[cut, layer] and max(sides) >= ENCLOSURE_ADJACENT[cut, layer]:
-                    return True
-        return False
 
-    def axis(spans: list[tuple[str, int, int]], name: str) -> int:
-        best, chosen = None, None
+def place(drawing: Drawing, cell: db.Cell, pins: Mapping[str, Pin], x: int = 0, y: int = 0) -> dict[str, Pin]:
+    """Place a cell at (x, y) moved up and right by less than PITCH, so that the router can reach every pin.
+
+    pins: the cell's pins in its own coordinates, by name (as mos.draw gives
+    them). Returns the pins where the cell was placed. The shift is worked
+    out once for each drawing of a cell and set of pins.
+    """
+    obstacles = obstacles_of(cell)
+    key = (tuple((name, pin.net, pin.layer, pin.box.to_s()) for name, pin in sorted(pins.items())),
+           tuple(tuple(sorted(str(polygon) for polygon in obstacles[name].each())) for name in OBSTACLE_LAYERS))
+    if key not in _SHIFTS:
+        _SHIFTS[key] = offset_to_tracks(pins.values(), obstacles)
+    sx, sy = _SHIFTS[key]
+    trans = db.Trans(x + (sx - x) % PITCH, y + (sy - y) % PITCH)
+    drawing.place(cell, trans)
+    return {name: pin.moved(trans) for name, pin in pins.items()}
+
+
+# shifts that place() has found, by pins and the cell's shapes
+_SHIFTS = {}
+
+# how many of the ranked shifts offset_to_tracks tries against obstacles
+ACCESS_TRIES = 200
+
+
+def _ranked_shifts(pins: list[Pin]) -> list[tuple[int, int]]:
+    """Every shift that puts a track point in every pin, best first."""
+
+    def axis(spans: list[tuple[str, int, int]], name: str) -> dict[int, tuple[list, int]]:
+        """For each shift that puts a track point in every pin: each pin's room for a cut, and the depth."""
+        found = {}
         for shift in range(0, PITCH, GRID):
-            landed, depths = 0, []
+            rooms, depths = [], []
             for layer, low, high in spans:
                 low, high = low + shift, high + shift
                 points = [k * PITCH for k in range(-(-low // PITCH), high // PITCH + 1)]
                 if not points:
                     break
-                landed += any(fits(layer, point - low, high - point) for point in points)
+                # the best track point: most room for the cut, then deepest
+                rooms.append(max(_room(LANDING[layer], layer, low - point, high - point) for point in points))
                 depths.append(max(min(point - low, high - point) for point in points))
             else:
-                score = (landed, min(depths, default=0))
-                if best is None or score > best:
-                    best, chosen = score, shift
-        if chosen is None:
+                found[shift] = (rooms, min(depths, default=0))
+        if not found:
             raise ValueError(f"no shift along {name} puts a track point in every pin")
-        return chosen
+        return found
 
-    dx = axis([(pin.layer, pin.box.left, pin.box.right) for pin in pins], "x")
-    dy = axis([(pin.layer, pin.box.bottom, pin.box.top) for pin in pins], "y")
-    return dx, dy
+    def lands(x: tuple, y: tuple) -> bool:
+        # one axis keeps the two-side rule, the other the one-side rule, and
+        # at most one of them moves the cut
+        x_strict, x_strict_moved, x_loose, x_loose_moved = x
+        y_strict, y_strict_moved, y_loose, y_loose_moved = y
+        return ((x_strict and y_loose_moved) or (x_strict_moved and y_loose)
+                or (y_strict and x_loose_moved) or (y_strict_moved and x_loose))
+
+    xs = axis([(pin.layer, pin.box.left, pin.box.right) for pin in pins], "x")
+    ys = axis([(pin.layer, pin.box.bottom, pin.box.top) for pin in pins], "y")
+    scored = []
+    for dx, (x_rooms, x_depth) in xs.items():
+        for dy, (y_rooms, y_depth) in ys.items():
+            landed = sum(lands(x, y) for x, y in zip(x_rooms, y_rooms))
+            scored.append((-landed, -min(x_depth, y_depth), dx, dy))
+    scored.sort()
+    return [(dx, dy) for _, _, dx, dy in scored]
+
+
+def _unreachable(pins: list[Pin], obstacles: dict[str, db.Region]) -> list[Pin]:
+    """The pins that the router could reach neither by a wire's square nor by a cut, each Pin.net a net."""
+    groups = {}
+    for pin in pins:
+        groups.setdefault(pin.net, []).append(pin)
+    nets = _checked_nets([Net(name, group) for name, group in groups.items()])
+    regions = _checked_obstacles(obstacles)
+    router = _Router(nets, regions, _checked_area(None, nets, regions))
+    return [pin for net in nets for pin in net.pins
+            if not router._pin_nodes(net.name, pin) and not router._entries(net.name, pin)]
 
 
 def obstacles_of(cell: db.Cell) -> dict[str, db.Region]:
@@ -423,25 +490,38 @@ class _Router:
                 nodes.append(node)
         return nodes
 
-    def _entries(self, net: str, pin: Pin) -> dict[Node, str]:
+    def _entries(self, net: str, pin: Pin) -> dict[Node, tuple[str, int, int]]:
         """Nodes on the next layer up or down that reach a pin through one cut that the pin box encloses.
 
         Such a landing draws nothing on the pin's layer, so a pin narrower
         than a wire (a device's bus, for example) takes a cut without a
-        square that would stick out of it.
+        square that would stick out of it. Each node comes with its cut and
+        the cut's centre.
         """
         found = {}
-        for x, y in track_points(pin.box):
-            i, j = x // PITCH, y // PITCH
+        box = pin.box
+        for x, y in track_points(box):
             for cut, (below, above) in CUTS.items():
-                if pin.layer not in (below, above) or self.cut_block[cut].get((i, j)):
+                if pin.layer not in (below, above):
                     continue
-                if not encloses(pin.box, cut, pin.layer, x, y):
+                shift = next((shift for shift in _shifts(cut)
+                              if encloses(box, cut, pin.layer, x + shift[0], y + shift[1])), None)
+                if shift is None:
                     continue
-                node = (LAYERS.index(above if pin.layer == below else below), i, j)
+                centre = (x + shift[0], y + shift[1])
+                if not self._cut_room(cut, centre):
+                    continue
+                node = (LAYERS.index(above if pin.layer == below else below), x // PITCH, y // PITCH)
                 if self._inside(node) and self._node_ok(net, node):
-                    found.setdefault(node, cut)
+                    found.setdefault(node, (cut, *centre))
         return found
+
+    def _cut_room(self, cut: str, centre: tuple[int, int]) -> bool:
+        """True when a cut at this centre keeps its spacing from every cut of the obstacles."""
+        reach = CUT_HALF[cut] + CUT_SPACING[cut]
+        x, y = centre
+        halo = db.Region(db.Box(x - reach, y - reach, x + reach, y + reach))
+        return self.merged[cut].overlapping(halo).is_empty()
 
     def _inside(self, node: Node) -> bool:
         return (self.i_range[0] <= node[1] <= self.i_range[1]
@@ -494,7 +574,7 @@ class _Router:
 
         result = _Route()
         tree = set()
-        # the cut that joins a pin's entry node to the pin, by node
+        # the cut (name, x, y) that joins a pin's entry node to the pin, by node
         reach_cuts = {}
         reached = set()
 
@@ -503,23 +583,23 @@ class _Router:
             for index, other in enumerate(groups):
                 if other == group:
                     tree.update(full[index])
-                    for node, cut in entries[index].items():
-                        reach_cuts.setdefault(node, cut)
+                    for node, landing in entries[index].items():
+                        reach_cuts.setdefault(node, landing)
 
         def add_cut(cut: str, node: Node) -> None:
-            result.cuts.add((cut, node[1], node[2]))
+            result.cuts.add((cut, node[1] * PITCH, node[2] * PITCH))
 
         join(groups[0])
         for _ in range(len(net.pins)):
             waiting = [index for index, group in enumerate(groups) if group not in reached]
             if not waiting:
                 break
-            sources = {node: CUT_COST[cut] for node, cut in reach_cuts.items()}
+            sources = {node: CUT_COST[landing[0]] for node, landing in reach_cuts.items()}
             sources.update({node: 0 for node in tree})
             ends = {}
             for index in waiting:
-                for node, cut in entries[index].items():
-                    ends.setdefault(node, (index, cut))
+                for node, landing in entries[index].items():
+                    ends.setdefault(node, (index, landing))
                 for node in full[index]:
                     ends[node] = (index, None)
             path = self._search(net.name, sources, ends)
@@ -527,10 +607,10 @@ class _Router:
                 return RouteError(net.name, [net.pins[index] for index in waiting])
 
             if path[0] not in tree:
-                add_cut(reach_cuts[path[0]], path[0])
-            hit, cut = ends[path[-1]]
-            if cut is not None:
-                add_cut(cut, path[-1])
+                result.cuts.add(reach_cuts[path[0]])
+            hit, landing = ends[path[-1]]
+            if landing is not None:
+                result.cuts.add(landing)
             for start, end in zip(path, path[1:]):
                 if start[0] == end[0]:
                     result.wires.add((start, end) if start < end else (end, start))
@@ -575,14 +655,36 @@ def _errors(region: db.Region, name: str) -> db.Region:
 
 
 def encloses(box: db.Box, cut: str, layer: str, x: int, y: int) -> bool:
-    """True when a box on a metal encloses the cut centred at (x, y) by the rules of that cut."""
+    """True when a box on a metal encloses the cut centred at (x, y) by the rules of that cut.
+
+    Every side takes the one-side rule (via.4a, for example), and no two
+    adjacent sides may both fall short of the two-side rule (via.5a), so
+    one axis keeps the two-side rule on both its sides.
+    """
     half = CUT_HALF[cut]
     least, adjacent = ENCLOSURE_ALL[cut, layer], ENCLOSURE_ADJACENT[cut, layer]
-    for low, high in ((box.left - (x - half), (x + half) - box.right), (box.bottom - (y - half), (y + half) - box.top)):
-        sides = (-low, -high)
-        if min(sides) < least or max(sides) < adjacent:
-            return False
-    return True
+    across = min(x - half - box.left, box.right - x - half)
+    along = min(y - half - box.bottom, box.top - y - half)
+    return min(across, along) >= least and max(across, along) >= adjacent
+
+
+def _shifts(cut: str) -> list[tuple[int, int]]:
+    """Offsets of a landing cut from its track point, least first, along one axis at a time."""
+    steps = sorted(range(-NUDGE[cut], NUDGE[cut] + 1, GRID), key=abs)
+    return [(0, 0)] + [shift for step in steps if step for shift in ((step, 0), (0, step))]
+
+
+def _room(cut: str, layer: str, low: int, high: int) -> tuple[bool, bool, bool, bool]:
+    """Along one axis of a pin, with the track point at 0 and the pin's edges at low and high:
+    whether a cut meets the two-side rule on both sides unmoved and within NUDGE,
+    then the one-side rule unmoved and within NUDGE."""
+    half = CUT_HALF[cut]
+    found = []
+    for need in (ENCLOSURE_ADJACENT[cut, layer], ENCLOSURE_ALL[cut, layer]):
+        fits = [min(shift - half - low, high - shift - half) >= need
+                for shift in range(-NUDGE[cut], NUDGE[cut] + 1, GRID)]
+        found += [min(-half - low, high - half) >= need, any(fits)]
+    return tuple(found)
 
 
 def _boxes(polygon: db.Polygon) -> list[db.Box]:
@@ -605,9 +707,9 @@ def _draw(drawing: Drawing, routes: dict[str, _Route]) -> dict[str, dict[str, db
             shapes[LAYERS[node[0]]].insert(_square(node))
         for start, end in result.wires:
             shapes[LAYERS[start[0]]].insert(_square(start) + _square(end))
-        for cut, i, j in result.cuts:
+        for cut, x, y in result.cuts:
             half = CUT_HALF[cut]
-            shapes[cut].insert(db.Box(i * PITCH - half, j * PITCH - half, i * PITCH + half, j * PITCH + half))
+            shapes[cut].insert(db.Box(x - half, y - half, x + half, y + half))
         for name, region in shapes.items():
             region.merge()
             if not region.is_empty():
