@@ -16,8 +16,7 @@ from .. import layers
 from ..geometry import Drawing, Pin
 from ..rules import GRID, rule
 from .grid import (CUT_COST, CUT_HALF, CUT_SPACING, CUTS, ENCLOSURE_ADJACENT, ENCLOSURE_ALL, HALF, LAYERS,
-                   MIN_WIDTH, NUDGE, PITCH, PREFERRED,
-                   SPACING, STEP, WRONG_WAY)
+                   MIN_WIDTH, NUDGE, PITCH, PREFERRED, SPACING, STEP, WRONG_WAY)
 
 OBSTACLE_LAYERS = LAYERS + tuple(CUTS)
 
@@ -206,7 +205,8 @@ def route(drawing: Drawing | db.Cell, nets: Sequence[Net], obstacles: Mapping[st
 
     nets: Net objects (or (name, pins) pairs); pins on li1, met1 or met2,
         each a box in nm on the 5 nm grid that holds at least one track
-        point (a multiple of PITCH in x and y, see offset_to_tracks)
+        point (a multiple of PITCH in x and y); place() puts a device cell
+        where every pin holds one and can be reached
     obstacles: shapes that other geometry of the cell occupies, by layer
         (li1, met1, met2, mcon, via), as db.Region or lists of boxes or
         polygons; obstacles_of(cell) collects them from a drawn cell
@@ -214,9 +214,10 @@ def route(drawing: Drawing | db.Cell, nets: Sequence[Net], obstacles: Mapping[st
         bounding box of the pins and obstacles grown by MARGIN
 
     Obstacle geometry that is joined to a pin of a net, on its own layer or
-    through mcon and via, belongs to that net: the net's wires may land on
-    it, while every other net keeps its spacing from it. Geometry joined to
-    no pin blocks every net.
+    through mcon and via, belongs to that net. The net's wires may join it
+    where the joined shapes keep the width, spacing and hole rules, while
+    every other net keeps its spacing from it. Geometry joined to no pin
+    blocks every net, and geometry joined to pins of two nets is refused.
 
     Returns the drawn shapes of each net, by layer (li1, met1, met2, mcon,
     via). Raises ValueError on garbled input and RouteError when a net

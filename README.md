@@ -24,7 +24,8 @@ LVS compares the drawing against what the generator meant.
 | pixel variant file | `pallet_pixel.variant` | YAML read into frozen dataclasses, ranges held with their reasons |
 | guard-ring and light-window check | `pallet_pixel.checks.ring_check` | `make check-rings`: every built Schmitt trigger and photodiode sits in a closed p+ ring that holds its diffusion, and no metal crosses a light window |
 | diode segment check | `pallet_pixel.checks.diode_check` | `make check-diodes`: each photodiode segment in signoff's extracted netlist against the schematic, in area and perimeter, which signoff's LVS does not compare |
-| mirrors, router, whole pixel | | not yet, listed in `signoff/pending` |
+| Manhattan router on li1, met1 and met2 | `pallet_pixel.route` | routes nets of pins round obstacles on one 0.46 um track grid. Three gallery cells of nfets wired by it (a channel, a crossing, a detour round a wall) signed off for DRC, LVS and extraction, and a planted met1 spacing cut caught by DRC |
+| mirrors, whole pixel | | not yet, listed in `signoff/pending` |
 
 The figures of the last runs are in `doc/results.md` and the design review
 table in `doc/design_review.rst`.
@@ -59,7 +60,7 @@ clean clone, installing what it needs, and prints the time of each step.
 ## Sign-off
 
 `signoff` is a tool this project needs and does not contain. It reads
-`signoff/primitives.toml` (the MOS and MiM gallery) and `signoff/pfm_pixel.toml` (the
+`signoff/primitives.toml` (the MOS, photodiode, MiM and routed gallery) and `signoff/pfm_pixel.toml` (the
 pixel and its cells), runs DRC, LVS, extraction and our benches at every
 corner, and compares the figures with the locked specification in
 `signoff/*.limits.toml`. The last line of a run is its verdict:
