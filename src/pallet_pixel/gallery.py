@@ -158,11 +158,11 @@ def mim_cap_deck() -> str:
     return "\n".join(lines) + "\n"
 
 
-# Routed cells. Each holds sending and receiving nfets: net Nk runs from
+# Routed cells. Each holds sending and receiving nfets. Net Nk runs from
 # sender k's drain to receiver k's gate, the receivers' drains share OUT and
 # every source and body is on VSS, so LVS sees every routed connection.
-# Keep-out boxes steer the router and are not drawn; a wall is drawn metal
-# on li1, met1 and met2 that belongs to VSS and blocks the other nets.
+# Keep-out boxes steer the router and are not drawn. A wall is metal on li1,
+# met1 and met2 that belongs to VSS and blocks the other nets.
 
 ROUTED_DEVICE = Mos("nfet_01v8", 1.0, 0.15)
 # room for wires around the devices and the wall
