@@ -250,6 +250,21 @@ def test_own_wall_is_crossed(layout):
     assert rule_errors(cell) == {}
 
 
+def test_wire_starts_from_joined_metal(layout):
+    # A's first pin is joined by a bar along row -3 to a column of metal at
+    # column 3; a wire from the pin itself across that column would close a loop
+    pins = [square("A", "met1", 0, 0), square("A", "met1", 8, 0)]
+    joined = {"met1": [db.Box(-160, -3 * PITCH - 160, 160, 160),
+                       db.Box(-160, -3 * PITCH - 160, 3 * PITCH + 160, -3 * PITCH + 160),
+                       db.Box(3 * PITCH - 160, -3 * PITCH - 160, 3 * PITCH + 160, 3 * PITCH + 160)]}
+    cell, drawing = drawn(layout, pins, joined)
+    wires = route.route(drawing, [route.Net("A", pins)], joined)
+    assert_wired(cell, [route.Net("A", pins)])
+    between = db.Region(db.Box(200, -3 * PITCH + 200, 3 * PITCH - 200, 3 * PITCH))
+    assert (wires["A"]["met1"] & between).is_empty()
+    assert merged(cell, "met1").holes().is_empty()
+
+
 def test_blocked_second_net_leaves_first_undrawn(layout):
     # B's pin sits inside a closed foreign ring; A would route, but nothing may be drawn
     pins = [square("A", "met1", 0, 4), square("A", "met1", 8, 4), square("B", "met1", 0, -4), square("B", "met1", 8, -4)]

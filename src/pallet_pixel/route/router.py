@@ -366,6 +366,7 @@ class _Router:
         self.own = {}
         self.owner = {name: {} for name in OBSTACLE_LAYERS}
         self.groups = {}
+        self.parts = {}
         for net in self.nets:
             seeds = {}
             for pin in net.pins:
@@ -379,20 +380,22 @@ class _Router:
                                          f"geometry on {name} at {polygon.bbox()}")
                     self.owner[name][polygon] = net.name
             self.own[net.name] = part
-            self.groups[net.name] = self._pin_groups(net)
+            self.groups[net.name], self.parts[net.name] = self._pin_groups(net)
 
-    def _pin_groups(self, net: Net) -> list[int]:
-        """For each pin, the first pin that obstacle geometry already joins it to."""
+    def _pin_groups(self, net: Net) -> tuple[list[int], dict[int, dict[str, db.Region]]]:
+        """For each pin, the first pin that obstacle geometry already joins it to; and the
+        geometry joined to each such first pin."""
         group = list(range(len(net.pins)))
+        parts = {}
         for first, pin in enumerate(net.pins):
             if group[first] != first:
                 continue
-            part = self._flood({pin.layer: db.Region(pin.box)})
+            parts[first] = self._flood({pin.layer: db.Region(pin.box)})
             for other in range(first + 1, len(net.pins)):
                 target = net.pins[other]
-                if not part[target.layer].interacting(db.Region(target.box)).is_empty():
+                if not parts[first][target.layer].interacting(db.Region(target.box)).is_empty():
                     group[other] = first
-        return group
+        return group, parts
 
     # blocked track points
 
@@ -491,6 +494,21 @@ class _Router:
                 nodes.append(node)
         return nodes
 
+    def _part_nodes(self, net: str, part: dict[str, db.Region]) -> list[Node]:
+        """Track points where a full wire square overlaps or touches metal of the net's own geometry
+        and may stand."""
+        nodes = set()
+        for level, name in enumerate(LAYERS):
+            half = HALF[name]
+            for polygon in part[name].each():
+                for box in _boxes(polygon):
+                    i0 = max(self.i_range[0], -(-(box.left - half) // PITCH))
+                    i1 = min(self.i_range[1], (box.right + half) // PITCH)
+                    j0 = max(self.j_range[0], -(-(box.bottom - half) // PITCH))
+                    j1 = min(self.j_range[1], (box.top + half) // PITCH)
+                    nodes.update((level, i, j) for i in range(i0, i1 + 1) for j in range(j0, j1 + 1))
+        return [node for node in sorted(nodes) if self._node_ok(net, node)]
+
     def _entries(self, net: str, pin: Pin) -> dict[Node, tuple[str, int, int]]:
         """Nodes on the next layer up or down that reach a pin through one cut that the pin box encloses.
 
@@ -566,10 +584,16 @@ class _Router:
         return None
 
     def _route_net(self, net: Net) -> _Route | RouteError:
+        # A path that crossed metal already joined to a pin would close a
+        # loop through it, so every track point on such metal is where a
+        # path starts or ends.
         groups = self.groups[net.name]
         full = [self._pin_nodes(net.name, pin) for pin in net.pins]
+        for first, part in self.parts[net.name].items():
+            full[first] = sorted(set(full[first]) | set(self._part_nodes(net.name, part)))
         entries = [self._entries(net.name, pin) for pin in net.pins]
-        dead = [pin for pin, nodes, cuts in zip(net.pins, full, entries) if not nodes and not cuts]
+        served = {groups[index] for index in range(len(net.pins)) if full[index] or entries[index]}
+        dead = [pin for index, pin in enumerate(net.pins) if groups[index] not in served]
         if dead:
             return RouteError(net.name, dead)
 
