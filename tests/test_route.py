@@ -157,8 +157,22 @@ def test_pads_enclose_cuts(cut, layer):
 
 
 @pytest.mark.parametrize("cut", ["mcon", "via"])
+def test_squares_enclose_a_moved_landing_cut(cut):
+    nudge = grid.NUDGE[cut]
+    for shift in ((nudge, 0), (0, -nudge)):
+        for layer in grid.CUTS[cut]:
+            half = route.HALF[layer]
+            assert encloses(db.Box(-half, -half, half, half), cut, layer, *shift)
+    # one step further leaves a square short on one of the two layers
+    past = nudge + GRID
+    assert not all(encloses(db.Box(-route.HALF[layer], -route.HALF[layer], route.HALF[layer], route.HALF[layer]),
+                            cut, layer, past, 0) for layer in grid.CUTS[cut])
+
+
+@pytest.mark.parametrize("cut", ["mcon", "via"])
 def test_cuts_on_adjacent_tracks_keep_spacing(cut):
-    assert PITCH - grid.CUT_SIZE[cut] >= grid.CUT_SPACING[cut]
+    # landing cuts may both be moved toward each other
+    assert PITCH - grid.CUT_SIZE[cut] - 2 * grid.NUDGE[cut] >= grid.CUT_SPACING[cut]
 
 
 HALF_VIA = grid.CUT_HALF["via"]
@@ -328,6 +342,27 @@ def test_device_pins(layout, device):
     core, found = mos.draw(layout, device)
     placed = [route.place(drawing, core, found, x, 0) for x in (0, core.bbox().width() + 3000)]
     nets = [route.Net(net, [pins[net] for pins in placed]) for net in found]
+    route.route(drawing, nets, route.obstacles_of(cell))
+    assert_wired(cell, nets)
+    assert rule_errors(cell) == {}
+
+
+def test_inverter_pair(layout):
+    # two inverters in a chain, nfets below and pfets above
+    cell = layout.create_cell("inverters")
+    drawing = Drawing(layout, cell)
+    placed = {}
+    for name, device, x, y in (("n1", mos.Mos("nfet_01v8", 1.0, 0.15), 0, 0),
+                               ("p1", mos.Mos("pfet_01v8", 2.0, 0.15, nf=2, sd_contacts=3), 0, 6000),
+                               ("n2", mos.Mos("nfet_01v8", 1.0, 0.15), 7000, 0),
+                               ("p2", mos.Mos("pfet_01v8", 2.0, 0.15, nf=2, sd_contacts=3), 7000, 6000)):
+        core, found = mos.draw(layout, device)
+        placed[name] = route.place(drawing, core, found, x, y)
+    nets = [route.Net("IN", [placed["n1"]["G"], placed["p1"]["G"]]),
+            route.Net("MID", [placed["n1"]["D"], placed["p1"]["D"], placed["n2"]["G"], placed["p2"]["G"]]),
+            route.Net("OUT", [placed["n2"]["D"], placed["p2"]["D"]]),
+            route.Net("VSS", [placed[name][net] for name in ("n1", "n2") for net in "SB"]),
+            route.Net("VDD", [placed[name][net] for name in ("p1", "p2") for net in "SB"])]
     route.route(drawing, nets, route.obstacles_of(cell))
     assert_wired(cell, nets)
     assert rule_errors(cell) == {}

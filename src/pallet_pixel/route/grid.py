@@ -55,8 +55,9 @@ HALF = {layer: WIDTH[layer] // 2 for layer in LAYERS}
 CUT_HALF = {cut: CUT_SIZE[cut] // 2 for cut in CUTS}
 
 # A cut that lands in a pin may sit off its track point by up to this much
-# in x and y, so that the pin encloses it; the squares of the track point
-# still enclose it by the one-side rule, and by more on the far sides.
+# along one axis, so that the pin encloses it. The squares of the track point
+# then still enclose it by the one-side rule along that axis and by the
+# two-side rule along the other.
 NUDGE = {cut: min((WIDTH[layer] - CUT_SIZE[cut]) // 2 - ENCLOSURE_ALL[cut, layer] for layer in joined)
          // GRID * GRID for cut, joined in CUTS.items()}
 
