@@ -195,11 +195,11 @@ def mim_cap_deck() -> str:
     return "\n".join(lines) + "\n"
 
 
-# Routed cells. Each holds sending and receiving nfets: net Nk runs from
+# Routed cells. Each holds sending and receiving nfets. Net Nk runs from
 # sender k's drain to receiver k's gate, the receivers' drains share OUT and
 # every source and body is on VSS, so LVS sees every routed connection.
-# Keep-out boxes steer the router and are not drawn; a wall is drawn metal
-# on li1, met1 and met2 that belongs to VSS and blocks the other nets.
+# Keep-out boxes steer the router and are not drawn. A wall is metal on li1,
+# met1 and met2 that belongs to VSS and blocks the other nets.
 
 ROUTED_DEVICE = Mos("nfet_01v8", 1.0, 0.15)
 # room for wires around the devices and the wall
@@ -236,13 +236,8 @@ ROUTED = (
 
 
 def _placed(layout: db.Layout, drawing: Drawing, x: int, y: int) -> dict[str, Pin]:
-    """An nfet of ROUTED_DEVICE placed near (x, y), moved so that each of its pins holds a track point."""
     core, found = mos_module.draw(layout, ROUTED_DEVICE)
-    placed = [pin.moved(db.Trans(x, y)) for pin in found.values()]
-    dx, dy = route.offset_to_tracks(placed)
-    trans = db.Trans(x + dx, y + dy)
-    drawing.place(core, trans)
-    return {net: pin.moved(trans) for net, pin in found.items()}
+    return route.place(drawing, core, found, x, y)
 
 
 def routed_cell(layout: db.Layout, spec: Routed) -> db.Cell:
