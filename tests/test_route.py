@@ -157,22 +157,40 @@ def test_pads_enclose_cuts(cut, layer):
 
 
 @pytest.mark.parametrize("cut", ["mcon", "via"])
+def test_squares_enclose_a_moved_landing_cut(cut):
+    nudge = grid.NUDGE[cut]
+    for shift in ((nudge, 0), (0, -nudge)):
+        for layer in grid.CUTS[cut]:
+            half = route.HALF[layer]
+            assert encloses(db.Box(-half, -half, half, half), cut, layer, *shift)
+    # one step further leaves a square short on one of the two layers
+    past = nudge + GRID
+    assert not all(encloses(db.Box(-route.HALF[layer], -route.HALF[layer], route.HALF[layer], route.HALF[layer]),
+                            cut, layer, past, 0) for layer in grid.CUTS[cut])
+
+
+@pytest.mark.parametrize("cut", ["mcon", "via"])
 def test_cuts_on_adjacent_tracks_keep_spacing(cut):
-    assert PITCH - grid.CUT_SIZE[cut] >= grid.CUT_SPACING[cut]
+    # landing cuts may both be moved toward each other
+    assert PITCH - grid.CUT_SIZE[cut] - 2 * grid.NUDGE[cut] >= grid.CUT_SPACING[cut]
 
 
-def test_encloses_at_the_rule_and_not_past_it():
-    # via.5a on both sides of one axis, via.4a on the others
-    x, y = 0, 0
-    half = grid.CUT_HALF["via"]
-    assert encloses(db.Box(-half - 85, -half - 55, half + 85, half + 55), "via", "met1", x, y)
-    assert encloses(db.Box(-half - 55, -half - 85, half + 55, half + 85), "via", "met1", x, y)
-    # 85 on two adjacent sides leaves the opposite corner short on both of its sides,
-    # which the KLayout deck reports as via.5a and Magic as its directional surround
-    assert not encloses(db.Box(-half - 85, -half - 55, half + 55, half + 85), "via", "met1", x, y)
-    assert not encloses(db.Box(-half - 85, -half - 50, half + 55, half + 85), "via", "met1", x, y)
-    assert not encloses(db.Box(-half - 80, -half - 55, half + 55, half + 80), "via", "met1", x, y)
-    assert not encloses(db.Box(-half - 80, -half - 80, half + 80, half + 80), "via", "met1", x, y)
+HALF_VIA = grid.CUT_HALF["via"]
+
+
+@pytest.mark.parametrize("left, bottom, right, top, found", [
+    (85, 55, 85, 55, True),
+    (55, 85, 55, 85, True),
+    (85, 55, 55, 85, False),
+    (55, 55, 85, 85, False),
+    (85, 50, 85, 55, False),
+    (80, 55, 85, 55, False),
+    (85, 55, 85, 50, False),
+])
+def test_encloses_keeps_the_two_side_rule_on_one_axis(left, bottom, right, top, found):
+    # via.4a on every side; no two adjacent sides under via.5a
+    box = db.Box(-HALF_VIA - left, -HALF_VIA - bottom, HALF_VIA + right, HALF_VIA + top)
+    assert encloses(box, "via", "met1", 0, 0) is found
 
 
 # routing
@@ -246,6 +264,21 @@ def test_own_wall_is_crossed(layout):
     assert rule_errors(cell) == {}
 
 
+def test_wire_starts_from_joined_metal(layout):
+    # A's first pin is joined by a bar along row -3 to a column of metal at
+    # column 3; a wire from the pin itself across that column would close a loop
+    pins = [square("A", "met1", 0, 0), square("A", "met1", 8, 0)]
+    joined = {"met1": [db.Box(-160, -3 * PITCH - 160, 160, 160),
+                       db.Box(-160, -3 * PITCH - 160, 3 * PITCH + 160, -3 * PITCH + 160),
+                       db.Box(3 * PITCH - 160, -3 * PITCH - 160, 3 * PITCH + 160, 3 * PITCH + 160)]}
+    cell, drawing = drawn(layout, pins, joined)
+    wires = route.route(drawing, [route.Net("A", pins)], joined)
+    assert_wired(cell, [route.Net("A", pins)])
+    between = db.Region(db.Box(200, -3 * PITCH + 200, 3 * PITCH - 200, 3 * PITCH))
+    assert (wires["A"]["met1"] & between).is_empty()
+    assert merged(cell, "met1").holes().is_empty()
+
+
 def test_blocked_second_net_leaves_first_undrawn(layout):
     # B's pin sits inside a closed foreign ring; A would route, but nothing may be drawn
     pins = [square("A", "met1", 0, 4), square("A", "met1", 8, 4), square("B", "met1", 0, -4), square("B", "met1", 8, -4)]
@@ -301,23 +334,61 @@ def test_pocket_blocks_b_behind_a(layout):
         route.route(drawing, nets_of(pins), obstacles, area)
 
 
-def test_device_pins(layout):
-    # two nfets whose drains, gates, sources and bodies are joined pairwise
+@pytest.mark.parametrize("device", gallery.GALLERY_MOS, ids=lambda device: device.name)
+def test_device_pins(layout, device):
+    # two copies of a gallery device whose drains, gates, sources and bodies are joined pairwise
     cell = layout.create_cell("devices")
     drawing = Drawing(layout, cell)
-    device = mos.Mos("nfet_01v8", 1.0, 0.15)
     core, found = mos.draw(layout, device)
-    placed = []
-    for x in (0, 5000):
-        shifted = [pin.moved(db.Trans(x, 0)) for pin in found.values()]
-        dx, dy = route.offset_to_tracks(shifted)
-        trans = db.Trans(x + dx, dy)
-        drawing.place(core, trans)
-        placed.append({net: pin.moved(trans) for net, pin in found.items()})
-    nets = [route.Net(net, [pins[net] for pins in placed]) for net in "DGSB"]
+    placed = [route.place(drawing, core, found, x, 0) for x in (0, core.bbox().width() + 3000)]
+    nets = [route.Net(net, [pins[net] for pins in placed]) for net in found]
     route.route(drawing, nets, route.obstacles_of(cell))
     assert_wired(cell, nets)
     assert rule_errors(cell) == {}
+
+
+def test_inverter_pair(layout):
+    # two inverters in a chain, nfets below and pfets above
+    cell = layout.create_cell("inverters")
+    drawing = Drawing(layout, cell)
+    placed = {}
+    for name, device, x, y in (("n1", mos.Mos("nfet_01v8", 1.0, 0.15), 0, 0),
+                               ("p1", mos.Mos("pfet_01v8", 2.0, 0.15, nf=2, sd_contacts=3), 0, 6000),
+                               ("n2", mos.Mos("nfet_01v8", 1.0, 0.15), 7000, 0),
+                               ("p2", mos.Mos("pfet_01v8", 2.0, 0.15, nf=2, sd_contacts=3), 7000, 6000)):
+        core, found = mos.draw(layout, device)
+        placed[name] = route.place(drawing, core, found, x, y)
+    nets = [route.Net("IN", [placed["n1"]["G"], placed["p1"]["G"]]),
+            route.Net("MID", [placed["n1"]["D"], placed["p1"]["D"], placed["n2"]["G"], placed["p2"]["G"]]),
+            route.Net("OUT", [placed["n2"]["D"], placed["p2"]["D"]]),
+            route.Net("VSS", [placed[name][net] for name in ("n1", "n2") for net in "SB"]),
+            route.Net("VDD", [placed[name][net] for name in ("p1", "p2") for net in "SB"])]
+    route.route(drawing, nets, route.obstacles_of(cell))
+    assert_wired(cell, nets)
+    assert rule_errors(cell) == {}
+
+
+def test_place_moves_less_than_a_pitch(layout):
+    cell = layout.create_cell("top")
+    drawing = Drawing(layout, cell)
+    core, found = mos.draw(layout, mos.Mos("pfet_01v8", 1.0, 0.15, nf=2, sd_contacts=3))
+    for x, y in ((0, 0), (1234 - 1234 % GRID, -777 + 777 % GRID)):
+        pins = route.place(drawing, core, found, x, y)
+        dx = pins["D"].box.left - found["D"].box.left - x
+        dy = pins["D"].box.bottom - found["D"].box.bottom - y
+        assert 0 <= dx < PITCH and 0 <= dy < PITCH
+        for pin in pins.values():
+            assert route.track_points(pin.box)
+
+
+def test_offset_refused_where_no_pin_can_be_reached():
+    # a met1 pin ringed closely on met1 and covered on li1 and met2 by foreign shapes
+    pins = [Pin("A", "met1", db.Box(-160, -160, 160, 160))]
+    ring = db.Region(db.Box(-2000, -2000, 2000, 2000)) - db.Region(db.Box(-260, -260, 260, 260))
+    cover = db.Region(db.Box(-2000, -2000, 2000, 2000))
+    obstacles = {"li1": cover, "met1": ring, "met2": cover}
+    with pytest.raises(ValueError, match="no shift lets the router reach every pin; .* can't reach A on met1"):
+        route.offset_to_tracks(pins, obstacles)
 
 
 # garbled input

@@ -1,10 +1,9 @@
 """Maze router for li1, met1 and met2 on one track grid.
 
-Every net grows a tree from its first pin: an A* search over the three layers
-finds the cheapest path from the tree to the nearest unreached pin, and the
-path joins the tree, until every pin is reached. A net that fails is moved to
-the front and every net is routed again, for a fixed number of rounds.
-Nothing is drawn until every net has a route.
+Each net grows a tree from its first pin, adding the cheapest A* path over
+the three layers to the nearest pin it has not reached. A net that fails is
+moved to the front and all nets are routed again, for a fixed number of
+rounds, and nothing is drawn until every net has a route.
 """
 
 import heapq
@@ -16,8 +15,8 @@ import klayout.db as db
 from .. import layers
 from ..geometry import Drawing, Pin
 from ..rules import GRID, rule
-from .grid import (CUT_COST, CUT_HALF, CUT_SPACING, CUTS, ENCLOSURE_ADJACENT, ENCLOSURE_ALL, HALF, LAYERS, MIN_WIDTH, PITCH, PREFERRED,
-                   SPACING, STEP, WRONG_WAY)
+from .grid import (CUT_COST, CUT_HALF, CUT_SPACING, CUTS, ENCLOSURE_ADJACENT, ENCLOSURE_ALL, HALF, LAYERS,
+                   MIN_WIDTH, NUDGE, PITCH, PREFERRED, SPACING, STEP, WRONG_WAY)
 
 OBSTACLE_LAYERS = LAYERS + tuple(CUTS)
 
@@ -31,6 +30,10 @@ NEIGHBOURS = {
 }
 
 HOLE_AREA = {"met1": rule("m1.7"), "met2": rule("m2.7")}
+
+# the cut by which a pin on each layer is best reached: from the layer above,
+# and on met2 from below
+LANDING = {"li1": "mcon", "met1": "via", "met2": "via"}
 
 # room around the pins and obstacles when no area is given
 MARGIN = 4 * PITCH
@@ -78,48 +81,111 @@ def track_points(box: db.Box) -> list[tuple[int, int]]:
     return [(i * PITCH, j * PITCH) for i in xs for j in ys]
 
 
-def offset_to_tracks(pins: Iterable[Pin]) -> tuple[int, int]:
+def offset_to_tracks(pins: Iterable[Pin], obstacles: Mapping[str, db.Region] | None = None) -> tuple[int, int]:
     """A shift (dx, dy) in nm, each in [0, PITCH) on the 5 nm grid, that puts a track point in every pin.
 
     Shifts that let a cut land inside as many pins as possible come first
     (a device's pins are often narrower than a wire, and are best reached
-    through a cut from the layer above), then those that keep the track
-    points deepest inside their pins. Raises ValueError when no shift puts
-    a track point in every pin along an axis.
+    through a cut from the layer above, see LANDING), then those that keep
+    the track points deepest inside their pins. With obstacles (the shapes
+    around the pins, in the same coordinates, as obstacles_of gives them),
+    the first shift at which the router can reach every pin is taken, with
+    pins of different Pin.net names taken as different nets. Raises
+    ValueError when no shift serves.
     """
     pins = list(pins)
+    ranked = _ranked_shifts(pins)
+    if obstacles is None:
+        return ranked[0]
+    missed = None
+    for dx, dy in ranked[:ACCESS_TRIES]:
+        moved = [pin.moved(db.Trans(dx, dy)) for pin in pins]
+        regions = {name: region.moved(dx, dy) for name, region in obstacles.items()}
+        unreached = _unreachable(moved, regions)
+        if not unreached:
+            return dx, dy
+        if missed is None:
+            missed = unreached
+    raise ValueError(f"no shift lets the router reach every pin; at the best one it can't reach "
+                     f"{'; '.join(pin.net + ' on ' + describe(pin) for pin in missed)}")
 
-    def fits(layer: str, low: int, high: int) -> bool:
-        for cut, joined in CUTS.items():
-            if layer in joined:
-                half = CUT_HALF[cut]
-                sides = (low - half, high - half)
-                if min(sides) >= ENCLOSURE_ALL[cut, layer] and max(sides) >= ENCLOSURE_ADJACENT[cut, layer]:
-                    return True
-        return False
 
-    def axis(spans: list[tuple[str, int, int]], name: str) -> int:
-        best, chosen = None, None
+def place(drawing: Drawing, cell: db.Cell, pins: Mapping[str, Pin], x: int = 0, y: int = 0) -> dict[str, Pin]:
+    """Place a cell at (x, y) moved up and right by less than PITCH, so that the router can reach every pin.
+
+    pins: the cell's pins in its own coordinates, by name (as mos.draw gives
+    them). Returns the pins where the cell was placed. The shift is worked
+    out once for each drawing of a cell and set of pins.
+    """
+    obstacles = obstacles_of(cell)
+    key = (tuple((name, pin.net, pin.layer, pin.box.to_s()) for name, pin in sorted(pins.items())),
+           tuple(tuple(sorted(str(polygon) for polygon in obstacles[name].each())) for name in OBSTACLE_LAYERS))
+    if key not in _SHIFTS:
+        _SHIFTS[key] = offset_to_tracks(pins.values(), obstacles)
+    sx, sy = _SHIFTS[key]
+    trans = db.Trans(x + (sx - x) % PITCH, y + (sy - y) % PITCH)
+    drawing.place(cell, trans)
+    return {name: pin.moved(trans) for name, pin in pins.items()}
+
+
+# shifts that place() has found, by pins and the cell's shapes
+_SHIFTS = {}
+
+# how many of the ranked shifts offset_to_tracks tries against obstacles
+ACCESS_TRIES = 200
+
+
+def _ranked_shifts(pins: list[Pin]) -> list[tuple[int, int]]:
+    """Every shift that puts a track point in every pin, best first."""
+
+    def axis(spans: list[tuple[str, int, int]], name: str) -> dict[int, tuple[list, int]]:
+        """For each shift that puts a track point in every pin: each pin's room for a cut, and the depth."""
+        found = {}
         for shift in range(0, PITCH, GRID):
-            landed, depths = 0, []
+            rooms, depths = [], []
             for layer, low, high in spans:
                 low, high = low + shift, high + shift
                 points = [k * PITCH for k in range(-(-low // PITCH), high // PITCH + 1)]
                 if not points:
                     break
-                landed += any(fits(layer, point - low, high - point) for point in points)
+                # the best track point: most room for the cut, then deepest
+                rooms.append(max(_room(LANDING[layer], layer, low - point, high - point) for point in points))
                 depths.append(max(min(point - low, high - point) for point in points))
             else:
-                score = (landed, min(depths, default=0))
-                if best is None or score > best:
-                    best, chosen = score, shift
-        if chosen is None:
+                found[shift] = (rooms, min(depths, default=0))
+        if not found:
             raise ValueError(f"no shift along {name} puts a track point in every pin")
-        return chosen
+        return found
 
-    dx = axis([(pin.layer, pin.box.left, pin.box.right) for pin in pins], "x")
-    dy = axis([(pin.layer, pin.box.bottom, pin.box.top) for pin in pins], "y")
-    return dx, dy
+    def lands(x: tuple, y: tuple) -> bool:
+        # one axis keeps the two-side rule, the other the one-side rule, and
+        # at most one of them moves the cut
+        x_strict, x_strict_moved, x_loose, x_loose_moved = x
+        y_strict, y_strict_moved, y_loose, y_loose_moved = y
+        return ((x_strict and y_loose_moved) or (x_strict_moved and y_loose)
+                or (y_strict and x_loose_moved) or (y_strict_moved and x_loose))
+
+    xs = axis([(pin.layer, pin.box.left, pin.box.right) for pin in pins], "x")
+    ys = axis([(pin.layer, pin.box.bottom, pin.box.top) for pin in pins], "y")
+    scored = []
+    for dx, (x_rooms, x_depth) in xs.items():
+        for dy, (y_rooms, y_depth) in ys.items():
+            landed = sum(lands(x, y) for x, y in zip(x_rooms, y_rooms))
+            scored.append((-landed, -min(x_depth, y_depth), dx, dy))
+    scored.sort()
+    return [(dx, dy) for _, _, dx, dy in scored]
+
+
+def _unreachable(pins: list[Pin], obstacles: dict[str, db.Region]) -> list[Pin]:
+    """The pins that the router could reach neither by a wire's square nor by a cut, each Pin.net a net."""
+    groups = {}
+    for pin in pins:
+        groups.setdefault(pin.net, []).append(pin)
+    nets = _checked_nets([Net(name, group) for name, group in groups.items()])
+    regions = _checked_obstacles(obstacles)
+    router = _Router(nets, regions, _checked_area(None, nets, regions))
+    return [pin for net in nets for pin in net.pins
+            if not router._pin_nodes(net.name, pin) and not router._entries(net.name, pin)]
 
 
 def obstacles_of(cell: db.Cell) -> dict[str, db.Region]:
@@ -139,7 +205,8 @@ def route(drawing: Drawing | db.Cell, nets: Sequence[Net], obstacles: Mapping[st
 
     nets: Net objects (or (name, pins) pairs); pins on li1, met1 or met2,
         each a box in nm on the 5 nm grid that holds at least one track
-        point (a multiple of PITCH in x and y, see offset_to_tracks)
+        point (a multiple of PITCH in x and y); place() puts a device cell
+        where every pin holds one and can be reached
     obstacles: shapes that other geometry of the cell occupies, by layer
         (li1, met1, met2, mcon, via), as db.Region or lists of boxes or
         polygons; obstacles_of(cell) collects them from a drawn cell
@@ -147,9 +214,10 @@ def route(drawing: Drawing | db.Cell, nets: Sequence[Net], obstacles: Mapping[st
         bounding box of the pins and obstacles grown by MARGIN
 
     Obstacle geometry that is joined to a pin of a net, on its own layer or
-    through mcon and via, belongs to that net: the net's wires may land on
-    it, while every other net keeps its spacing from it. Geometry joined to
-    no pin blocks every net.
+    through mcon and via, belongs to that net. The net's wires may join it
+    where the joined shapes keep the width, spacing and hole rules, while
+    every other net keeps its spacing from it. Geometry joined to no pin
+    blocks every net, and geometry joined to pins of two nets is refused.
 
     Returns the drawn shapes of each net, by layer (li1, met1, met2, mcon,
     via). Raises ValueError on garbled input and RouteError when a net
@@ -298,6 +366,7 @@ class _Router:
         self.own = {}
         self.owner = {name: {} for name in OBSTACLE_LAYERS}
         self.groups = {}
+        self.parts = {}
         for net in self.nets:
             seeds = {}
             for pin in net.pins:
@@ -311,20 +380,22 @@ class _Router:
                                          f"geometry on {name} at {polygon.bbox()}")
                     self.owner[name][polygon] = net.name
             self.own[net.name] = part
-            self.groups[net.name] = self._pin_groups(net)
+            self.groups[net.name], self.parts[net.name] = self._pin_groups(net)
 
-    def _pin_groups(self, net: Net) -> list[int]:
-        """For each pin, the first pin that obstacle geometry already joins it to."""
+    def _pin_groups(self, net: Net) -> tuple[list[int], dict[int, dict[str, db.Region]]]:
+        """For each pin, the first pin that obstacle geometry already joins it to; and the
+        geometry joined to each such first pin."""
         group = list(range(len(net.pins)))
+        parts = {}
         for first, pin in enumerate(net.pins):
             if group[first] != first:
                 continue
-            part = self._flood({pin.layer: db.Region(pin.box)})
+            parts[first] = self._flood({pin.layer: db.Region(pin.box)})
             for other in range(first + 1, len(net.pins)):
                 target = net.pins[other]
-                if not part[target.layer].interacting(db.Region(target.box)).is_empty():
+                if not parts[first][target.layer].interacting(db.Region(target.box)).is_empty():
                     group[other] = first
-        return group
+        return group, parts
 
     # blocked track points
 
@@ -423,25 +494,53 @@ class _Router:
                 nodes.append(node)
         return nodes
 
-    def _entries(self, net: str, pin: Pin) -> dict[Node, str]:
+    def _part_nodes(self, net: str, part: dict[str, db.Region]) -> list[Node]:
+        """Track points where a full wire square overlaps or touches metal of the net's own geometry
+        and may stand."""
+        nodes = set()
+        for level, name in enumerate(LAYERS):
+            half = HALF[name]
+            for polygon in part[name].each():
+                for box in _boxes(polygon):
+                    i0 = max(self.i_range[0], -(-(box.left - half) // PITCH))
+                    i1 = min(self.i_range[1], (box.right + half) // PITCH)
+                    j0 = max(self.j_range[0], -(-(box.bottom - half) // PITCH))
+                    j1 = min(self.j_range[1], (box.top + half) // PITCH)
+                    nodes.update((level, i, j) for i in range(i0, i1 + 1) for j in range(j0, j1 + 1))
+        return [node for node in sorted(nodes) if self._node_ok(net, node)]
+
+    def _entries(self, net: str, pin: Pin) -> dict[Node, tuple[str, int, int]]:
         """Nodes on the next layer up or down that reach a pin through one cut that the pin box encloses.
 
         Such a landing draws nothing on the pin's layer, so a pin narrower
         than a wire (a device's bus, for example) takes a cut without a
-        square that would stick out of it.
+        square that would stick out of it. Each node comes with its cut and
+        the cut's centre.
         """
         found = {}
-        for x, y in track_points(pin.box):
-            i, j = x // PITCH, y // PITCH
+        box = pin.box
+        for x, y in track_points(box):
             for cut, (below, above) in CUTS.items():
-                if pin.layer not in (below, above) or self.cut_block[cut].get((i, j)):
+                if pin.layer not in (below, above):
                     continue
-                if not encloses(pin.box, cut, pin.layer, x, y):
+                shift = next((shift for shift in _shifts(cut)
+                              if encloses(box, cut, pin.layer, x + shift[0], y + shift[1])), None)
+                if shift is None:
                     continue
-                node = (LAYERS.index(above if pin.layer == below else below), i, j)
+                centre = (x + shift[0], y + shift[1])
+                if not self._cut_room(cut, centre):
+                    continue
+                node = (LAYERS.index(above if pin.layer == below else below), x // PITCH, y // PITCH)
                 if self._inside(node) and self._node_ok(net, node):
-                    found.setdefault(node, cut)
+                    found.setdefault(node, (cut, *centre))
         return found
+
+    def _cut_room(self, cut: str, centre: tuple[int, int]) -> bool:
+        """True when a cut at this centre keeps its spacing from every cut of the obstacles."""
+        reach = CUT_HALF[cut] + CUT_SPACING[cut]
+        x, y = centre
+        halo = db.Region(db.Box(x - reach, y - reach, x + reach, y + reach))
+        return self.merged[cut].overlapping(halo).is_empty()
 
     def _inside(self, node: Node) -> bool:
         return (self.i_range[0] <= node[1] <= self.i_range[1]
@@ -485,16 +584,22 @@ class _Router:
         return None
 
     def _route_net(self, net: Net) -> _Route | RouteError:
+        # A path that crossed metal already joined to a pin would close a
+        # loop through it, so every track point on such metal is where a
+        # path starts or ends.
         groups = self.groups[net.name]
         full = [self._pin_nodes(net.name, pin) for pin in net.pins]
+        for first, part in self.parts[net.name].items():
+            full[first] = sorted(set(full[first]) | set(self._part_nodes(net.name, part)))
         entries = [self._entries(net.name, pin) for pin in net.pins]
-        dead = [pin for pin, nodes, cuts in zip(net.pins, full, entries) if not nodes and not cuts]
+        served = {groups[index] for index in range(len(net.pins)) if full[index] or entries[index]}
+        dead = [pin for index, pin in enumerate(net.pins) if groups[index] not in served]
         if dead:
             return RouteError(net.name, dead)
 
         result = _Route()
         tree = set()
-        # the cut that joins a pin's entry node to the pin, by node
+        # the cut (name, x, y) that joins a pin's entry node to the pin, by node
         reach_cuts = {}
         reached = set()
 
@@ -503,23 +608,23 @@ class _Router:
             for index, other in enumerate(groups):
                 if other == group:
                     tree.update(full[index])
-                    for node, cut in entries[index].items():
-                        reach_cuts.setdefault(node, cut)
+                    for node, landing in entries[index].items():
+                        reach_cuts.setdefault(node, landing)
 
         def add_cut(cut: str, node: Node) -> None:
-            result.cuts.add((cut, node[1], node[2]))
+            result.cuts.add((cut, node[1] * PITCH, node[2] * PITCH))
 
         join(groups[0])
         for _ in range(len(net.pins)):
             waiting = [index for index, group in enumerate(groups) if group not in reached]
             if not waiting:
                 break
-            sources = {node: CUT_COST[cut] for node, cut in reach_cuts.items()}
+            sources = {node: CUT_COST[landing[0]] for node, landing in reach_cuts.items()}
             sources.update({node: 0 for node in tree})
             ends = {}
             for index in waiting:
-                for node, cut in entries[index].items():
-                    ends.setdefault(node, (index, cut))
+                for node, landing in entries[index].items():
+                    ends.setdefault(node, (index, landing))
                 for node in full[index]:
                     ends[node] = (index, None)
             path = self._search(net.name, sources, ends)
@@ -527,10 +632,10 @@ class _Router:
                 return RouteError(net.name, [net.pins[index] for index in waiting])
 
             if path[0] not in tree:
-                add_cut(reach_cuts[path[0]], path[0])
-            hit, cut = ends[path[-1]]
-            if cut is not None:
-                add_cut(cut, path[-1])
+                result.cuts.add(reach_cuts[path[0]])
+            hit, landing = ends[path[-1]]
+            if landing is not None:
+                result.cuts.add(landing)
             for start, end in zip(path, path[1:]):
                 if start[0] == end[0]:
                     result.wires.add((start, end) if start < end else (end, start))
@@ -575,17 +680,36 @@ def _errors(region: db.Region, name: str) -> db.Region:
 
 
 def encloses(box: db.Box, cut: str, layer: str, x: int, y: int) -> bool:
-    """True when a box on a metal encloses the cut centred at (x, y) by the rules of that cut."""
-    # The kit's decks fail a cut where two adjacent sides both fall short of
-    # the larger enclosure (KLayout's via.5a corners, Magic's directional
-    # surround), so one axis needs it on both of its sides.
+    """True when a box on a metal encloses the cut centred at (x, y) by the rules of that cut.
+
+    Every side takes the one-side rule (via.4a, for example), and no two
+    adjacent sides may both fall short of the two-side rule (via.5a), so
+    one axis keeps the two-side rule on both its sides.
+    """
     half = CUT_HALF[cut]
     least, adjacent = ENCLOSURE_ALL[cut, layer], ENCLOSURE_ADJACENT[cut, layer]
-    axes = ((x - half - box.left, box.right - (x + half)), (y - half - box.bottom, box.top - (y + half)))
-    if any(min(sides) < least for sides in axes):
-        return False
-    return any(min(sides) >= adjacent for sides in axes)
-    return True
+    across = min(x - half - box.left, box.right - x - half)
+    along = min(y - half - box.bottom, box.top - y - half)
+    return min(across, along) >= least and max(across, along) >= adjacent
+
+
+def _shifts(cut: str) -> list[tuple[int, int]]:
+    """Offsets of a landing cut from its track point, least first, along one axis at a time."""
+    steps = sorted(range(-NUDGE[cut], NUDGE[cut] + 1, GRID), key=abs)
+    return [(0, 0)] + [shift for step in steps if step for shift in ((step, 0), (0, step))]
+
+
+def _room(cut: str, layer: str, low: int, high: int) -> tuple[bool, bool, bool, bool]:
+    """Along one axis of a pin, with the track point at 0 and the pin's edges at low and high:
+    whether a cut meets the two-side rule on both sides unmoved and within NUDGE,
+    then the one-side rule unmoved and within NUDGE."""
+    half = CUT_HALF[cut]
+    found = []
+    for need in (ENCLOSURE_ADJACENT[cut, layer], ENCLOSURE_ALL[cut, layer]):
+        fits = [min(shift - half - low, high - shift - half) >= need
+                for shift in range(-NUDGE[cut], NUDGE[cut] + 1, GRID)]
+        found += [min(-half - low, high - half) >= need, any(fits)]
+    return tuple(found)
 
 
 def _boxes(polygon: db.Polygon) -> list[db.Box]:
@@ -608,9 +732,9 @@ def _draw(drawing: Drawing, routes: dict[str, _Route]) -> dict[str, dict[str, db
             shapes[LAYERS[node[0]]].insert(_square(node))
         for start, end in result.wires:
             shapes[LAYERS[start[0]]].insert(_square(start) + _square(end))
-        for cut, i, j in result.cuts:
+        for cut, x, y in result.cuts:
             half = CUT_HALF[cut]
-            shapes[cut].insert(db.Box(i * PITCH - half, j * PITCH - half, i * PITCH + half, j * PITCH + half))
+            shapes[cut].insert(db.Box(x - half, y - half, x + half, y + half))
         for name, region in shapes.items():
             region.merge()
             if not region.is_empty():
