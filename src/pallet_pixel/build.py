@@ -8,7 +8,7 @@ import klayout.db as db
 
 from . import gallery, variant
 from .primitives import mim, photodiode
-from .cells import schmitt
+from .cells import charge_path, schmitt
 
 HEADER = "* {cell}: schematic netlist written by python -m pallet_pixel.build from the generator parameters\n"
 
@@ -36,19 +36,22 @@ VARIANT = ROOT / "variants" / "base.yaml"
 SIZE_CASES = ROOT / "tests" / "cases" / "variants" / "sizes.yaml"
 PHOTODIODE_SIZE_CASES = ROOT / "tests" / "cases" / "variants" / "photodiode_sizes.yaml"
 MIM_SIZE_CASES = ROOT / "tests" / "cases" / "variants" / "mim_sizes.yaml"
+CHARGE_PATH_SIZE_CASES = ROOT / "tests" / "cases" / "variants" / "charge_path_sizes.yaml"
 # every list of size cases, one per generator
-SIZE_CASE_FILES = (SIZE_CASES, PHOTODIODE_SIZE_CASES, MIM_SIZE_CASES)
+SIZE_CASE_FILES = (SIZE_CASES, PHOTODIODE_SIZE_CASES, MIM_SIZE_CASES, CHARGE_PATH_SIZE_CASES)
 
 # the generator of each size case: draw(layout, variant, name) and netlist(variant, name)
 CASE_GENERATORS = {"schmitt": (schmitt.draw, schmitt.netlist),
                    "photodiode": (photodiode.draw, photodiode.netlist),
-                   "mim": (mim.draw, mim.netlist)}
+                   "mim": (mim.draw, mim.netlist),
+                   "charge_path": (charge_path.draw, charge_path.netlist)}
 
 
 def pixel_cells(path=VARIANT):
     base = variant.load(path)
     yield schmitt.CELL, (lambda layout: schmitt.draw(layout, base)), schmitt.netlist(base)
     yield photodiode.CELL, (lambda layout: photodiode.draw(layout, base)), photodiode.netlist(base)
+    yield charge_path.CELL, (lambda layout: charge_path.draw(layout, base)), charge_path.netlist(base)
 
 
 def size_cells(paths=SIZE_CASE_FILES, base_path=VARIANT):
@@ -70,15 +73,15 @@ def cells():
 
 
 # cells that sit in a p+ guard ring, and those with a light window, by name prefix
-RINGED = ("schmitt", "photodiode")
+RINGED = ("schmitt", "photodiode", "charge_path")
 WINDOWED = ("photodiode",)
 
 
 def ringed_cells():
     """Each built layout that holds a ringed cell: (cell, cells to ring, cells with a window)."""
     for name, _, _ in cells():
-        kind = name.split("_")[0]
-        if kind in RINGED:
+        kind = next((prefix for prefix in RINGED if name == prefix or name.startswith(prefix + "_")), None)
+        if kind is not None:
             yield name, [name], [name] if kind in WINDOWED else []
 
 

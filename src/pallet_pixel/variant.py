@@ -235,7 +235,7 @@ def load(path) -> Variant:
 CASE_SOURCES = ("draw", "low", "high", "past", "combined")
 
 # sections drawn as a cell of their own; every other key is drawn by the Schmitt trigger
-DRAWN_SECTIONS = ("photodiode", "mim")
+DRAWN_SECTIONS = ("photodiode", "mim", "charge_path")
 
 
 @dataclass(frozen=True)
