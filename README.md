@@ -24,7 +24,8 @@ LVS compares the drawing against what the generator meant.
 | pixel variant file | `pallet_pixel.variant` | YAML read into frozen dataclasses, ranges held with their reasons |
 | guard-ring and light-window check | `pallet_pixel.checks.ring_check` | `make check-rings`: every built Schmitt trigger and photodiode sits in a closed p+ ring that holds its diffusion, and no metal crosses a light window |
 | diode segment check | `pallet_pixel.checks.diode_check` | `make check-diodes`: each photodiode segment in signoff's extracted netlist against the schematic, in area and perimeter, which signoff's LVS does not compare |
-| mirrors, router, whole pixel | | not yet, listed in `signoff/pending` |
+| Manhattan router on li1, met1 and met2 | `pallet_pixel.route` | routes nets of pins round obstacles on one 0.46 um track grid. Three gallery cells of nfets wired by it (a channel, a crossing, a detour round a wall) signed off for DRC, LVS and extraction, and a planted met1 spacing cut caught by DRC |
+| mirrors, whole pixel | | not yet, listed in `signoff/pending` |
 
 The figures of the last runs are in `doc/results.md` and the design review
 table in `doc/design_review.rst`.
@@ -59,7 +60,7 @@ clean clone, installing what it needs, and prints the time of each step.
 ## Sign-off
 
 `signoff` is a tool this project needs and does not contain. It reads
-`signoff/primitives.toml` (the MOS and MiM gallery) and `signoff/pfm_pixel.toml` (the
+`signoff/primitives.toml` (the MOS, photodiode, MiM and routed gallery) and `signoff/pfm_pixel.toml` (the
 pixel and its cells), runs DRC, LVS, extraction and our benches at every
 corner, and compares the figures with the locked specification in
 `signoff/*.limits.toml`. The last line of a run is its verdict:
@@ -71,3 +72,23 @@ corner, and compares the figures with the locked specification in
 | `SIGNOFF FAIL` or `SIGNOFF ERROR` | something failed that is not on the list, or the configuration can't be read; CI fails |
 
 A row leaves `signoff/pending` only when what it names passes.
+
+### Drive-row attempts
+
+The rows nfet_drive and pfet_drive are out of reach under the extraction at
+L = 0.15 um, and each of their three attempts has a record in `doc/attempts`.
+The first two attempts are layouts that the gallery no longer holds, so each
+has its own make target, which neither `make` nor `make test` runs:
+
+| target | cells | attempt |
+|---|---|---|
+| `make attempt-drive-first` | the first gallery, 13 MOS cells | 1 |
+| `make attempt-drive-sweep` | one to six contact columns on the short cells, 32 MOS cells, and the three nfet_01v8_lvt gallery cells | 2 |
+| `make signoff-primitives` | the gallery as it stands | 3 |
+
+An attempt target writes its layouts, netlists, bench and a table of each
+cell's worst drive error to `build/attempts/SET`, and runs
+`signoff/attempts/primitives.toml` with `-D set=SET` against the locked
+primitives limits. That configuration is named after the gallery's so that its
+failing drive rows fall under the same rows of `signoff/pending`, and its logs
+go to `build/signoff/primitives-SET`, apart from CI's.
