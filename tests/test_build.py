@@ -8,14 +8,14 @@ import pytest
 
 from pallet_pixel import build, gallery, variant
 from pallet_pixel.primitives import photodiode
-from pallet_pixel.cells import schmitt
+from pallet_pixel.cells import charge_path, schmitt
 from pallet_pixel.variant import VariantError
 
 CELLS = ([device.name for device in gallery.GALLERY_MOS]
          + [photodiode.cell_name(sizes, ring) for sizes, ring in gallery.GALLERY_PHOTODIODES]
          + [gallery.mim_name(array) for array in gallery.GALLERY_MIM]
          + [spec.name for spec in gallery.ROUTED]
-         + [schmitt.CELL, photodiode.CELL]
+         + [schmitt.CELL, photodiode.CELL, charge_path.CELL]
          + [case.cell for path in build.SIZE_CASE_FILES for case in variant.load_cases(path)
             if case.refused is None])
 

@@ -57,7 +57,8 @@ def test_config_lists_every_drawn_case(root):
     with open(root / "signoff" / "pfm_pixel.toml", "rb") as handle:
         config = tomllib.load(handle)
     cells = config["library"]["cells"]
-    assert cells[-len(TAKEN):] == [case.cell for case in TAKEN]
+    start = cells.index(TAKEN[0].cell)
+    assert cells[start:start + len(TAKEN)] == [case.cell for case in TAKEN]
     assert config["library"]["parasitics"] == "c"
 
 
