@@ -28,3 +28,15 @@
 - {key: photodiode.finger_length, inside: 20.0, past: 20.005}
 - {key: photodiode.pitch, inside: 0.52, past: 0.515}
 - {key: photodiode.pitch, inside: 5.0, past: 5.005}
+- {key: charge_path.mx.w, inside: 0.42, past: 0.415}
+- {key: charge_path.mx.w, inside: 10.0, past: 10.005}
+- {key: charge_path.mx.l, inside: 0.15, past: 0.145}
+- {key: charge_path.mx.l, inside: 20.0, past: 20.005}
+- {key: charge_path.mx.nf, inside: 1, past: 0}
+- {key: charge_path.mx.nf, inside: 64, past: 65}
+- {key: charge_path.mr.w, inside: 0.42, past: 0.415}
+- {key: charge_path.mr.w, inside: 10.0, past: 10.005}
+- {key: charge_path.mr.l, inside: 0.15, past: 0.145}
+- {key: charge_path.mr.l, inside: 20.0, past: 20.005}
+- {key: charge_path.mr.nf, inside: 1, past: 0}
+- {key: charge_path.mr.nf, inside: 64, past: 65}
