@@ -18,7 +18,7 @@ ATTEMPTS := drive-first drive-sweep
 LOGS := $(BUILD)/logs
 INSTALLED := $(BUILD)/stamp/installed
 
-.PHONY: all views gds netlist benches signoff test pytest check-rings check-diodes hand mim-check review results clean \
+.PHONY: all views gds netlist benches signoff test pytest check-rings check-diodes hand mim-check headroom sizing review results clean \
         $(addprefix signoff-,$(CONFIGS)) $(addprefix attempt-,$(ATTEMPTS))
 
 all: views signoff
@@ -72,7 +72,7 @@ $(addprefix attempt-,$(ATTEMPTS)): attempt-%: | $(INSTALLED)
 	$(PYTHON) -m pallet_pixel.analysis.attempts --set $(attempt_set) --build $(BUILD) > $(BUILD)/attempts/$(attempt_set)/table.md; \
 	  status=$$?; cat $(BUILD)/attempts/$(attempt_set)/table.md; exit $$status
 
-test: pytest check-rings signoff check-diodes hand mim-check review results
+test: pytest check-rings signoff check-diodes hand mim-check headroom sizing review results
 
 pytest: | $(INSTALLED)
 	$(PYTHON) -m pytest -q tests
@@ -97,6 +97,14 @@ hand: signoff-pfm_pixel
 	$(PYTHON) -m pallet_pixel.analysis.hand --variant variants/base.yaml \
 	  --values $(BUILD)/signoff/pfm_pixel/spec/values.csv > $(BUILD)/hand/hand.txt; \
 	  status=$$?; cat $(BUILD)/hand/hand.txt; exit $$status
+
+# the charging path's 1 uA point minus the ST's VH, per corner, temperature and
+# VDD, against the plan's budget; a miss at 1.6 V is printed and gates nothing
+headroom: signoff-pfm_pixel
+	@mkdir -p $(BUILD)/hand
+	$(PYTHON) -m pallet_pixel.analysis.headroom \
+	  --values $(BUILD)/signoff/pfm_pixel/spec/values.csv > $(BUILD)/hand/headroom.txt; \
+	  status=$$?; cat $(BUILD)/hand/headroom.txt; exit $$status
 
 # the extracted capacitance of the gallery's MiM arrays against the hand value at tt, 27 C
 mim-check: signoff-primitives
