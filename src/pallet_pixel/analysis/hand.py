@@ -3,18 +3,14 @@
 import argparse
 import json
 import math
-import os
 import pathlib
-import shutil
-import subprocess
 import sys
-import tempfile
 from dataclasses import asdict, dataclass
-
-import numpy as np
 
 from ..cells import schmitt
 from . import values
+from .fits import (Fit, FitError as HandError, Sweep, above, around, first_threshold, fit_device, model_library,
+                   run_deck, sweep_deck)
 from ..variant import Variant, VariantError, load
 
 CORNER = "tt"
@@ -29,32 +25,9 @@ TOLERANCE = 0.06
 
 NAMES = ("m1", "m2", "m3", "m4", "m5", "m6")
 
-# fit sweep
-VGS_STEP = 0.002
-BIAS_STEP = 0.05
-WINDOW = 0.1
-OVERDRIVE = (0.05, 0.25)
-MIN_POINTS = 20
-
 # trip point iteration
 SETTLED = 1e-5
 MAX_ROUNDS = 40
-
-
-class HandError(Exception):
-    pass
-
-
-@dataclass(frozen=True)
-class Fit:
-    """Square law of one device at its reverse body bias, Id = beta / 2 * (VGS - Vt)^2.
-
-    Vt and the bias of a pfet are magnitudes.
-    """
-
-    bias: float
-    vt: float
-    beta: float
 
 
 @dataclass(frozen=True)
@@ -132,139 +105,14 @@ def read_bench(path) -> Thresholds:
 
 # device fits
 
-def model_library() -> pathlib.Path:
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise HandError("PDK_ROOT is not set")
-    path = pathlib.Path(root) / "sky130A" / "libs.tech" / "ngspice" / "sky130.lib.spice"
-    if not path.is_file():
-        raise HandError(f"{path}: no such model library")
-    return path
-
-
 def fit_deck(variant: Variant, library: pathlib.Path) -> str:
-    """Every device diode-connected, swept over VGS and over the reverse body bias."""
-    table = schmitt.devices(variant)
-    lines = [
-        "hand fit: the Schmitt trigger's kit devices, diode-connected",
-        f".lib {library} {CORNER}",
-        f".temp {TEMPERATURE}",
-        "vgs gate 0 0",
-        "egate_p gate_p 0 gate 0 -1",
-        "vbias bias 0 0",
-        "ebody_n body_n 0 bias 0 -1",
-    ]
-    for name in NAMES:
-        device = table[name]
-        pfet = device.polarity == "p"
-        gate = "gate_p" if pfet else "gate"
-        body = "0" if name in ("m1", "m4") else ("bias" if pfet else "body_n")
-        lines.append(f"vm{name[1]} {gate} d{name[1]} 0")
-        lines += device.spice_lines(name.upper(), f"d{name[1]}", f"d{name[1]}", "0", body)
-    currents = " ".join(f"i(vm{name[1]})" for name in NAMES)
-    lines += [
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"dc vgs 0 {variant.vdd} {VGS_STEP} vbias 0 {variant.vdd} {BIAS_STEP}",
-        f"wrdata sweep.txt v(bias) {currents}",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
-
-
-@dataclass(frozen=True)
-class Sweep:
-    vgs: np.ndarray
-    bias: np.ndarray
-    root_current: dict[str, np.ndarray]
-
-    def at(self, name: str, bias: float) -> np.ndarray:
-        """sqrt(|Id|) against VGS at one body bias, linear between swept biases."""
-        if not 0 <= bias <= self.bias[-1]:
-            raise HandError(f"{name}: body bias {bias:.3f} V is outside the swept 0 to {self.bias[-1]:g} V")
-        position = bias / (self.bias[1] - self.bias[0])
-        lower = min(int(position), len(self.bias) - 2)
-        share = position - lower
-        table = self.root_current[name]
-        return (1 - share) * table[lower] + share * table[lower + 1]
+    """Every device diode-connected; M1 and M4 keep their body at the source."""
+    return sweep_deck("hand fit: the Schmitt trigger's kit devices, diode-connected", schmitt.devices(variant),
+                      {"m1", "m4"}, variant.vdd, library, CORNER, TEMPERATURE)
 
 
 def run_sweep(variant: Variant, runs) -> Sweep:
-    if shutil.which("ngspice") is None:
-        raise HandError("ngspice is not on PATH")
-    library = model_library()
-    runs = pathlib.Path(runs)
-    runs.mkdir(parents=True, exist_ok=True)
-    folder = pathlib.Path(tempfile.mkdtemp(prefix="fit-", dir=runs))
-
-    # the kit's own init, so that ngspice reads the models as the kit intends
-    shutil.copyfile(library.parent / "spinit", folder / ".spiceinit")
-    (folder / "fit.sp").write_text(fit_deck(variant, library))
-    log = folder / "fit.log"
-    try:
-        with log.open("w") as stream:
-            done = subprocess.run(["ngspice", "-b", "fit.sp"], cwd=folder, stdout=stream,
-                                  stderr=subprocess.STDOUT, timeout=600)
-    except subprocess.TimeoutExpired as error:
-        raise HandError(f"ngspice took over {error.timeout:.0f} s, see {log}") from error
-    if done.returncode != 0:
-        raise HandError(f"ngspice ended with status {done.returncode}, see {log}")
-    if not (folder / "sweep.txt").is_file():
-        raise HandError(f"ngspice wrote no sweep.txt, see {log}")
-    return read_sweep(folder / "sweep.txt", variant.vdd)
-
-
-def read_sweep(path: pathlib.Path, vdd: float) -> Sweep:
-    vgs = np.round(np.arange(0, vdd + VGS_STEP / 2, VGS_STEP), 6)
-    bias = np.round(np.arange(0, vdd + BIAS_STEP / 2, BIAS_STEP), 6)
-    columns = ["v-sweep", "v(bias)"] + [f"i(vm{name[1]})" for name in NAMES]
-    try:
-        with path.open() as stream:
-            names = stream.readline().split()
-            data = np.loadtxt(stream, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise HandError(f"{path}: ngspice output unreadable ({error})") from error
-    if names != columns:
-        raise HandError(f"{path}: columns {names}, expected {columns}")
-    if data.shape != (len(vgs) * len(bias), len(columns)):
-        raise HandError(f"{path}: {data.shape[0]} rows of {data.shape[1]}, "
-                        f"expected {len(vgs) * len(bias)} of {len(columns)}")
-    grid = data.reshape(len(bias), len(vgs), len(columns))
-    if not (np.allclose(grid[:, :, 0], vgs[None, :], atol=1e-6)
-            and np.allclose(grid[:, :, 1], bias[:, None], atol=1e-6)):
-        raise HandError(f"{path}: sweep points are not the VGS and bias grid of the deck")
-    root_current = {name: np.sqrt(np.abs(grid[:, :, 2 + index])) for index, name in enumerate(NAMES)}
-    return Sweep(vgs, bias, root_current)
-
-
-def fit_device(sweep: Sweep, name: str, bias: float, low: float, high: float) -> Fit:
-    """Straight line through sqrt(Id) against VGS between low and high."""
-    inside = (sweep.vgs >= low - 1e-9) & (sweep.vgs <= high + 1e-9)
-    if inside.sum() < MIN_POINTS:
-        raise HandError(f"{name}: fit window {low:.3f} to {high:.3f} V holds too few swept points")
-    slope, intercept = np.polyfit(sweep.vgs[inside], sweep.at(name, bias)[inside], 1)
-    if slope <= 0:
-        raise HandError(f"{name}: sqrt(Id) does not rise with VGS between {low:.3f} and {high:.3f} V")
-    return Fit(bias, float(-intercept / slope), float(2 * slope ** 2))
-
-
-def around(vgs: float) -> tuple[float, float]:
-    return vgs - WINDOW, vgs + WINDOW
-
-
-def above(vt: float) -> tuple[float, float]:
-    return vt + OVERDRIVE[0], vt + OVERDRIVE[1]
-
-
-def first_threshold(sweep: Sweep, name: str) -> float:
-    """Vt where the steepest tangent to sqrt(Id) at zero body bias meets the VGS axis."""
-    root = sweep.at(name, 0.0)
-    slope = np.gradient(root, sweep.vgs)
-    steepest = int(np.argmax(slope))
-    return float(sweep.vgs[steepest] - root[steepest] / slope[steepest])
+    return run_deck(fit_deck(variant, model_library()), list(NAMES), variant.vdd, runs)
 
 
 def solve(sweep: Sweep, vdd: float) -> dict[str, Fit]:
