@@ -2,7 +2,8 @@
 #   make        installs the Python packages when missing, builds every layout, netlist and
 #               generated bench, then runs signoff on each configuration
 #   make test   the same build, pytest, the guard-ring check, signoff on each configuration once,
-#               the diode, hand and MiM checks, the review decks and doc/results.md
+#               the diode, hand and MiM checks, the charging path's headroom and hand
+#               sizing, the review decks and doc/results.md
 #   make attempt-drive-first, attempt-drive-sweep
 #               the MOS cells of one drive-row attempt (doc/attempts), signed off against
 #               the locked primitives limits; neither make nor make test runs them
@@ -105,6 +106,13 @@ headroom: signoff-pfm_pixel
 	$(PYTHON) -m pallet_pixel.analysis.headroom \
 	  --values $(BUILD)/signoff/pfm_pixel/spec/values.csv > $(BUILD)/hand/headroom.txt; \
 	  status=$$?; cat $(BUILD)/hand/headroom.txt; exit $$status
+
+# the hand sizing of the charging path's I0 against the extracted charge bench at tt, 27 C
+sizing: signoff-pfm_pixel
+	@mkdir -p $(BUILD)/hand
+	$(PYTHON) -m pallet_pixel.analysis.sizing --variant variants/base.yaml \
+	  --values $(BUILD)/signoff/pfm_pixel/spec/values.csv > $(BUILD)/hand/sizing.txt; \
+	  status=$$?; cat $(BUILD)/hand/sizing.txt; exit $$status
 
 # the extracted capacitance of the gallery's MiM arrays against the hand value at tt, 27 C
 mim-check: signoff-primitives
