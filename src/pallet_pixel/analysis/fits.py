@@ -1,9 +1,4 @@
-"""Square-law fits of kit devices from a DC sweep: Vt and beta at a reverse body bias.
-
-Each device is diode-connected and swept over VGS at every body bias of a
-grid in one ngspice run; a fit is a straight line through sqrt(Id) against
-VGS in a window, Id = beta / 2 * (VGS - Vt)^2.
-"""
+"""Square-law fits (Vt and beta at a reverse body bias) of kit devices from one DC sweep."""
 
 import os
 import pathlib

@@ -1,11 +1,4 @@
-"""Headroom of the charging path: its 1 uA point minus the ST's VH, per corner, temperature and VDD.
-
-Reads signoff's spec/values.csv of the pfm_pixel run. A where column without
-vdd= is at the corner's own supply, which is read from the locked limits file.
-The budget at the specified 1.8 V fails the command when missed. The one at
-1.6 V is the plan's stretch condition, so a miss there is printed as MISS and
-does not.
-"""
+"""Headroom of the charging path (its 1 uA point minus the ST's VH) from a signoff values.csv."""
 
 import argparse
 import pathlib
@@ -22,7 +15,9 @@ NETLIST = "layout"
 VH_ROWS = ("st_high_threshold", "st_high_threshold_1v6")
 POINT_ROW = "charge_1ua_point"
 
-# least headroom at the worst corner, V, by VDD; and whether a miss fails
+# Least headroom at the worst corner in V, by VDD, and whether a miss fails the
+# command. The specification binds 1.8 V only, so a miss at 1.6 V is printed
+# as MISS and gates nothing, like a stretch row.
 BUDGETS = {1.8: (0.2, True), 1.6: (0.15, False)}
 
 
@@ -73,7 +68,10 @@ def corner_supplies(path=LIMITS) -> dict[str, float]:
 
 
 def condition(where: str, supplies: dict[str, float]) -> Condition:
-    """The corner, temperature and VDD of a where column such as 'fs temp=37 vdd=1.6'."""
+    """The corner, temperature and VDD of a where column such as 'fs temp=37 vdd=1.6'.
+
+    A where without vdd= is at the corner's own supply.
+    """
     corner, *settings = where.split()
     if corner not in supplies:
         raise HeadroomError(f"where {where!r}: corner {corner!r} is not one of {', '.join(supplies)}")

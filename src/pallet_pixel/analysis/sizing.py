@@ -1,10 +1,4 @@
-"""Hand sizing of the pixel against the extracted benches at tt, 27 C.
-
-The charging path's I0(VPD) follows from the square law of Mx and Mr in
-series with both gates at VDD. Each device's Vt and beta are fitted from a DC
-sweep of the kit's nfet_01v8_lvt at its own body bias (Mx at MID, Mr at VPD),
-around its own VGS, and MID is solved until both carry the same current.
-"""
+"""Hand sizing of the pixel against the extracted benches at tt, 27 C."""
 
 import argparse
 import sys
@@ -87,7 +81,11 @@ def middle(vdd: float, vpd: float, mx: Fit, mr: Fit) -> float:
 
 
 def current(sweep: Sweep, vdd: float, vpd: float) -> tuple[float, float]:
-    """I0 and MID at one VPD, with each device fitted at its own body bias and VGS."""
+    """I0 and MID at one VPD, both gates at VDD.
+
+    Each device is fitted at its own body bias (Mx at MID, Mr at VPD) around
+    its own VGS, and MID is solved again until both carry the same current.
+    """
     if vdd - vpd <= 0:
         return 0.0, vpd
     mid = (vdd + vpd) / 2

@@ -1,10 +1,4 @@
-"""Charging path of the pixel: Mx and Mr, nfet_01v8_lvt in series from VDD to VPD.
-
-Mx (gate OUTI) sits left of Mr (gate STO) in one row on the router's tracks,
-inside a p+ guard ring that ties both bodies and carries VSS. The router joins
-Mx's source to Mr's drain (MID) and both body straps to the ring; the other
-ports are labelled on the device pins.
-"""
+"""Charging path of the pixel: Mx and Mr, nfet_01v8_lvt in series from VDD to VPD, in a p+ guard ring."""
 
 import klayout.db as db
 
@@ -51,7 +45,7 @@ def draw(layout: db.Layout, variant: Variant, name: str = CELL) -> db.Cell:
     table = devices(variant)
     ring = guard_ring.GuardRing(variant.guard_ring.width, variant.guard_ring.spacing)
 
-    # devices in a row, Mx on the left
+    # devices in a row on the router's tracks, Mx on the left
     placed = {}
     moves = {}
     x = 0
@@ -82,6 +76,7 @@ def draw(layout: db.Layout, variant: Variant, name: str = CELL) -> db.Cell:
             right = hole.right if hole.right - implant_box.right < rule("nsd.2") else implant_box.right
             d.box("psdm", left, hole.bottom, right, implant_box.top)
 
+    # MID between the devices and both bodies to the ring; the other ports stay on the device pins
     nets = [route.Net("MID", [placed["mx"]["S"], placed["mr"]["D"]]),
             route.Net("VSS", [placed["mx"]["B"], placed["mr"]["B"], strap])]
     route.route(d, nets, route.obstacles_of(top), outer)
