@@ -197,3 +197,14 @@ def test_missing_limits_errors(tmp_path, capsys):
     status, lines = run(capsys, VALUES, tmp_path / "absent.toml")
     assert status == 2
     assert lines[-1].startswith("headroom ERROR: ") and "absent.toml" in lines[-1]
+
+
+# our signoff run of signoff/pfm_pixel.toml at fbecbb0
+
+def test_signoff_run_worst_corners():
+    run = pathlib.Path(__file__).parent / "fixtures" / "charge" / "pfm_pixel.values.csv"
+    items = headroom.read(run, headroom.corner_supplies())
+    assert len(items) == 20
+    at_1v8, at_1v6 = headroom.worst(items, 1.8), headroom.worst(items, 1.6)
+    assert (at_1v8.condition, round(at_1v8.margin, 4)) == (Condition(1.8, "fs", 27), 0.2234)
+    assert (at_1v6.condition, round(at_1v6.margin, 4)) == (Condition(1.6, "fs", 27), 0.0992)

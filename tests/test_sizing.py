@@ -8,10 +8,9 @@ from pallet_pixel.analysis import sizing
 from pallet_pixel.analysis.fits import Fit, FitError
 from pallet_pixel.analysis.sizing import Curve, SizingError
 
-# pfm_pixel.values.csv is build/signoff/pfm_pixel/spec/values.csv of our
-# signoff run of signoff/pfm_pixel.toml on branch charge (see the report of
-# that branch for its commit); the cases below are edits of it.
-VALUES = pathlib.Path(__file__).parent / "fixtures" / "sizing" / "pfm_pixel.values.csv"
+# pfm_pixel.values.csv is build/signoff/pfm_pixel/spec/values.csv of our run of
+# signoff run signoff/pfm_pixel.toml at fbecbb0; the cases below are edits of it.
+VALUES = pathlib.Path(__file__).parent / "fixtures" / "charge" / "pfm_pixel.values.csv"
 VARIANT = pathlib.Path(__file__).parents[1] / "variants" / "base.yaml"
 BENCH = {"charge_mean_current": 50.0, "charge_1ua_point": 1.1}
 
@@ -79,15 +78,15 @@ def test_factor_of_two_fails(factor):
 # bench figures
 
 def test_reads_the_tt_figures_at_the_variant_supply():
-    assert sizing.read_bench(VALUES, 1.8) == {"charge_mean_current": 51.95926,
-                                                         "charge_1ua_point": 1.089057}
+    assert sizing.read_bench(VALUES, 1.8) == {"charge_mean_current": 52.04244,
+                                                         "charge_1ua_point": 1.089066}
 
 
 @pytest.mark.parametrize("old, new, message", [
     ("charge_1ua_point,tt temp=27 vdd=1.8,", "charge_1ua_point,tt temp=28 vdd=1.8,",
      "no charge_1ua_point row at 'tt temp=27 vdd=1.8'"),
-    ("51.95926,uA", "51.9 uA,uA", "is not a number"),
-    ("51.95926,uA,layout", "51.95926,uA", "expected 5 fields, got 4"),
+    ("52.04244,uA", "52.0 uA,uA", "is not a number"),
+    ("52.04244,uA,layout", "52.04244,uA", "expected 5 fields, got 4"),
     ("row,where,value,unit,netlist", "row,where,value,netlist", "header is"),
 ])
 def test_bad_bench_output_fails(tmp_path, old, new, message):
