@@ -2,7 +2,8 @@
 #   make        installs the Python packages when missing, builds every layout, netlist and
 #               generated bench, then runs signoff on each configuration
 #   make test   the same build, pytest, the guard-ring check, signoff on each configuration once,
-#               the diode, hand, delay hand and MiM checks, the review decks and doc/results.md
+#               the diode, hand, delay hand and MiM checks, the charging path's headroom
+#               and hand sizing, the review decks and doc/results.md
 #   make attempt-drive-first, attempt-drive-sweep
 #               the MOS cells of one drive-row attempt (doc/attempts), signed off against
 #               the locked primitives limits; neither make nor make test runs them
@@ -18,7 +19,7 @@ ATTEMPTS := drive-first drive-sweep
 LOGS := $(BUILD)/logs
 INSTALLED := $(BUILD)/stamp/installed
 
-.PHONY: all views gds netlist benches signoff test pytest check-rings check-diodes hand delay-hand mim-check review results clean \
+.PHONY: all views gds netlist benches signoff test pytest check-rings check-diodes hand delay-hand mim-check headroom sizing review results clean \
         $(addprefix signoff-,$(CONFIGS)) $(addprefix attempt-,$(ATTEMPTS))
 
 all: views signoff
@@ -72,7 +73,7 @@ $(addprefix attempt-,$(ATTEMPTS)): attempt-%: | $(INSTALLED)
 	$(PYTHON) -m pallet_pixel.analysis.attempts --set $(attempt_set) --build $(BUILD) > $(BUILD)/attempts/$(attempt_set)/table.md; \
 	  status=$$?; cat $(BUILD)/attempts/$(attempt_set)/table.md; exit $$status
 
-test: pytest check-rings signoff check-diodes hand delay-hand mim-check review results
+test: pytest check-rings signoff check-diodes hand delay-hand mim-check headroom sizing review results
 
 pytest: | $(INSTALLED)
 	$(PYTHON) -m pytest -q tests
@@ -104,6 +105,21 @@ delay-hand: signoff-pfm_pixel
 	$(PYTHON) -m pallet_pixel.analysis.delay_hand --variant variants/base.yaml \
 	  --values $(BUILD)/signoff/pfm_pixel/spec/values.csv > $(BUILD)/hand/delay.txt; \
 	  status=$$?; cat $(BUILD)/hand/delay.txt; exit $$status
+
+# the charging path's 1 uA point minus the ST's VH, per corner, temperature and
+# VDD, against the plan's budget; a miss at 1.6 V is printed and gates nothing
+headroom: signoff-pfm_pixel
+	@mkdir -p $(BUILD)/hand
+	$(PYTHON) -m pallet_pixel.analysis.headroom \
+	  --values $(BUILD)/signoff/pfm_pixel/spec/values.csv > $(BUILD)/hand/headroom.txt; \
+	  status=$$?; cat $(BUILD)/hand/headroom.txt; exit $$status
+
+# the hand sizing of the charging path's I0 against the extracted charge bench at tt, 27 C
+sizing: signoff-pfm_pixel
+	@mkdir -p $(BUILD)/hand
+	$(PYTHON) -m pallet_pixel.analysis.sizing --variant variants/base.yaml \
+	  --values $(BUILD)/signoff/pfm_pixel/spec/values.csv > $(BUILD)/hand/sizing.txt; \
+	  status=$$?; cat $(BUILD)/hand/sizing.txt; exit $$status
 
 # the extracted capacitance of the gallery's MiM arrays against the hand value at tt, 27 C
 mim-check: signoff-primitives

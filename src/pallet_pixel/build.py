@@ -8,7 +8,7 @@ import klayout.db as db
 
 from . import gallery, variant
 from .primitives import mim, photodiode
-from .cells import delay_cell, schmitt
+from .cells import charge_path, delay_cell, schmitt
 
 HEADER = "* {cell}: schematic netlist written by python -m pallet_pixel.build from the generator parameters\n"
 
@@ -43,16 +43,18 @@ SIZE_CASES = ROOT / "tests" / "cases" / "variants" / "sizes.yaml"
 PHOTODIODE_SIZE_CASES = ROOT / "tests" / "cases" / "variants" / "photodiode_sizes.yaml"
 MIM_SIZE_CASES = ROOT / "tests" / "cases" / "variants" / "mim_sizes.yaml"
 DELAY_CELL_SIZE_CASES = ROOT / "tests" / "cases" / "variants" / "delay_cell_sizes.yaml"
+CHARGE_PATH_SIZE_CASES = ROOT / "tests" / "cases" / "variants" / "charge_path_sizes.yaml"
 # every list of size cases, one per generator
 SIZE_CASE_FILES = (SIZE_CASES, PHOTODIODE_SIZE_CASES,
                    DELAY_CELL_SIZE_CASES,
-                   MIM_SIZE_CASES)
+                   MIM_SIZE_CASES, CHARGE_PATH_SIZE_CASES)
 
 # the generator of each size case: draw(layout, variant, name) and netlist(variant, name)
 CASE_GENERATORS = {"schmitt": (schmitt.draw, schmitt.netlist),
                    "photodiode": (photodiode.draw, photodiode.netlist),
                    "mim": (mim.draw, mim.netlist),
-                   "delay_cell": (delay_cell.draw, delay_cell.netlist)}
+                   "delay_cell": (delay_cell.draw, delay_cell.netlist),
+                   "charge_path": (charge_path.draw, charge_path.netlist)}
 
 
 def pixel_cells(path=VARIANT):
@@ -60,6 +62,7 @@ def pixel_cells(path=VARIANT):
     yield schmitt.CELL, (lambda layout: schmitt.draw(layout, base)), schmitt.netlist(base)
     yield photodiode.CELL, (lambda layout: photodiode.draw(layout, base)), photodiode.netlist(base)
     yield delay_cell.CELL, (lambda layout: delay_cell.draw(layout, base)), delay_cell.netlist(base)
+    yield charge_path.CELL, (lambda layout: charge_path.draw(layout, base)), charge_path.netlist(base)
 
 
 def size_cells(paths=SIZE_CASE_FILES, base_path=VARIANT):
@@ -85,7 +88,7 @@ def cells():
 
 
 # cells that sit in a p+ guard ring, and those with a light window, by name prefix
-RINGED = ("schmitt", "photodiode",
+RINGED = ("schmitt", "photodiode", "charge_path",
           "delay_cell")
 WINDOWED = ("photodiode",)
 
@@ -93,7 +96,7 @@ WINDOWED = ("photodiode",)
 def ringed_cells():
     """Each built layout that holds a ringed cell: (cell, cells to ring, cells with a window)."""
     for name, _, _ in cells():
-        kind = next((kind for kind in RINGED if name == kind or name.startswith(kind + "_")), None)
+        kind = next((prefix for prefix in RINGED if name == prefix or name.startswith(prefix + "_")), None)
         if kind is not None:
             yield name, [name], [name] if kind in WINDOWED else []
 

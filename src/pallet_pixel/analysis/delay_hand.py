@@ -7,8 +7,9 @@ from dataclasses import dataclass
 
 from ..cells import delay_cell
 from ..variant import Variant, VariantError, load
-from . import hand, values
-from .hand import CORNER, TEMPERATURE, Fit, HandError
+from . import fits, values
+from .fits import Fit, FitError as HandError
+from .hand import CORNER, TEMPERATURE
 
 WHERE = f"{CORNER} temp={TEMPERATURE}"
 NETLIST = "layout"
@@ -46,21 +47,21 @@ class Delays:
 
 def fit_deck(variant: Variant, library) -> str:
     table = delay_cell.devices(variant)
-    return hand.sweep_deck("delay hand fit: the delay cell's kit devices, diode-connected",
-                           {name: table[name] for name in NAMES}, {name: False for name in NAMES},
-                           variant.vdd, library)
+    return fits.sweep_deck("delay hand fit: the delay cell's kit devices, diode-connected",
+                           {name: table[name] for name in NAMES}, set(NAMES), variant.vdd, library,
+                           CORNER, TEMPERATURE)
 
 
-def run_sweep(variant: Variant, runs) -> hand.Sweep:
-    return hand.run_deck(lambda library: fit_deck(variant, library), runs, variant.vdd, NAMES)
+def run_sweep(variant: Variant, runs) -> fits.Sweep:
+    return fits.run_deck(fit_deck(variant, fits.model_library()), list(NAMES), variant.vdd, runs)
 
 
-def switching_point(sweep: hand.Sweep, nfet: str, pfet: str, vdd: float) -> tuple[float, Fit, Fit]:
+def switching_point(sweep: fits.Sweep, nfet: str, pfet: str, vdd: float) -> tuple[float, Fit, Fit]:
     """Input voltage at which both devices of an inverter saturate at one current, with their fits there."""
     trip = vdd / 2
     for _ in range(MAX_ROUNDS):
-        n = hand.fit_device(sweep, nfet, 0.0, *hand.around(trip))
-        p = hand.fit_device(sweep, pfet, 0.0, *hand.around(vdd - trip))
+        n = fits.fit_device(sweep, nfet, 0.0, *fits.around(trip))
+        p = fits.fit_device(sweep, pfet, 0.0, *fits.around(vdd - trip))
         r = math.sqrt(p.beta / n.beta)
         settled = (n.vt + r * (vdd - p.vt)) / (1 + r)
         if abs(settled - trip) < SETTLED:
@@ -86,13 +87,13 @@ class Model:
     load_vt_p: float       # mc2 channel forms below VDD minus this
 
 
-def model(sweep: hand.Sweep, vdd: float) -> Model:
+def model(sweep: fits.Sweep, vdd: float) -> Model:
     upper = (vdd / 2, vdd)
     out_trip, out_n, out_p = switching_point(sweep, "m9", "m10", vdd)
     outi_trip, outi_n, outi_p = switching_point(sweep, "m11", "m12", vdd)
-    return Model(vdd, hand.fit_device(sweep, "m7", 0.0, *upper), hand.fit_device(sweep, "m8", 0.0, *upper),
+    return Model(vdd, fits.fit_device(sweep, "m7", 0.0, *upper), fits.fit_device(sweep, "m8", 0.0, *upper),
                  out_trip, outi_trip, out_n, out_p, outi_n, outi_p,
-                 hand.first_threshold(sweep, "mc1"), hand.first_threshold(sweep, "mc2"))
+                 fits.first_threshold(sweep, "mc1"), fits.first_threshold(sweep, "mc2"))
 
 
 # delays
