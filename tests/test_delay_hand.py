@@ -8,7 +8,7 @@ from pallet_pixel.analysis.delay_hand import Delays
 from pallet_pixel.analysis.hand import Fit, HandError
 
 # The fixture is build/signoff/pfm_pixel/spec/values.csv of a whole signoff run
-# of signoff/pfm_pixel.toml at 2e9b6dd on the delay branch, with the routed
+# of signoff/pfm_pixel.toml at 4be0146 on the delay branch, with the routed
 # delay cell; the values_*.csv cases are our edits of it.
 VALUES = pathlib.Path(__file__).parent / "fixtures" / "delay" / "pfm_pixel.values.csv"
 CASES = pathlib.Path(__file__).parent / "cases" / "delay"
