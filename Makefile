@@ -140,7 +140,7 @@ review:
 	done
 
 # doc/results.md is generated from the signoff reports and the CI step times
-results: signoff check-rings check-diodes hand mim-check
+results: signoff check-rings check-diodes hand delay-hand headroom sizing mim-check
 	$(PYTHON) -m pallet_pixel.analysis.results --build $(BUILD) --out doc/results.md
 
 clean:

@@ -48,13 +48,17 @@ that will hold it by its key.
        of the second inverter (the plan, section 1). The charge bench drives
        the gates in the same way as the pixel does, with the electrode on
        OUT.
-     - Pending. The transfer and charge benches at ss and fs are in
+     - The charging path and the delay cell are drawn, wired by the router
+       and signed off in ``signoff/pfm_pixel.toml``. The charge bench
+       (``benches/charge.sp``) holds both gates at VDD, as the pixel does
+       while it charges, at every corner, 27 and 37 C, and 1.8 and 1.6 V.
+       The delay bench loads OUT with the electrode and OUTI with the gate
+       of an Mx of the drawn size. Both are in ``doc/results.md``. The
+       transfer bench at ss and fs waits for
        ``pallet-pixel:bench:iph_sweep`` and
-       ``pallet-pixel:bench:pulse_duty``, oscillation at 100 nA in
-       ``pfm_pixel:spec:oscillation_100na``, and the osc row at fs, 1.6 V in
-       ``pallet-pixel:review:corner_crossings``. The cells are
-       ``pallet-pixel:cell:charge_path`` and
-       ``pallet-pixel:cell:delay_cell``.
+       ``pallet-pixel:bench:pulse_duty``, oscillation at 100 nA for
+       ``pfm_pixel:spec:oscillation_100na``, and the osc row at fs, 1.6 V
+       for ``pallet-pixel:review:corner_crossings``.
    * - DR3
      - While charging ran until OUT fell, VPD went past VH by
        I0 * Td_f / C, about 50 mV or 10% of Vhys at tt. At 10 and 30 nA the
@@ -110,9 +114,14 @@ that will hold it by its key.
        and 37 C, and the hand calculation of VH and VL is compared with it
        at tt, 27 C. The extracted figures are in ``doc/results.md``. The
        mos_drive bench of the primitive gallery compares the drawn
-       nfet_01v8_lvt with the kit device. I0 at VH at each corner waits for
-       the charging path in ``pallet-pixel:cell:charge_path`` and its
-       pulse bench in ``pallet-pixel:bench:pulse_duty``, and the 1.6 V cases in
+       nfet_01v8_lvt with the kit device. The charge bench gives the 1 uA
+       point of the extracted charging path at every corner, 27 and 37 C,
+       at 1.8 and 1.6 V, and ``make headroom`` joins it with the VH of the
+       same corner, temperature and VDD (section "Charging path" of
+       ``doc/results.md``). The 1.8 V budget of 0.2 V is met at every
+       corner. At 1.6 V the 0.15 V budget is missed at fs, and the miss is
+       named there with its figure. The pulse bench waits for
+       ``pallet-pixel:bench:pulse_duty``, and the 1.6 V transfer cases for
        ``pallet-pixel:bench:line`` and
        ``pallet-pixel:review:corner_crossings``.
    * - DR6
@@ -124,10 +133,13 @@ that will hold it by its key.
      - serious
      - The driver is budgeted at 300 Ohm or less at sf, 37 C after
        extraction, which keeps the OUT peak at 0.97 VDD or higher.
-     - The mos_drive bench compares the drawn pfet_01v8 with the kit device.
-       The lowest OUT peak over VDD, printed by the osc bench at each corner,
-       is pending in ``pfm_pixel:spec:oscillation``, the output driver in
-       ``pallet-pixel:cell:delay_cell`` and the electrode load in
+     - The delay bench prints the extracted driver's resistance and the OUT
+       peak over VDD at the end of a 3 us pulse into the electrode, at every
+       corner and both temperatures, as our stretch rows
+       ``delay_driver_resistance`` (at most 300 Ohm) and ``delay_out_peak``
+       (at least 0.97), in the section "Delay cell and output driver" of
+       ``doc/results.md``. The lowest OUT peak of the osc bench waits for
+       ``pfm_pixel:spec:oscillation``, and the electrode frequency for
        ``pallet-pixel:bench:electrode``.
    * - DR7
      - A dead-time budget of 3% at 30 nA was already spent by a T_pulse of
@@ -222,8 +234,108 @@ here with the run that now holds them.
    * - PS3
      - Extraction cannot see a missing guard ring (the plan, section 4), so
        an own check is the only guard.
-     - ``make check-rings`` (``python -m pallet_pixel.ring_check``) on
+     - ``make check-rings`` (``python -m pallet_pixel.checks.ring_check``) on
        every built Schmitt trigger and photodiode, with its tests in
        ``tests/test_ring_check.py``, and the ``[[fault]]`` entry
        ``guard_ring_gap`` of ``signoff/pfm_pixel.toml``, whose patch leaves
        one side of the ring out and which the check must name as open.
+
+Review of the work for steps 3 and 4
+------------------------------------
+
+Before the router, the pixel and its benches were started, one more reading
+of the plan, the locked specification, signoff's rules and the project as
+built broke five of the planned work orders. Each was taken into the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 28 23
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - WR1
+     - signoff runs a bench only where a spec row uses its figures, and a
+       condition such as VDD = 1.6 V exists only in a row's ``at`` table.
+       The charge bench at 1.6 V would never have run, the electrode bench
+       had no row, and the hysteresis bench runs at 1.8 V only. A headroom
+       join at 1.6 V would then find no VH, or would fall back on the 1.8 V
+       VH of 0.837 V at fs and understate the headroom by about 0.07 V.
+     - serious
+     - Every bench and condition gets a row, our own stretch rows where the
+       specification has none: the charge figures at 1.8 and 1.6 V, the
+       ST's VH at 1.6 V, the delay figures and the electrode frequency. The
+       headroom join is keyed by corner, temperature and VDD, and never
+       takes a VH from another VDD.
+     - Our stretch rows ``charge_1ua_point``, ``charge_mean_current`` and
+       ``charge_current_0p8v`` at 1.8 and 1.6 V, and
+       ``st_high_threshold_1v6``, in ``signoff/pfm_pixel.toml``. The join
+       is ``make headroom`` (``python -m pallet_pixel.analysis.headroom``),
+       and ``tests/test_headroom.py`` fails it on a corner, temperature or
+       VDD missing from either bench. The delay figures have their own
+       stretch rows. The electrode frequency waits for
+       ``pallet-pixel:bench:electrode``.
+   * - WR2
+     - The dead-time budget (6% of the 30 nA period, DR7) had been set on
+       the delay cell, but a period and a pulse exist only in the whole
+       pixel, and one bench can't read another bench's figures.
+     - serious
+     - The transfer bench prints the VPD fall and rise times and the swing
+       dV at 30 nA, from the VPD port. Our analysis code takes the dead time
+       as T minus the fall time scaled by Vhys / dV, with the Vhys of the
+       same corner and temperature, and holds it against 6% of the period.
+     - Pending in ``pallet-pixel:bench:iph_sweep`` (the transfer bench and
+       its fall and rise times) and ``pallet-pixel:proof:hand_sizing``
+       (the dead time against the plan's budget).
+   * - WR3
+     - The transfer bench was to take Td_r from STO, an inner net. Under
+       the layout faults that must fail ``spec:gain`` (MiM cut to 40%,
+       feedback shrunk) only nets labelled in the top cell can be probed,
+       so both faulty runs would have crashed, and a crash is no catch.
+     - serious (fatal for the faults)
+     - The transfer, gain and osc benches probe only VDD, VSS, OUT and VPD.
+       The delays come from the delay bench of the delay cell.
+     - The delay bench of the delay cell prints Td_r, Td_f, T_wait and the
+       falling OUTI delay at every corner (section "Delay cell and output
+       driver" of ``doc/results.md``). The transfer bench that probes only
+       the ports waits for ``pallet-pixel:bench:iph_sweep``, and the two
+       gain faults for ``pallet-pixel:fault:mim_cut`` and
+       ``pallet-pixel:fault:st_feedback_shrunk``.
+   * - WR4
+     - The closed form T = C_total * dV / Iph + Td_r + T_pulse counts the
+       delays twice. Charging stops at the ST flip (DR2), so dV already
+       holds the drop during T_wait, and the Td_f tail of the pulse overlaps
+       the next integration. At 30 nA, tt (T = 111 us, Td_r 0.5 us, Td_f
+       1.5 us) it is 1.8% short before any real error, and near 5% at the
+       6.7 us dead time that DR7 allows. Its sign is opposite to the
+       overshoot error of DR3, so it could hide an error of the same size.
+     - serious
+     - T = C_total * Vhys / Iph + T_wait + C_total * Vhys / (I0_avg - Iph)
+       with the measured thresholds (the plan, section 1), and the swing
+       form T = C_total * dV / Iph + C_total * dV / (I0_avg - Iph) printed
+       beside it.
+     - T_wait, the rising OUTI delay, is measured by the delay bench now
+       (row ``delay_t_wait``). The check of the closed form at every
+       transfer point waits for ``pallet-pixel:proof:closed_form_period``.
+   * - WR5
+     - The plan's 0.5 s per simulated period came from a schematic with an
+       ideal capacitor. An extracted pixel with about 280 MiM devices and
+       split plate nets could cost 1.5 s a period, which takes CI to about
+       60 minutes before the charge, delay and electrode runs, and the
+       sample counts may not be cut.
+     - serious
+     - The whole-pixel work measures the cost of a period and brings it
+       under 1 s, with the levers of the plan's section 7 in order, before
+       the mismatch and start-up benches are built. The planted metal
+       spacing cut must put met1 wires of different nets closer than m1.2
+       on adjacent tracks, because a track pitch set by via pads could
+       leave a cut spacing legal.
+     - The cost per period waits for ``pallet-pixel:cell:pfm_pixel``. The
+       spacing cut is the ``[[fault]]`` entry ``metal_spacing_cut`` of both
+       configurations: the patch halves the router's met1 spacing, and on
+       the 0.46 um pitch (set by the via1 pads of met2) the met1 wires grow
+       to 0.39 um and stand 0.07 um apart. signoff's faults check must see
+       DRC fail on the copy, as listed in the section "Planted faults" of
+       ``doc/results.md``.

@@ -28,13 +28,27 @@ def test_names_lists_every_cell(root):
     assert result.stdout.split() == CELLS
 
 
-def test_write_gds(tmp_path, capsys):
-    assert build.main(["gds", "--out", str(tmp_path)]) == 0
-    assert f"wrote {len(CELLS)} files" in capsys.readouterr().out
+@pytest.fixture
+def few_cells(monkeypatch):
+    """The gallery, the pixel's cells and the first taken case of each case file.
+
+    Writing every case takes minutes, because the routed cells with 64 fingers
+    are slow; make gds writes them all in CI.
+    """
+    chosen = [*build.gallery_cells(), *build.pixel_cells()]
+    chosen += [next(iter(build.size_cells([path]))) for path in build.SIZE_CASE_FILES]
+    monkeypatch.setattr(build, "cells", lambda: iter(chosen))
+    return [name for name, _, _ in chosen]
+
+
+@pytest.mark.parametrize("workers", [1, 2])
+def test_write_gds(tmp_path, capsys, few_cells, workers):
+    assert build.main(["gds", "--out", str(tmp_path)] + (["--workers", "1"] if workers == 1 else [])) == 0
+    assert f"wrote {len(few_cells)} files" in capsys.readouterr().out
 
     written = sorted(path.name for path in (tmp_path / "gds").iterdir())
-    assert written == sorted(f"{name}.gds" for name in CELLS)
-    for name in CELLS:
+    assert written == sorted(f"{name}.gds" for name in few_cells)
+    for name in few_cells:
         layout = db.Layout()
         layout.read(str(tmp_path / "gds" / f"{name}.gds"))
         assert [cell.name for cell in layout.top_cells()] == [name]
@@ -57,7 +71,15 @@ def gds_dates(path) -> list[int]:
     raise ValueError(f"{path}: no ENDLIB record")
 
 
-def test_gds_has_no_time_stamp(tmp_path):
+def test_parallel_gds_equals_serial(tmp_path, few_cells):
+    serial = build.write_gds(tmp_path / "serial", workers=1)
+    parallel = build.write_gds(tmp_path / "parallel", workers=2)
+    assert [path.name for path in serial] == [path.name for path in parallel]
+    for one, other in zip(serial, parallel):
+        assert one.read_bytes() == other.read_bytes(), one.name
+
+
+def test_gds_has_no_time_stamp(tmp_path, few_cells):
     for path in build.write_gds(tmp_path):
         dates = gds_dates(path)
         assert dates and not any(dates), path.name
@@ -97,3 +119,9 @@ def test_unknown_view_refused(tmp_path):
     with pytest.raises(SystemExit) as stop:
         build.main(["lef", "--out", str(tmp_path)])
     assert stop.value.code == 2
+
+
+def test_no_workers_is_refused(tmp_path, capsys):
+    with pytest.raises(SystemExit):
+        build.main(["gds", "--out", str(tmp_path), "--workers", "0"])
+    assert "--workers must be at least 1" in capsys.readouterr().err

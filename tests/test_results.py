@@ -11,6 +11,7 @@ from pallet_pixel.analysis import results
 from pallet_pixel.analysis.results import ResultsError
 
 CASES = pathlib.Path(__file__).parent / "cases" / "results"
+PIXEL_VALUES = pathlib.Path(__file__).parent / "fixtures" / "delay" / "pfm_pixel.values.csv"
 
 
 def drive_log(errors: dict[str, float]) -> str:
@@ -59,8 +60,11 @@ def make_build(tmp_path, drive=None, hysteresis=None, checks=None):
     hand.mkdir()
     (hand / "hand.txt").write_text("hand check PASS\n")
     (hand / "mim.txt").write_text("mim check PASS\n")
+    for name in ("sizing.txt", "delay.txt", "headroom.txt"):
+        (hand / name).write_text(f"{name} PASS\n")
     shutil.copy(pathlib.Path(__file__).parent / "fixtures" / "mim" / "primitives.values.csv",
                 tmp_path / "signoff" / "primitives" / "spec" / "values.csv")
+    shutil.copy(PIXEL_VALUES, tmp_path / "signoff" / "pfm_pixel" / "spec" / "values.csv")
     (tmp_path / "logs").mkdir()
     (tmp_path / "logs" / "check-rings.log").write_text(RING_LOG)
     (tmp_path / "logs" / "check-diodes.log").write_text(DIODE_LOG)
@@ -395,3 +399,92 @@ def test_size_case_inputs_of_every_generator_grouped():
 def test_true_or_false_case_shown_as_such(tmp_path):
     text = results.render(make_build(tmp_path))
     assert row_of(text, "mim_stacked_false").startswith("| mim_stacked_false | mim.stacked false | low | taken |")
+
+
+def test_charge_section_joins_by_corner_and_supply(tmp_path):
+    text = "\n".join(results.charge_section(make_build(tmp_path)))
+    # fs, 27 C from the pfm_pixel run at fbecbb0: 1 uA point 1.0600 V, VH 0.8366 V
+    assert "| 1.8 | fs | 27 | 0.837 | 1.060 | +0.223 |" in text
+    assert "| 1.6 | fs | 27 | 0.783 | 0.882 | +0.099 |" in text
+    assert "At 1.8 V the least headroom is +0.223 V at fs, 27 C, within the 0.2 V budget." in text
+    assert "At 1.6 V the least headroom is +0.099 V at fs, 27 C, short of the 0.15 V budget." in text
+
+
+def test_charge_section_without_the_1v6_vh_fails(tmp_path):
+    build = make_build(tmp_path)
+    path = build / "signoff" / "pfm_pixel" / "spec" / "values.csv"
+    path.write_text("".join(line for line in path.read_text().splitlines(keepends=True)
+                            if not line.startswith("st_high_threshold_1v6,")))
+    with pytest.raises(ResultsError, match="charge: "):
+        results.charge_section(build)
+
+
+def test_charge_section_without_a_current_fails(tmp_path):
+    build = make_build(tmp_path)
+    path = build / "signoff" / "pfm_pixel" / "spec" / "values.csv"
+    path.write_text("".join(line for line in path.read_text().splitlines(keepends=True)
+                            if not (line.startswith("charge_mean_current,") and "fs temp=37 vdd=1.6" in line)))
+    with pytest.raises(ResultsError, match="no charge current at fs 37 C 1.6 V"):
+        results.charge_section(build)
+
+
+def test_delay_section_rows_and_driver_budgets(tmp_path):
+    text = "\n".join(results.delay_section(make_build(tmp_path)))
+    # sf, 37 C from the pfm_pixel run at 4be0146
+    assert "| sf | 37 | 77.2 | 454.3 | 84.9 | 406.9 | 0.9866 | 180.1 |" in text
+    assert "The least OUT peak over VDD is 0.9865 at ss, 37 C, within the plan's bound of 0.97." in text
+    assert "The greatest driver resistance in Ohm is 181.5 at ss, 37 C, within the plan's bound of 300." in text
+
+
+def rewrite_values(build, change):
+    path = build / "signoff" / "pfm_pixel" / "spec" / "values.csv"
+    path.write_text("".join(change(line) for line in path.read_text().splitlines(keepends=True)))
+
+
+@pytest.mark.parametrize("first, second", [("tt temp=27", "ff temp=37"), ("ff temp=37", "tt temp=27")])
+def test_delay_section_picks_the_worst_driver_whichever_comes_first(tmp_path, first, second):
+    build = make_build(tmp_path)
+    bad = {first: "301.5", second: "299.0"}
+    rewrite_values(build, lambda line: ",".join(
+        [*line.split(",")[:2], bad[line.split(",")[1]], *line.split(",")[3:]])
+        if line.startswith("delay_driver_resistance,") and line.split(",")[1] in bad else line)
+    text = "\n".join(results.delay_section(build))
+    place = first.replace(" temp=", ", ")
+    assert f"The greatest driver resistance in Ohm is 301.5 at {place} C, outside the plan's bound of 300." in text
+
+
+def test_delay_section_peak_just_under_the_bound_is_outside(tmp_path):
+    build = make_build(tmp_path)
+    rewrite_values(build, lambda line: line.replace(line.split(",")[2], "0.9699")
+                   if line.startswith("delay_out_peak,fs temp=37,") else line)
+    text = "\n".join(results.delay_section(build))
+    assert "The least OUT peak over VDD is 0.9699 at fs, 37 C, outside the plan's bound of 0.97." in text
+
+
+def test_delay_section_missing_row_fails(tmp_path):
+    build = make_build(tmp_path)
+    rewrite_values(build, lambda line: "" if line.startswith("delay_t_wait,") else line)
+    with pytest.raises(ResultsError, match="delay: .*delay_t_wait"):
+        results.delay_section(build)
+
+
+def test_delay_section_missing_corner_fails(tmp_path):
+    build = make_build(tmp_path)
+    rewrite_values(build, lambda line: "" if line.startswith("delay_td_fall,ss temp=37,") else line)
+    with pytest.raises(ResultsError, match="delay_td_fall is not given at the same corners"):
+        results.delay_section(build)
+
+
+def test_delay_section_garbled_value_fails(tmp_path):
+    build = make_build(tmp_path)
+    rewrite_values(build, lambda line: line.replace(line.split(",")[2], "fast")
+                   if line.startswith("delay_td_rise,tt temp=27,") else line)
+    with pytest.raises(ResultsError, match="delay: .*not a number"):
+        results.delay_section(build)
+
+
+def test_hand_section_needs_every_output(tmp_path):
+    build = make_build(tmp_path)
+    (build / "hand" / "delay.txt").unlink()
+    with pytest.raises(ResultsError, match="delay.txt: missing; run make delay-hand first"):
+        results.render(build)

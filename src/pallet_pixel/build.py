@@ -1,6 +1,9 @@
 """Write every layout, schematic netlist and generated bench: python -m pallet_pixel.build gds|netlist|benches|names [--set SET] [--out DIR]."""
 
 import argparse
+import itertools
+import multiprocessing
+import os
 import pathlib
 import sys
 
@@ -105,20 +108,33 @@ def set_cells(name: str):
     return cells() if name == MAIN else mos_cells(gallery.ATTEMPT_SETS[name])
 
 
-def write_gds(out: pathlib.Path, name: str = MAIN) -> list[pathlib.Path]:
+def write_gds(out: pathlib.Path, name: str = MAIN, workers: int | None = None) -> list[pathlib.Path]:
+    """Each cell of a set into its own GDS, spread over the cores this process may use."""
     out.mkdir(parents=True, exist_ok=True)
+    count = len(list(set_cells(name)))
+    workers = min(workers or len(os.sched_getaffinity(0)), count) or 1
+    jobs = [(out, name, index) for index in range(count)]
+    if workers == 1:
+        return [_write_one(job) for job in jobs]
+    # The routed cells with many fingers take most of the time, so the cells
+    # are handed out one at a time.
+    with multiprocessing.get_context("fork").Pool(workers) as pool:
+        return pool.map(_write_one, jobs, chunksize=1)
+
+
+def _write_one(job: tuple[pathlib.Path, str, int]) -> pathlib.Path:
+    out, name, index = job
+    cell, draw, _ = next(itertools.islice(set_cells(name), index, None))
     # no time stamp, so the same source gives the same GDS
     options = db.SaveLayoutOptions()
     options.gds2_write_timestamps = False
-    written = []
-    for cell, draw, _ in set_cells(name):
-        layout = new_layout()
-        top = draw(layout)
-        assert top.name == cell, (top.name, cell)
-        path = out / f"{cell}.gds"
-        layout.write(str(path), options)
-        written.append(path)
-    return written
+    layout = new_layout()
+    top = draw(layout)
+    if top.name != cell:
+        raise RuntimeError(f"{cell}: the generator drew {top.name}")
+    path = out / f"{cell}.gds"
+    layout.write(str(path), options)
+    return path
 
 
 def write_netlists(out: pathlib.Path, name: str = MAIN) -> list[pathlib.Path]:
@@ -157,10 +173,14 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--set", default=MAIN, choices=(MAIN, *gallery.ATTEMPT_SETS),
                         help="the signed-off cells (main), or the MOS cells of one drive-row attempt")
     parser.add_argument("--out", default="build")
+    parser.add_argument("--workers", type=int, default=None,
+                        help="processes that draw the GDS (default: one per core this process may use)")
     args = parser.parse_args(argv)
+    if args.workers is not None and args.workers < 1:
+        parser.error("--workers must be at least 1")
     out = pathlib.Path(args.out)
     if args.what == "gds":
-        paths = write_gds(out / "gds", args.set)
+        paths = write_gds(out / "gds", args.set, args.workers)
     elif args.what == "netlist":
         paths = write_netlists(out / "spice", args.set)
     elif args.what == "benches":

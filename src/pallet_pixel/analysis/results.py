@@ -11,6 +11,7 @@ import sys
 import tomllib
 
 from .. import build, gallery, variant
+from . import headroom, values
 from ..primitives import mim, photodiode
 from ..checks import mim_check
 
@@ -28,7 +29,7 @@ EARLIER_CI = build.ROOT / "doc" / "ci" / "steps_aeff6df.tsv"
 # the sizing budget of C_total (architecture, section 2)
 C_TOTAL_PF = (5.0, 7.0)
 # the drawn size cases, given as one digest in a run's inputs
-SIZE_FILES = (("/schmitt_", "/photodiode_", "/mim_"), "files of the size cases")
+SIZE_FILES = (("/schmitt_", "/photodiode_", "/mim_", "/charge_path_", "/delay_cell_"), "files of the size cases")
 
 
 class ResultsError(Exception):
@@ -185,6 +186,110 @@ def hysteresis_section(build: pathlib.Path) -> list[str]:
     return lines
 
 
+CHARGE_ROWS = {"charge_mean_current": "uA", "charge_current_0p8v": "uA"}
+
+
+def charge_section(build_dir: pathlib.Path) -> list[str]:
+    """The charge bench and its headroom against the ST's VH, per corner, temperature and VDD."""
+    run = build_dir / "signoff" / "pfm_pixel"
+    report = read_report(run)
+    path = run / "spec" / "values.csv"
+    try:
+        supplies = headroom.corner_supplies()
+        joined = headroom.read(path, supplies)
+        rows = {row: headroom.by_condition({row: places}, supplies)
+                for row, places in values.table(path, CHARGE_ROWS, headroom.NETLIST).items()}
+    except (headroom.HeadroomError, values.ValuesError) as error:
+        raise ResultsError(f"charge: {error}") from error
+    lines = ["## Charging path", "",
+             "The charge bench drives both gates of the extracted charging path at VDD, as the pixel "
+             "does while it charges, and sweeps VPD from 0 to VDD in 900 steps. The 1 uA point is "
+             "the VPD at which I0 falls to 1 uA. The headroom is that point less the Schmitt "
+             "trigger's VH from the hysteresis bench at the same corner, temperature and VDD "
+             "(`make headroom`). The plan budgets at least 0.2 V at 1.8 V and 0.15 V at 1.6 V at "
+             "the worst corner.", "",
+             f"Run: {run_name(report, 'pfm_pixel', SIZE_FILES)}.", "",
+             "| VDD (V) | corner | temp (C) | VH (V) | 1 uA point (V) | headroom (V) "
+             "| mean I0, 0.23 to 0.84 V (uA) | I0 at 0.8 V (uA) |",
+             "|---|---|---|---|---|---|---|---|"]
+    for item in joined:
+        key = item.condition
+        try:
+            mean, near = rows["charge_mean_current"][key], rows["charge_current_0p8v"][key]
+        except KeyError as error:
+            raise ResultsError(f"charge: no charge current at {key}") from error
+        lines.append(f"| {key.vdd:g} | {key.corner} | {key.temp:g} | {item.vh:.3f} | {item.point:.3f} "
+                     f"| {item.margin:+.3f} | {mean:.1f} | {near:.1f} |")
+    lines.append("")
+    for vdd, (budget, _) in headroom.BUDGETS.items():
+        least = headroom.worst(joined, vdd)
+        verdict = "within" if least.margin >= budget - 1e-9 else "short of"
+        lines.append(f"- At {vdd:g} V the least headroom is {least.margin:+.3f} V at "
+                     f"{least.condition.corner}, {least.condition.temp:g} C, {verdict} the "
+                     f"{budget:g} V budget.")
+    lines += ["", *CHARGE_NOTE, ""]
+    return lines
+
+
+CHARGE_NOTE = [
+    "Mx is 4/0.5 um and Mr 2/2 um, both nfet_01v8_lvt. Mx is twice the plan's first width, so "
+    "that its drop is small and Mr alone sets how high VPD is pulled. At 1.6 V the budget is "
+    "missed at fs. A wider or shorter Mr would lift the 1 uA point, but it also raises I0 near "
+    "VH, and I0 sets how far VPD overshoots VH before the Schmitt trigger stops the charge, which "
+    "the plan holds to 2% of Vhys. The plan's own estimate was about 0.1 V at 1.6 V (the plan, "
+    "section 2), so the miss stands until the overshoot is measured on the whole pixel.",
+]
+
+
+DELAY_ROWS = {"delay_td_rise": "ns", "delay_td_fall": "ns", "delay_t_wait": "ns", "delay_outi_fall": "ns",
+              "delay_out_peak": "VDD", "delay_driver_resistance": "Ohm"}
+# the plan's budgets of the output driver (row, least or greatest, bound)
+DRIVER_BUDGETS = (("delay_out_peak", "least", 0.97), ("delay_driver_resistance", "greatest", 300.0))
+
+
+def delay_section(build_dir: pathlib.Path) -> list[str]:
+    """The delay bench per corner and temperature, with the output driver against its budget."""
+    run = build_dir / "signoff" / "pfm_pixel"
+    report = read_report(run)
+    try:
+        rows = values.table(run / "spec" / "values.csv", DELAY_ROWS, headroom.NETLIST)
+    except values.ValuesError as error:
+        raise ResultsError(f"delay: {error}") from error
+    places = list(rows["delay_td_rise"])
+    for row, found in rows.items():
+        if set(found) != set(places):
+            raise ResultsError(f"delay: {row} is not given at the same corners as delay_td_rise")
+    lines = ["## Delay cell and output driver", "",
+             "The delay bench drives the extracted delay cell's input with edges shaped like the "
+             "Schmitt trigger's output (450 ns rise, 100 ns fall, 10 to 90%), loads OUT with the "
+             "electrode and OUTI with the gate of a kit nfet_01v8_lvt of Mx's size. Delays are taken "
+             "at VDD/2. Td_r and Td_f run from the input to OUT, T_wait from the rising input to "
+             "OUTI. The OUT peak and the driver resistance are taken at the end of a 3 us pulse into "
+             "the electrode. The plan budgets the driver at 300 Ohm or less (sf, 37 C) and the OUT "
+             "peak at 0.97 VDD or more.", "",
+             f"Run: {run_name(report, 'pfm_pixel', SIZE_FILES)}.", "",
+             "| corner | temp (C) | Td_r (ns) | Td_f (ns) | T_wait (ns) | OUTI fall (ns) "
+             "| OUT peak / VDD | driver (Ohm) |",
+             "|---|---|---|---|---|---|---|---|"]
+    for where in places:
+        corner, _, temp = where.partition(" temp=")
+        figures = [rows[row][where] for row in DELAY_ROWS]
+        lines.append(f"| {corner} | {temp} | " + " | ".join(f"{value:.1f}" for value in figures[:4])
+                     + f" | {figures[4]:.4f} | {figures[5]:.1f} |")
+    lines.append("")
+    for row, sense, bound in DRIVER_BUDGETS:
+        pick = min if sense == "least" else max
+        where = pick(places, key=lambda place: rows[row][place])
+        value = rows[row][where]
+        met = value >= bound if sense == "least" else value <= bound
+        lines.append(f"- The {sense} {DRIVER_NAMES[row]} is {value:.4g} at {where.replace(' temp=', ', ')} C, "
+                     f"{'within' if met else 'outside'} the plan's bound of {bound:g}.")
+    return lines + [""]
+
+
+DRIVER_NAMES = {"delay_out_peak": "OUT peak over VDD", "delay_driver_resistance": "driver resistance in Ohm"}
+
+
 def check_verdict(report: dict, check: str, cell: str) -> str:
     """pass, or fail with the text of each failed item, for one cell in one check of a run."""
     items = report.get("checks", {}).get(check, {}).get("items", [])
@@ -195,7 +300,8 @@ def check_verdict(report: dict, check: str, cell: str) -> str:
     return "pass" if not failed else "fail (" + "; ".join(failed) + ")"
 
 
-CASE_TITLES = {"schmitt": "Schmitt trigger", "photodiode": "photodiode", "mim": "MiM array"}
+CASE_TITLES = {"schmitt": "Schmitt trigger", "photodiode": "photodiode", "mim": "MiM array",
+               "charge_path": "charging path", "delay_cell": "delay cell"}
 
 
 def size_section(build_dir: pathlib.Path, cases_paths=build.SIZE_CASE_FILES,
@@ -420,19 +526,32 @@ def capacity_section(build_dir: pathlib.Path, base_path: pathlib.Path = build.VA
     return lines
 
 
+HAND_OUTPUTS = (
+    ("hand.txt", "hand", "python -m pallet_pixel.analysis.hand",
+     "the square-law thresholds of the Schmitt trigger with Vt and beta fitted from DC runs of the kit "
+     "devices, against the hysteresis bench at tt, 27 C"),
+    ("sizing.txt", "sizing", "python -m pallet_pixel.analysis.sizing",
+     "the square-law I0 of the charging path against the charge bench at tt, 27 C"),
+    ("delay.txt", "delay-hand", "python -m pallet_pixel.analysis.delay_hand",
+     "the inverter delays from the fitted drive currents and the node capacitances against the "
+     "delay bench at tt, 27 C"),
+    ("headroom.txt", "headroom", "python -m pallet_pixel.analysis.headroom",
+     "the headroom join of the charge and hysteresis benches"),
+    ("mim.txt", "mim-check", "python -m pallet_pixel.checks.mim_check",
+     "each gallery array's capacitance from the extracted netlist against the hand value"),
+)
+
+
 def hand_section(build: pathlib.Path) -> list[str]:
-    path = build / "hand" / "hand.txt"
-    mim_path = build / "hand" / "mim.txt"
-    for needed, target in ((path, "hand"), (mim_path, "mim-check")):
-        if not needed.is_file():
-            raise ResultsError(f"{needed}: missing; run make {target} first")
-    return ["## Hand calculation", "",
-            "Output of `make hand` (python -m pallet_pixel.analysis.hand), the square-law thresholds with "
-            "Vt and beta fitted from DC runs of the kit devices, against the bench at tt, 27 C:", "",
-            "```", *path.read_text().rstrip().splitlines(), "```", "",
-            "Output of `make mim-check` (python -m pallet_pixel.checks.mim_check), each gallery array's "
-            "capacitance from the extracted netlist against the hand value:", "",
-            "```", *mim_path.read_text().rstrip().splitlines(), "```", ""]
+    lines = ["## Hand calculations", "",
+             "The hand sizing still lacks C_total, f and T_pulse, which need the whole pixel.", ""]
+    for name, target, command, what in HAND_OUTPUTS:
+        path = build / "hand" / name
+        if not path.is_file():
+            raise ResultsError(f"{path}: missing; run make {target} first")
+        lines += [f"Output of `make {target}` ({command}), {what}:", "",
+                  "```", *path.read_text().rstrip().splitlines(), "```", ""]
+    return lines
 
 
 def read_steps(path: pathlib.Path) -> list[tuple[str, float, str]]:
@@ -486,6 +605,8 @@ def render(build: pathlib.Path) -> str:
     lines = [HEADER, "", "# Results", "", f"Made at {stamp}.", ""]
     lines += drive_section(build)
     lines += hysteresis_section(build)
+    lines += charge_section(build)
+    lines += delay_section(build)
     lines += capacity_section(build)
     lines += size_section(build)
     lines += ring_section(build)

@@ -17,13 +17,14 @@ LVS compares the drawing against what the generator meant.
 | part | module | state |
 |---|---|---|
 | multi-finger MOS (nfet_01v8, nfet_01v8_lvt, pfet_01v8) | `pallet_pixel.primitives.mos` | drawn, gallery of 17 sizes signed off for DRC, LVS and extraction |
-| p+ tap guard ring | `pallet_pixel.primitives.guard_ring` | drawn, used around the Schmitt trigger and the photodiode |
+| p+ tap guard ring | `pallet_pixel.primitives.guard_ring` | drawn, used around every cell of the pixel |
 | six-transistor Schmitt trigger | `pallet_pixel.cells.schmitt` | drawn from `variants/base.yaml`, hysteresis bench at 10 corner-temperatures, and 53 size cases signed off for DRC and LVS |
 | interdigitated n+ finger photodiode (pw2nd segments) in its own p+ ring | `pallet_pixel.primitives.photodiode` | drawn from `variants/base.yaml`, three gallery sizes and 10 size cases signed off for DRC and LVS |
 | MiM integration capacitor (cap_mim_m3_1 units stacked with cap_mim_m3_2, in a ring of dummies) | `pallet_pixel.primitives.mim` | drawn from `variants/base.yaml`, three gallery arrays signed off with their extracted capacitance, checked against the hand value by `make mim-check`, and 10 size cases signed off for DRC and LVS |
+| charging path (Mx and Mr, nfet_01v8_lvt in series from VDD to VPD) | `pallet_pixel.cells.charge_path` | drawn from `variants/base.yaml` and wired by the router, charge bench at 10 corner-temperatures and at 1.8 and 1.6 V, headroom against the Schmitt trigger's VH by `make headroom`, hand I0 checked by `make sizing`, and 12 size cases signed off for DRC and LVS |
 | delay cell and output driver (inverter 1 with a MOS load, then an OUT driver and an OUTI copy) | `pallet_pixel.cells.delay_cell` | drawn from `variants/base.yaml` and wired by the router, delay bench at 10 corner-temperatures, hand delays checked by `make delay-hand`, and 36 size cases signed off for DRC and LVS |
 | pixel variant file | `pallet_pixel.variant` | YAML read into frozen dataclasses, ranges held with their reasons |
-| guard-ring and light-window check | `pallet_pixel.checks.ring_check` | `make check-rings`: every built Schmitt trigger, photodiode and delay cell sits in a closed p+ ring that holds its diffusion, and no metal crosses a light window |
+| guard-ring and light-window check | `pallet_pixel.checks.ring_check` | `make check-rings`: every built Schmitt trigger, photodiode, charging path and delay cell sits in a closed p+ ring that holds its diffusion, and no metal crosses a light window |
 | diode segment check | `pallet_pixel.checks.diode_check` | `make check-diodes`: each photodiode segment in signoff's extracted netlist against the schematic, in area and perimeter, which signoff's LVS does not compare |
 | Manhattan router on li1, met1 and met2 | `pallet_pixel.route` | routes nets of pins round obstacles on one 0.46 um track grid. Three gallery cells of nfets wired by it (a channel, a crossing, a detour round a wall) signed off for DRC, LVS and extraction, and a planted met1 spacing cut caught by DRC |
 | mirrors, whole pixel | | not yet, listed in `signoff/pending` |
