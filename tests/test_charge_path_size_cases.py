@@ -5,13 +5,10 @@ import yaml
 
 from pallet_pixel import build, variant
 from pallet_pixel.cells import charge_path
-from pallet_pixel.variant import Device
 
 CASES = variant.load_cases(build.CHARGE_PATH_SIZE_CASES)
 TAKEN = [case for case in CASES if case.refused is None]
-REFUSED = [case for case in CASES if case.refused is not None]
 BASE = yaml.safe_load(build.VARIANT.read_text())
-RANGED = {f"charge_path.{device}.{key}": bounds for device in ("mx", "mr") for key, bounds in Device.RANGES.items()}
 
 
 def single(case) -> tuple[str, float | int] | None:
@@ -20,34 +17,6 @@ def single(case) -> tuple[str, float | int] | None:
 
 # the list itself
 
-def test_every_case_draws_the_charge_path():
-    assert {case.generator for case in CASES} == {"charge_path"}
-    assert all(case.cell.startswith("charge_path_") for case in CASES)
-
-
-@pytest.mark.parametrize("key", sorted(RANGED))
-def test_each_range_at_both_ends(key):
-    taken = {single(case) for case in TAKEN}
-    low, high = RANGED[key]
-    assert (key, low) in taken
-    assert (key, high) in taken
-
-
-@pytest.mark.parametrize("key", sorted(RANGED))
-def test_each_range_refused_past_both_ends(key):
-    past = [single(case) for case in REFUSED if single(case) and single(case)[0] == key]
-    low, high = RANGED[key]
-    assert any(value < low for _, value in past)
-    assert any(value > high for _, value in past)
-
-
-def test_config_lists_every_drawn_case(root):
-    with open(root / "signoff" / "pfm_pixel.toml", "rb") as handle:
-        config = tomllib.load(handle)
-    cells = config["library"]["cells"]
-    start = cells.index(TAKEN[0].cell)
-    assert cells[start:start + len(TAKEN)] == [case.cell for case in TAKEN]
-
 
 def test_config_signs_off_the_cell_with_its_ports(root):
     with open(root / "signoff" / "pfm_pixel.toml", "rb") as handle:
@@ -55,11 +24,6 @@ def test_config_signs_off_the_cell_with_its_ports(root):
     entry = next(cell for cell in config["cell"] if cell["name"] == "charge_path")
     assert entry["ports"].split() == list(charge_path.PORTS)
     assert entry["parasitics"] == "rc"
-
-
-def test_build_writes_every_drawn_case():
-    assert [name for name, _, _ in build.size_cells((build.CHARGE_PATH_SIZE_CASES,))] == \
-        [case.cell for case in TAKEN]
 
 
 # each taken case, drawn

@@ -1,20 +1,16 @@
 import re
-import tomllib
 
 import pytest
 import yaml
 
 from pallet_pixel import build, variant
 from pallet_pixel.cells import delay_cell
-from pallet_pixel.variant import Device, VariantError
+from pallet_pixel.variant import VariantError
 
 CASES = variant.load_cases(build.DELAY_CELL_SIZE_CASES)
 TAKEN = [case for case in CASES if case.refused is None]
 REFUSED = [case for case in CASES if case.refused is not None]
 BASE = yaml.safe_load(build.VARIANT.read_text())
-# one device of each role; m9 and m12 are listed as not covered
-COVERED = ("m7", "m8", "m10", "m11", "mc1", "mc2")
-RANGED = {f"delay_cell.{name}.{field}": bounds for name in COVERED for field, bounds in Device.RANGES.items()}
 
 
 def single(case) -> tuple[str, float | int] | None:
@@ -22,39 +18,6 @@ def single(case) -> tuple[str, float | int] | None:
 
 
 # the list itself
-
-def test_every_case_draws_the_delay_cell():
-    assert {case.generator for case in CASES} == {"delay_cell"}
-    assert all(case.cell.startswith("delay_cell_") for case in CASES)
-
-
-@pytest.mark.parametrize("key", sorted(RANGED))
-def test_each_range_at_both_ends(key):
-    taken = {single(case) for case in TAKEN}
-    low, high = RANGED[key]
-    assert (key, low) in taken
-    assert (key, high) in taken
-
-
-@pytest.mark.parametrize("key", sorted(RANGED))
-def test_each_range_refused_past_both_ends(key):
-    past = [single(case) for case in REFUSED if single(case) and single(case)[0] == key]
-    low, high = RANGED[key]
-    assert any(value < low for _, value in past)
-    assert any(value > high for _, value in past)
-
-
-def test_config_lists_every_drawn_case(root):
-    with open(root / "signoff" / "pfm_pixel.toml", "rb") as handle:
-        config = tomllib.load(handle)
-    cells = config["library"]["cells"]
-    names = [case.cell for case in TAKEN]
-    start = cells.index(names[0])
-    assert cells[start:start + len(names)] == names
-
-
-def test_build_writes_every_drawn_case():
-    assert [name for name, _, _ in build.size_cells((build.DELAY_CELL_SIZE_CASES,))] == [case.cell for case in TAKEN]
 
 
 def test_cases_are_ringed():

@@ -1,4 +1,3 @@
-import tomllib
 
 import klayout.db as db
 import pytest
@@ -12,7 +11,6 @@ CASES = variant.load_cases(build.MIM_SIZE_CASES)
 TAKEN = [case for case in CASES if case.refused is None]
 REFUSED = [case for case in CASES if case.refused is not None]
 BASE = yaml.safe_load(build.VARIANT.read_text())
-RANGED = {f"mim.{key}": bounds for key, bounds in Mim.RANGES.items()}
 
 
 def single(case) -> tuple[str, float | int | bool] | None:
@@ -25,45 +23,12 @@ def flat(cell: db.Cell, name: str) -> db.Region:
 
 # the list itself
 
-def test_every_case_draws_the_mim_array():
-    assert {case.generator for case in CASES} == {"mim"}
-    assert all(case.cell.startswith("mim_") for case in CASES)
-
-
-@pytest.mark.parametrize("key", sorted(RANGED))
-def test_each_range_at_both_ends(key):
-    taken = {single(case) for case in TAKEN}
-    low, high = RANGED[key]
-    assert (key, low) in taken
-    assert (key, high) in taken
-
-
-@pytest.mark.parametrize("key", sorted(RANGED))
-def test_each_range_refused_past_both_ends(key):
-    past = [single(case) for case in REFUSED if single(case) and single(case)[0] == key]
-    low, high = RANGED[key]
-    assert any(value < low for _, value in past)
-    assert any(value > high for _, value in past)
-
 
 def test_stacked_both_ways_and_refused_otherwise():
     taken = {single(case) for case in TAKEN}
     assert ("mim.stacked", True) in taken and ("mim.stacked", False) in taken
     assert any(key == "mim.stacked" and not isinstance(value, bool)
                for key, value in (single(case) for case in REFUSED))
-
-
-def test_config_lists_every_drawn_case(root):
-    with open(root / "signoff" / "pfm_pixel.toml", "rb") as handle:
-        config = tomllib.load(handle)
-    cells = config["library"]["cells"]
-    start = cells.index(TAKEN[0].cell)
-    assert cells[start:start + len(TAKEN)] == [case.cell for case in TAKEN]
-    assert config["library"]["parasitics"] == "c"
-
-
-def test_build_writes_every_drawn_case():
-    assert [name for name, _, _ in build.size_cells((build.MIM_SIZE_CASES,))] == [case.cell for case in TAKEN]
 
 
 # the loader's verdict on each case

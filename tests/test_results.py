@@ -434,6 +434,9 @@ def test_delay_section_rows_and_driver_budgets(tmp_path):
     assert "| sf | 37 | 77.2 | 454.3 | 84.9 | 406.9 | 0.9866 | 180.1 |" in text
     assert "The least OUT peak over VDD is 0.9865 at ss, 37 C, within the plan's bound of 0.97." in text
     assert "The greatest driver resistance in Ohm is 181.5 at ss, 37 C, within the plan's bound of 300." in text
+    # the load sizes come from the base variant
+    assert "(mc1 and mc2, 5/5 and 5/5 um plates)" in text
+    assert "(m8, 0.42/12 um)" in text
 
 
 def rewrite_values(build, change):

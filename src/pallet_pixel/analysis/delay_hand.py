@@ -143,7 +143,7 @@ def saturation(fit: Fit, vdd: float) -> float:
 
 
 def delays(variant: Variant, m: Model) -> Delays:
-    """The four bench figures by hand, each edge in two stages.
+    """The four bench figures from the square-law model, each edge in two stages.
 
     Inverter 1 moves MID from its rail to the switching point of the copy of
     inverter 2 that the edge ends on, while IN still ramps as the bench drives

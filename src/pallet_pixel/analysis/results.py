@@ -247,7 +247,7 @@ DELAY_ROWS = {"delay_td_rise": "ns", "delay_td_fall": "ns", "delay_t_wait": "ns"
 DRIVER_BUDGETS = (("delay_out_peak", "least", 0.97), ("delay_driver_resistance", "greatest", 300.0))
 
 
-def delay_section(build_dir: pathlib.Path) -> list[str]:
+def delay_section(build_dir: pathlib.Path, base_path: pathlib.Path = build.VARIANT) -> list[str]:
     """The delay bench per corner and temperature, with the output driver against its budget."""
     run = build_dir / "signoff" / "pfm_pixel"
     report = read_report(run)
@@ -255,6 +255,14 @@ def delay_section(build_dir: pathlib.Path) -> list[str]:
         rows = values.table(run / "spec" / "values.csv", DELAY_ROWS, headroom.NETLIST)
     except values.ValuesError as error:
         raise ResultsError(f"delay: {error}") from error
+    try:
+        cell = variant.load(base_path).delay_cell
+    except variant.VariantError as error:
+        raise ResultsError(f"delay: {error}") from error
+
+    def size(device: variant.Device) -> str:
+        return f"{device.w:g}/{device.l:g}" + (f" x {device.nf}" if device.nf > 1 else "")
+
     places = list(rows["delay_td_rise"])
     for row, found in rows.items():
         if set(found) != set(places):
@@ -267,6 +275,12 @@ def delay_section(build_dir: pathlib.Path) -> list[str]:
              "OUTI. The OUT peak and the driver resistance are taken at the end of a 3 us pulse into "
              "the electrode. The plan budgets the driver at 300 Ohm or less (sf, 37 C) and the OUT "
              "peak at 0.97 VDD or more.", "",
+             "The plan puts a MOS load on each inverter output. We draw one on inverter 1's output "
+             f"only (mc1 and mc2, {size(cell.mc1)} and {size(cell.mc2)} um plates), where a weak pfet "
+             f"(m8, {size(cell.m8)} um) charges it slowly "
+             "and so sets the long Td_f while Td_r stays short. OUT drives the electrode's 1 nF, "
+             "beside which a plate of a few fF changes nothing, and a load on OUTI would only add to "
+             "T_wait and so to the dead time.", "",
              f"Run: {run_name(report, 'pfm_pixel', SIZE_FILES)}.", "",
              "| corner | temp (C) | Td_r (ns) | Td_f (ns) | T_wait (ns) | OUTI fall (ns) "
              "| OUT peak / VDD | driver (Ohm) |",
