@@ -125,3 +125,17 @@ def test_no_workers_is_refused(tmp_path, capsys):
     with pytest.raises(SystemExit):
         build.main(["gds", "--out", str(tmp_path), "--workers", "0"])
     assert "--workers must be at least 1" in capsys.readouterr().err
+
+
+def test_a_failing_cell_fails_the_parallel_build(tmp_path, monkeypatch):
+    # the router's error holds klayout.db boxes, which do not pickle
+    from pallet_pixel import route
+    from pallet_pixel.geometry import Pin
+
+    def blocked(layout):
+        raise route.RouteError("MID", [Pin("MID", "met1", db.Box(0, 0, 320, 290))])
+
+    good = next(iter(build.gallery_cells()))
+    monkeypatch.setattr(build, "cells", lambda: iter([good, ("blocked_cell", blocked, "")]))
+    with pytest.raises(RuntimeError, match="blocked_cell: RouteError: net MID: no route to 1 pin"):
+        build.write_gds(tmp_path, workers=2)

@@ -7,8 +7,7 @@ import pytest
 from pallet_pixel import build, variant
 from pallet_pixel.variant import Device, Mim, Photodiode
 
-# one device of each role of the delay cell; m9 and m12 are only range-tested
-DELAY_COVERED = ("m7", "m8", "m10", "m11", "mc1", "mc2")
+DELAY_DEVICES = ("m7", "m8", "m9", "m10", "m11", "m12", "mc1", "mc2")
 
 LISTS = {
     "photodiode": (build.PHOTODIODE_SIZE_CASES,
@@ -18,7 +17,7 @@ LISTS = {
                     {f"charge_path.{name}.{key}": bounds for name in ("mx", "mr")
                      for key, bounds in Device.RANGES.items()}),
     "delay_cell": (build.DELAY_CELL_SIZE_CASES,
-                   {f"delay_cell.{name}.{key}": bounds for name in DELAY_COVERED
+                   {f"delay_cell.{name}.{key}": bounds for name in DELAY_DEVICES
                     for key, bounds in Device.RANGES.items()}),
 }
 RANGED = [(generator, key) for generator, (_, keys) in LISTS.items() for key in sorted(keys)]

@@ -129,7 +129,12 @@ def _write_one(job: tuple[pathlib.Path, str, int]) -> pathlib.Path:
     options = db.SaveLayoutOptions()
     options.gds2_write_timestamps = False
     layout = new_layout()
-    top = draw(layout)
+    # An error goes back to the parent as plain text: the router's errors hold
+    # klayout.db boxes, which do not pickle, and the pool would wait forever.
+    try:
+        top = draw(layout)
+    except Exception as error:
+        raise RuntimeError(f"{cell}: {type(error).__name__}: {error}") from None
     if top.name != cell:
         raise RuntimeError(f"{cell}: the generator drew {top.name}")
     path = out / f"{cell}.gds"

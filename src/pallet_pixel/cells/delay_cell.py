@@ -51,7 +51,21 @@ BUS_END = 6 * route.PITCH
 
 
 def draw(layout: db.Layout, variant: Variant, name: str = CELL) -> db.Cell:
-    """The cell with its ports labelled on met1: IN on M7's gate, OUT and OUTI on the pfet drains."""
+    """The cell with its ports labelled on met1: IN on M7's gate, OUT and OUTI on the pfet drains.
+
+    Each device goes on the first shift that puts a track point in every pin.
+    Where the router then can't finish, the cell is drawn again with each
+    device on the first shift at which the router reaches every pin past the
+    device's own shapes (M9 at 4 or 32 fingers needs it), a slower search.
+    """
+    try:
+        return _draw(layout, variant, name, reachable=False)
+    except route.RouteError:
+        layout.delete_cell(layout.cell(name).cell_index())
+        return _draw(layout, variant, name, reachable=True)
+
+
+def _draw(layout: db.Layout, variant: Variant, name: str, reachable: bool) -> db.Cell:
     top = layout.create_cell(name)
     d = Drawing(layout, top)
     table = devices(variant)
@@ -64,7 +78,7 @@ def draw(layout: db.Layout, variant: Variant, name: str = CELL) -> db.Cell:
     for device, _, _ in NFETS:
         cell, _ = cores[device]
         frame = cell.bbox()
-        trans = _on_tracks(cores[device][1], db.Trans(x - frame.left, 0))
+        trans = _on_tracks(cores[device], db.Trans(x - frame.left, 0), reachable)
         placed[device] = _place(d, cores[device], trans)
         frames[device] = frame.transformed(trans)
         x = frames[device].right + DEVICE_GAP
@@ -77,7 +91,7 @@ def draw(layout: db.Layout, variant: Variant, name: str = CELL) -> db.Cell:
     for device, _, _ in PFETS:
         cell, _ = cores[device]
         frame = cell.bbox().transformed(db.Trans(db.Trans.M0))
-        trans = _on_tracks(cores[device][1], db.Trans(db.Trans.M0, x - frame.left, row_top - frame.top))
+        trans = _on_tracks(cores[device], db.Trans(db.Trans.M0, x - frame.left, row_top - frame.top), reachable)
         placed[device] = _place(d, cores[device], trans)
         frames[device] = cell.bbox().transformed(trans)
         x = frames[device].right + DEVICE_GAP
@@ -154,9 +168,14 @@ def _end(pin: Pin) -> Pin:
     return Pin(pin.net, pin.layer, db.Box(box.left, box.bottom, min(box.right, box.left + BUS_END), box.top))
 
 
-def _on_tracks(pins: dict[str, Pin], trans: db.Trans) -> db.Trans:
-    """The placement moved by the least shift that puts a track point in every pin."""
-    dx, dy = route.offset_to_tracks(pin.moved(trans) for pin in pins.values())
+def _on_tracks(core: tuple[db.Cell, dict[str, Pin]], trans: db.Trans, reachable: bool) -> db.Trans:
+    """The placement moved by the least shift that puts a track point in every pin, or with
+    reachable, at which the router reaches every pin past the device's own shapes."""
+    cell, pins = core
+    obstacles = None
+    if reachable:
+        obstacles = {layer: region.transformed(trans) for layer, region in route.obstacles_of(cell).items()}
+    dx, dy = route.offset_to_tracks((pin.moved(trans) for pin in pins.values()), obstacles)
     return db.Trans(dx, dy) * trans
 
 

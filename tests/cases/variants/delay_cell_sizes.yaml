@@ -4,9 +4,7 @@
 # refused case must be refused by the loader with that reason.
 #
 # source: low and high (a range at its ends), past (beyond a range). Every key
-# is taken at both ends on one device of each role: inverter 1 (m7, m8), the
-# OUT driver's pfet (m10), the OUTI copy's nfet (m11) and the two load plates
-# (mc1, mc2). m9 and m12 take the same path through the generator as m11 and m10.
+# of every device is taken at both ends.
 
 - {set: {delay_cell.m7.w: 0.42}, source: low}
 - {set: {delay_cell.m7.w: 10.0}, source: high}
@@ -59,6 +57,32 @@
 - {set: {delay_cell.m11.l: 20.005}, source: past, refused: "is outside 0.15 to 20.0"}
 - {set: {delay_cell.m11.nf: 0}, source: past, refused: "is outside 1 to 64"}
 - {set: {delay_cell.m11.nf: 65}, source: past, refused: "is outside 1 to 64"}
+
+- {set: {delay_cell.m9.w: 0.42}, source: low}
+- {set: {delay_cell.m9.w: 10.0}, source: high}
+- {set: {delay_cell.m9.l: 0.15}, source: low}
+- {set: {delay_cell.m9.l: 20.0}, source: high}
+- {set: {delay_cell.m9.nf: 1}, source: low}
+- {set: {delay_cell.m9.nf: 64}, source: high}
+- {set: {delay_cell.m9.w: 0.415}, source: past, refused: "is outside 0.42 to 10.0"}
+- {set: {delay_cell.m9.w: 10.005}, source: past, refused: "is outside 0.42 to 10.0 (a wider finger puts diffusion over 15 um from a tap, LU.2 and LU.3)"}
+- {set: {delay_cell.m9.l: 0.145}, source: past, refused: "is outside 0.15 to 20.0"}
+- {set: {delay_cell.m9.l: 20.005}, source: past, refused: "is outside 0.15 to 20.0"}
+- {set: {delay_cell.m9.nf: 0}, source: past, refused: "is outside 1 to 64"}
+- {set: {delay_cell.m9.nf: 65}, source: past, refused: "is outside 1 to 64"}
+
+- {set: {delay_cell.m12.w: 0.42}, source: low}
+- {set: {delay_cell.m12.w: 10.0}, source: high}
+- {set: {delay_cell.m12.l: 0.15}, source: low}
+- {set: {delay_cell.m12.l: 20.0}, source: high}
+- {set: {delay_cell.m12.nf: 1}, source: low}
+- {set: {delay_cell.m12.nf: 64}, source: high}
+- {set: {delay_cell.m12.w: 0.415}, source: past, refused: "is outside 0.42 to 10.0"}
+- {set: {delay_cell.m12.w: 10.005}, source: past, refused: "is outside 0.42 to 10.0 (a wider finger puts diffusion over 15 um from a tap, LU.2 and LU.3)"}
+- {set: {delay_cell.m12.l: 0.145}, source: past, refused: "is outside 0.15 to 20.0"}
+- {set: {delay_cell.m12.l: 20.005}, source: past, refused: "is outside 0.15 to 20.0"}
+- {set: {delay_cell.m12.nf: 0}, source: past, refused: "is outside 1 to 64"}
+- {set: {delay_cell.m12.nf: 65}, source: past, refused: "is outside 1 to 64"}
 
 - {set: {delay_cell.mc1.w: 0.42}, source: low}
 - {set: {delay_cell.mc1.w: 10.0}, source: high}

@@ -22,7 +22,7 @@ LVS compares the drawing against what the generator meant.
 | interdigitated n+ finger photodiode (pw2nd segments) in its own p+ ring | `pallet_pixel.primitives.photodiode` | drawn from `variants/base.yaml`, three gallery sizes and 10 size cases signed off for DRC and LVS |
 | MiM integration capacitor (cap_mim_m3_1 units stacked with cap_mim_m3_2, in a ring of dummies) | `pallet_pixel.primitives.mim` | drawn from `variants/base.yaml`, three gallery arrays signed off with their extracted capacitance, checked against the hand value by `make mim-check`, and 10 size cases signed off for DRC and LVS |
 | charging path (Mx and Mr, nfet_01v8_lvt in series from VDD to VPD) | `pallet_pixel.cells.charge_path` | drawn from `variants/base.yaml` and wired by the router, charge bench at 10 corner-temperatures and at 1.8 and 1.6 V, headroom against the Schmitt trigger's VH by `make headroom`, hand I0 checked by `make sizing`, and 12 size cases signed off for DRC and LVS |
-| delay cell and output driver (inverter 1 with a MOS load, then an OUT driver and an OUTI copy) | `pallet_pixel.cells.delay_cell` | drawn from `variants/base.yaml` and wired by the router, delay bench at 10 corner-temperatures, hand delays checked by `make delay-hand`, and 36 size cases signed off for DRC and LVS |
+| delay cell and output driver (inverter 1 with a MOS load, then an OUT driver and an OUTI copy) | `pallet_pixel.cells.delay_cell` | drawn from `variants/base.yaml` and wired by the router, delay bench at 10 corner-temperatures, hand delays checked by `make delay-hand`, and 48 size cases signed off for DRC and LVS |
 | pixel variant file | `pallet_pixel.variant` | YAML read into frozen dataclasses, ranges held with their reasons |
 | guard-ring and light-window check | `pallet_pixel.checks.ring_check` | `make check-rings`: every built Schmitt trigger, photodiode, charging path and delay cell sits in a closed p+ ring that holds its diffusion, and no metal crosses a light window |
 | diode segment check | `pallet_pixel.checks.diode_check` | `make check-diodes`: each photodiode segment in signoff's extracted netlist against the schematic, in area and perimeter, which signoff's LVS does not compare |
@@ -39,7 +39,7 @@ KLayout and `signoff`. Then:
 
 ```
 make          # every layout, netlist and generated bench, then signoff on each configuration
-make test     # the same build, pytest, the ring check, signoff on every configuration, the diode, hand, delay hand and MiM checks, the review decks, doc/results.md
+make test     # the same build, pytest, the ring check, signoff on every configuration once, the diode check, the hand calculations (thresholds, I0, delays), the headroom join, the MiM check, the review decks, doc/results.md
 ```
 
 Both install the Python packages of `pyproject.toml` with pip when `build/` has
@@ -50,13 +50,13 @@ Layouts land in `build/gds/CELL.gds` and schematic netlists in
 `build/spice/CELL.spice`. Nothing under `build/` is committed.
 
 The size cases in `tests/cases/variants/sizes.yaml` (Schmitt trigger),
-`photodiode_sizes.yaml` and `mim_sizes.yaml` change one or two keys of the base
-variant each: the sizes where a random draw once found DRC errors, both ends of
+`photodiode_sizes.yaml`, `mim_sizes.yaml`, `charge_path_sizes.yaml` and
+`delay_cell_sizes.yaml` change one or two keys of the base variant each: the sizes where a random draw once found DRC errors, both ends of
 every range, and values beyond a range, which the loader must refuse with its
 reason. `make` draws each case that the loader takes as a cell of its own name
 (`schmitt_m2_l_5`, `photodiode_pitch_5` or `mim_rows_8`, for example), and
-`signoff/pfm_pixel.toml` signs it off for DRC and LVS beside the Schmitt
-trigger and the photodiode themselves. `.ci/run` does the whole job from a
+`signoff/pfm_pixel.toml` signs it off for DRC and LVS beside the cells
+themselves. `.ci/run` does the whole job from a
 clean clone, installing what it needs, and prints the time of each step.
 
 ## Sign-off
