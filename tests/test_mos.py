@@ -124,3 +124,11 @@ def test_pins_are_copies():
     pins = mos.pins(device)
     pins["D"].box.move(1000, 0)
     assert mos.pins(device)["D"].box != pins["D"].box
+
+
+def test_rows_of_a_variant_section():
+    from types import SimpleNamespace
+    size = SimpleNamespace(w=1.0, l=0.5, nf=2)
+    table = mos.rows(SimpleNamespace(n1=size, p1=size), [("n1", "VSS")], [("p1", "VDD", "OUT")])
+    assert table["n1"] == Mos("nfet_01v8", 1.0, 0.5, nf=2)
+    assert table["p1"] == Mos("pfet_01v8", 1.0, 0.5, nf=2, body_tap=False)

@@ -21,15 +21,7 @@ GATES = {"m7": "IN", "m8": "IN", "m9": "MID", "m10": "MID", "m11": "MID", "m12":
 
 
 def devices(variant: Variant) -> dict[str, mos.Mos]:
-    sizes = variant.delay_cell
-    table = {}
-    for name, _, _ in NFETS:
-        size = getattr(sizes, name)
-        table[name] = mos.Mos("nfet_01v8", size.w, size.l, nf=size.nf)
-    for name, _, _ in PFETS:
-        size = getattr(sizes, name)
-        table[name] = mos.Mos("pfet_01v8", size.w, size.l, nf=size.nf, body_tap=False)
-    return table
+    return mos.rows(variant.delay_cell, NFETS, PFETS)
 
 
 def netlist(variant: Variant, name: str = CELL) -> str:

@@ -35,15 +35,7 @@ DEVICE_GAP = 1400
 
 
 def devices(variant: Variant) -> dict[str, mos.Mos]:
-    sizes = variant.schmitt
-    table = {}
-    for name, _, _ in NFETS:
-        size = getattr(sizes, name)
-        table[name] = mos.Mos("nfet_01v8", size.w, size.l, nf=size.nf)
-    for name, _, _ in PFETS:
-        size = getattr(sizes, name)
-        table[name] = mos.Mos("pfet_01v8", size.w, size.l, nf=size.nf, body_tap=False)
-    return table
+    return mos.rows(variant.schmitt, NFETS, PFETS)
 
 
 def netlist(variant: Variant, name: str = CELL) -> str:

@@ -96,6 +96,23 @@ class Mos:
         return lines
 
 
+def rows(sizes, nfets, pfets) -> dict[str, Mos]:
+    """The nfet_01v8 and pfet_01v8 devices of a cell's variant section, by name.
+
+    nfets and pfets are tables whose rows start with the device's name; the
+    pfets have no body tap of their own, because the cell's n+ strip ties
+    their well.
+    """
+    table = {}
+    for name, *_ in nfets:
+        size = getattr(sizes, name)
+        table[name] = Mos("nfet_01v8", size.w, size.l, nf=size.nf)
+    for name, *_ in pfets:
+        size = getattr(sizes, name)
+        table[name] = Mos("pfet_01v8", size.w, size.l, nf=size.nf, body_tap=False)
+    return table
+
+
 def draw(layout: db.Layout, mos: Mos) -> tuple[db.Cell, dict[str, Pin]]:
     """Draw the device in its own cell (no labels); returns the cell and its pins D, G, S, B.
 
