@@ -5,7 +5,7 @@ import klayout.db as db
 from .. import layers, route
 from ..geometry import Drawing, Pin
 from ..primitives import guard_ring, mos
-from ..rules import CONTACT, CONTACT_PITCH, MCON_PITCH, contact_row, floor_grid, nm, rule
+from ..rules import CONTACT, floor_grid, nm, rule
 from ..variant import Variant
 
 CELL = "delay_cell"
@@ -93,7 +93,7 @@ def _draw(layout: db.Layout, variant: Variant, name: str, reachable: bool) -> db
 
     # n+ tap strip on VDD above the pfets, its met1 strap centred on a track row
     strip_y0 = _track_row_above(p_top + MARGIN) - (CONTACT + 2 * rule("licon.7")) // 2
-    strip_tap, strip = _tap_strip(d, left, right, strip_y0)
+    strip_tap, strip = guard_ring.n_tap_strip(d, left, right, strip_y0)
     well = strip_tap
     for device, _, _ in PFETS:
         well += frames[device]
@@ -183,23 +183,6 @@ def _track_row_above(y: int) -> int:
 
 def _track_row_below(y: int) -> int:
     return y // route.PITCH * route.PITCH
-
-
-def _tap_strip(d: Drawing, x0: int, x1: int, y0: int) -> tuple[db.Box, db.Box]:
-    """n+ tap along the top of the pfet row with a met1 strap; returns the tap and the strap."""
-    enclose = rule("licon.7")
-    tap = d.box("tap", x0, y0, x1, y0 + CONTACT + 2 * enclose)
-    d.box("nsdm", x0 - rule("nsd.5a"), tap.bottom - rule("nsd.5a"), x1 + rule("nsd.5a"), tap.top + rule("nsd.5a"))
-    xs = contact_row(x0, x1 - x0, CONTACT, CONTACT_PITCH, enclose)
-    licon_y = y0 + enclose
-    d.cuts("licon", xs, [licon_y], CONTACT)
-    d.box("li1", xs[0] - rule("li.5"), licon_y, xs[-1] + CONTACT + rule("li.5"), licon_y + CONTACT)
-    size = rule("ct.1")
-    ms = contact_row(xs[0], xs[-1] + CONTACT - xs[0], size, MCON_PITCH, 0)
-    d.cuts("mcon", ms, [licon_y], size)
-    strap = d.box("met1", ms[0] - rule("m1.5"), licon_y - rule("m1.5"),
-                  ms[-1] + size + rule("m1.5"), licon_y + CONTACT + rule("m1.5"))
-    return tap, strap
 
 
 # The bench's IN edges are linear ramps whose 10-90% parts are the Schmitt

@@ -14,7 +14,7 @@ import klayout.db as db
 from ..primitives import guard_ring, mos
 from .. import layers
 from ..geometry import Drawing, Pin
-from ..rules import CONTACT, CONTACT_PITCH, MCON_PITCH, contact_row, floor_grid, nm, rule
+from ..rules import floor_grid, nm, rule
 from ..variant import Variant
 
 CELL = "schmitt"
@@ -169,7 +169,7 @@ def _draw(layout: db.Layout, top: db.Cell, variant: Variant, pfet_shift: int) ->
     # n+ tap strip on VDD above the pfets, one nwell over the row
     right = max(n_right, p_right) + DEVICE_GAP
     strip_y0 = p_top + rule("m1.2") + 200
-    strip_tap, strip = _tap_strip(d, -DEVICE_GAP // 2, right, strip_y0)
+    strip_tap, strip = guard_ring.n_tap_strip(d, -DEVICE_GAP // 2, right, strip_y0)
     well = strip_tap
     for frame in mirror_frames.values():
         well += frame
@@ -255,20 +255,3 @@ def _draw(layout: db.Layout, top: db.Cell, variant: Variant, pfet_shift: int) ->
     d.label(Pin("OUT", "met2", pins["OUT"].box))
     d.label(Pin("VDD", "met1", strip))
     d.label(Pin("VSS", "met1", strap.box))
-
-
-def _tap_strip(d: Drawing, x0: int, x1: int, y0: int) -> tuple[db.Box, db.Box]:
-    """n+ tap along the top of the pfet row with a met1 strap; returns the tap and the strap."""
-    enclose = rule("licon.7")
-    tap = d.box("tap", x0, y0, x1, y0 + CONTACT + 2 * enclose)
-    d.box("nsdm", x0 - rule("nsd.5a"), tap.bottom - rule("nsd.5a"), x1 + rule("nsd.5a"), tap.top + rule("nsd.5a"))
-    xs = contact_row(x0, x1 - x0, CONTACT, CONTACT_PITCH, enclose)
-    licon_y = y0 + enclose
-    d.cuts("licon", xs, [licon_y], CONTACT)
-    d.box("li1", xs[0] - rule("li.5"), licon_y, xs[-1] + CONTACT + rule("li.5"), licon_y + CONTACT)
-    size = rule("ct.1")
-    ms = contact_row(xs[0], xs[-1] + CONTACT - xs[0], size, MCON_PITCH, 0)
-    d.cuts("mcon", ms, [licon_y], size)
-    strap = d.box("met1", ms[0] - rule("m1.5"), licon_y - rule("m1.5"),
-                  ms[-1] + size + rule("m1.5"), licon_y + CONTACT + rule("m1.5"))
-    return tap, strap

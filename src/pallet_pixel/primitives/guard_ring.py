@@ -84,3 +84,21 @@ def _side_cuts(d: Drawing, layer: str, centre: db.Box, size: int, pitch: int, sp
     d.cuts(layer, xs, [centre.bottom - size, centre.top], size)
     ys = contact_row(centre.bottom + space, centre.height() - 2 * space, size, pitch, 0)
     d.cuts(layer, [centre.left - size, centre.right], ys, size)
+
+
+def n_tap_strip(d: Drawing, x0: int, x1: int, y0: int) -> tuple[db.Box, db.Box]:
+    """An n+ tap strip from x0 to x1 with its bottom at y0, for a pfet row's well, and its met1
+    strap; returns the tap and the strap."""
+    enclose = rule("licon.7")
+    tap = d.box("tap", x0, y0, x1, y0 + CONTACT + 2 * enclose)
+    d.box("nsdm", x0 - rule("nsd.5a"), tap.bottom - rule("nsd.5a"), x1 + rule("nsd.5a"), tap.top + rule("nsd.5a"))
+    xs = contact_row(x0, x1 - x0, CONTACT, CONTACT_PITCH, enclose)
+    licon_y = y0 + enclose
+    d.cuts("licon", xs, [licon_y], CONTACT)
+    d.box("li1", xs[0] - rule("li.5"), licon_y, xs[-1] + CONTACT + rule("li.5"), licon_y + CONTACT)
+    size = rule("ct.1")
+    ms = contact_row(xs[0], xs[-1] + CONTACT - xs[0], size, MCON_PITCH, 0)
+    d.cuts("mcon", ms, [licon_y], size)
+    strap = d.box("met1", ms[0] - rule("m1.5"), licon_y - rule("m1.5"),
+                  ms[-1] + size + rule("m1.5"), licon_y + CONTACT + rule("m1.5"))
+    return tap, strap
