@@ -49,6 +49,24 @@ def layout() -> db.Layout:
     return _new_layout()
 
 
+def _labels(cell: db.Cell) -> set[str]:
+    layout = cell.layout()
+    found = set()
+    for layer, datatype in layers.LABEL.values():
+        shapes = cell.begin_shapes_rec(layout.layer(layer, datatype))
+        while not shapes.at_end():
+            if shapes.shape().is_text():
+                found.add(shapes.shape().text_string)
+            shapes.next()
+    return found
+
+
+@pytest.fixture(scope="session")
+def labels():
+    """The text of every label under a cell, on any label layer."""
+    return _labels
+
+
 @pytest.fixture(scope="session")
 def merged():
     """Flattened, merged region of a drawing layer under a cell."""

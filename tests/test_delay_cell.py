@@ -5,7 +5,7 @@ import klayout.db as db
 import pytest
 import yaml
 
-from pallet_pixel import build, layers, variant
+from pallet_pixel import build, variant
 from pallet_pixel.cells import delay_cell
 
 NFETS = ("m7", "m9", "m11", "mc1")
@@ -20,18 +20,6 @@ def transistors(netlist: str) -> dict[str, tuple[str, ...]]:
             name, drain, gate, source, body, model, w, l = line.split()
             table[name] = (drain, gate, source, body, model, w.removeprefix("w="), l.removeprefix("l="))
     return table
-
-
-def labels(cell: db.Cell) -> set[str]:
-    layout = cell.layout()
-    found = set()
-    for layer, datatype in layers.LABEL.values():
-        shapes = cell.begin_shapes_rec(layout.layer(layer, datatype))
-        while not shapes.at_end():
-            if shapes.shape().is_text():
-                found.add(shapes.shape().text_string)
-            shapes.next()
-    return found
 
 
 @pytest.fixture(scope="module")
@@ -80,7 +68,7 @@ def test_netlist_sizes(base_variant):
 
 # layout
 
-def test_labels(cell):
+def test_labels(cell, labels):
     assert labels(cell) == set(delay_cell.PORTS)
 
 

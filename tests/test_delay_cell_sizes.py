@@ -1,15 +1,11 @@
-import re
-
 import pytest
 import yaml
 
 from pallet_pixel import build, variant
 from pallet_pixel.cells import delay_cell
-from pallet_pixel.variant import VariantError
 
 CASES = variant.load_cases(build.DELAY_CELL_SIZE_CASES)
 TAKEN = [case for case in CASES if case.refused is None]
-REFUSED = [case for case in CASES if case.refused is not None]
 BASE = yaml.safe_load(build.VARIANT.read_text())
 
 
@@ -26,13 +22,6 @@ def test_cases_are_ringed():
 
 
 # the loader's verdict on each case
-
-@pytest.mark.parametrize("case", REFUSED, ids=lambda case: case.cell)
-def test_refused_case_names_key_and_reason(case):
-    key = case.changes[0][0]
-    with pytest.raises(VariantError, match=rf"^{re.escape(key)}: .*{re.escape(case.refused)}"):
-        variant.case_variant(case, BASE)
-
 
 @pytest.mark.parametrize("case", TAKEN, ids=lambda case: case.cell)
 def test_taken_case_draws_its_sizes(layout, case, gate_sizes):

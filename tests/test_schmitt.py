@@ -33,18 +33,6 @@ def drawn_sizes(chosen: variant.Variant) -> list[tuple[int, int]]:
     return sorted((round(size.w * 1000), round(size.l * 1000)) for size in sizes)
 
 
-def labels(cell: db.Cell) -> set[str]:
-    layout = cell.layout()
-    found = set()
-    for layer, datatype in layers.LABEL.values():
-        shapes = cell.begin_shapes_rec(layout.layer(layer, datatype))
-        while not shapes.at_end():
-            if shapes.shape().is_text():
-                found.add(shapes.shape().text_string)
-            shapes.next()
-    return found
-
-
 def used_layers(cell: db.Cell) -> set[str]:
     layout = cell.layout()
     named = {pair: name for name, pair in layers.DRAWING.items()}
@@ -71,7 +59,7 @@ def test_netlist_sizes(base_variant):
 
 # layout
 
-def test_labels(schmitt_cell):
+def test_labels(schmitt_cell, labels):
     assert labels(schmitt_cell) == {"IN", "OUT", "VDD", "VSS"}
 
 
