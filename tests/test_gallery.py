@@ -46,7 +46,7 @@ def test_names_unique():
 
 
 @pytest.mark.parametrize("name, device", [
-    ("m1", "nfet_01v8"), ("m2", "nfet_01v8"), ("m3", "nfet_01v8"),
+    ("m1", "nfet_01v8_lvt"), ("m2", "nfet_01v8_lvt"), ("m3", "nfet_01v8"),
     ("m4", "pfet_01v8"), ("m5", "pfet_01v8"), ("m6", "pfet_01v8"),
 ])
 def test_schmitt_size_in_gallery(base_variant, name, device):

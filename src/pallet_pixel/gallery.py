@@ -13,7 +13,7 @@ from .primitives.guard_ring import GuardRing
 from .primitives.mos import Mos
 from .variant import Mim, Photodiode
 
-GALLERY_MOS = (
+BASE_MOS = (
     Mos("nfet_01v8", 0.42, 0.15, sd_contacts=4),
     Mos("nfet_01v8", 1.0, 0.15, nf=2, sd_contacts=2),
     Mos("nfet_01v8", 2.0, 0.5, nf=4, dummies=1, sd_contacts=3),
@@ -27,16 +27,22 @@ GALLERY_MOS = (
     Mos("pfet_01v8", 2.0, 0.5, nf=4, dummies=1, sd_contacts=4),
     Mos("pfet_01v8", 1.0, 4.0),
     Mos("pfet_01v8", 2.0, 0.15, nf=8, gate_contact="both", sd_contacts=3),
-    # the sizes of the Schmitt trigger of variants/base.yaml
-    Mos("nfet_01v8", 1.0, 0.8),
-    Mos("nfet_01v8", 1.0, 13.0),
-    Mos("pfet_01v8", 0.42, 5.0),
-    Mos("pfet_01v8", 1.0, 0.45),
 )
+
+# the sizes of the Schmitt trigger of variants/base.yaml
+SCHMITT_MOS = (
+    Mos("nfet_01v8_lvt", 8.0, 0.5),
+    Mos("nfet_01v8", 7.2, 1.5),
+    Mos("pfet_01v8", 0.42, 2.0),
+    Mos("pfet_01v8", 6.0, 0.5),
+    Mos("pfet_01v8", 3.0, 0.5),
+)
+
+GALLERY_MOS = BASE_MOS + SCHMITT_MOS
 
 # Drive-row attempts. These sets are built and signed off only by their own make
 # targets (attempt-drive-first, attempt-drive-sweep), never by make or make test.
-NFET_LVT = tuple(device for device in GALLERY_MOS if device.device == "nfet_01v8_lvt")
+NFET_LVT = tuple(device for device in BASE_MOS if device.device == "nfet_01v8_lvt")
 
 # the first gallery (commits 64369c9 and d47432d), four to eight contact columns on the short cells
 DRIVE_FIRST = (

@@ -27,6 +27,10 @@ NFETS = (("m1", "VSS", "X"), ("m2", "X", "OUT"), ("m3", "VDD", "X"))
 PFETS = (("m4", "VDD", "Y"), ("m5", "Y", "OUT"), ("m6", "Y", "VSS"))
 GATES = {"m1": "IN", "m2": "IN", "m3": "OUT", "m4": "IN", "m5": "IN", "m6": "OUT"}
 
+# The input pair conducts well at VL, so the flip there starts at a higher
+# current and ends sooner (design review PX1).
+LVT = ("m1", "m2")
+
 TRACKS = ("X", "IN", "OUT", "VSS", "Y")
 TRACK_WIDTH = 300
 TRACK_PITCH = 600
@@ -35,7 +39,7 @@ DEVICE_GAP = 1400
 
 
 def devices(variant: Variant) -> dict[str, mos.Mos]:
-    return mos.rows(variant.schmitt, NFETS, PFETS)
+    return mos.rows(variant.schmitt, NFETS, PFETS, LVT)
 
 
 def netlist(variant: Variant, name: str = CELL) -> str:

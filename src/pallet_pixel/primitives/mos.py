@@ -96,17 +96,17 @@ class Mos:
         return lines
 
 
-def rows(sizes, nfets, pfets) -> dict[str, Mos]:
+def rows(sizes, nfets, pfets, lvt=()) -> dict[str, Mos]:
     """The nfet_01v8 and pfet_01v8 devices of a cell's variant section, by name.
 
     nfets and pfets are tables whose rows start with the device's name; the
-    pfets have no body tap of their own, because the cell's n+ strip ties
-    their well.
+    nfets named in lvt are nfet_01v8_lvt. The pfets have no body tap of their
+    own, because the cell's n+ strip ties their well.
     """
     table = {}
     for name, *_ in nfets:
         size = getattr(sizes, name)
-        table[name] = Mos("nfet_01v8", size.w, size.l, nf=size.nf)
+        table[name] = Mos("nfet_01v8_lvt" if name in lvt else "nfet_01v8", size.w, size.l, nf=size.nf)
     for name, *_ in pfets:
         size = getattr(sizes, name)
         table[name] = Mos("pfet_01v8", size.w, size.l, nf=size.nf, body_tap=False)
