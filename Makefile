@@ -19,7 +19,7 @@ ATTEMPTS := drive-first drive-sweep
 LOGS := $(BUILD)/logs
 INSTALLED := $(BUILD)/stamp/installed
 
-.PHONY: all views gds netlist benches signoff test pytest check-rings check-diodes hand delay-hand mim-check headroom sizing review results clean \
+.PHONY: all views gds gds-cells netlist benches signoff test pytest check-rings check-diodes hand delay-hand mim-check headroom sizing review results clean \
         $(addprefix signoff-,$(CONFIGS)) $(addprefix attempt-,$(ATTEMPTS))
 
 all: views signoff
@@ -34,6 +34,12 @@ views: gds netlist benches
 
 gds: | $(INSTALLED)
 	$(PYTHON) -m pallet_pixel.build gds --out $(BUILD)
+
+# only the cells named in CELLS, for a planted fault's build: the copy keeps the
+# other layouts it was given, and the fault remakes only what its check reads
+gds-cells: | $(INSTALLED)
+	@[ -n "$(CELLS)" ] || { echo "gds-cells: name the cells in CELLS"; exit 1; }
+	$(PYTHON) -m pallet_pixel.build gds --out $(BUILD) --cells $(CELLS)
 
 netlist: | $(INSTALLED)
 	$(PYTHON) -m pallet_pixel.build netlist --out $(BUILD)

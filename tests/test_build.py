@@ -139,3 +139,24 @@ def test_a_failing_cell_fails_the_parallel_build(tmp_path, monkeypatch):
     monkeypatch.setattr(build, "cells", lambda: iter([good, ("blocked_cell", blocked, "")]))
     with pytest.raises(RuntimeError, match="blocked_cell: RouteError: net MID: no route to 1 pin"):
         build.write_gds(tmp_path, workers=2)
+
+
+def test_only_the_named_cells_are_drawn(tmp_path, capsys, few_cells):
+    chosen = [few_cells[-1], few_cells[0]]
+    assert build.main(["gds", "--out", str(tmp_path), "--cells", *chosen]) == 0
+    assert "wrote 2 files" in capsys.readouterr().out
+    assert sorted(path.name for path in (tmp_path / "gds").iterdir()) == sorted(f"{name}.gds" for name in chosen)
+
+
+def test_an_unknown_cell_is_refused(tmp_path, capsys, few_cells):
+    with pytest.raises(SystemExit) as stop:
+        build.main(["gds", "--out", str(tmp_path), "--cells", few_cells[0], "nokit_cell"])
+    assert stop.value.code == 2
+    assert "not cells of the main set: nokit_cell" in capsys.readouterr().err
+    assert not (tmp_path / "gds").exists() or not any((tmp_path / "gds").iterdir())
+
+
+def test_cells_go_with_gds_only(tmp_path, capsys):
+    with pytest.raises(SystemExit):
+        build.main(["netlist", "--out", str(tmp_path), "--cells", "schmitt"])
+    assert "--cells goes with gds only" in capsys.readouterr().err

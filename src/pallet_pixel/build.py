@@ -108,12 +108,24 @@ def set_cells(name: str):
     return cells() if name == MAIN else mos_cells(gallery.ATTEMPT_SETS[name])
 
 
-def write_gds(out: pathlib.Path, name: str = MAIN, workers: int | None = None) -> list[pathlib.Path]:
-    """Each cell of a set into its own GDS, spread over the cores this process may use."""
+def write_gds(out: pathlib.Path, name: str = MAIN, workers: int | None = None,
+              only: list[str] | None = None) -> list[pathlib.Path]:
+    """Each cell of a set into its own GDS, spread over the cores this process may use.
+
+    With only, just the named cells of the set are drawn; a name the set does
+    not hold is an error.
+    """
     out.mkdir(parents=True, exist_ok=True)
-    count = len(list(set_cells(name)))
-    workers = min(workers or len(os.sched_getaffinity(0)), count) or 1
-    jobs = [(out, name, index) for index in range(count)]
+    names = [cell for cell, _, _ in set_cells(name)]
+    if only is None:
+        indices = list(range(len(names)))
+    else:
+        unknown = sorted(set(only) - set(names))
+        if unknown:
+            raise ValueError(f"not cells of the {name} set: {', '.join(unknown)}")
+        indices = [index for index, cell in enumerate(names) if cell in only]
+    workers = min(workers or len(os.sched_getaffinity(0)), len(indices)) or 1
+    jobs = [(out, name, index) for index in indices]
     if workers == 1:
         return [_write_one(job) for job in jobs]
     # The routed cells with many fingers take most of the time, so the cells
@@ -178,14 +190,21 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--set", default=MAIN, choices=(MAIN, *gallery.ATTEMPT_SETS),
                         help="the signed-off cells (main), or the MOS cells of one drive-row attempt")
     parser.add_argument("--out", default="build")
+    parser.add_argument("--cells", nargs="+", default=None,
+                        help="draw only these cells of the set (gds only), as a planted fault's build does")
     parser.add_argument("--workers", type=int, default=None,
                         help="processes that draw the GDS (default: one per core this process may use)")
     args = parser.parse_args(argv)
     if args.workers is not None and args.workers < 1:
         parser.error("--workers must be at least 1")
     out = pathlib.Path(args.out)
+    if args.cells is not None and args.what != "gds":
+        parser.error("--cells goes with gds only")
     if args.what == "gds":
-        paths = write_gds(out / "gds", args.set, args.workers)
+        try:
+            paths = write_gds(out / "gds", args.set, args.workers, args.cells)
+        except ValueError as error:
+            parser.error(str(error))
     elif args.what == "netlist":
         paths = write_netlists(out / "spice", args.set)
     elif args.what == "benches":
