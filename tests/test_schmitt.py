@@ -7,6 +7,7 @@ from pallet_pixel.cells import schmitt
 
 NFETS = ("m1", "m2", "m3")
 PFETS = ("m4", "m5", "m6")
+INPUT_PAIR = ("m1", "m2")
 
 
 def transistors(netlist: str) -> dict[str, tuple[str, float, float]]:
@@ -23,7 +24,10 @@ def expected(chosen: variant.Variant) -> dict[str, tuple[str, float, float]]:
     table = {}
     for name in NFETS + PFETS:
         size = getattr(chosen.schmitt, name)
-        model = "sky130_fd_pr__nfet_01v8" if name in NFETS else "sky130_fd_pr__pfet_01v8"
+        if name in INPUT_PAIR:
+            model = "sky130_fd_pr__nfet_01v8_lvt"
+        else:
+            model = "sky130_fd_pr__nfet_01v8" if name in NFETS else "sky130_fd_pr__pfet_01v8"
         table[f"X{name.upper()}_0"] = (model, size.w, size.l)
     return table
 
@@ -57,6 +61,11 @@ def test_netlist_sizes(base_variant):
     assert transistors(schmitt.netlist(base_variant)) == expected(base_variant)
 
 
+def test_input_pair_is_lvt(base_variant):
+    found = transistors(schmitt.netlist(base_variant))
+    assert [name for name, (model, _, _) in sorted(found.items()) if model.endswith("_lvt")] == ["XM1_0", "XM2_0"]
+
+
 # layout
 
 def test_labels(schmitt_cell, labels):
@@ -74,6 +83,19 @@ def test_wiring_below_met3(schmitt_cell):
 
 def test_drawn_gates(schmitt_cell, gate_sizes, base_variant):
     assert gate_sizes(schmitt_cell) == drawn_sizes(base_variant)
+
+
+def test_lvt_implant_covers_the_input_pair_only(schmitt_cell, base_variant):
+    layout = schmitt_cell.layout()
+
+    def region(name):
+        return db.Region(schmitt_cell.begin_shapes_rec(layout.find_layer(*layers.DRAWING[name]))).merged()
+
+    gates = region("poly") & region("diff")
+    implanted = gates.interacting(region("lvtn"))
+    pair = [getattr(base_variant.schmitt, name) for name in INPUT_PAIR]
+    assert sorted((gate.bbox().height(), gate.bbox().width()) for gate in implanted.each()) == \
+        sorted((round(size.w * 1000), round(size.l * 1000)) for size in pair)
 
 
 # a resized M3
@@ -97,7 +119,7 @@ def test_resized_m3_layout(layout, gate_sizes, base_variant, resized):
     before = drawn_sizes(base_variant)
     assert after == drawn_sizes(resized)
     assert (1500, 10000) in after and (1500, 10000) not in before
-    assert (1000, 13000) in before and (1000, 13000) not in after
+    assert (7200, 1500) in before and (7200, 1500) not in after
 
 
 def test_two_finger_m1_draws(layout, gate_sizes, cases):

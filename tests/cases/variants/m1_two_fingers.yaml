@@ -4,12 +4,12 @@ kit: sky130
 vdd: 1.8
 
 schmitt:
-  m1: {w: 1.0, l: 0.8, nf: 2}
-  m2: {w: 1.0, l: 0.8, nf: 1}
-  m3: {w: 1.0, l: 13.0, nf: 1}
-  m4: {w: 0.42, l: 5.0, nf: 1}
-  m5: {w: 0.42, l: 5.0, nf: 1}
-  m6: {w: 1.0, l: 0.45, nf: 1}
+  m1: {w: 4.0, l: 0.5, nf: 2}
+  m2: {w: 8.0, l: 0.5, nf: 1}
+  m3: {w: 7.2, l: 1.5, nf: 1}
+  m4: {w: 0.42, l: 2.0, nf: 1}
+  m5: {w: 6.0, l: 0.5, nf: 1}
+  m6: {w: 3.0, l: 0.5, nf: 1}
 
 photodiode:
   fingers: 4
@@ -30,15 +30,15 @@ mim:
 
 # Charging path, nfet_01v8_lvt, W and L in um
 charge_path:
-  mx: {w: 2.0, l: 0.5, nf: 1}
-  mr: {w: 2.0, l: 2.0, nf: 1}
+  mx: {w: 4.0, l: 0.5, nf: 1}
+  mr: {w: 2.0, l: 1.5, nf: 1}
 
 # Delay cell: inverter 1 (m7 nfet, m8 pfet), the OUT driver (m9, m10), the OUTI
 # copy (m11, m12) and the MOS loads on inverter 1's output (mc1 nfet, mc2 pfet),
 # W and L in um
 delay_cell:
-  m7: {w: 0.42, l: 4.0, nf: 1}
-  m8: {w: 0.42, l: 12.0, nf: 1}
+  m7: {w: 0.42, l: 2.0, nf: 1}
+  m8: {w: 1.0, l: 0.5, nf: 1}
   m9: {w: 2.0, l: 0.15, nf: 1}
   m10: {w: 5.0, l: 0.15, nf: 6}
   m11: {w: 0.42, l: 0.15, nf: 1}
