@@ -12,9 +12,8 @@ CELL = "delay_cell"
 PORTS = ("IN", "OUT", "OUTI", "VDD", "VSS")
 
 # (device, source net, drain net); a load has its drain on its source's rail.
-# A weak M8 against the MOS load on MID makes MID rise slowly, so the falling
-# OUT edge (Td_f, the pulse tail) is long while OUTI still turns Mx on soon
-# after IN rises.
+# M7 is weak and M8 strong, so MID falls behind a rising IN more slowly than
+# it rises behind a falling one.
 NFETS = (("m7", "VSS", "MID"), ("m9", "VSS", "OUT"), ("m11", "VSS", "OUTI"), ("mc1", "VSS", "VSS"))
 PFETS = (("m8", "VDD", "MID"), ("m10", "VDD", "OUT"), ("m12", "VDD", "OUTI"), ("mc2", "VDD", "VDD"))
 GATES = {"m7": "IN", "m8": "IN", "m9": "MID", "m10": "MID", "m11": "MID", "m12": "MID", "mc1": "MID", "mc2": "MID"}
@@ -186,11 +185,12 @@ def _track_row_below(y: int) -> int:
 
 
 # The bench's IN edges are linear ramps whose 10-90% parts are the Schmitt
-# trigger's output edges, 450 ns rising and 100 ns falling, from
-# benches/design/sto_edge.sp (schematic, tt, 27 C, STO loaded by Mr and M7, M8).
+# trigger's output edges, 46.8 ns rising and 4.6 ns falling, as printed by
+# benches/design/sto_edge.sp (schematic, tt, 27 C, STO loaded by Mr and M7, M8,
+# the same at a quarter of its step). A ramp is its 10-90% time over 0.8.
 STEP_NS = 1
-RISE_STEPS = 560
-FALL_STEPS = 125
+RISE_STEPS = 58
+FALL_STEPS = 6
 PULSE_STEPS = 3000
 SETTLE_STEPS = 200
 TAIL_STEPS = 3000
