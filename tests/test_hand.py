@@ -1,3 +1,4 @@
+import csv
 import json
 import math
 import os
@@ -6,56 +7,97 @@ import pathlib
 import pytest
 
 from pallet_pixel.analysis import hand
+from pallet_pixel.analysis.fits import Fit
 from pallet_pixel.analysis.hand import HandError, Thresholds
 
-# pfm_pixel.values.csv is a copy of build/signoff/pfm_pixel/spec/values.csv from
-# our signoff run of the extracted hysteresis bench. The values_*.csv cases are
-# edits of it, and fits_tt.json was written by --write-fits for variants/base.yaml.
+# The fixture and its source are described in fixtures/hand/README. fits_tt.json
+# was written by python -m pallet_pixel.analysis.hand --write-fits for
+# variants/base.yaml on that fixture (the fits need only the kit's models). The
+# values_*.csv cases are edits of a values.csv of an earlier run, before the
+# Schmitt trigger was resized, and test the reader only.
+FIXTURE = pathlib.Path(__file__).parent / "fixtures" / "hand" / "pfm_pixel.values.csv"
 CASES = pathlib.Path(__file__).parent / "cases" / "hand"
-VALUES = CASES / "pfm_pixel.values.csv"
 FITS = CASES / "fits_tt.json"
-BENCH = Thresholds(0.8046055, 0.2343933)
+
+
+def fixture_rows() -> dict[str, float]:
+    """The tt, 27 C layout rows of the fixture, read without the code under test."""
+    found = {}
+    with FIXTURE.open() as stream:
+        for row in csv.DictReader(stream):
+            if row["where"] == "tt temp=27" and row["netlist"] == "layout":
+                found[row["row"]] = float(row["value"])
+    return found
+
+
+ROWS = fixture_rows()
+BENCH = Thresholds(ROWS["st_high_threshold"], ROWS["st_low_threshold"])
 
 
 # formulas
 
-def test_equal_thresholds_give_textbook_form():
-    assert hand.high_threshold_equal(1.8, 1.0, 0.5) == pytest.approx(1.15)
-    assert hand.low_threshold_equal(1.8, 1.0, 0.5) == pytest.approx(0.65)
-    assert hand.high_threshold(1.8, 2e-4, 2e-4, 0.5, 0.5, 0.5) == pytest.approx(1.15)
-    assert hand.low_threshold(1.8, 3e-6, 3e-6, 0.5, 0.5, 0.5) == pytest.approx(0.65)
-
-    # r = 2: VH = (1.8 + 1.0) / 3, VL = 2 * 1.3 / 3
-    assert hand.high_threshold(1.8, 4e-4, 1e-4, 0.5, 0.5, 0.5) == pytest.approx(2.8 / 3)
-    assert hand.low_threshold(1.8, 4e-6, 1e-6, 0.5, 0.5, 0.5) == pytest.approx(2.6 / 3)
-
-
-@pytest.mark.parametrize("beta1, beta3, vt1, vt2, vt3", [
-    (257e-6, 12e-6, 0.58, 0.60, 0.51),
-    (4e-4, 1e-4, 0.5, 0.6, 0.4),
-    (50e-6, 50e-6, 0.45, 0.7, 0.55),
-])
-def test_high_threshold_balances_m1_and_m3(beta1, beta3, vt1, vt2, vt3):
-    vh = hand.high_threshold(1.8, beta1, beta3, vt1, vt2, vt3)
-    x = vh - vt2
-    assert beta1 * (vh - vt1) ** 2 == pytest.approx(beta3 * (1.8 - x - vt3) ** 2)
+def test_textbook_forms_when_the_opposing_devices_are_off():
+    # M4 off at VH and the pair off at VL leave M2 and M5 at threshold
+    vt, off = 0.5, Fit(0.0, 1.8, 1e-6)
+    m1, m3 = Fit(0.0, vt, 4e-4), Fit(0.0, vt, 1e-4)
+    vh, _ = hand.high_threshold(1.8, m1, Fit(0.0, vt, 2e-4), m3, off)
+    assert vh == pytest.approx(hand.high_threshold_equal(1.8, 2.0, vt)) == pytest.approx(2.8 / 3)
+    m4, m6 = Fit(0.0, vt, 4e-6), Fit(0.0, vt, 1e-6)
+    vl, _ = hand.low_threshold(1.8, off, off, m4, Fit(0.0, vt, 1e-6), m6)
+    assert vl == pytest.approx(hand.low_threshold_equal(1.8, 2.0, vt)) == pytest.approx(2.6 / 3)
 
 
-@pytest.mark.parametrize("beta4, beta6, vt4, vt5, vt6", [
-    (5.6e-6, 97e-6, 0.90, 0.95, 0.98),
-    (4e-6, 1e-6, 0.5, 0.6, 0.4),
-])
-def test_low_threshold_balances_m4_and_m6(beta4, beta6, vt4, vt5, vt6):
-    vl = hand.low_threshold(1.8, beta4, beta6, vt4, vt5, vt6)
-    y = vl + vt5
-    assert beta4 * (1.8 - vl - vt4) ** 2 == pytest.approx(beta6 * (y - vt6) ** 2)
+HIGH_CASES = [
+    # M1, M2, M3, M4 as in the fitted case, then with other ratios and thresholds
+    (Fit(0, 0.48, 3.7e-3), Fit(0.46, 0.31, 20e-6), Fit(0.46, 0.58, 875e-6), Fit(0, 0.80, 5.9e-6)),
+    (Fit(0, 0.5, 4e-4), Fit(0.3, 0.6, 1e-4), Fit(0.3, 0.4, 1e-4), Fit(0, 0.7, 3e-5)),
+]
+
+
+@pytest.mark.parametrize("m1, m2, m3, m4", HIGH_CASES)
+def test_high_threshold_balances_both_pairs(m1, m2, m3, m4):
+    vh, x = hand.high_threshold(1.8, m1, m2, m3, m4)
+    assert m1.beta * (vh - m1.vt) ** 2 == pytest.approx(m3.beta * (1.8 - x - m3.vt) ** 2)
+    assert m2.beta * (vh - x - m2.vt) ** 2 == pytest.approx(m4.beta * (1.8 - vh - m4.vt) ** 2)
+    assert vh - x > m2.vt
+
+
+LOW_CASES = [
+    (Fit(0, 0.22, 12.8e-6), Fit(0, 0.22, 12.8e-6), Fit(0, 0.90, 14.3e-6), Fit(0.63, 0.77, 4.1e-6),
+     Fit(0.63, 1.02, 230e-6)),
+    (Fit(0, 0.3, 40e-6), Fit(0, 0.3, 10e-6), Fit(0, 0.6, 4e-6), Fit(0.5, 0.7, 8e-6), Fit(0.5, 0.6, 1e-6)),
+]
+
+
+@pytest.mark.parametrize("m1, m2, m4, m5, m6", LOW_CASES)
+def test_low_threshold_balances_both_pairs(m1, m2, m4, m5, m6):
+    vl, y = hand.low_threshold(1.8, m1, m2, m4, m5, m6)
+    pair = 1 / (1 / m1.beta + 1 / m2.beta)
+    assert m4.beta * (1.8 - vl - m4.vt) ** 2 == pytest.approx(m6.beta * (y - m6.vt) ** 2)
+    assert m5.beta * (y - vl - m5.vt) ** 2 == pytest.approx(pair * (vl - m1.vt) ** 2)
+    assert y - vl > m5.vt
+
+
+def test_stronger_pull_up_raises_vh():
+    m1, m2, m3, m4 = HIGH_CASES[0]
+    weak, _ = hand.high_threshold(1.8, m1, m2, m3, m4)
+    strong, _ = hand.high_threshold(1.8, m1, m2, m3, Fit(m4.bias, m4.vt, 4 * m4.beta))
+    assert strong > weak
+
+
+def test_stronger_input_pair_lowers_vl():
+    m1, m2, m4, m5, m6 = LOW_CASES[0]
+    weak, _ = hand.low_threshold(1.8, m1, m2, m4, m5, m6)
+    strong, _ = hand.low_threshold(1.8, *(Fit(m.bias, m.vt, 4 * m.beta) for m in (m1, m2)), m4, m5, m6)
+    assert strong < weak
 
 
 def test_equal_form_uses_rail_devices():
     fits = hand.read_fits(FITS)
     equal = hand.thresholds_equal(1.8, fits)
-    r_n = math.sqrt(fits["m1"].beta / fits["m3"].beta)
-    assert equal.vh == pytest.approx((1.8 + r_n * fits["m1"].vt) / (1 + r_n))
+    m1, m3 = fits["vh"]["m1"], fits["vh"]["m3"]
+    r_n = math.sqrt(m1.beta / m3.beta)
+    assert equal.vh == pytest.approx((1.8 + r_n * m1.vt) / (1 + r_n))
 
 
 # comparison with the bench
@@ -96,15 +138,15 @@ def test_tolerance_fails_halved_vl_with_margin():
 
 def test_fitted_case_is_within_tolerance():
     fits = hand.read_fits(FITS)
-    assert hand.compare(hand.thresholds(1.8, fits), hand.read_bench(VALUES)) == []
+    assert hand.compare(hand.thresholds(1.8, fits), hand.read_bench(FIXTURE)) == []
 
 
 # values file
 
 def test_reads_extracted_tt_rows():
-    bench = hand.read_bench(VALUES)
+    bench = hand.read_bench(FIXTURE)
     assert (bench.vh, bench.vl) == (BENCH.vh, BENCH.vl)
-    assert bench.vhys == pytest.approx(0.5702122)
+    assert bench.vhys == pytest.approx(ROWS["st_hysteresis"])
 
 
 @pytest.mark.parametrize("case, message", [
@@ -125,11 +167,21 @@ def test_missing_values_file(tmp_path):
 
 
 def test_row_from_schematic_netlist_is_not_taken(tmp_path):
-    text = VALUES.read_text().replace("0.2343933,V,layout", "0.2343933,V,schematic")
     path = tmp_path / "values.csv"
-    path.write_text(text)
+    path.write_text(edited({"st_low_threshold": lambda fields: [*fields[:4], "schematic"]}))
     with pytest.raises(HandError, match="no st_low_threshold row .* from the layout netlist"):
         hand.read_bench(path)
+
+
+def edited(changes) -> str:
+    """The fixture with the fields of each named row at tt, 27 C from the layout passed through its change."""
+    lines = []
+    for line in FIXTURE.read_text().splitlines():
+        fields = line.split(",")
+        if fields[0] in changes and fields[1] == "tt temp=27" and fields[4] == "layout":
+            fields = changes[fields[0]](fields)
+        lines.append(",".join(fields))
+    return "\n".join(lines) + "\n"
 
 
 # command line
@@ -140,15 +192,21 @@ def run(capsys, *arguments) -> tuple[int, list[str]]:
 
 
 def test_cli_passes_with_fitted_case(capsys, tmp_path):
-    status, lines = run(capsys, "--values", str(VALUES), "--fits", str(FITS),
+    status, lines = run(capsys, "--values", str(FIXTURE), "--fits", str(FITS),
                         "--write-fits", str(tmp_path / "fits.json"))
     assert (status, lines[-1]) == (0, "hand check PASS")
-    assert any(line.startswith("M6      pfet 1/0.45") for line in lines)
+    assert any(line.startswith("M6      pfet 3/0.5") for line in lines)
     assert hand.read_fits(tmp_path / "fits.json") == hand.read_fits(FITS)
 
 
-def test_cli_fails_on_halved_vl(capsys):
-    status, lines = run(capsys, "--values", str(CASES / "values_vl_halved.csv"), "--fits", str(FITS))
+def test_cli_fails_on_halved_vl(capsys, tmp_path):
+    # Vhys follows the halved VL, so the file stays consistent
+    vl = ROWS["st_low_threshold"] / 2
+    vhys = ROWS["st_high_threshold"] - vl
+    path = tmp_path / "values.csv"
+    path.write_text(edited({"st_low_threshold": lambda fields: [*fields[:2], repr(vl), *fields[3:]],
+                            "st_hysteresis": lambda fields: [*fields[:2], repr(vhys), *fields[3:]]}))
+    status, lines = run(capsys, "--values", str(path), "--fits", str(FITS))
     assert status == 1
     assert lines[-1].startswith("hand check FAIL: VL hand ")
 
@@ -162,12 +220,25 @@ def test_cli_errors_on_bad_values(capsys, case):
 
 def test_cli_errors_on_bad_fits(capsys, tmp_path):
     data = json.loads(FITS.read_text())
-    data["m3"]["beta"] = "12.3u"
+    data["vl"]["m6"]["beta"] = "12.3u"
     path = tmp_path / "fits.json"
     path.write_text(json.dumps(data))
-    status, lines = run(capsys, "--values", str(VALUES), "--fits", str(path))
+    status, lines = run(capsys, "--values", str(FIXTURE), "--fits", str(path))
     assert status == 2
-    assert lines[-1].endswith("m3.beta is '12.3u', not a number")
+    assert lines[-1].endswith("vl.m6.beta is '12.3u', not a number")
+
+
+@pytest.mark.parametrize("side, name", [("vh", None), ("vl", "m5")])
+def test_fits_without_a_fold_or_device_fail(tmp_path, side, name):
+    data = json.loads(FITS.read_text())
+    if name:
+        del data[side][name]
+    else:
+        del data[side]
+    path = tmp_path / "fits.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(HandError, match="expected the fits of the folds" if name is None else f"{side} needs"):
+        hand.read_fits(path)
 
 
 # ngspice
@@ -212,14 +283,16 @@ def sweep(tmp_path_factory, base_variant):
 
 
 def test_m1_fit_is_sane(sweep):
+    # nfet_01v8_lvt 8/0.5 in strong inversion
     fit = hand.fit_device(sweep, "m1", 0.0, 0.7, 0.9)
-    assert 0.3 < fit.vt < 0.9
-    assert 100e-6 < fit.beta < 500e-6
+    assert 0.3 < fit.vt < 0.6
+    assert 1e-3 < fit.beta < 1e-2
 
 
 def test_solve_reproduces_fitted_case(sweep):
     fits = hand.solve(sweep, 1.8)
-    for name, fit in hand.read_fits(FITS).items():
-        assert fits[name].vt == pytest.approx(fit.vt, abs=1e-3)
-        assert fits[name].beta == pytest.approx(fit.beta, rel=1e-2)
-        assert fits[name].bias == pytest.approx(fit.bias, abs=1e-3)
+    for side, group in hand.read_fits(FITS).items():
+        for name, fit in group.items():
+            assert fits[side][name].vt == pytest.approx(fit.vt, abs=1e-3)
+            assert fits[side][name].beta == pytest.approx(fit.beta, rel=1e-2)
+            assert fits[side][name].bias == pytest.approx(fit.bias, abs=1e-3)
