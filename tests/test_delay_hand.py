@@ -7,14 +7,17 @@ from pallet_pixel.analysis import delay_hand
 from pallet_pixel.analysis.delay_hand import Delays
 from pallet_pixel.analysis.hand import Fit, HandError
 
-# The fixture is build/signoff/pfm_pixel/spec/values.csv of a whole signoff run
-# of signoff/pfm_pixel.toml at 4be0146 on the delay branch, with the routed
-# delay cell; the values_*.csv cases are our edits of it.
-VALUES = pathlib.Path(__file__).parent / "fixtures" / "delay" / "pfm_pixel.values.csv"
+# The fixture and its source are described in fixtures/hand/README. The
+# values_*.csv cases are our edits of an earlier run's values.csv (signoff/pfm_pixel.toml
+# at 4be0146, before inverter 1 was resized) and test the reader only.
+VALUES = pathlib.Path(__file__).parent / "fixtures" / "hand" / "pfm_pixel.values.csv"
 CASES = pathlib.Path(__file__).parent / "cases" / "delay"
 VARIANT = pathlib.Path(__file__).parents[1] / "variants" / "base.yaml"
 TOLERANCE = delay_hand.TOLERANCE
-HAND = Delays(td_r=90.0, td_f=440.0, t_wait=95.0, td_outi_f=410.0)
+HAND = Delays(td_r=25.0, td_f=9.5, t_wait=26.0, td_outi_f=9.0)
+# each rising delay against the falling one of the same output
+PAIRS = (("td_r", "td_f"), ("t_wait", "td_outi_f"))
+BAND = (1 + TOLERANCE) / (1 - TOLERANCE)
 NAMES = ("td_r", "td_f", "t_wait", "td_outi_f")
 
 
@@ -73,10 +76,12 @@ def test_factor_of_two_fails(name, factor):
     assert len(delay_hand.compare(HAND, scaled(HAND, name, factor))) == 1
 
 
-def test_swapped_rise_and_fall_fail():
-    swapped = Delays(td_r=HAND.td_f, td_f=HAND.td_r, t_wait=HAND.t_wait, td_outi_f=HAND.td_outi_f)
-    misses = delay_hand.compare(HAND, swapped)
-    assert [miss.split(" hand")[0] for miss in misses] == ["Td_r", "Td_f"]
+@pytest.mark.parametrize("rise, fall", PAIRS)
+def test_swapped_rise_and_fall_fail(rise, fall):
+    figures = {name: getattr(HAND, name) for name in NAMES}
+    figures[rise], figures[fall] = figures[fall], figures[rise]
+    misses = delay_hand.compare(HAND, Delays(**figures))
+    assert [miss.split(" hand")[0] for miss in misses] == [delay_hand.LABELS[rise], delay_hand.LABELS[fall]]
 
 
 @pytest.mark.parametrize("value", [0.0, -5.0])
@@ -90,7 +95,12 @@ def test_bench_delay_that_is_not_positive_fails(value):
 def test_reads_extracted_tt_rows():
     bench = delay_hand.read_bench(VALUES)
     assert all(getattr(bench, name) > 0 for name in NAMES)
-    assert bench.td_f > 2 * bench.td_r
+
+
+@pytest.mark.parametrize("rise, fall", PAIRS)
+def test_bench_edges_are_far_enough_apart_to_catch_a_swap(rise, fall):
+    bench = delay_hand.read_bench(VALUES)
+    assert getattr(bench, rise) / getattr(bench, fall) > BAND
 
 
 @pytest.mark.parametrize("case, message", [
@@ -161,10 +171,11 @@ def test_switching_points_are_inside_the_swing(fitted):
     assert 0.6 < fitted.outi_trip < 1.2
 
 
-def test_fall_is_long_enough_to_tell_from_the_rise(fitted, base_variant):
+@pytest.mark.parametrize("rise, fall", PAIRS)
+def test_rise_is_long_enough_to_tell_from_the_fall(fitted, base_variant, rise, fall):
     # a swap can only be caught if the two differ by more than the tolerance band
     ours = delay_hand.delays(base_variant, fitted)
-    assert ours.td_f / ours.td_r > (1 + TOLERANCE) / (1 - TOLERANCE)
+    assert getattr(ours, rise) / getattr(ours, fall) > BAND
 
 
 def test_hand_meets_the_extracted_bench(fitted, base_variant):
@@ -177,8 +188,22 @@ def test_cli_passes_on_the_fixture(capsys, tmp_path, one_sweep):
 
 
 def test_cli_fails_on_swapped_rows(capsys, tmp_path, one_sweep):
-    status = delay_hand.main(["--variant", str(VARIANT), "--values", str(CASES / "values_swapped.csv"),
-                              "--runs", str(tmp_path)])
+    # the fixture with Td_r and Td_f swapped at tt, 27 C
+    figures = {}
+    for line in VALUES.read_text().splitlines():
+        fields = line.split(",")
+        if fields[0] in ("delay_td_rise", "delay_td_fall") and fields[1] == "tt temp=27" and fields[4] == "layout":
+            figures[fields[0]] = fields[2]
+    swap = {"delay_td_rise": figures["delay_td_fall"], "delay_td_fall": figures["delay_td_rise"]}
+    lines = []
+    for line in VALUES.read_text().splitlines():
+        fields = line.split(",")
+        if fields[0] in swap and fields[1] == "tt temp=27" and fields[4] == "layout":
+            fields[2] = swap[fields[0]]
+        lines.append(",".join(fields))
+    swapped = tmp_path / "values.csv"
+    swapped.write_text("\n".join(lines) + "\n")
+    status = delay_hand.main(["--variant", str(VARIANT), "--values", str(swapped), "--runs", str(tmp_path)])
     assert status == 1
     last = capsys.readouterr().out.rstrip().splitlines()[-1]
     assert last.startswith("delay hand check FAIL: Td_r hand") and "Td_f hand" in last

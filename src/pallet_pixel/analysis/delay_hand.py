@@ -18,10 +18,10 @@ LABELS = {"td_r": "Td_r", "td_f": "Td_f", "t_wait": "T_wait", "td_outi_f": "OUTI
 
 NAMES = ("m7", "m8", "m9", "m10", "m11", "m12", "mc1", "mc2")
 
-# The hand figures came within 6% of the extracted bench at tt, 27 C. 20%
+# The hand figures came within 8% of the extracted bench at tt, 27 C. 20%
 # leaves room for the depletion share below, which is a round guess, and
-# still fails a factor of 2 either way. Td_f is about five times Td_r, so a
-# swap of the two fails as well.
+# still fails a factor of 2 either way. Td_r is about 2.5 times Td_f, and
+# T_wait the OUTI fall, so a swap of either pair fails as well.
 TOLERANCE = 0.20
 
 # gate oxide capacitance from the kit models' toxe (4.148 nm nfet, 4.23 nm pfet), F/um2
