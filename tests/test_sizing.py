@@ -8,9 +8,12 @@ from pallet_pixel.analysis import sizing
 from pallet_pixel.analysis.fits import Fit, FitError
 from pallet_pixel.analysis.sizing import Curve, SizingError
 
-# pfm_pixel.values.csv is build/signoff/pfm_pixel/spec/values.csv of our run of
-# signoff run signoff/pfm_pixel.toml at fbecbb0; the cases below are edits of it.
+# fixtures/charge/pfm_pixel.values.csv is build/signoff/pfm_pixel/spec/values.csv of
+# our run of signoff run signoff/pfm_pixel.toml at fbecbb0 (Mr 2/2), read by the
+# reader's tests; the cases below are edits of it. The hand is compared with the
+# run of the current sizes in fixtures/hand (see its README).
 VALUES = pathlib.Path(__file__).parent / "fixtures" / "charge" / "pfm_pixel.values.csv"
+CURRENT = pathlib.Path(__file__).parent / "fixtures" / "hand" / "pfm_pixel.values.csv"
 VARIANT = pathlib.Path(__file__).parents[1] / "variants" / "base.yaml"
 BENCH = {"charge_mean_current": 50.0, "charge_1ua_point": 1.1}
 
@@ -156,7 +159,7 @@ def test_fits_take_each_device_at_its_body_bias(sweep):
 
 
 def test_hand_within_tolerance_of_the_bench(sweep, base_variant):
-    lines, misses = sizing.report(base_variant, sweep, sizing.read_bench(VALUES, 1.8))
+    lines, misses = sizing.report(base_variant, sweep, sizing.read_bench(CURRENT, 1.8))
     assert misses == []
     assert lines[0].startswith("Charging path at tt, 27 C, VDD 1.8 V")
 
