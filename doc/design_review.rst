@@ -84,12 +84,14 @@ that will hold it by its key.
      - fatal
      - M3 and M6 are drawn at least 1 um wide. The fault cuts them to
        0.42 um and lengthens them within the model's 20 um, so Vhys drops
-       to about 0.2 V. Once DR2 is in, k goes as 1 / Vhys and reaches about
-       650 Hz/nA by the design review's estimate, while the loop still
-       oscillates. With M3 now nfet 1/13 um and M6 pfet 1/0.45 um, the
-       fault at 0.42 um wide and 16 um long gave VH 0.725 V, VL 0.526 V and
-       a Vhys of 0.199 V in a schematic run at tt, 27 C (``make review``,
-       deck ``benches/review/st_feedback_shrunk.sp``).
+       to about 0.2 V. Once DR2 is in, k goes as 1 / Vhys and rises about
+       2.5 times, and the loop must still oscillate. With M3 now nfet
+       7.2/1.5 um and M6 pfet 3/0.5 um, the fault cuts M3 to 0.42/1.6 um
+       and M6 to 0.42/0.8 um. A schematic run at tt, 27 C (``make review``
+       at 9c52f01, deck ``benches/review/st_feedback_shrunk.sp``) read the
+       DC thresholds from slow ramps. The drawn sizes gave VH 0.841 V,
+       VL 0.329 V and a Vhys of 0.512 V, and the fault VH 0.599 V,
+       VL 0.392 V and a Vhys of 0.206 V.
      - The variant loader rejects M3 or M6 narrower than 1 um. The fault,
        which must fail ``pfm_pixel:spec:gain`` and prints the Vhys of the
        patched variant from the hysteresis bench, is pending in
