@@ -408,6 +408,14 @@ def test_charge_section_joins_by_corner_and_supply(tmp_path):
     assert "| 1.6 | fs | 27 | 0.783 | 0.882 | +0.099 |" in text
     assert "At 1.8 V the least headroom is +0.223 V at fs, 27 C, within the 0.2 V budget." in text
     assert "At 1.6 V the least headroom is +0.099 V at fs, 27 C, short of the 0.15 V budget." in text
+    # the sizes come from the base variant
+    assert "Mx is 4/0.5 um and Mr 2/1.5 um, both nfet_01v8_lvt." in text
+
+
+@pytest.mark.parametrize("section", [results.charge_section, results.delay_section])
+def test_sections_without_the_variant_fail(tmp_path, section):
+    with pytest.raises(ResultsError, match="absent.yaml"):
+        section(make_build(tmp_path / "build"), tmp_path / "absent.yaml")
 
 
 def test_charge_section_without_the_1v6_vh_fails(tmp_path):
@@ -436,7 +444,9 @@ def test_delay_section_rows_and_driver_budgets(tmp_path):
     assert "The greatest driver resistance in Ohm is 181.5 at ss, 37 C, within the plan's bound of 300." in text
     # the load sizes come from the base variant
     assert "(mc1 and mc2, 5/5 and 5/5 um plates)" in text
-    assert "(m8, 0.42/12 um)" in text
+    assert "(m7, 0.42/2 um)" in text and "(m8, 1/0.5 um)" in text
+    # the IN edges come from the delay bench's ramps, 58 and 6 steps of 1 ns
+    assert "(46.4 ns rise, 4.8 ns fall, 10 to 90%)" in text
 
 
 def rewrite_values(build, change):

@@ -12,6 +12,7 @@ import tomllib
 
 from .. import build, gallery, variant
 from . import headroom, values
+from ..cells import delay_cell
 from ..primitives import mim, photodiode
 from ..checks import mim_check
 
@@ -189,11 +190,15 @@ def hysteresis_section(build: pathlib.Path) -> list[str]:
 CHARGE_ROWS = {"charge_mean_current": "uA", "charge_current_0p8v": "uA"}
 
 
-def charge_section(build_dir: pathlib.Path) -> list[str]:
+def charge_section(build_dir: pathlib.Path, base_path: pathlib.Path = build.VARIANT) -> list[str]:
     """The charge bench and its headroom against the ST's VH, per corner, temperature and VDD."""
     run = build_dir / "signoff" / "pfm_pixel"
     report = read_report(run)
     path = run / "spec" / "values.csv"
+    try:
+        sizes = variant.load(base_path).charge_path
+    except variant.VariantError as error:
+        raise ResultsError(f"charge: {error}") from error
     try:
         supplies = headroom.corner_supplies()
         joined = headroom.read(path, supplies)
@@ -227,18 +232,22 @@ def charge_section(build_dir: pathlib.Path) -> list[str]:
         lines.append(f"- At {vdd:g} V the least headroom is {least.margin:+.3f} V at "
                      f"{least.condition.corner}, {least.condition.temp:g} C, {verdict} the "
                      f"{budget:g} V budget.")
-    lines += ["", *CHARGE_NOTE, ""]
+    lines += ["", f"Mx is {size_text(sizes.mx)} um and Mr {size_text(sizes.mr)} um, both nfet_01v8_lvt. "
+              + CHARGE_NOTE, ""]
     return lines
 
 
-CHARGE_NOTE = [
-    "Mx is 4/0.5 um and Mr 2/2 um, both nfet_01v8_lvt. Mx is twice the plan's first width, so "
-    "that its drop is small and Mr alone sets how high VPD is pulled. At 1.6 V the budget is "
-    "missed at fs. A wider or shorter Mr would lift the 1 uA point, but it also raises I0 near "
-    "VH, and I0 sets how far VPD overshoots VH before the Schmitt trigger stops the charge, which "
-    "the plan holds to 2% of Vhys. The plan's own estimate was about 0.1 V at 1.6 V (the plan, "
-    "section 2), so the miss stands until the overshoot is measured on the whole pixel.",
-]
+def size_text(device: variant.Device) -> str:
+    return f"{device.w:g}/{device.l:g}" + (f" x {device.nf}" if device.nf > 1 else "")
+
+
+CHARGE_NOTE = (
+    "Mx is drawn wider than the plan's first 2 um, so that its drop is small and Mr alone sets "
+    "how high VPD is pulled. A wider or shorter Mr would lift the 1 uA point and so the headroom "
+    "at 1.6 V, but it also raises I0 near VH, and I0 sets how far VPD overshoots VH before the "
+    "Schmitt trigger stops the charge, which the plan holds to 2% of Vhys. The plan's own estimate "
+    "was about 0.1 V at 1.6 V (the plan, section 2), so a miss there stands until the overshoot is "
+    "measured on the whole pixel.")
 
 
 DELAY_ROWS = {"delay_td_rise": "ns", "delay_td_fall": "ns", "delay_t_wait": "ns", "delay_outi_fall": "ns",
@@ -260,8 +269,8 @@ def delay_section(build_dir: pathlib.Path, base_path: pathlib.Path = build.VARIA
     except variant.VariantError as error:
         raise ResultsError(f"delay: {error}") from error
 
-    def size(device: variant.Device) -> str:
-        return f"{device.w:g}/{device.l:g}" + (f" x {device.nf}" if device.nf > 1 else "")
+    rise_ns = 0.8 * delay_cell.RISE_STEPS * delay_cell.STEP_NS
+    fall_ns = 0.8 * delay_cell.FALL_STEPS * delay_cell.STEP_NS
 
     places = list(rows["delay_td_rise"])
     for row, found in rows.items():
@@ -269,16 +278,17 @@ def delay_section(build_dir: pathlib.Path, base_path: pathlib.Path = build.VARIA
             raise ResultsError(f"delay: {row} is not given at the same corners as delay_td_rise")
     lines = ["## Delay cell and output driver", "",
              "The delay bench drives the extracted delay cell's input with edges shaped like the "
-             "Schmitt trigger's output (450 ns rise, 100 ns fall, 10 to 90%), loads OUT with the "
-             "electrode and OUTI with the gate of a kit nfet_01v8_lvt of Mx's size. Delays are taken "
+             f"Schmitt trigger's output ({rise_ns:.3g} ns rise, {fall_ns:.3g} ns fall, 10 to 90%), "
+             "loads OUT with the electrode and OUTI with the gate of a kit nfet_01v8_lvt of Mx's size. Delays are taken "
              "at VDD/2. Td_r and Td_f run from the input to OUT, T_wait from the rising input to "
              "OUTI. The OUT peak and the driver resistance are taken at the end of a 3 us pulse into "
              "the electrode. The plan budgets the driver at 300 Ohm or less (sf, 37 C) and the OUT "
              "peak at 0.97 VDD or more.", "",
              "The plan puts a MOS load on each inverter output. We draw one on inverter 1's output "
-             f"only (mc1 and mc2, {size(cell.mc1)} and {size(cell.mc2)} um plates), where a weak pfet "
-             f"(m8, {size(cell.m8)} um) charges it slowly "
-             "and so sets the long Td_f while Td_r stays short. OUT drives the electrode's 1 nF, "
+             f"only (mc1 and mc2, {size_text(cell.mc1)} and {size_text(cell.mc2)} um plates). Inverter 1 pairs "
+             f"a weak nfet (m7, {size_text(cell.m7)} um) with a strong pfet (m8, {size_text(cell.m8)} um), so "
+             "MID falls behind a rising input more slowly than it rises behind a falling one. "
+             "OUT drives the electrode's 1 nF, "
              "beside which a plate of a few fF changes nothing, and a load on OUTI would only add to "
              "T_wait and so to the dead time.", "",
              f"Run: {run_name(report, 'pfm_pixel', SIZE_FILES)}.", "",
