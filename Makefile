@@ -17,6 +17,11 @@ BUILD := build
 CONFIGS := primitives pfm_pixel
 ATTEMPTS := drive-first drive-sweep
 LOGS := $(BUILD)/logs
+# Each long target appends its name, seconds and status to this table, which
+# doc/results.md prints under the CI step of make test.
+TARGET_TIMES := $(BUILD)/ci/targets.tsv
+timed = mkdir -p $(dir $(TARGET_TIMES)); start=$$(date +%s); $(1); status=$$?; \
+  printf '%s\t%s\t%s\n' $@ $$(( $$(date +%s) - start )) $$([ $$status = 0 ] && echo ok || echo failed) >> $(TARGET_TIMES)
 INSTALLED := $(BUILD)/stamp/installed
 
 .PHONY: all views gds gds-cells netlist benches signoff test pytest check-rings check-diodes hand delay-hand mim-check headroom sizing review results clean \
@@ -33,7 +38,8 @@ $(INSTALLED): pyproject.toml
 views: gds netlist benches
 
 gds: | $(INSTALLED)
-	$(PYTHON) -m pallet_pixel.build gds --out $(BUILD)
+	@echo "$(PYTHON) -m pallet_pixel.build gds --out $(BUILD)"
+	@$(call timed,$(PYTHON) -m pallet_pixel.build gds --out $(BUILD)); exit $$status
 
 # only the cells named in CELLS, for a planted fault's build: the copy keeps the
 # other layouts it was given, and the fault remakes only what its check reads
@@ -55,8 +61,8 @@ signoff: $(addprefix signoff-,$(CONFIGS))
 $(addprefix signoff-,$(CONFIGS)): signoff-%: views
 	@mkdir -p $(LOGS)
 	@echo "signoff run signoff/$*.toml"
-	@signoff run signoff/$*.toml > $(LOGS)/signoff-$*.log 2>&1; \
-	  status=$$?; tail -n 40 $(LOGS)/signoff-$*.log; \
+	@$(call timed,signoff run signoff/$*.toml > $(LOGS)/signoff-$*.log 2>&1); \
+	  tail -n 40 $(LOGS)/signoff-$*.log; \
 	  verdict=$$(tail -n 1 $(LOGS)/signoff-$*.log); \
 	  case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) exit $$status ;; *) echo "signoff $*: $$verdict"; exit 1 ;; esac
 
@@ -82,7 +88,8 @@ $(addprefix attempt-,$(ATTEMPTS)): attempt-%: | $(INSTALLED)
 test: pytest check-rings signoff check-diodes hand delay-hand mim-check headroom sizing review results
 
 pytest: | $(INSTALLED)
-	$(PYTHON) -m pytest -q tests
+	@echo "$(PYTHON) -m pytest -q tests"
+	@$(call timed,$(PYTHON) -m pytest -q tests); exit $$status
 
 # every built cell that sits in a guard ring: the ring is closed and holds the
 # cell's diffusion, and a light window carries no metal

@@ -157,11 +157,17 @@ def test_missing_hand_output_fails(tmp_path):
         results.render(build)
 
 
-def test_ci_times(tmp_path):
-    build = make_build(tmp_path)
+def ci_times(build):
     (build / "ci").mkdir()
     shutil.copy(CASES / "steps.tsv", build / "ci" / "steps.tsv")
+    shutil.copy(CASES / "targets.tsv", build / "ci" / "targets.tsv")
+
+
+def test_ci_times(tmp_path):
+    build = make_build(tmp_path)
+    ci_times(build)
     text = results.render(build)
+    assert "| signoff-pfm_pixel | 720 | ok |" in text
     assert "| make | 95 | ok |" in text
     assert "| total | 135 | |" in text
     # the run before .ci/run stopped running signoff twice
@@ -169,18 +175,32 @@ def test_ci_times(tmp_path):
     assert "| total | 266 | |" in text
 
 
+def test_missing_target_times_fail(tmp_path):
+    build = make_build(tmp_path)
+    ci_times(build)
+    (build / "ci" / "targets.tsv").unlink()
+    with pytest.raises(ResultsError, match="targets.tsv"):
+        results.render(build)
+
+
+def test_garbled_target_times_fail(tmp_path):
+    build = make_build(tmp_path)
+    ci_times(build)
+    (build / "ci" / "targets.tsv").write_text("gds\t45\n")
+    with pytest.raises(ResultsError, match="expected step, seconds and status"):
+        results.render(build)
+
+
 def test_missing_earlier_ci_times_fail(tmp_path):
     build = make_build(tmp_path)
-    (build / "ci").mkdir()
-    shutil.copy(CASES / "steps.tsv", build / "ci" / "steps.tsv")
+    ci_times(build)
     with pytest.raises(ResultsError, match="none.tsv"):
         results.ci_section(build, tmp_path / "none.tsv")
 
 
 def test_empty_earlier_ci_times_fail(tmp_path):
     build = make_build(tmp_path)
-    (build / "ci").mkdir()
-    shutil.copy(CASES / "steps.tsv", build / "ci" / "steps.tsv")
+    ci_times(build)
     empty = tmp_path / "empty.tsv"
     empty.write_text("")
     with pytest.raises(ResultsError, match="no steps"):

@@ -614,6 +614,11 @@ def ci_section(build: pathlib.Path, earlier: pathlib.Path | None = None) -> list
               f"Measured with {cores} cores available to the run. The last step, which writes this "
               "file, is not in the table. The budget is 45 minutes (2700 s) on two cores, against a "
               "limit of 60.", "",
+              "Inside the test step, make timed its long targets (build/ci/targets.tsv), so the "
+              "budget can be held target by target:", "",
+              "| target | seconds | status |", "|---|---|---|"]
+    lines += [f"| {target} | {value:.0f} | {status} |" for target, value, status in read_steps(build / "ci" / "targets.tsv")]
+    lines += ["",
               "Until issue 7, .ci/run called `make` and then `make test`, and both ran signoff on "
               "every configuration. Now it runs the README's test command once, which builds what it "
               f"needs. The earlier steps, from the CI run on two cores at aeff6df ({earlier.name} in "
