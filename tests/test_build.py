@@ -7,7 +7,7 @@ import klayout.db as db
 import pytest
 
 from pallet_pixel import build, gallery, variant
-from pallet_pixel.primitives import photodiode
+from pallet_pixel.primitives import mim, photodiode
 from pallet_pixel.cells import charge_path, delay_cell, schmitt
 from pallet_pixel.variant import VariantError
 
@@ -15,7 +15,7 @@ CELLS = ([device.name for device in gallery.GALLERY_MOS]
          + [photodiode.cell_name(sizes, ring) for sizes, ring in gallery.GALLERY_PHOTODIODES]
          + [gallery.mim_name(array) for array in gallery.GALLERY_MIM]
          + [spec.name for spec in gallery.ROUTED]
-         + [schmitt.CELL, photodiode.CELL, delay_cell.CELL, charge_path.CELL]
+         + [schmitt.CELL, photodiode.CELL, delay_cell.CELL, charge_path.CELL, mim.CELL]
          + [case.cell for path in build.SIZE_CASE_FILES for case in variant.load_cases(path)
             if case.refused is None])
 

@@ -1,4 +1,5 @@
 import itertools
+import tomllib
 
 import klayout.db as db
 import pytest
@@ -376,3 +377,15 @@ def test_fit_keeps_to_the_ranges():
 
 def test_fit_nothing():
     assert mim.fit(5000, 5000, 4.2, 4.2, True) is None
+
+
+# the base array as a cell of the pixel's configuration
+
+def test_base_array_is_a_pixel_cell_with_its_ports(root):
+    assert mim.CELL in [name for name, _, _ in build.pixel_cells()]
+    assert mim.CELL not in [name for name, _, _ in build.ringed_cells()]
+    with open(root / "signoff" / "pfm_pixel.toml", "rb") as handle:
+        config = tomllib.load(handle)
+    entry = next(cell for cell in config["cell"] if cell["name"] == mim.CELL)
+    assert entry["ports"].split() == list(mim.PORTS)
+    assert entry["parasitics"] == "c"

@@ -9,7 +9,7 @@ import sys
 
 import klayout.db as db
 
-from . import gallery, variant
+from . import gallery, loop_bench, variant
 from .primitives import mim, photodiode
 from .cells import charge_path, delay_cell, schmitt
 
@@ -66,6 +66,7 @@ def pixel_cells(path=VARIANT):
     yield photodiode.CELL, (lambda layout: photodiode.draw(layout, base)), photodiode.netlist(base)
     yield delay_cell.CELL, (lambda layout: delay_cell.draw(layout, base)), delay_cell.netlist(base)
     yield charge_path.CELL, (lambda layout: charge_path.draw(layout, base)), charge_path.netlist(base)
+    yield mim.CELL, (lambda layout: mim.draw(layout, base)), mim.netlist(base)
 
 
 def size_cells(paths=SIZE_CASE_FILES, base_path=VARIANT):
@@ -153,7 +154,8 @@ def write_netlists(out: pathlib.Path, name: str = MAIN) -> list[pathlib.Path]:
 
 
 BENCHES = {"mos_drive.sp": gallery.mos_drive_deck, "mim_cap.sp": gallery.mim_cap_deck,
-           "delay.sp": lambda: delay_cell.bench(variant.load(VARIANT))}
+           "delay.sp": lambda: delay_cell.bench(variant.load(VARIANT)),
+           "loop.sp": lambda: loop_bench.bench(variant.load(VARIANT))}
 
 
 def set_benches(name: str) -> dict:
