@@ -3,7 +3,7 @@
 #               generated bench, then runs signoff on each configuration
 #   make test   the same build, pytest, the guard-ring check, signoff on each configuration once,
 #               the diode, hand, delay hand and MiM checks, the charging path's headroom
-#               and hand sizing, the review decks and doc/results.md
+#               and hand sizing, the loop's convergence and VH join, the review decks and doc/results.md
 #   make attempt-drive-first, attempt-drive-sweep
 #               the MOS cells of one drive-row attempt (doc/attempts), signed off against
 #               the locked primitives limits; neither make nor make test runs them
@@ -19,7 +19,7 @@ ATTEMPTS := drive-first drive-sweep
 LOGS := $(BUILD)/logs
 INSTALLED := $(BUILD)/stamp/installed
 
-.PHONY: all views gds netlist benches signoff test pytest check-rings check-diodes hand delay-hand mim-check headroom sizing review results clean \
+.PHONY: all views gds netlist benches signoff test pytest check-rings check-diodes hand delay-hand mim-check headroom loop sizing review results clean \
         $(addprefix signoff-,$(CONFIGS)) $(addprefix attempt-,$(ATTEMPTS))
 
 all: views signoff
@@ -73,7 +73,7 @@ $(addprefix attempt-,$(ATTEMPTS)): attempt-%: | $(INSTALLED)
 	$(PYTHON) -m pallet_pixel.analysis.attempts --set $(attempt_set) --build $(BUILD) > $(BUILD)/attempts/$(attempt_set)/table.md; \
 	  status=$$?; cat $(BUILD)/attempts/$(attempt_set)/table.md; exit $$status
 
-test: pytest check-rings signoff check-diodes hand delay-hand mim-check headroom sizing review results
+test: pytest check-rings signoff check-diodes hand delay-hand mim-check headroom loop sizing review results
 
 pytest: | $(INSTALLED)
 	$(PYTHON) -m pytest -q tests
@@ -114,6 +114,15 @@ headroom: signoff-pfm_pixel
 	  --values $(BUILD)/signoff/pfm_pixel/spec/values.csv > $(BUILD)/hand/headroom.txt; \
 	  status=$$?; cat $(BUILD)/hand/headroom.txt; exit $$status
 
+# the loop bench at T / 2000 against a quarter of the step at tt (fails on a
+# miss), and its VPD maximum against the ST's VH per corner and temperature,
+# which is printed and gates nothing
+loop: signoff-pfm_pixel
+	@mkdir -p $(BUILD)/hand
+	$(PYTHON) -m pallet_pixel.analysis.loop check \
+	  --values $(BUILD)/signoff/pfm_pixel/spec/values.csv > $(BUILD)/hand/loop.txt; \
+	  status=$$?; cat $(BUILD)/hand/loop.txt; exit $$status
+
 # the hand sizing of the charging path's I0 against the extracted charge bench at tt, 27 C
 sizing: signoff-pfm_pixel
 	@mkdir -p $(BUILD)/hand
@@ -140,7 +149,7 @@ review:
 	done
 
 # doc/results.md is generated from the signoff reports and the CI step times
-results: signoff check-rings check-diodes hand delay-hand headroom sizing mim-check
+results: signoff check-rings check-diodes hand delay-hand headroom loop sizing mim-check
 	$(PYTHON) -m pallet_pixel.analysis.results --build $(BUILD) --out doc/results.md
 
 clean:

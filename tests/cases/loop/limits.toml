@@ -1,0 +1,18 @@
+# corners of the loop cases: tt and fs at 1.8 V, and a 1.6 V corner that the VH join leaves out
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.8
+temp = 27
+
+[[corner]]
+name = "fs"
+process = "fs"
+vdd = 1.8
+temp = 27
+
+[[corner]]
+name = "low"
+process = "tt"
+vdd = 1.6
+temp = 27
