@@ -10,8 +10,8 @@ import re
 import sys
 import tomllib
 
-from .. import build, gallery, variant
-from . import headroom, values
+from .. import build, gallery, loop_bench, variant
+from . import headroom, loop, values
 from ..primitives import mim, photodiode
 from ..checks import mim_check
 
@@ -302,6 +302,109 @@ def delay_section(build_dir: pathlib.Path, base_path: pathlib.Path = build.VARIA
 
 
 DRIVER_NAMES = {"delay_out_peak": "OUT peak over VDD", "delay_driver_resistance": "driver resistance in Ohm"}
+
+
+LOOP_K_ROWS = tuple(f"loop_k_{point}na" for point in loop_bench.POINTS)
+LOOP_ROWS = {**{row: "Hz/nA" for row in LOOP_K_ROWS}, "loop_linearity": "%", "loop_period_spread": "%",
+             "loop_vpd_min": "V", "loop_vpd_max": "V", "loop_vpd_swing_least": "V", "loop_time_per_period": "s"}
+LOOP_QUARTER_TIME = "loop_time_per_period_quarter"
+# the plan's budgets of the loop: period spread and time per period at most, VPD maximum against VH either way
+LOOP_SPREAD_PCT = 1.0
+LOOP_TIME_S = 1.0
+
+
+def size_case_files() -> tuple[tuple[str, ...], str]:
+    """The layout and netlist of each drawn size case, by name; SIZE_FILES would also take in mim_array."""
+    try:
+        cells = [case.cell for path in build.SIZE_CASE_FILES for case in variant.load_cases(path)
+                 if case.refused is None]
+    except variant.VariantError as error:
+        raise ResultsError(f"size cases: {error}") from error
+    return tuple(f"/{cell}." for cell in cells), "files of the size cases"
+
+
+def loop_section(build_dir: pathlib.Path) -> list[str]:
+    """The loop bench per corner and temperature, its quarter-step check at tt and its time per period."""
+    run = build_dir / "signoff" / "pfm_pixel"
+    report = read_report(run)
+    path = run / "spec" / "values.csv"
+    try:
+        supplies = headroom.corner_supplies()
+        agreements = loop.convergence(path, list(supplies))
+        joins = loop.join(path, supplies)
+        table = values.table(path, {**LOOP_ROWS, LOOP_QUARTER_TIME: "s"}, headroom.NETLIST)
+        rows = {row: loop.by_temperature(table[row], supplies, {}, row) for row in LOOP_ROWS}
+        quarter_time = loop.by_temperature(table[LOOP_QUARTER_TIME], supplies, loop.QUARTER, LOOP_QUARTER_TIME)
+    except (loop.LoopError, headroom.HeadroomError, values.ValuesError) as error:
+        raise ResultsError(f"loop: {error}") from error
+    places = [(item.corner, item.temperature) for item in joins]
+    for row, found in rows.items():
+        if set(found) != set(places):
+            raise ResultsError(f"loop: {row} is not given at the same corners as the VH join")
+
+    step, quarter = loop_bench.STEP_DIV, round(loop.QUARTER["step_div"])
+    points = ", ".join(map(str, loop_bench.POINTS))
+    lines = ["## Loop of the drawn cells", "",
+             "The loop bench puts the extracted Schmitt trigger, charging path, delay cell, photodiode and "
+             "base MiM array together as the pixel will be wired, with an ideal Iph from VPD to VSS and OUT "
+             f"into the electrode. Each of Iph = {points} nA is a transient of its own that starts from "
+             f"VPD = {loop_bench.VPD_START:g} V, above VH at every corner. The time to the first rising OUT "
+             f"is dropped and the next {loop_bench.MEASURED} periods are measured by rising OUT crossings of "
+             "VDD/2. k is their frequency over Iph, the linearity is the largest |f - k_fit Iph| / f with "
+             "k_fit the least-squares slope through the origin over the four points, and the period spread "
+             "is (longest - shortest) / mean of the measured periods, the worst of the four points. The VPD "
+             "columns are the extremes over the measured periods of all four points, and the least swing is "
+             "the smallest VPD swing of one period, which a partial firing would show.", "",
+             f"Every transient runs {loop_bench.STOP_PERIODS:g} periods of the target pixel, "
+             f"T = 1 / ({loop_bench.K_TARGET} Hz/nA x Iph), with the maximum step at T / {step} and the "
+             "solver options trtol=1, chgtol=1e-18 and reltol=1e-4. The 1 and 30 nA points are run again "
+             f"at tt with T / {quarter}. k must agree within {loop.K_BOUND_PCT:g}%, the period spread within "
+             f"{loop.SPREAD_BOUND_PCT:g} percentage points and the VPD extremes within "
+             f"{1000 * loop.VPD_BOUND_V:g} mV (`make loop`).", "",
+             f"Run: {run_name(report, 'pfm_pixel', size_case_files())}.", "",
+             "| corner | temp (C) | " + " | ".join(f"k {point} nA (Hz/nA)" for point in loop_bench.POINTS)
+             + " | linearity (%) | period spread (%) | VPD min (V) | VPD max (V) | VH (V) | VPD max - VH (mV) "
+             "| least swing (V) | time per period (s) |",
+             "|---" * 14 + "|"]
+    for item in joins:
+        key = (item.corner, item.temperature)
+        ks = " | ".join(f"{rows[row][key]:.1f}" for row in LOOP_K_ROWS)
+        lines.append(f"| {item.corner} | {item.temperature:g} | {ks} | {rows['loop_linearity'][key]:.2f} "
+                     f"| {rows['loop_period_spread'][key]:.3f} | {rows['loop_vpd_min'][key]:.4f} "
+                     f"| {rows['loop_vpd_max'][key]:.4f} | {item.vh:.4f} | {1000 * item.margin('loop_vpd_max'):+.1f} "
+                     f"| {rows['loop_vpd_swing_least'][key]:.4f} | {rows['loop_time_per_period'][key]:.2f} |")
+
+    def worst(row: str, pick=max) -> tuple[float, str]:
+        key = pick(places, key=lambda place: rows[row][place])
+        return rows[row][key], f"{key[0]}, {key[1]:g} C"
+
+    linearity, linearity_at = worst("loop_linearity")
+    spread, spread_at = worst("loop_period_spread")
+    time, time_at = worst("loop_time_per_period")
+    furthest = loop.worst_join(joins)
+    row, margin = furthest.worst
+    lines += ["",
+              f"- The worst linearity is {linearity:.2f}% at {linearity_at}.",
+              f"- The worst period spread is {spread:.3f}% at {spread_at}, "
+              f"{'within' if spread <= LOOP_SPREAD_PCT else 'outside'} the plan's {LOOP_SPREAD_PCT:g}%.",
+              f"- The {loop.PEAK_ROWS[row]} of the four points lies furthest from VH, {1000 * margin:+.1f} mV at "
+              f"{furthest.corner}, {furthest.temperature:g} C, "
+              f"{'within' if abs(margin) <= loop.VH_BUDGET_V + 1e-9 else 'outside'} the plan's "
+              f"{1000 * loop.VH_BUDGET_V:g} mV either way.",
+              "", "| row | temp (C) | T / " + str(step) + " | T / " + str(quarter) + " | difference | bound | met |",
+              "|---|---|---|---|---|---|---|"]
+    for item in agreements:
+        bound, unit = loop.BOUNDS[item.rule]
+        lines.append(f"| {item.row} | {item.temperature:g} | {item.normal:.6g} | {item.quarter:.6g} "
+                     f"| {item.difference:+.4f}{unit} | {bound:g}{unit} | {'yes' if item.met else 'no'} |")
+    quarter_times = [quarter_time[key] for key in sorted(quarter_time)]
+    lines += ["",
+              "The time per period is ngspice's analysis time of a whole run over the periods it simulated. "
+              "ngspice counts it in wall-clock seconds, so it equals the CPU time only where each run has a "
+              f"core of its own. At T / {step} the highest is {time:.2f} s at {time_at}, "
+              f"{'within' if time <= LOOP_TIME_S else 'over'} the plan's {LOOP_TIME_S:g} s. The quarter-step "
+              f"runs at tt took " + " and ".join(f"{value:.2f}" for value in quarter_times) + " s a period.", ""]
+    return lines
 
 
 def check_verdict(report: dict, check: str, cell: str) -> str:
@@ -621,6 +724,7 @@ def render(build: pathlib.Path) -> str:
     lines += hysteresis_section(build)
     lines += charge_section(build)
     lines += delay_section(build)
+    lines += loop_section(build)
     lines += capacity_section(build)
     lines += size_section(build)
     lines += ring_section(build)
