@@ -9,7 +9,9 @@ POINTS = (1, 3, 10, 30)
 ENDS = (1, 30)
 # the target pixel's gain in Hz/nA, which sizes every transient
 K_TARGET = 340
-# the maximum step is T / STEP_DIV, chosen by the quarter-step run
+# The maximum step is T / STEP_DIV. T / 1000 agreed with T / 4000 in k, but one
+# firing at T / 4000 stopped 1.3 mV low and spread the 1 nA periods by 0.26%
+# (tt, 27 C), past the check's 0.1 points; T / 2000 against T / 8000 passes.
 STEP_DIV = 2000
 MEASURED = 4
 # From VPD = 1.0 V the first rising OUT comes after about 1.3 target periods,
