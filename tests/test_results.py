@@ -12,6 +12,9 @@ from pallet_pixel.analysis.results import ResultsError
 
 CASES = pathlib.Path(__file__).parent / "cases" / "results"
 PIXEL_VALUES = pathlib.Path(__file__).parent / "fixtures" / "delay" / "pfm_pixel.values.csv"
+# build/signoff/pfm_pixel/spec/values.csv of our run of `signoff run signoff/pfm_pixel.toml
+# --only spec` at c1222a1, the first with the DC sweeps and ramps of the hysteresis bench
+HYSTERESIS_VALUES = pathlib.Path(__file__).parent / "fixtures" / "hysteresis" / "pfm_pixel.values.csv"
 
 
 def drive_log(errors: dict[str, float]) -> str:
@@ -35,27 +38,33 @@ def size_checks() -> dict:
             "faults": {"items": FAULTS["pfm_pixel"]}}
 
 
-def make_build(tmp_path, drive=None, hysteresis=None, checks=None):
-    """A build tree with both signoff runs; drive and hysteresis map (corner, temp) to log text."""
+def pixel_values() -> str:
+    """The delay fixture with the own rows of the hysteresis bench added from the hysteresis fixture."""
+    own = {*results.HYSTERESIS_ROWS, *results.QUARTER_ROWS} - {"st_high_threshold", "st_low_threshold",
+                                                                "st_hysteresis"}
+    added = [line for line in HYSTERESIS_VALUES.read_text().splitlines(keepends=True)[1:]
+             if line.split(",")[0] in own]
+    return PIXEL_VALUES.read_text() + "".join(added)
+
+
+def make_build(tmp_path, drive=None, checks=None, pixel=None):
+    """A build tree with both signoff runs; drive maps (corner, temp) to log text, pixel is values.csv text."""
     names = [device.name for device in gallery.GALLERY_MOS]
-    for config, bench in (("primitives", "mos_drive"), ("pfm_pixel", "hysteresis")):
+    for config in ("primitives", "pfm_pixel"):
         run = tmp_path / "signoff" / config
-        run.mkdir(parents=True)
+        (run / "spec").mkdir(parents=True)
         report = json.loads((CASES / "report.json").read_text())
         if config == "pfm_pixel":
             report["checks"] = size_checks() if checks is None else checks
         else:
             report["checks"] = {"faults": {"items": FAULTS["primitives"]}}
         (run / "report.json").write_text(json.dumps(report))
-        for corner in results.CORNERS:
-            for temperature in results.TEMPERATURES:
-                folder = run / "spec" / bench / f"{corner}_temp_{temperature}"
-                folder.mkdir(parents=True)
-                if bench == "mos_drive":
-                    text = (drive or {}).get((corner, temperature)) or drive_log({name: -1.0 for name in names})
-                else:
-                    text = (hysteresis or {}).get((corner, temperature)) or (CASES / "hysteresis_run.txt").read_text()
-                (folder / "run.log").write_text(text)
+    for corner in results.CORNERS:
+        for temperature in results.TEMPERATURES:
+            folder = tmp_path / "signoff" / "primitives" / "spec" / "mos_drive" / f"{corner}_temp_{temperature}"
+            folder.mkdir(parents=True)
+            text = (drive or {}).get((corner, temperature)) or drive_log({name: -1.0 for name in names})
+            (folder / "run.log").write_text(text)
     hand = tmp_path / "hand"
     hand.mkdir()
     (hand / "hand.txt").write_text("hand check PASS\n")
@@ -64,7 +73,8 @@ def make_build(tmp_path, drive=None, hysteresis=None, checks=None):
         (hand / name).write_text(f"{name} PASS\n")
     shutil.copy(pathlib.Path(__file__).parent / "fixtures" / "mim" / "primitives.values.csv",
                 tmp_path / "signoff" / "primitives" / "spec" / "values.csv")
-    shutil.copy(PIXEL_VALUES, tmp_path / "signoff" / "pfm_pixel" / "spec" / "values.csv")
+    (tmp_path / "signoff" / "pfm_pixel" / "spec" / "values.csv").write_text(
+        pixel_values() if pixel is None else pixel)
     (tmp_path / "logs").mkdir()
     (tmp_path / "logs" / "check-rings.log").write_text(RING_LOG)
     (tmp_path / "logs" / "check-diodes.log").write_text(DIODE_LOG)
@@ -81,7 +91,6 @@ def test_renders_all_sections(tmp_path):
     for heading in ("## Primitive gallery", "## Schmitt trigger", "## Size cases", "### Schmitt trigger",
                     "## Guard rings and light windows", "## Planted faults", "## MiM capacity of the pixel core", "## Hand calculation", "## CI time"):
         assert heading in text
-    assert "| tt | 27 | 0.805 | 0.234 | 0.570 | 5.55 | 0.27 | 1.18 | 0.15 |" in text
 
 
 @pytest.mark.parametrize("order", ["ff first", "ss first"])
@@ -109,44 +118,10 @@ def test_drive_limit_edge(tmp_path, value, verdict):
     assert row_of(text, "pfet_drive").endswith(f"| {verdict} |")
 
 
-@pytest.mark.parametrize("hot, cold", [(0.84, 0.80), (0.80, 0.84)])
-def test_highest_vh_either_order(tmp_path, hot, cold):
-    template = (CASES / "hysteresis_run.txt").read_text()
-    hysteresis = {
-        ("fs", 27): template.replace("8.0460550000e-01", f"{hot:.10e}"),
-        ("fs", 37): template.replace("8.0460550000e-01", f"{cold:.10e}"),
-    }
-    text = results.render(make_build(tmp_path, hysteresis=hysteresis))
-    temperature = 27 if hot > cold else 37
-    assert f"is 0.840 V at fs, {temperature} C." in text
-
-
 def test_missing_report_fails(tmp_path):
     build = make_build(tmp_path)
     (build / "signoff" / "pfm_pixel" / "report.json").unlink()
     with pytest.raises(ResultsError, match="report.json: missing"):
-        results.render(build)
-
-
-def test_missing_corner_log_fails(tmp_path):
-    build = make_build(tmp_path)
-    (build / "signoff" / "pfm_pixel" / "spec" / "hysteresis" / "sf_temp_37" / "run.log").unlink()
-    with pytest.raises(ResultsError, match="sf_temp_37/run.log: missing"):
-        results.render(build)
-
-
-def test_missing_figure_fails(tmp_path):
-    text = "".join(line + "\n" for line in (CASES / "hysteresis_run.txt").read_text().splitlines()
-                   if not line.startswith("vl_v"))
-    build = make_build(tmp_path, hysteresis={("ss", 27): text})
-    with pytest.raises(ResultsError, match="no value printed for vl_v"):
-        results.render(build)
-
-
-def test_garbled_figure_fails(tmp_path):
-    text = (CASES / "hysteresis_run.txt").read_text().replace("2.3439330000e-01", "2.34e-0l")
-    build = make_build(tmp_path, hysteresis={("tt", 37): text})
-    with pytest.raises(ResultsError, match="is not a number"):
         results.render(build)
 
 
@@ -491,3 +466,87 @@ def test_hand_section_needs_every_output(tmp_path):
     (build / "hand" / "delay.txt").unlink()
     with pytest.raises(ResultsError, match="delay.txt: missing; run make delay-hand first"):
         results.render(build)
+
+
+# the hysteresis section, on the values of our run at c1222a1
+
+def hysteresis_build(tmp_path, figures=None, dropped=()):
+    """The run's values with figures {(row, where): value} put in and the lines of dropped (row, where) left out."""
+    lines = []
+    for line in HYSTERESIS_VALUES.read_text().splitlines(keepends=True):
+        row, where, *rest = line.split(",")
+        if (row, where) in dropped or (row, None) in dropped:
+            continue
+        if (row, where) in (figures or {}):
+            line = ",".join([row, where, str(figures[row, where]), *rest[1:]])
+        lines.append(line)
+    return make_build(tmp_path, pixel="".join(lines))
+
+
+def hysteresis_text(build) -> str:
+    return "\n".join(results.hysteresis_section(build))
+
+
+def test_hysteresis_section_rows_and_budgets(tmp_path):
+    text = hysteresis_text(hysteresis_build(tmp_path))
+    assert "| tt | 27 | 0.8418 | 0.3289 | 0.5129 | 0.3282 | 0.3227 | 5.50 | 2.25 | 0.87 | 224.87 |" in text
+    assert ("The greatest VL shift between the two slopes in mV is 7.277 at ss, 27 C, within the plan's "
+            "bound of 10.") in text
+    assert "The greatest ST current on the falling branch in uA is 2.73 at ff, 37 C, within the plan's bound of 4." in text
+    assert "The least Vhys in V is 0.5025 at ff, 37 C, within the plan's bound of 0.5." in text
+    assert "The greatest Vhys in V is 0.5223 at ss, 27 C, within the plan's bound of 0.65." in text
+    assert "The highest VH, which sets the headroom of the NMOS charging path, is 0.870 V at fs, 27 C." in text
+    assert ("VL at 0.18 mV/us moved by -0.012 mV, VL at 5.3 mV/us by -0.003 mV and the shift by -0.009 mV, "
+            "to 5.490 mV.") in text
+
+
+@pytest.mark.parametrize("row, value, line", [
+    ("st_vl_shift", 10.01, "The greatest VL shift between the two slopes in mV is 10.01 at tt, 37 C, outside"),
+    ("st_vl_shift", 10.0, "The greatest VL shift between the two slopes in mV is 10 at tt, 37 C, within"),
+    ("st_fall_current", 4.001, "The greatest ST current on the falling branch in uA is 4.001 at tt, 37 C, outside"),
+    ("st_fall_current", 3.999, "The greatest ST current on the falling branch in uA is 3.999 at tt, 37 C, within"),
+    ("st_hysteresis", 0.4999, "The least Vhys in V is 0.4999 at tt, 37 C, outside"),
+    ("st_hysteresis", 0.6501, "The greatest Vhys in V is 0.6501 at tt, 37 C, outside"),
+])
+def test_hysteresis_section_budget_edges(tmp_path, row, value, line):
+    text = hysteresis_text(hysteresis_build(tmp_path, {(row, "tt temp=37"): value}))
+    assert line in text
+
+
+@pytest.mark.parametrize("row, high, low, line", [
+    ("st_vl_shift", 9.6, 9.5, "The greatest VL shift between the two slopes in mV is 9.6 at {}"),
+    ("st_fall_current", 3.6, 3.5, "The greatest ST current on the falling branch in uA is 3.6 at {}"),
+    ("st_hysteresis", 0.64, 0.63, "The greatest Vhys in V is 0.64 at {}"),
+    ("st_hysteresis", 0.49, 0.48, "The least Vhys in V is 0.48 at {}"),
+    ("st_high_threshold", 0.95, 0.94, "is 0.950 V at {}"),
+])
+@pytest.mark.parametrize("first, second", [("sf temp=27", "fs temp=37"), ("fs temp=37", "sf temp=27")])
+def test_hysteresis_section_picks_the_worst_whichever_comes_first(tmp_path, row, high, low, line, first, second):
+    text = hysteresis_text(hysteresis_build(tmp_path, {(row, first): high, (row, second): low}))
+    picked = first if "least" not in line else second
+    assert line.format(picked.replace(" temp=", ", ")) in text
+
+
+@pytest.mark.parametrize("dropped, message", [
+    ((("st_vl_shift", "sf temp=37"),), "st_vl_shift is not given at the same corners"),
+    ((("st_fall_current", None),), "no st_fall_current row"),
+    ((("st_vl_shift_quarter_step", None),), "no st_vl_shift_quarter_step row"),
+    (tuple((row, "tt temp=27") for row in results.HYSTERESIS_ROWS), "no figures at tt temp=27"),
+])
+def test_hysteresis_section_missing_figure_fails(tmp_path, dropped, message):
+    with pytest.raises(ResultsError, match=f"hysteresis: .*{message}"):
+        results.hysteresis_section(hysteresis_build(tmp_path, dropped=dropped))
+
+
+def test_hysteresis_section_quarter_step_elsewhere_fails(tmp_path):
+    build = hysteresis_build(tmp_path)
+    rewrite_values(build, lambda line: line.replace(",tt ramp_steps=8000,", ",ss ramp_steps=8000,")
+                   if line.startswith("st_vl_shift_quarter_step,") else line)
+    with pytest.raises(ResultsError, match="st_vl_shift_quarter_step must be given once, at tt"):
+        results.hysteresis_section(build)
+
+
+def test_hysteresis_section_garbled_value_fails(tmp_path):
+    text_build = hysteresis_build(tmp_path, {("st_low_threshold_fast", "ss temp=27"): "0.32l"})
+    with pytest.raises(ResultsError, match="hysteresis: .*not a number"):
+        results.hysteresis_section(text_build)
