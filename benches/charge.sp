@@ -15,7 +15,7 @@ set num_threads=1
 dc vpd 0 $&vdd $&step
 let i0 = i(vpd)
 meas dc v_1ua_v find v(vpd) when i0=1e-6 fall=1
-meas dc i0_mean avg i0 from=0.23 to=0.84
+meas dc i0_mean avg i0 from=0.30 to=0.87
 meas dc i0_0p8 find i0 at=0.8
 meas dc i0_0v find i0 at=0
 let i0_mean_ua = 1e6 * i0_mean

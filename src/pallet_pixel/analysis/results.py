@@ -277,7 +277,7 @@ def charge_section(build_dir: pathlib.Path, base_path: pathlib.Path = build.VARI
              "the worst corner.", "",
              f"Run: {run_name(report, 'pfm_pixel', SIZE_FILES)}.", "",
              "| VDD (V) | corner | temp (C) | VH (V) | 1 uA point (V) | headroom (V) "
-             "| mean I0, 0.23 to 0.84 V (uA) | I0 at 0.8 V (uA) |",
+             "| mean I0, 0.30 to 0.87 V (uA) | I0 at 0.8 V (uA) |",
              "|---|---|---|---|---|---|---|---|"]
     for item in joined:
         key = item.condition

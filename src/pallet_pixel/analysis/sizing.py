@@ -16,7 +16,7 @@ TEMPERATURE = 27
 NETLIST = "layout"
 
 # the ST's VL to its highest VH, as in the charge bench
-WINDOW = (0.23, 0.84)
+WINDOW = (0.30, 0.87)
 VPD_STEP = 0.002
 ONE_MICROAMP = 1e-6
 NEAR_VH = 0.8
