@@ -8,6 +8,7 @@ import pytest
 from pallet_pixel import build as build_module
 from pallet_pixel import gallery, variant
 from pallet_pixel.analysis import results
+from pallet_pixel.cells import delay_cell
 from pallet_pixel.analysis.results import ResultsError
 
 CASES = pathlib.Path(__file__).parent / "cases" / "results"
@@ -445,7 +446,10 @@ def test_delay_section_rows_and_driver_budgets(tmp_path):
     assert "(mc1 and mc2, 5/5 and 5/5 um plates)" in text
     assert "(m7, 0.42/2 um)" in text and "(m8, 1/0.5 um)" in text
     # the IN edges come from the delay bench's ramps, 58 and 6 steps of 1 ns
-    assert "(46.4 ns rise, 4.8 ns fall, 10 to 90%)" in text
+    # the IN ramps of the bench are their 10-90% times over 0.8
+    rise = 0.8 * delay_cell.STEP_NS * delay_cell.RISE_STEPS
+    fall = 0.8 * delay_cell.STEP_NS * delay_cell.FALL_STEPS
+    assert f"({rise:.3g} ns rise, {fall:.3g} ns fall, 10 to 90%)" in text
 
 
 def rewrite_values(build, change):
