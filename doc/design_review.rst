@@ -341,3 +341,192 @@ built broke five of the planned work orders. Each was taken into the plan.
        to 0.39 um and stand 0.07 um apart. signoff's faults check must see
        DRC fail on the copy, as listed in the section "Planted faults" of
        ``doc/results.md``.
+
+Review of the loop assembled from the drawn cells
+-------------------------------------------------
+
+Before the whole pixel was laid out, the loop was put together at review from
+the cells that signoff had extracted (Schmitt trigger, charging path, delay
+cell, photodiode and the base MiM array), with Iph as an ideal source from
+VPD and OUT into the electrode. It oscillated at every point tried, and the
+rows below are what failed. Our answer is a resized Schmitt trigger, Mr and
+inverter 1, a hysteresis bench that measures what the loop meets, and a loop
+bench of the extracted cells in ``signoff/pfm_pixel.toml``. The figures in
+the last two columns come from the ``make test`` run at 17c2e1b (sections
+"Schmitt trigger", "Charging path" and "Loop of the drawn cells" of
+``doc/results.md``) unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 28 23
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - PX1
+     - The Schmitt trigger's lower switching point followed the slope of
+       VPD, because its flip at VL started in subthreshold and took 15 to
+       80 us. The loop turned at 0.332 V at 0.5 nA and 0.251 V at 30 nA,
+       and k fell from 429 Hz/nA at 1 nA to 359 at 30 nA, so the 1 nA
+       point lay about 17% above a fit through the origin.
+     - fatal
+     - The input pair M1, M2 is nfet_01v8_lvt 8/0.5 um, so it still
+       conducts at VL and the flip there starts at a higher current. M3 is
+       7.2/1.5 um, M4 0.42/2 um, M5 6/0.5 um and M6 3/0.5 um. Inverter 1
+       is M7 0.42/2 um and M8 1/0.5 um, about 5 um2 less gate on STO than
+       before. The sizes were found in schematic runs of the Schmitt
+       trigger and the loop at every corner, made with scripts that were
+       not kept, and then held by the extracted runs below.
+     - Our rows ``st_vl_shift`` (at most 10 mV) and ``st_fall_current``
+       (at most 4 uA). The shift between 0.18 and 5.3 mV/us is 3.8 to
+       7.3 mV (worst at ss, 27 C) and the falling-branch current at most
+       2.73 uA (ff, 37 C). In the loop bench k runs from 341.5 Hz/nA at
+       1 nA to 336.3 at 30 nA at tt, 27 C, and the worst fit through the
+       origin over the four points is 1.82% (ss, 27 C). The linearity row
+       itself waits for ``pfm_pixel:spec:linearity``.
+   * - PX2
+     - The hysteresis bench swept its input at 18 mV/us, far faster than
+       VPD falls in the pixel, and read VL at 0.234 V on the extracted
+       Schmitt trigger against 0.309 V at 1.8 mV/us, so the hand check and
+       any closed form built on it compared with the wrong figure.
+     - serious
+     - VH and VL come from DC sweeps up and down, each held on its branch
+       by a nodeset (signoff's ngspice solves every DC point afresh), and
+       VL also from ramps at the 1 and 30 nA slopes with STO loaded by the
+       drawn charging path and delay cell.
+     - ``benches/hysteresis.sp`` and our rows ``st_low_threshold_slow`` and
+       ``st_low_threshold_fast``, with the ramps run again at tt with four
+       times the steps (the shift moved by 0.009 mV). The hand check of VH
+       and VL (``make hand``) now compares with the DC figures and models
+       each threshold at its fold.
+   * - PX3
+     - The Schmitt trigger's output sagged as VPD climbed, Mr lost its
+       overdrive and the charge stalled 60 mV under VH. The charge bench,
+       which holds both gates at VDD, overstated what the loop gets.
+     - serious
+     - M4 and M5 hold STO up, and M3 was sized so that the loop's VPD
+       maximum sits within 20 mV of the DC VH at every corner. Mr is
+       2.2/1.5 um, which keeps the charge bench's 1 uA point 0.2 V above VH
+       at fs, 1.8 V, without pushing the overshoot at fs past 20 mV.
+     - ``make loop`` joins the loop's VPD maximum with the DC VH per corner
+       and temperature: -3.5 mV (sf, 27 C) to +19.0 mV (fs, 37 C). ``make
+       headroom`` gives +0.201 V at fs, 27 C, 1.8 V (budget 0.2 V) and
+       +0.106 V at 1.6 V, which stays short of the 0.15 V budget and is
+       printed as a miss. The loop at fs, 1.6 V waits for
+       ``pallet-pixel:review:corner_crossings``.
+   * - PX4
+     - With a faster Schmitt trigger the loop at 1 nA fired part-way: the
+       output crept above inverter 1's threshold before the flip, so OUT
+       and OUTI pulsed and the periods ran from 1.8 to 3.9 ms.
+     - serious
+     - Inverter 1's pfet is stronger than its nfet (1/0.5 um against
+       0.42/2 um), so it switches well above the creep, and the flip itself
+       ends sooner (PX1).
+     - Our rows of the loop bench: the worst period spread is 0.060%
+       (sf, 27 C, budget 1%), and the smallest VPD swing of any single
+       period is 0.502 V, so no period ended early.
+   * - PX5
+     - The time step set the answer: at a maximum step of T/1000 k came
+       out at 674 Hz/nA against 429 at T/3000, because a large step landed
+       past the charge pulse.
+     - serious
+     - The cause was the truncation error control, not the step alone.
+       ngspice's charge tolerance (chgtol 1e-14 C, times trtol 7) does not
+       see the few-fF nodes of the Schmitt trigger, and the solver jumps to
+       its other branch inside one step. The loop bench sets
+       ``.options trtol=1 chgtol=1e-18 reltol=1e-4`` and a maximum step of
+       T/2000. In the schematic loop at 1 nA, tt, 27 C, the default options
+       gave 378.8 and 420.1 Hz/nA at T/1000 and T/4000 with periods spread
+       by 5.0% and 47.8%, and these options gave 363.35 and 363.26 Hz/nA
+       with 0.03% and 0.02% (``benches/design/loop_step_default.sp`` and
+       ``loop_step_tight.sp``, run at f6ce4b5).
+     - The quarter-step rows at tt and ``make loop``: k moves at most
+       0.003% between T/2000 and T/8000 at 1 and 30 nA, the period spread
+       at most 0.01 points and the VPD extremes at most 0.06 mV. T/1000
+       was tried first, in a run not kept, and its quarter-step run missed
+       the 0.1-point bound on the period spread at 1 nA, so the step is
+       T/2000.
+   * - PX6
+     - CI took 1602 s on two cores before any pixel bench, and each planted
+       fault redrew all 163 cells.
+     - serious
+     - A fault's build redraws only the cells its check needs
+       (``make gds-cells CELLS=...``), and make times gds, pytest and each
+       signoff run into the step table of ``doc/results.md``.
+     - The four ``[[fault]]`` entries of both configurations, each caught
+       in the ``make test`` run at 17c2e1b, and the section "CI time" of
+       ``doc/results.md``.
+
+Review of the loop plan
+-----------------------
+
+A second reading of the plan as changed by PX1 to PX6 ran the loop of
+extracted cells at steps from T/3000 to T/48000, with the drawn Schmitt
+trigger and with a probe of new sizes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 28 23
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - LR1
+     - A closed form built on the DC Vhys missed the edge-counted period by
+       6.3% at 30 nA with the probe, because VPD overshot VH and VL followed
+       the slope.
+     - serious
+     - The closed form will take its thresholds as the loop meets them: VL
+       from a ramp at each point's own slope (the hysteresis bench now
+       prints VL at the 1 and 30 nA slopes), VH from a ramp at the
+       charging slope.
+     - Pending in ``pallet-pixel:proof:closed_form_period``. The loop
+       bench's VPD extremes show what the closed form must meet: at tt,
+       27 C the loop swings from 0.3233 to 0.8507 V against a DC Vhys of
+       0.513 V.
+   * - LR2
+     - One convergence point could not vouch for the rest: at T/3000 the
+       probe's k at 30 nA moved 4 to 6% and its period spread read up to
+       9.1%.
+     - serious
+     - The quarter-step rows cover both ends of the loop bench's range, 1
+       and 30 nA, at tt, 27 and 37 C, and compare k, the period spread and
+       the VPD extremes (PX5).
+     - ``make loop`` in CI. The runs at ff and fs once outside CI are not
+       made yet; they come with the transfer bench, whose rows are
+       pending.
+   * - LR3
+     - The step the probe needed broke the budget: T/12000 cost 2.5 to
+       2.7 s a period and still missed 0.5%.
+     - serious
+     - With the tight tolerances T/2000 converges (PX5), so the lever of a
+       smaller I0, which would have cost the headroom, is not needed.
+     - Our row ``loop_time_per_period``: 0.64 to 0.81 s a period at T/2000
+       in the 8-core ``make test`` run at 17c2e1b, inside the 1 s budget
+       and over the plan's 0.5 s target. ngspice counts the time in
+       wall-clock seconds, so the two-core CI run gives its own figure in
+       ``doc/results.md``.
+   * - LR4
+     - The plan's capacity figures did not fit the array as built (70
+       units, 5.59 pF extracted), so C_total * Vhys landed under its first
+       budget, and the probe missed five budgets.
+     - serious
+     - The budget is C_total * dV of 2.7 to 3.3 pC at tt (k 300 to 370
+       Hz/nA). The resized cells meet the probe's five misses: the VL
+       shift, the Schmitt trigger's current, the headroom at 1.8 V and the
+       overshoot (PX1, PX3).
+     - The loop bench's k at tt, 27 C is 336.3 to 341.5 Hz/nA, that is
+       C_total * dV of 2.93 to 2.97 pC, and 326.4 to 354.7 Hz/nA over every
+       corner. The gain row waits for ``pfm_pixel:spec:gain``.
+   * - LR5
+     - A dead time of 6% and a VL shift of 10 mV together took a fit
+       through the origin past 5%.
+     - minor
+     - The dead-time budget is 2% of the 30 nA period.
+     - The dead time comes with the transfer bench, pending in
+       ``pallet-pixel:bench:iph_sweep``. The loop's worst fit through the
+       origin is 1.82%.
