@@ -177,6 +177,16 @@ ST_BUDGETS = (("st_vl_shift", "greatest", 10.0, "VL shift between the two slopes
               ("st_hysteresis", "greatest", 0.65, "Vhys in V"))
 
 
+def budget_line(figures: dict[str, float], places: list[str], sense: str, bound: float, what: str) -> str:
+    """The least or greatest figure over the places against one of the plan's bounds, as a bullet."""
+    pick = min if sense == "least" else max
+    where = pick(places, key=lambda place: figures[place])
+    value = figures[where]
+    met = value >= bound if sense == "least" else value <= bound
+    return (f"- The {sense} {what} is {value:.4g} at {where.replace(' temp=', ', ')} C, "
+            f"{'within' if met else 'outside'} the plan's bound of {bound:g}.")
+
+
 def hysteresis_section(build_dir: pathlib.Path) -> list[str]:
     """The hysteresis bench per corner and temperature, against the plan's budgets."""
     run = build_dir / "signoff" / "pfm_pixel"
@@ -231,12 +241,7 @@ def hysteresis_section(build_dir: pathlib.Path) -> list[str]:
     lines.append("")
 
     for row, sense, bound, what in ST_BUDGETS:
-        pick = min if sense == "least" else max
-        where = pick(places, key=lambda place: rows[row][place])
-        value = rows[row][where]
-        met = value >= bound if sense == "least" else value <= bound
-        lines.append(f"- The {sense} {what} is {value:.4g} at {where.replace(' temp=', ', ')} C, "
-                     f"{'within' if met else 'outside'} the plan's bound of {bound:g}.")
+        lines.append(budget_line(rows[row], places, sense, bound, what))
     highest = max(places, key=lambda place: rows["st_high_threshold"][place])
     lines += [f"- The highest VH, which sets the headroom of the NMOS charging path, is "
               f"{rows['st_high_threshold'][highest]:.3f} V at {highest.replace(' temp=', ', ')} C.", ""]
@@ -364,12 +369,7 @@ def delay_section(build_dir: pathlib.Path, base_path: pathlib.Path = build.VARIA
                      + f" | {figures[4]:.4f} | {figures[5]:.1f} |")
     lines.append("")
     for row, sense, bound in DRIVER_BUDGETS:
-        pick = min if sense == "least" else max
-        where = pick(places, key=lambda place: rows[row][place])
-        value = rows[row][where]
-        met = value >= bound if sense == "least" else value <= bound
-        lines.append(f"- The {sense} {DRIVER_NAMES[row]} is {value:.4g} at {where.replace(' temp=', ', ')} C, "
-                     f"{'within' if met else 'outside'} the plan's bound of {bound:g}.")
+        lines.append(budget_line(rows[row], places, sense, bound, DRIVER_NAMES[row]))
     return lines + [""]
 
 
