@@ -391,9 +391,12 @@ def test_missing_mim_check_output_fails(tmp_path):
 def test_size_case_inputs_of_every_generator_grouped():
     report = {"version": "1", "verdict": "OPEN", "inputs": {
         "build/gds/photodiode.gds": "a" * 64, "build/gds/photodiode_pitch_5.gds": "b" * 64,
-        "build/gds/mim_rows_8.gds": "c" * 64, "build/gds/schmitt_m1_l_20.gds": "d" * 64}}
-    text = results.run_name(report, "pfm_pixel", results.SIZE_FILES)
-    assert f"build/gds/photodiode.gds {'a' * 12}; 3 files of the size cases" in text
+        "build/gds/mim_rows_8.gds": "c" * 64, "build/gds/schmitt_m1_l_20.gds": "d" * 64,
+        "build/gds/mim_array.gds": "e" * 64, "build/spice/mim_array.spice": "f" * 64}}
+    text = results.run_name(report, "pfm_pixel", results.size_case_files())
+    # the base MiM array is a cell of the pixel, not a size case
+    assert (f"build/gds/mim_array.gds {'e' * 12}, build/gds/photodiode.gds {'a' * 12}, "
+            f"build/spice/mim_array.spice {'f' * 12}; 3 files of the size cases") in text
 
 
 def test_true_or_false_case_shown_as_such(tmp_path):

@@ -29,9 +29,6 @@ EARLIER_CI = build.ROOT / "doc" / "ci" / "steps_aeff6df.tsv"
 # the sizing budget of C_total (architecture, section 2)
 C_TOTAL_PF = (5.0, 7.0)
 # the drawn size cases, given as one digest in a run's inputs
-SIZE_FILES = (("/schmitt_", "/photodiode_", "/mim_", "/charge_path_", "/delay_cell_"), "files of the size cases")
-
-
 class ResultsError(Exception):
     pass
 
@@ -229,7 +226,7 @@ def hysteresis_section(build_dir: pathlib.Path) -> list[str]:
              "steps, which also bound the time step. The plan budgets the shift between the two at "
              "10 mV, the current on the falling branch at 4 uA and Vhys at 0.5 to 0.65 V, at every "
              "corner.", "",
-             f"Run: {run_name(report, 'pfm_pixel', SIZE_FILES)}.", "",
+             f"Run: {run_name(report, 'pfm_pixel', size_case_files())}.", "",
              "| corner | temp (C) | VH (V) | VL (V) | Vhys (V) | VL at 0.18 mV/us (V) | VL at 5.3 mV/us (V) "
              "| shift (mV) | falling, largest (uA) | falling, mean (uA) | rising, largest (uA) |",
              "|---|---|---|---|---|---|---|---|---|---|---|"]
@@ -280,7 +277,7 @@ def charge_section(build_dir: pathlib.Path, base_path: pathlib.Path = build.VARI
              "trigger's VH from the hysteresis bench at the same corner, temperature and VDD "
              "(`make headroom`). The plan budgets at least 0.2 V at 1.8 V and 0.15 V at 1.6 V at "
              "the worst corner.", "",
-             f"Run: {run_name(report, 'pfm_pixel', SIZE_FILES)}.", "",
+             f"Run: {run_name(report, 'pfm_pixel', size_case_files())}.", "",
              "| VDD (V) | corner | temp (C) | VH (V) | 1 uA point (V) | headroom (V) "
              "| mean I0, 0.30 to 0.87 V (uA) | I0 at 0.8 V (uA) |",
              "|---|---|---|---|---|---|---|---|"]
@@ -358,7 +355,7 @@ def delay_section(build_dir: pathlib.Path, base_path: pathlib.Path = build.VARIA
              "OUT drives the electrode's 1 nF, "
              "beside which a plate of a few fF changes nothing, and a load on OUTI would only add to "
              "T_wait and so to the dead time.", "",
-             f"Run: {run_name(report, 'pfm_pixel', SIZE_FILES)}.", "",
+             f"Run: {run_name(report, 'pfm_pixel', size_case_files())}.", "",
              "| corner | temp (C) | Td_r (ns) | Td_f (ns) | T_wait (ns) | OUTI fall (ns) "
              "| OUT peak / VDD | driver (Ohm) |",
              "|---|---|---|---|---|---|---|---|"]
@@ -386,7 +383,7 @@ LOOP_TIME_S = 1.0
 
 
 def size_case_files() -> tuple[tuple[str, ...], str]:
-    """The layout and netlist of each drawn size case, by name; SIZE_FILES would also take in mim_array."""
+    """The layout and netlist of each drawn size case, by name, so that mim_array is not taken for a case."""
     try:
         cells = [case.cell for path in build.SIZE_CASE_FILES for case in variant.load_cases(path)
                  if case.refused is None]
@@ -510,7 +507,7 @@ def size_section(build_dir: pathlib.Path, cases_paths=build.SIZE_CASE_FILES,
              "DRC errors (draw), the ends of each range (low, high), values beyond a range "
              "(past) and keys that together push the distance from diffusion to a tap "
              "(combined).", "",
-             f"Run: {run_name(report, 'pfm_pixel', SIZE_FILES)}.", ""]
+             f"Run: {run_name(report, 'pfm_pixel', size_case_files())}.", ""]
     for path, cases in lists:
         generators = sorted({case.generator for case in cases})
         title = ", ".join(CASE_TITLES.get(name, name) for name in generators)
