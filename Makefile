@@ -24,7 +24,7 @@ timed = mkdir -p $(dir $(TARGET_TIMES)); start=$$(date +%s); $(1); status=$$?; \
   printf '%s\t%s\t%s\n' $@ $$(( $$(date +%s) - start )) $$([ $$status = 0 ] && echo ok || echo failed) >> $(TARGET_TIMES)
 INSTALLED := $(BUILD)/stamp/installed
 
-.PHONY: all views gds gds-cells netlist benches signoff test pytest check-rings check-diodes hand delay-hand mim-check headroom loop sizing review results clean \
+.PHONY: all views gds gds-cells netlist benches signoff test pytest check-rings check-diodes hand delay-hand mim-check headroom loop loop-steps feedback-shrunk sizing review results clean \
         $(addprefix signoff-,$(CONFIGS)) $(addprefix attempt-,$(ATTEMPTS))
 
 all: views signoff
@@ -135,6 +135,35 @@ loop: signoff-pfm_pixel
 	$(PYTHON) -m pallet_pixel.analysis.loop check \
 	  --values $(BUILD)/signoff/pfm_pixel/spec/values.csv > $(BUILD)/hand/loop.txt; \
 	  status=$$?; cat $(BUILD)/hand/loop.txt; exit $$status
+
+# outside make test: the loop's two ends at the bench's step and a quarter of it at
+# ff and fs, 27 C, on the extracted cells of the last pfm_pixel signoff run
+loop-steps: | $(INSTALLED)
+	$(PYTHON) -m pallet_pixel.analysis.loop_steps --signoff $(BUILD)/signoff/pfm_pixel \
+	  --out $(BUILD)/loop_steps --table doc/loop_steps.tsv
+
+# outside make test: the hysteresis and loop benches at tt on a copy of the
+# project with the Schmitt trigger's feedback devices shrunk as the planted fault
+# st_feedback_shrunk does; M3_L and M6_L override the patch's lengths for a scan.
+# The copy imports this checkout's installed packages, so its stamp is set.
+SHRUNK := $(BUILD)/shrunk$(if $(M3_L),_m3_$(M3_L))$(if $(M6_L),_m6_$(M6_L))
+SHRUNK_CELLS := schmitt charge_path delay_cell photodiode mim_array
+feedback-shrunk: | $(INSTALLED)
+	rm -rf $(SHRUNK) && mkdir -p $(SHRUNK)/project/build/stamp
+	git ls-files -z --cached --others --exclude-standard | xargs -0 cp --parents -t $(SHRUNK)/project
+	touch $(SHRUNK)/project/build/stamp/installed
+	cd $(SHRUNK)/project && patch -s -p1 < tests/faults/st_feedback_shrunk.patch
+	[ -z "$(M3_L)" ] || sed -i 's/^  m3: {w: 0.42, l: [0-9.]*,/  m3: {w: 0.42, l: $(M3_L),/' $(SHRUNK)/project/variants/base.yaml
+	[ -z "$(M6_L)" ] || sed -i 's/^  m6: {w: 0.42, l: [0-9.]*,/  m6: {w: 0.42, l: $(M6_L),/' $(SHRUNK)/project/variants/base.yaml
+	grep -E '^  m[36]:' $(SHRUNK)/project/variants/base.yaml
+	cd $(SHRUNK)/project && PYTHONPATH=src $(PYTHON) -m pallet_pixel.build gds --out build --cells $(SHRUNK_CELLS) \
+	  && PYTHONPATH=src $(PYTHON) -m pallet_pixel.build netlist --out build \
+	  && PYTHONPATH=src $(PYTHON) -m pallet_pixel.build benches --out build
+	cd $(SHRUNK)/project && for bench in hysteresis loop; do \
+	  signoff sim signoff/pfm_pixel.toml $$bench --corner tt > ../$$bench.log 2>&1; status=$$?; \
+	  grep '^row ' ../$$bench.log; [ $$status = 0 ] || { tail -n 20 ../$$bench.log; exit 1; }; \
+	done
+	$(PYTHON) -m pallet_pixel.analysis.shrunk --project $(SHRUNK)/project --table doc/studies/feedback_shrunk.tsv
 
 # the hand sizing of the charging path's I0 against the extracted charge bench at tt, 27 C
 sizing: signoff-pfm_pixel
