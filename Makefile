@@ -140,7 +140,7 @@ loop: signoff-pfm_pixel
 # ff and fs, 27 C, on the extracted cells of the last pfm_pixel signoff run
 loop-steps: | $(INSTALLED)
 	$(PYTHON) -m pallet_pixel.analysis.loop_steps --signoff $(BUILD)/signoff/pfm_pixel \
-	  --out $(BUILD)/loop_steps --table doc/loop_steps.tsv
+	  --out $(BUILD)/loop_steps --table doc/studies/loop_steps.tsv
 
 # outside make test: the hysteresis and loop benches at tt on a copy of the
 # project with the Schmitt trigger's feedback devices shrunk as the planted fault

@@ -791,6 +791,72 @@ def ci_section(build: pathlib.Path, earlier: pathlib.Path | None = None) -> list
     return lines
 
 
+STUDIES = build.ROOT / "doc" / "studies"
+STEP_COLUMNS = ["corner", "temp", "figure", "unit", "normal", "quarter", "difference", "bound", "verdict"]
+SHRUNK_COLUMNS = ["m3", "m6", "temp", "vh_v", "vl_v", "vhys_v", "k_1na_hz_per_na", "k_30na_hz_per_na",
+                  "period_spread_pct", "swing_least_v", "commit"]
+
+
+def study_table(path: pathlib.Path, columns: list[str]) -> tuple[str, list[list[str]]]:
+    """The generator line and the rows of a kept study table; its header must be `columns`."""
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise ResultsError(f"{path}: {error.strerror}") from None
+    notes = [line.lstrip("# ") for line in lines if line.startswith("#")]
+    rows = [line.split("\t") for line in lines if line and not line.startswith("#")]
+    if not notes or not rows or rows[0] != columns:
+        raise ResultsError(f"{path}: expected a generator line and the header {' '.join(columns)}")
+    for row in rows[1:]:
+        if len(row) != len(columns):
+            raise ResultsError(f"{path}: {len(row)} columns in {row!r}, expected {len(columns)}")
+    if len(rows) == 1:
+        raise ResultsError(f"{path}: no rows")
+    return " ".join(notes), rows[1:]
+
+
+def made_at(note: str) -> str:
+    """The commit a study's generator line names, a + marking local changes."""
+    found = re.search(r" at ([0-9a-f]{7,40}\+?)(;|$)", note)
+    if not found:
+        raise ResultsError(f"no commit in the study's generator line {note!r}")
+    return found[1]
+
+
+def studies_section(studies: pathlib.Path = STUDIES) -> list[str]:
+    sizing = studies / "loop_sizing.md"
+    try:
+        record = sizing.read_text().rstrip().splitlines()
+    except OSError as error:
+        raise ResultsError(f"{sizing}: {error.strerror}") from None
+    lines = ["## Sizing of the loop", "", *record, ""]
+
+    note, rows = study_table(studies / "loop_steps.tsv", STEP_COLUMNS)
+    lines += ["## Convergence at ff and fs", "",
+              "The convergence rows of the loop bench run at tt in CI. The same pair, 1 and 30 nA at "
+              "T / 2000 and T / 8000, was run once at ff and fs, 27 C, on the extracted cells of a pfm_pixel "
+              "signoff run, with the bounds of `make loop`. The T / 2000 runs repeat the k of signoff's own "
+              "rows at those corners within 0.01%.", "",
+              f"Run: `make loop-steps` at {made_at(note)}.", "",
+              "| corner | temp (C) | figure | normal | quarter | difference | bound | met |",
+              "|---|---|---|---|---|---|---|---|"]
+    lines += [f"| {corner} | {temp} | {figure} | {normal} | {quarter} | {difference} | {bound} | {verdict} |"
+              for corner, temp, figure, _, normal, quarter, difference, bound, verdict in rows]
+
+    note, rows = study_table(studies / "feedback_shrunk.tsv", SHRUNK_COLUMNS)
+    lines += ["", "## Schmitt trigger with shrunk feedback devices", "",
+              "The planted fault of the pixel's fault issue cuts M3 and M6 to 0.42 um and lengthens them "
+              "(tests/faults/st_feedback_shrunk.patch). `make feedback-shrunk` applies the patch to a copy of "
+              "the project, draws and extracts the loop's cells there, and runs the hysteresis and loop benches "
+              "at tt with `signoff sim`. This is a design run outside CI. Sizes are W/L in um.", "",
+              "| M3 | M6 | temp (C) | VH (V) | VL (V) | Vhys (V) | k 1 nA (Hz/nA) | k 30 nA (Hz/nA) "
+              "| period spread (%) | least swing (V) | commit |",
+              "|---|---|---|---|---|---|---|---|---|---|---|"]
+    lines += ["| " + " | ".join(row) + " |" for row in rows]
+    lines += ["", "A + after the commit marks a run made with local changes.", ""]
+    return lines
+
+
 def render(build: pathlib.Path) -> str:
     stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     lines = [HEADER, "", "# Results", "", f"Made at {stamp}.", ""]
@@ -799,6 +865,7 @@ def render(build: pathlib.Path) -> str:
     lines += charge_section(build)
     lines += delay_section(build)
     lines += loop_section(build)
+    lines += studies_section()
     lines += capacity_section(build)
     lines += size_section(build)
     lines += ring_section(build)
