@@ -47,3 +47,21 @@ def test_a_garbled_steps_table_fails(tmp_path, steps, message):
 def test_a_garbled_shrunk_table_fails(tmp_path):
     with pytest.raises(ResultsError, match="10 columns"):
         results.studies_section(studies(tmp_path, shrunk=SHRUNK.replace("\td887fcb", "")))
+
+
+ROW_NEAR = "0.42/1.6\t0.42/0.8\t27\t0.598\t0.393\t0.205\t721.6\t713.8\t0.080\t0.247\td887fcb\n"
+ROW_FAR = "0.42/1.2\t0.42/0.8\t27\t0.614\t0.393\t0.222\t678.0\t671.0\t0.071\t0.263\td887fcb\n"
+ROW_NEAR_37 = "0.42/1.6\t0.42/0.8\t37\t0.591\t0.392\t0.193\t736.2\t728.6\t0.091\t0.242\td887fcb\n"
+
+
+@pytest.mark.parametrize("order", [(ROW_NEAR, ROW_FAR, ROW_NEAR_37), (ROW_FAR, ROW_NEAR_37, ROW_NEAR)])
+def test_the_fault_takes_the_length_nearest_0p2_v_at_27_c_in_either_order(tmp_path, order):
+    shrunk = SHRUNK.splitlines(keepends=True)[0] + "\t".join(results.SHRUNK_COLUMNS) + "\n" + "".join(order)
+    text = "\n".join(results.studies_section(studies(tmp_path, shrunk=shrunk)))
+    assert ("The fault takes M3 0.42/1.6 and M6 0.42/0.8, whose Vhys at 27 C lies nearest 0.2 V (0.205 V). "
+            "The loop still oscillates there, with its periods spread by at most 0.091%.") in text
+
+
+def test_a_garbled_vhys_fails(tmp_path):
+    with pytest.raises(ResultsError, match="feedback_shrunk"):
+        results.studies_section(studies(tmp_path, shrunk=SHRUNK.replace("\t0.205\t", "\t0.2o5\t")))

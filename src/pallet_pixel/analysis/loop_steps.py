@@ -108,8 +108,8 @@ def rows(corner: str, agreements: list[loop.Agreement]) -> list[list[str]]:
     for (_, _, unit, rule), item in zip(FIGURES, agreements):
         bound, bound_unit = loop.BOUNDS[rule]
         lines.append([corner, f"{TEMPERATURE}", item.row.split()[1], unit, f"{item.normal:.6g}",
-                      f"{item.quarter:.6g}", f"{item.difference:+.4f}{bound_unit.strip()}",
-                      f"{bound:g}{bound_unit.strip()}", "met" if item.met else "MISS"])
+                      f"{item.quarter:.6g}", f"{item.difference:+.4f}{bound_unit}",
+                      f"{bound:g}{bound_unit}", "met" if item.met else "MISS"])
     return lines
 
 

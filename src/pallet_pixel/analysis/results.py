@@ -793,6 +793,8 @@ def ci_section(build: pathlib.Path, earlier: pathlib.Path | None = None) -> list
 
 STUDIES = build.ROOT / "doc" / "studies"
 STEP_COLUMNS = ["corner", "temp", "figure", "unit", "normal", "quarter", "difference", "bound", "verdict"]
+# the hysteresis the planted feedback fault aims at
+SHRUNK_VHYS_V = 0.2
 SHRUNK_COLUMNS = ["m3", "m6", "temp", "vh_v", "vl_v", "vhys_v", "k_1na_hz_per_na", "k_30na_hz_per_na",
                   "period_spread_pct", "swing_least_v", "commit"]
 
@@ -854,6 +856,15 @@ def studies_section(studies: pathlib.Path = STUDIES) -> list[str]:
               "|---|---|---|---|---|---|---|---|---|---|---|"]
     lines += ["| " + " | ".join(row) + " |" for row in rows]
     lines += ["", "A + after the commit marks a run made with local changes.", ""]
+    try:
+        at_27 = [(abs(float(row[5]) - SHRUNK_VHYS_V), row) for row in rows if row[2] == "27"]
+        _, chosen = min(at_27, key=lambda item: item[0])
+        spreads = [float(row[8]) for row in rows if row[:2] == chosen[:2]]
+    except ValueError as error:
+        raise ResultsError(f"feedback_shrunk.tsv: {error}") from None
+    lines += [f"The fault takes M3 {chosen[0]} and M6 {chosen[1]}, whose Vhys at 27 C lies nearest "
+              f"{SHRUNK_VHYS_V:g} V ({chosen[5]} V). The loop still oscillates there, with its periods spread by "
+              f"at most {max(spreads):.3f}%.", ""]
     return lines
 
 
