@@ -91,7 +91,11 @@ that will hold it by its key.
        at 9c52f01, deck ``benches/review/st_feedback_shrunk.sp``) read the
        DC thresholds from slow ramps. The drawn sizes gave VH 0.841 V,
        VL 0.329 V and a Vhys of 0.512 V, and the fault VH 0.599 V,
-       VL 0.392 V and a Vhys of 0.206 V.
+       VL 0.392 V and a Vhys of 0.206 V. On the drawn and extracted cells
+       (``make feedback-shrunk``, section "Schmitt trigger with shrunk
+       feedback devices" of ``doc/results.md``) the same sizes give a Vhys
+       of 0.205 V at 27 C and 0.199 V at 37 C, and the loop still
+       oscillates with k at 714 to 736 Hz/nA.
      - The variant loader rejects M3 or M6 narrower than 1 um. The fault,
        which must fail ``pfm_pixel:spec:gain`` and prints the Vhys of the
        patched variant from the hysteresis bench, is pending in
@@ -496,9 +500,10 @@ trigger and with a probe of new sizes.
      - The quarter-step rows cover both ends of the loop bench's range, 1
        and 30 nA, at tt, 27 and 37 C, and compare k, the period spread and
        the VPD extremes (PX5).
-     - ``make loop`` in CI. The runs at ff and fs once outside CI are not
-       made yet; they come with the transfer bench, whose rows are
-       pending.
+     - ``make loop`` in CI at tt. The same pair at ff and fs, 27 C, was
+       run once outside CI (``make loop-steps``, section "Convergence at ff
+       and fs" of ``doc/results.md``): k moved at most 0.006%, the period
+       spread at most 0.02 points and the VPD extremes at most 0.06 mV.
    * - LR3
      - The step the probe needed broke the budget: T/12000 cost 2.5 to
        2.7 s a period and still missed 0.5%.
