@@ -503,7 +503,7 @@ trigger and with a probe of new sizes.
      - ``make loop`` in CI at tt. The same pair at ff and fs, 27 C, was
        run once outside CI (``make loop-steps``, section "Convergence at ff
        and fs" of ``doc/results.md``): k moved at most 0.006%, the period
-       spread at most 0.02 points and the VPD extremes at most 0.06 mV.
+       spread at most 0.02 points and the VPD extremes at most 0.061 mV.
    * - LR3
      - The step the probe needed broke the budget: T/12000 cost 2.5 to
        2.7 s a period and still missed 0.5%.
