@@ -1,11 +1,14 @@
-hysteresis: Schmitt trigger thresholds from DC sweeps, its supply current, and VL from VPD ramps at two slopes
+hysteresis: Schmitt trigger thresholds from DC sweeps, its supply current, VL from VPD ramps at two slopes and VH from a ramp at the charging slope
 * The ramps load STO as in the pixel with the charging path's Mr gate and the
 * delay cell, whose OUT drives the electrode.
 * Step rule: each DC sweep crosses 0 to VDD in sweep_steps steps, and the flip
 * is then bisected bisect_steps times between the points a step either side of
-* it. Each ramp drops from VDD to ramp_top in a tenth of its time, then falls
-* to ramp_bottom at its slope, and the largest time step is the fall's time
-* over ramp_steps.
+* it. Each VL ramp drops VPD from VDD to ramp_begin in a tenth of its time,
+* then falls to ramp_end at its slope, and the largest time step is the
+* fall's time over ramp_steps. The run that finds I0 at VH rises to its
+* point in the same way and has the same step. The VH ramp rises straight
+* from 0 V to ramp_end at the charging slope, and its largest step is the
+* whole rise's time over ramp_steps.
 
 * With ngspice's default truncation control the solver can land on the ST's
 * other branch within one step, so the charge tolerance is far tighter.
@@ -14,25 +17,28 @@ hysteresis: Schmitt trigger thresholds from DC sweeps, its supply current, and V
 .param bisect_steps = 10
 .param ramp_steps = 2000
 
-* VPD slopes of 1 and 30 nA on the pixel's 5.6 pF (V/s)
+* the pixel's C_total, and the VPD slopes of 1 and 30 nA on it (V/s)
+.param c_total = 5.6p
 .param slope_slow = 180
 .param slope_fast = 5300
 
-* set again by the control section: STO's branch, the ramp window and slope
+* set again by the control section: STO's branch, the ramp window, slope and lead
 .param branch = {vdd}
-.param ramp_top = {0.5 * vdd}
-.param ramp_bottom = {0.1 * vdd}
+.param ramp_rest = {vdd}
+.param ramp_begin = {0.5 * vdd}
+.param ramp_end = {0.1 * vdd}
 .param slope = {slope_slow}
 
-.param ramp_time = {(ramp_top - ramp_bottom) / slope}
-.param drop_time = {ramp_time / 10}
+.param ramp_time = {abs(ramp_end - ramp_begin) / slope}
+.param lead_time = {ramp_time / 10}
 .csparam vdd = {vdd}
 .csparam sweep_steps = {sweep_steps}
 .csparam bisect_steps = {bisect_steps}
 .csparam ramp_steps = {ramp_steps}
+.csparam c_total = {c_total}
 .csparam slope_fast = {slope_fast}
 .csparam ramp_time = {ramp_time}
-.csparam stop_time = {drop_time + ramp_time}
+.csparam stop_time = {lead_time + ramp_time}
 
 * DC sweeps: an ST alone on a supply of its own. Its load in the pixel is
 * gates only, so the sweeps leave it out.
@@ -46,7 +52,7 @@ xsweep in sweep_out vst 0 schmitt
 
 * ramps: an ST loaded as in the pixel
 vdd vdd 0 {vdd}
-vpd vpd 0 pwl(0 {vdd} {drop_time} {ramp_top} {drop_time + ramp_time} {ramp_bottom})
+vpd vpd 0 pwl(0 {ramp_rest} {lead_time} {ramp_begin} {lead_time + ramp_time} {ramp_end})
 xst vpd sto vdd 0 schmitt
 xcp vdd outi sto vpd 0 charge_path
 xdelay sto out outi vdd 0 delay_cell
@@ -62,6 +68,7 @@ let sweep_step = vdd / sweep_steps
 let kept_vh = 0
 let kept_vl_slow = 0
 let kept_idd = 0
+let kept_i0 = 0
 let candidates = vector(2)
 let below = 0
 let above = 0
@@ -123,10 +130,10 @@ let idd_fall_max_ua = 1e6 * vecmax(candidates)
 print vl_v vhys_v idd_fall_max_ua
 
 * ramps from 150 mV above the DC VL to 50 mV below it
-let top = vl_v + 0.15
-let bottom = vl_v - 0.05
-alterparam ramp_top = $&top
-alterparam ramp_bottom = $&bottom
+let vl_begin = vl_v + 0.15
+let vl_end = vl_v - 0.05
+alterparam ramp_begin = $&vl_begin
+alterparam ramp_end = $&vl_end
 reset
 let step_time = ramp_time / ramp_steps
 tran $&step_time $&stop_time 0 $&step_time
@@ -141,5 +148,43 @@ tran $&step_time $&stop_time 0 $&step_time
 meas tran vl_fast_v find v(vpd) when v(sto)=half_vdd rise=1
 let vl_shift_mv = 1000 * (kept_vl_slow - vl_fast_v)
 print vl_fast_v vl_shift_mv
+
+* I0 at VH: VPD rises from 0 V at 5.3 mV/us to 1 mV under the DC VH and is
+* held there for half the ramp's time, so STO stays on its high branch and
+* OUTI follows it. An op at that VPD could land on either branch.
+let vh_begin = kept_vh - 0.15
+let vh_near = kept_vh - 0.001
+alterparam ramp_rest = 0
+alterparam ramp_begin = $&vh_begin
+alterparam ramp_end = $&vh_near
+reset
+let step_time = ramp_time / ramp_steps
+let hold_end = stop_time + ramp_time / 2
+tran $&step_time $&hold_end 0 $&step_time
+let last = length(time) - 1
+let kept_i0[0] = i(vpd)[last]
+let i0_vh_ua = 1e6 * kept_i0
+let sto_i0_v = v(sto)[last]
+let outi_i0_v = v(outi)[last]
+let vh_slope = kept_i0 / c_total
+let vh_slope_v_us = 1e-6 * vh_slope
+print i0_vh_ua sto_i0_v outi_i0_v vh_slope_v_us
+
+* VH ramp: VPD rises straight from 0 V to 150 mV over the DC VH at I0 over
+* C_total. A lead of a tenth of the ramp's time, as in the VL ramps, kicks
+* VPD at some 100 V/us and leaves the ST unsettled when it nears VH.
+let vh_end = kept_vh + 0.15
+let vh_lead = (kept_vh - 0.15) / vh_slope
+alterparam ramp_end = $&vh_end
+alterparam slope = $&vh_slope
+alterparam lead_time = $&vh_lead
+reset
+let step_time = stop_time / ramp_steps
+tran $&step_time $&stop_time 0 $&step_time
+meas tran vh_ramp_v find v(vpd) when v(sto)=half_vdd fall=1
+meas tran vh_flip_time when v(sto)=half_vdd fall=1
+meas tran outi_least_v min v(outi) from=0 to=$&vh_flip_time
+let vh_ramp_shift_mv = 1000 * (vh_ramp_v - kept_vh)
+print vh_ramp_v vh_ramp_shift_mv outi_least_v
 .endc
 .end
