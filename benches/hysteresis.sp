@@ -149,9 +149,12 @@ meas tran vl_fast_v find v(vpd) when v(sto)=half_vdd rise=1
 let vl_shift_mv = 1000 * (kept_vl_slow - vl_fast_v)
 print vl_fast_v vl_shift_mv
 
-* I0 at VH: VPD rises from 0 V at 5.3 mV/us to 1 mV under the DC VH and is
-* held there for half the ramp's time, so STO stays on its high branch and
-* OUTI follows it. An op at that VPD could land on either branch.
+* I0 at VH: VPD is brought up from 0 V as in a VL ramp at 5.3 mV/us, ends 1 mV
+* under the DC VH and is held there for half the ramp's time, so STO stays
+* on its high branch and OUTI follows it. An op at that VPD could land on
+* either branch. STO sits some 20 mV under VDD there, which gives about 5%
+* less I0 than both gates at VDD. A charging path of its own at VDD would
+* avoid that, but any added device moves the other figures of this deck.
 let vh_begin = kept_vh - 0.15
 let vh_near = kept_vh - 0.001
 alterparam ramp_rest = 0
@@ -182,6 +185,8 @@ reset
 let step_time = stop_time / ramp_steps
 tran $&step_time $&stop_time 0 $&step_time
 meas tran vh_ramp_v find v(vpd) when v(sto)=half_vdd fall=1
+
+* OUTI up to the flip, which the delay cell must hold high
 meas tran vh_flip_time when v(sto)=half_vdd fall=1
 meas tran outi_least_v min v(outi) from=0 to=$&vh_flip_time
 let vh_ramp_shift_mv = 1000 * (vh_ramp_v - kept_vh)
