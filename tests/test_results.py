@@ -16,7 +16,8 @@ PIXEL_VALUES = pathlib.Path(__file__).parent / "fixtures" / "delay" / "pfm_pixel
 # our run with the loop bench (tests/fixtures/loop/README)
 LOOP_VALUES = pathlib.Path(__file__).parent / "fixtures" / "loop" / "pfm_pixel.values.csv"
 # build/signoff/pfm_pixel/spec/values.csv of our run of `signoff run signoff/pfm_pixel.toml
-# --only spec` at c1222a1, the first with the DC sweeps and ramps of the hysteresis bench
+# --only spec` at 90c69a5, with the VH ramp of the hysteresis bench, without the loop
+# rows, which make_build takes from the loop fixture
 HYSTERESIS_VALUES = pathlib.Path(__file__).parent / "fixtures" / "hysteresis" / "pfm_pixel.values.csv"
 
 
@@ -598,7 +599,7 @@ def test_loop_run_groups_only_the_size_cases():
     assert "/mim_w_4." in fragments and "/schmitt_m1_w_10." in fragments
     assert not any(fragment in path for fragment in fragments
                    for path in ("build/gds/mim_array.gds", "build/spice/schmitt.spice", "build/benches/loop.sp"))
-# the hysteresis section, on the values of our run at c1222a1
+# the hysteresis section, on the values of our run at 90c69a5
 
 def hysteresis_build(tmp_path, figures=None, dropped=()):
     """The run's values with figures {(row, where): value} put in and the lines of dropped (row, where) left out."""
@@ -619,15 +620,18 @@ def hysteresis_text(build) -> str:
 
 def test_hysteresis_section_rows_and_budgets(tmp_path):
     text = hysteresis_text(hysteresis_build(tmp_path))
-    assert "| tt | 27 | 0.8418 | 0.3289 | 0.5129 | 0.3282 | 0.3227 | 5.50 | 2.25 | 0.87 | 224.87 |" in text
-    assert ("The greatest VL shift between the two slopes in mV is 7.277 at ss, 27 C, within the plan's "
+    assert ("| tt | 27 | 0.8418 | 0.3289 | 0.5129 | 0.3282 | 0.3227 | 5.53 | 16.96 | 0.8809 | 39.12 | 2.25 "
+            "| 0.87 | 224.87 |") in text
+    assert ("| fs | 37 | 0.8660 | 0.3481 | 0.5179 | 0.3474 | 0.3414 | 6.01 | 11.41 | 0.9044 | 38.46 | 2.59 "
+            "| 1.08 | 210.11 |") in text
+    assert ("The greatest VL shift between the two slopes in mV is 7.317 at ss, 27 C, within the plan's "
             "bound of 10.") in text
     assert "The greatest ST current on the falling branch in uA is 2.73 at ff, 37 C, within the plan's bound of 4." in text
     assert "The least Vhys in V is 0.5025 at ff, 37 C, within the plan's bound of 0.5." in text
     assert "The greatest Vhys in V is 0.5223 at ss, 27 C, within the plan's bound of 0.65." in text
     assert "The highest VH, which sets the headroom of the NMOS charging path, is 0.870 V at fs, 27 C." in text
-    assert ("VL at 0.18 mV/us moved by -0.012 mV, VL at 5.3 mV/us by -0.003 mV and the shift by -0.009 mV, "
-            "to 5.490 mV.") in text
+    assert ("VL at 0.18 mV/us moved by -0.012 mV, VL at 5.3 mV/us by -0.003 mV and the VL shift by -0.009 mV, "
+            "to 5.521 mV. VH on the ramp moved by -0.019 mV and the VH shift by -0.019 mV, to 39.104 mV.") in text
 
 
 @pytest.mark.parametrize("row, value, line", [
@@ -661,6 +665,9 @@ def test_hysteresis_section_picks_the_worst_whichever_comes_first(tmp_path, row,
     ((("st_vl_shift", "sf temp=37"),), "st_vl_shift is not given at the same corners"),
     ((("st_fall_current", None),), "no st_fall_current row"),
     ((("st_vl_shift_quarter_step", None),), "no st_vl_shift_quarter_step row"),
+    ((("st_vh_shift", "ff temp=27"),), "st_vh_shift is not given at the same corners"),
+    ((("st_vh_ramp_current", None),), "no st_vh_ramp_current row"),
+    ((("st_high_threshold_ramp_quarter_step", None),), "no st_high_threshold_ramp_quarter_step row"),
     (tuple((row, "tt temp=27") for row in results.HYSTERESIS_ROWS), "no figures at tt temp=27"),
 ])
 def test_hysteresis_section_missing_figure_fails(tmp_path, dropped, message):
@@ -668,15 +675,19 @@ def test_hysteresis_section_missing_figure_fails(tmp_path, dropped, message):
         results.hysteresis_section(hysteresis_build(tmp_path, dropped=dropped))
 
 
-def test_hysteresis_section_quarter_step_elsewhere_fails(tmp_path):
+@pytest.mark.parametrize("row", ["st_vl_shift_quarter_step", "st_vh_shift_quarter_step"])
+def test_hysteresis_section_quarter_step_elsewhere_fails(tmp_path, row):
     build = hysteresis_build(tmp_path)
     rewrite_values(build, lambda line: line.replace(",tt ramp_steps=8000,", ",ss ramp_steps=8000,")
-                   if line.startswith("st_vl_shift_quarter_step,") else line)
-    with pytest.raises(ResultsError, match="st_vl_shift_quarter_step must be given once, at tt"):
+                   if line.startswith(f"{row},") else line)
+    with pytest.raises(ResultsError, match=f"{row} must be given once, at tt"):
         results.hysteresis_section(build)
 
 
-def test_hysteresis_section_garbled_value_fails(tmp_path):
-    text_build = hysteresis_build(tmp_path, {("st_low_threshold_fast", "ss temp=27"): "0.32l"})
+@pytest.mark.parametrize("row, where, value", [("st_low_threshold_fast", "ss temp=27", "0.32l"),
+                                               ("st_high_threshold_ramp", "fs temp=37", "0.9o4"),
+                                               ("st_vh_shift_quarter_step", "tt ramp_steps=8000", "")])
+def test_hysteresis_section_garbled_value_fails(tmp_path, row, where, value):
+    text_build = hysteresis_build(tmp_path, {(row, where): value})
     with pytest.raises(ResultsError, match="hysteresis: .*not a number"):
         results.hysteresis_section(text_build)

@@ -161,11 +161,14 @@ DRIVE_NOTE = [
 # the hysteresis bench's rows at every corner and temperature, in table order
 HYSTERESIS_ROWS = {"st_high_threshold": "V", "st_low_threshold": "V", "st_hysteresis": "V",
                    "st_low_threshold_slow": "V", "st_low_threshold_fast": "V", "st_vl_shift": "mV",
+                   "st_vh_ramp_current": "uA", "st_high_threshold_ramp": "V", "st_vh_shift": "mV",
                    "st_fall_current": "uA", "st_fall_mean_current": "uA", "st_rise_current": "uA"}
 # the same ramps with a quarter of the step, at tt and the corner's own 27 C
 QUARTER_ROWS = {"st_low_threshold_slow_quarter_step": "st_low_threshold_slow",
                 "st_low_threshold_fast_quarter_step": "st_low_threshold_fast",
-                "st_vl_shift_quarter_step": "st_vl_shift"}
+                "st_vl_shift_quarter_step": "st_vl_shift",
+                "st_high_threshold_ramp_quarter_step": "st_high_threshold_ramp",
+                "st_vh_shift_quarter_step": "st_vh_shift"}
 QUARTER_BASE = "tt temp=27"
 # the plan's budgets (row, least or greatest, bound, what)
 ST_BUDGETS = (("st_vl_shift", "greatest", 10.0, "VL shift between the two slopes in mV"),
@@ -226,10 +229,22 @@ def hysteresis_section(build_dir: pathlib.Path) -> list[str]:
              "steps, which also bound the time step. The plan budgets the shift between the two at "
              "10 mV, the current on the falling branch at 4 uA and Vhys at 0.5 to 0.65 V, at every "
              "corner.", "",
+             "The same copy gives VH from a ramp at the charging slope. VPD is first brought up from "
+             "0 V and held 1 mV under the DC VH, where STO stays on its high branch and the delay "
+             "cell holds OUTI high, and the current that the charging path then drives into VPD is "
+             "I0 at VH. VPD next rises straight from 0 V at I0 over a C_total of 5.6 pF, in 2000 "
+             "steps up to 150 mV over the DC VH. VH on the ramp is the VPD at which STO falls "
+             "through VDD/2, and the VH shift is that less the DC VH. The plan sets no bound on "
+             "this shift. Note that the ramp's source keeps the slope while STO falls, whereas in "
+             "the pixel the charge slows as Mr turns off, so the loop meets a lower VH. On the "
+             "schematic cells at tt, 27 C (`ngspice -b benches/design/vh_charge.sp` at 90c69a5), "
+             "5.6 pF charged from 0 V through the charging path took STO through VDD/2 at 10.1 mV "
+             "over the DC VH, and a ramp at I0 over 5.6 pF at 30.3 mV.", "",
              f"Run: {run_name(report, 'pfm_pixel', size_case_files())}.", "",
              "| corner | temp (C) | VH (V) | VL (V) | Vhys (V) | VL at 0.18 mV/us (V) | VL at 5.3 mV/us (V) "
-             "| shift (mV) | falling, largest (uA) | falling, mean (uA) | rising, largest (uA) |",
-             "|---|---|---|---|---|---|---|---|---|---|---|"]
+             "| VL shift (mV) | I0 at VH (uA) | VH on the ramp (V) | VH shift (mV) | falling, largest (uA) "
+             "| falling, mean (uA) | rising, largest (uA) |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for where in places:
         corner, _, temp = where.partition(" temp=")
         cells = [f"{rows[row][where]:.4f}" if unit == "V" else f"{rows[row][where]:.2f}"
@@ -246,8 +261,10 @@ def hysteresis_section(build_dir: pathlib.Path) -> list[str]:
     moved = {base: value - rows[base][QUARTER_BASE] for base, value in quarter.items()}
     lines += [f"At {QUARTER_BASE.replace(' temp=', ', ')} C the ramps were run again with four times the "
               f"steps. VL at 0.18 mV/us moved by {1000 * moved['st_low_threshold_slow']:+.3f} mV, VL at "
-              f"5.3 mV/us by {1000 * moved['st_low_threshold_fast']:+.3f} mV and the shift by "
-              f"{moved['st_vl_shift']:+.3f} mV, to {quarter['st_vl_shift']:.3f} mV.", ""]
+              f"5.3 mV/us by {1000 * moved['st_low_threshold_fast']:+.3f} mV and the VL shift by "
+              f"{moved['st_vl_shift']:+.3f} mV, to {quarter['st_vl_shift']:.3f} mV. VH on the ramp "
+              f"moved by {1000 * moved['st_high_threshold_ramp']:+.3f} mV and the VH shift by "
+              f"{moved['st_vh_shift']:+.3f} mV, to {quarter['st_vh_shift']:.3f} mV.", ""]
     return lines
 
 

@@ -18,7 +18,7 @@ LVS compares the drawing against what the generator meant.
 |---|---|---|
 | multi-finger MOS (nfet_01v8, nfet_01v8_lvt, pfet_01v8) | `pallet_pixel.primitives.mos` | drawn, gallery of 17 sizes signed off for DRC, LVS and extraction |
 | p+ tap guard ring | `pallet_pixel.primitives.guard_ring` | drawn, used around every cell of the pixel |
-| six-transistor Schmitt trigger (input pair nfet_01v8_lvt) | `pallet_pixel.cells.schmitt` | drawn from `variants/base.yaml`, hysteresis bench at 10 corner-temperatures (DC thresholds, the current on the falling branch, and VL at the VPD slopes of 1 and 30 nA with the pixel's load on its output), hand thresholds checked by `make hand`, and 53 size cases signed off for DRC and LVS |
+| six-transistor Schmitt trigger (input pair nfet_01v8_lvt) | `pallet_pixel.cells.schmitt` | drawn from `variants/base.yaml`, hysteresis bench at 10 corner-temperatures (DC thresholds, the current on the falling branch, VL at the VPD slopes of 1 and 30 nA and VH on a ramp at the charging slope, with the pixel's load on its output), hand thresholds checked by `make hand`, and 53 size cases signed off for DRC and LVS |
 | interdigitated n+ finger photodiode (pw2nd segments) in its own p+ ring | `pallet_pixel.primitives.photodiode` | drawn from `variants/base.yaml`, three gallery sizes and 10 size cases signed off for DRC and LVS |
 | MiM integration capacitor (cap_mim_m3_1 units stacked with cap_mim_m3_2, in a ring of dummies) | `pallet_pixel.primitives.mim` | drawn from `variants/base.yaml`, three gallery arrays signed off with their extracted capacitance, checked against the hand value by `make mim-check`, and 10 size cases signed off for DRC and LVS |
 | charging path (Mx and Mr, nfet_01v8_lvt in series from VDD to VPD) | `pallet_pixel.cells.charge_path` | drawn from `variants/base.yaml` and wired by the router, charge bench at 10 corner-temperatures and at 1.8 and 1.6 V, headroom against the Schmitt trigger's VH by `make headroom`, hand I0 checked by `make sizing`, and 12 size cases signed off for DRC and LVS |
