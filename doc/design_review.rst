@@ -491,7 +491,15 @@ trigger and with a probe of new sizes.
      - Pending in ``pallet-pixel:proof:closed_form_period``. The loop
        bench's VPD extremes show what the closed form must meet: at tt,
        27 C the loop swings from 0.3233 to 0.8507 V against a DC Vhys of
-       0.513 V.
+       0.513 V. The hysteresis bench now gives VH on a ramp at the
+       charging slope (our row ``st_high_threshold_ramp``), 37 to 43 mV
+       over the DC VH. That overstates what the loop meets, because in
+       the pixel Mr turns off as STO starts to fall and VPD stops rising,
+       while the ramp's ideal source keeps going. A schematic deck at tt,
+       27 C (``benches/design/vh_charge.sp``) charged 5.6 pF through the
+       loaded path to 10.1 mV over VH against 30.3 mV on the ramp, and the
+       loop bench's VPD maximum sits 8.9 mV over VH. The closed form must
+       settle which VH it takes before it is built.
    * - LR2
      - One convergence point could not vouch for the rest: at T/3000 the
        probe's k at 30 nA moved 4 to 6% and its period spread read up to
