@@ -61,6 +61,21 @@ def test_each_cell_on_its_nets(deck, module, nets):
     assert instances[0][1:-1] == [nets[port] for port in module.PORTS]
 
 
+def test_supply_current_of_the_10na_point(deck):
+    lines = deck.splitlines()
+    assert "save vpd out vdd#branch" in lines
+    assert "meas tran idd_mean_10na avg i(vdd) from=$&rise_10na_1 to=$&rise_10na_5" in lines
+    assert "let idd_10na_ua = -1e6 * idd_mean_10na" in lines
+    assert loop_bench.figures(10)[-1] == "idd_10na_ua"
+    assert not any("idd_" in name for point in (1, 3, 30) for name in loop_bench.figures(point))
+    # the mean is taken after the window's last rise is measured, and printed with the point
+    block = loop_bench._point(10)
+    assert block.index("meas tran rise_10na_5 when v(out)=half_vdd rise=5") < block.index(
+        "meas tran idd_mean_10na avg i(vdd) from=$&rise_10na_1 to=$&rise_10na_5")
+    assert evaluate(["let idd_10na_ua = -1e6 * idd_mean_10na"], {"idd_mean_10na": -1.25e-6})["idd_10na_ua"] \
+        == pytest.approx(1.25)
+
+
 def test_source_and_load(deck):
     lines = deck.splitlines()
     assert "iph vpd 0 1n" in lines
@@ -78,20 +93,72 @@ def test_each_point_runs_and_prints(deck):
         assert f"meas tran rise_{label}_{loop_bench.MEASURED + 1} when v(out)=half_vdd rise={loop_bench.MEASURED + 1}" in lines
 
 
-def test_middle_points_only_without_ends_only(deck):
-    lines = deck.splitlines()
-    depth, guarded = 0, {}
-    for line in lines:
-        if line == "if ends_only eq 0":
-            depth += 1
+def reached(deck: str, lone_point: float, ends_only: float) -> list[str]:
+    """The lines of the control section that ngspice runs for the given parameters, transients not simulated."""
+    names = {"lone_point": lone_point, "ends_only": ends_only}
+    control = deck.split("\n.control\n")[1].split("\n.endc\n")[0].splitlines()
+    taken, open_blocks = [], []
+
+    def value(expression: str) -> float:
+        return float(eval(expression.replace(" eq ", " == "), {}, dict(names)))
+
+    for line in control:
+        active = all(open_blocks)
+        if line.startswith("if "):
+            open_blocks.append(active and bool(value(line[3:])))
         elif line == "end":
-            depth -= 1
-        elif line.startswith("alter iph dc = "):
-            guarded[int(line.split("= ")[1].removesuffix("e-9"))] = depth > 0
-    assert depth == 0
-    assert guarded == {1: False, 3: True, 10: True, 30: False}
-    whole = lines.index(f"print {' '.join(loop_bench.WHOLE_FIGURES)}")
-    assert lines[:whole].count("if ends_only eq 0") == lines[:whole].count("end") + 1
+            open_blocks.pop()
+        elif active:
+            assert line != "else"
+            if line.startswith("let run_"):
+                name, expression = line[4:].split(" = ")
+                names[name] = value(expression)
+            taken.append(line)
+    assert open_blocks == []
+    return taken
+
+
+def alters(lines: list[str]) -> list[int]:
+    return [int(line.split("= ")[1].removesuffix("e-9")) for line in lines if line.startswith("alter iph dc = ")]
+
+
+def simulated(lines: list[str]) -> list[str]:
+    return [line for line in lines if line.startswith("let simulated_periods = ")]
+
+
+@pytest.mark.parametrize("lone_point, ends_only, points", [
+    (0, 0, [1, 30, 3, 10]),
+    (0, 1, [1, 30]),
+    (10, 0, [10]),
+    (10, 1, [10]),
+    (3, 0, [3]),
+    (7, 0, []),
+])
+def test_point_selection(deck, lone_point, ends_only, points):
+    lines = reached(deck, lone_point, ends_only)
+    assert alters(lines) == points
+    whole = f"print {' '.join(loop_bench.WHOLE_FIGURES)}"
+    assert (whole in lines) == (points == [1, 30, 3, 10])
+    for point in points:
+        assert f"print {' '.join(loop_bench.figures(point))}" in lines
+
+
+def test_simulated_periods_of_each_selection(deck):
+    every = simulated(reached(deck, 0, 0))
+    assert every == ["let simulated_periods = tran1.simulated_periods_1na + tran2.simulated_periods_30na",
+                     "let simulated_periods = simulated_periods + tran3.simulated_periods_3na "
+                     "+ tran4.simulated_periods_10na"]
+    assert simulated(reached(deck, 0, 1)) == every[:1]
+    assert simulated(reached(deck, 10, 0)) == ["let simulated_periods = simulated_periods_10na"]
+    # a point the bench does not have runs nothing, and the print of simulated_periods voids the run
+    assert simulated(reached(deck, 7, 0)) == []
+    assert "print simulated_periods" in reached(deck, 7, 0)
+
+
+def test_selectors_default_to_every_point(deck):
+    lines = deck.splitlines()
+    assert ".param ends_only = 0" in lines and ".param lone_point = 0" in lines
+    assert ".csparam lone_point = {lone_point}" in lines
 
 
 def test_ends_hold_the_first_plots():
@@ -157,3 +224,4 @@ def test_linearity_is_the_fit_through_the_origin(ks):
     assert found["vpd_max_lowest_v"] == pytest.approx(0.851)
     assert found["vpd_min_lowest_v"] == pytest.approx(0.30)
     assert found["vpd_swing_least_v"] == pytest.approx(0.5201)
+    assert found["k_spread_pct"] == pytest.approx(100 * (344.0 / 336.0 - 1))

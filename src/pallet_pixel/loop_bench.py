@@ -7,6 +7,8 @@ from .variant import Variant
 # photocurrent of each point in nA, and the label of its figures
 POINTS = (1, 3, 10, 30)
 ENDS = (1, 30)
+# the point whose mean supply current is measured, and the only one run at 1.6 V
+SUPPLY_POINT = 10
 # the target pixel's gain in Hz/nA, which sizes every transient
 K_TARGET = 340
 # The maximum step is T / STEP_DIV. T / 1000 agreed with T / 4000 in k, but one
@@ -24,8 +26,9 @@ SOLVER = ".options trtol=1 chgtol=1e-18 reltol=1e-4"
 
 PERIOD_FIGURES = ("k_{p}_hz_per_na", "period_spread_{p}_pct", "vpd_max_{p}_v", "vpd_min_{p}_v",
                   "vpd_swing_least_{p}_v")
+SUPPLY_FIGURE = "idd_{p}_ua"
 WHOLE_FIGURES = ("linearity_pct", "gain_fit_hz_per_na", "period_spread_worst_pct", "vpd_max_highest_v",
-                 "vpd_max_lowest_v", "vpd_min_lowest_v", "vpd_swing_least_v")
+                 "vpd_max_lowest_v", "vpd_min_lowest_v", "vpd_swing_least_v", "k_spread_pct")
 
 
 def label(point: int) -> str:
@@ -33,7 +36,8 @@ def label(point: int) -> str:
 
 
 def figures(point: int) -> list[str]:
-    return [name.format(p=label(point)) for name in PERIOD_FIGURES]
+    names = PERIOD_FIGURES + ((SUPPLY_FIGURE,) if point == SUPPLY_POINT else ())
+    return [name.format(p=label(point)) for name in names]
 
 
 def _greatest(name: str, terms: list[str], least: bool = False) -> list[str]:
@@ -48,7 +52,7 @@ def _greatest(name: str, terms: list[str], least: bool = False) -> list[str]:
 
 def _point(point: int) -> list[str]:
     p = label(point)
-    k, spread, high, low, swing = figures(point)
+    k, spread, high, low, swing = figures(point)[:len(PERIOD_FIGURES)]
     rises = [f"rise_{p}_{index}" for index in range(1, MEASURED + 2)]
     lines = [f"* {point} nA",
              f"alter iph dc = {point}e-9",
@@ -69,6 +73,10 @@ def _point(point: int) -> list[str]:
     for index in range(1, MEASURED + 1):
         lines.append(f"let vpd_swing_{p}_{index} = vpd_high_{p}_{index} - vpd_low_{p}_{index}")
     lines += _greatest(swing, [f"vpd_swing_{p}_{index}" for index in range(1, MEASURED + 1)], least=True)
+    if point == SUPPLY_POINT:
+        # i(vdd) is negative while the source delivers current
+        lines.append(f"meas tran idd_mean_{p} avg i(vdd) from=$&{rises[0]} to=$&{rises[-1]}")
+        lines.append(f"let {SUPPLY_FIGURE.format(p=p)} = -1e6 * idd_mean_{p}")
     lines.append(f"let simulated_periods_{p} = stop_{p} * k_{p}_hz_per_na * {point}")
     lines.append(f"print {' '.join(figures(point))}")
     return lines
@@ -102,7 +110,19 @@ def _whole() -> list[str]:
     lines += _greatest("vpd_max_lowest_v", each(2), least=True)
     lines += _greatest("vpd_min_lowest_v", each(3), least=True)
     lines += _greatest("vpd_swing_least_v", each(4), least=True)
+    lines += _greatest("k_highest", list(ks.values()))
+    lines += _greatest("k_lowest", list(ks.values()), least=True)
+    lines.append("let k_spread_pct = 100 * (k_highest / k_lowest - 1)")
     lines.append(f"print {' '.join(WHOLE_FIGURES)}")
+    return lines
+
+
+def _selection() -> list[str]:
+    """let lines that set run_<point> for each point that runs: all four, the ends alone, or one alone."""
+    lines = ["* the points that run"]
+    for point in POINTS:
+        chosen = "(lone_point eq 0)" if point in ENDS else "(lone_point eq 0) * (ends_only eq 0)"
+        lines.append(f"let run_{label(point)} = {chosen} + (lone_point eq {point})")
     return lines
 
 
@@ -119,7 +139,8 @@ def bench(variant: Variant, step_div: int = STEP_DIV) -> str:
         "* with a maximum step of T / step_div. It starts from VPD above every corner's VH,",
         "* so the operating point holds the Schmitt trigger on its falling branch. The time",
         f"* to the first rising OUT at VDD/2 is dropped and the next {MEASURED} periods are",
-        "* measured. ends_only = 1 runs the 1 and 30 nA points alone, for the quarter step.",
+        "* measured. ends_only = 1 runs the 1 and 30 nA points alone, for the quarter step,",
+        "* and lone_point = N runs the N nA point alone, for the rows at another VDD.",
         "* Without these options the solver steps over the flips of the small STO and",
         "* inverter nodes, and k scatters by up to 20% at any practical step.",
         SOLVER,
@@ -127,12 +148,14 @@ def bench(variant: Variant, step_div: int = STEP_DIV) -> str:
         f".param step_div = {step_div}",
         f".param stop_periods = {STOP_PERIODS:g}",
         ".param ends_only = 0",
+        ".param lone_point = 0",
         ".csparam vdd = {vdd}",
         "* k_target in Hz/A in the control section",
         ".csparam k_target = {k_target * 1e9}",
         ".csparam step_div = {step_div}",
         ".csparam stop_periods = {stop_periods}",
         ".csparam ends_only = {ends_only}",
+        ".csparam lone_point = {lone_point}",
         "",
         "vdd vdd 0 {vdd}",
         f"xst vpd sto vdd 0 {schmitt.CELL}",
@@ -146,7 +169,7 @@ def bench(variant: Variant, step_div: int = STEP_DIV) -> str:
         "",
         ".control",
         "set num_threads=1",
-        "save vpd out",
+        "save vpd out vdd#branch",
         "* times of every point, in the const plot that each transient's plot can read",
         "let half_vdd = 0.5 * vdd",
     ]
@@ -155,14 +178,19 @@ def bench(variant: Variant, step_div: int = STEP_DIV) -> str:
         lines += [f"let period_{p} = 1 / (k_target * {point}e-9)",
                   f"let step_{p} = period_{p} / step_div",
                   f"let stop_{p} = stop_periods * period_{p}"]
+    lines += _selection()
     for point in order():
-        block = _point(point)
-        lines += block if point in ENDS else ["if ends_only eq 0", *block, "end"]
-    lines += [f"let simulated_periods = {_simulated(ENDS)}",
+        lines += [f"if run_{label(point)}", *_point(point), "end"]
+    lines += ["if lone_point eq 0",
+              f"let simulated_periods = {_simulated(ENDS)}",
               "if ends_only eq 0",
               *_whole(),
               f"let simulated_periods = simulated_periods + {_simulated(p for p in POINTS if p not in ENDS)}",
               "end",
+              "end"]
+    for point in POINTS:
+        lines += [f"if lone_point eq {point}", f"let simulated_periods = simulated_periods_{label(point)}", "end"]
+    lines += [
               "print simulated_periods",
               "rusage time",
               ".endc",
