@@ -3,7 +3,7 @@
 #               generated bench, then runs signoff on each configuration
 #   make test   the same build, pytest, the guard-ring check, signoff on each configuration once,
 #               the diode, hand, delay hand and MiM checks, the charging path's headroom
-#               and hand sizing, the loop's convergence and VH join, the review decks and doc/results.md
+#               and hand sizing, the loop's convergence, VH joins and supply estimate, the review decks and doc/results.md
 #   make attempt-drive-first, attempt-drive-sweep
 #               the MOS cells of one drive-row attempt (doc/attempts), signed off against
 #               the locked primitives limits; neither make nor make test runs them
@@ -127,9 +127,10 @@ headroom: signoff-pfm_pixel
 	  --values $(BUILD)/signoff/pfm_pixel/spec/values.csv > $(BUILD)/hand/headroom.txt; \
 	  status=$$?; cat $(BUILD)/hand/headroom.txt; exit $$status
 
-# the loop bench at T / 2000 against a quarter of the step at tt (fails on a
-# miss), and its VPD maximum against the ST's VH per corner and temperature,
-# which is printed and gates nothing
+# the loop bench at T / 2000 against a quarter of the step at tt, and its
+# supply current at 10 nA against a hand estimate at tt, 27 C (each fails on a
+# miss); its VPD maximum against the ST's VH per corner and temperature, at
+# 1.8 V and for the 10 nA point at 1.6 V, is printed and gates nothing
 loop: signoff-pfm_pixel
 	@mkdir -p $(BUILD)/hand
 	$(PYTHON) -m pallet_pixel.analysis.loop check \

@@ -1,18 +1,22 @@
+import math
 import pathlib
 
 import pytest
 
 from pallet_pixel.analysis import headroom, loop
-from pallet_pixel.analysis.loop import Agreement, Join, LoopError
+from pallet_pixel.analysis.loop import Agreement, Join, LoopError, Supply
 
 # values.csv holds every row the check reads at tt and fs, both temperatures,
 # with the quarter step equal to the normal one and each VPD maximum 10 and
-# 5 mV above VH, plus lines it must pass over
+# 5 mV above VH, the 10 nA point at 1.6 V 8 (tt) and 4 mV (fs) above VH at
+# 1.6 V, and the supply estimate's inputs at tt, 27 C, plus lines it must
+# pass over
 CASES = pathlib.Path(__file__).parent / "cases" / "loop"
 VALUES = CASES / "values.csv"
 LIMITS = CASES / "limits.toml"
 SUPPLIES = {"tt": 1.8, "fs": 1.8, "low": 1.6}
 QUARTER = "tt ends_only=1 step_div=8000"
+PASS = "loop PASS: the quarter step and the supply estimate agree"
 
 
 def edited(tmp_path, old: str, new: str) -> pathlib.Path:
@@ -31,7 +35,7 @@ def run(capsys, values, limits=LIMITS) -> tuple[int, list[str]]:
 def test_case_passes(capsys):
     status, lines = run(capsys, VALUES)
     assert status == 0
-    assert lines[-1] == "loop PASS: the quarter step agrees"
+    assert lines[-1] == PASS
     assert "worst: the highest VPD maximum +10.0 mV from VH at tt, 27 C; budget 20 mV either way: met" in lines
 
 
@@ -77,7 +81,7 @@ def test_convergence_bounds(tmp_path, capsys, row, normal, quarter, met):
            f"{row}_quarter,{QUARTER} temp=37,{quarter},{old.split(',')[3]},layout")
     status, lines = run(capsys, edited(tmp_path, old, new))
     if met:
-        assert (status, lines[-1]) == (0, "loop PASS: the quarter step agrees")
+        assert (status, lines[-1]) == (0, PASS)
     else:
         assert status == 1
         assert lines[-1].startswith(f"loop FAIL: {row} at 37 C moved ")
@@ -107,11 +111,11 @@ def test_vh_budget_either_way(tmp_path, capsys, row, offset, met):
     assert worst == [f"worst: the {which} VPD maximum {1000 * offset:+.1f} mV from VH at fs, 37 C; "
                      f"budget 20 mV either way: {'met' if met else 'UNMET'}"]
     if met:
-        assert lines[-1] == "loop PASS: the quarter step agrees"
+        assert lines[-1] == PASS
     else:
         assert f"loop UNMET (printed, gates nothing): the {which} VPD maximum {1000 * offset:+.1f} mV from VH " \
                "at fs, 37 C against 20 mV" in lines
-        assert lines[-1] == "loop PASS: the quarter step agrees, the VH budget is unmet"
+        assert lines[-1] == PASS + ", the VH budget is unmet"
 
 
 def test_a_convergence_miss_fails_beside_an_unmet_vh(tmp_path, capsys):
@@ -285,6 +289,189 @@ def test_cost_without_a_run_folder_errors(tmp_path, capsys, monkeypatch):
     assert status == 2 and "no --log and no SIGNOFF_DIR" in err
 
 
+# the 10 nA point at 1.6 V against VH at 1.6 V: a miss is printed and gates nothing
+
+LOW_ROW = "loop_vpd_max_10na_1v6"
+LOW_FS_37 = f"{LOW_ROW},fs lone_point=10 temp=37 vdd=1.6,0.7988,V,layout"
+
+
+def low_joined(vh: float, peak: float, corner: str = "tt", temperature: float = 27.0) -> Join:
+    return Join(corner, temperature, vh, {LOW_ROW: peak})
+
+
+def test_low_join_at_each_corner_of_1p8():
+    joins = loop.join_low(VALUES, SUPPLIES)
+    assert [(item.corner, item.temperature) for item in joins] == [("tt", 27), ("tt", 37), ("fs", 27), ("fs", 37)]
+    assert [round(item.margin(LOW_ROW), 6) for item in joins] == [0.008, 0.008, 0.004, 0.004]
+
+
+def test_case_prints_the_low_join(capsys):
+    _, lines = run(capsys, VALUES)
+    assert "worst at 1.6 V: the VPD maximum at 10 nA +8.0 mV from VH at tt, 27 C; budget 20 mV either way: met" in lines
+
+
+@pytest.mark.parametrize("offset, met", [(0.0199, True), (0.0201, False), (-0.0199, True), (-0.0201, False)])
+def test_low_budget_either_way(tmp_path, capsys, offset, met):
+    peak = f"{0.7948 + offset:.4f}"
+    status, lines = run(capsys, edited(tmp_path, LOW_FS_37, LOW_FS_37.replace("0.7988", peak)))
+    assert status == 0
+    worst = [line for line in lines if line.startswith("worst at 1.6 V: ")]
+    assert worst == [f"worst at 1.6 V: the VPD maximum at 10 nA {1000 * offset:+.1f} mV from VH at fs, 37 C; "
+                     f"budget 20 mV either way: {'met' if met else 'MISS'}"]
+    if met:
+        assert lines[-1] == PASS
+    else:
+        assert (f"loop MISS at 1.6 V (printed, gates nothing): the VPD maximum at 10 nA {1000 * offset:+.1f} mV "
+                "from VH at fs, 37 C, 1.6 V against 20 mV") in lines
+        assert lines[-1] == PASS + ", missed at 1.6 V"
+
+
+def test_a_convergence_miss_fails_beside_a_low_miss(tmp_path, capsys):
+    path = edited(tmp_path, LOW_FS_37, LOW_FS_37.replace("0.7988", "0.8300"))
+    path.write_text(path.read_text().replace(f"loop_k_1na_quarter,{QUARTER} temp=27,341.3",
+                                             f"loop_k_1na_quarter,{QUARTER} temp=27,345.0"))
+    status, lines = run(capsys, path)
+    assert status == 1
+    assert lines[-2].startswith("loop MISS at 1.6 V")
+    assert lines[-1].startswith("loop FAIL: loop_k_1na at 27 C moved +1.08")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_low_worst_in_either_order(order):
+    items = [low_joined(0.766, 0.778, "tt"), low_joined(0.795, 0.781, "fs", 37.0)]
+    furthest = loop.worst_join(items[::order])
+    assert (furthest.corner, furthest.temperature) == ("fs", 37.0)
+    assert furthest.worst == (LOW_ROW, pytest.approx(-0.014))
+
+
+@pytest.mark.parametrize("first", ["tt", "fs"])
+def test_low_worst_in_either_file_order(tmp_path, first):
+    text = VALUES.read_text().replace(f"{LOW_ROW},tt lone_point=10 temp=27 vdd=1.6,0.7740",
+                                      f"{LOW_ROW},tt lone_point=10 temp=27 vdd=1.6,0.7820")
+    lines = text.splitlines()
+    rows = [line for line in lines if line.startswith(("st_high_threshold_1v6,", f"{LOW_ROW},"))]
+    others = [line for line in lines if line not in rows]
+    rows.sort(key=lambda line: line.split(",")[1].split()[0] != first)
+    path = tmp_path / "values.csv"
+    path.write_text("\n".join(others + rows) + "\n")
+    furthest = loop.worst_join(loop.join_low(path, SUPPLIES))
+    assert (furthest.corner, furthest.temperature) == ("tt", 27.0)
+    assert furthest.worst[1] == pytest.approx(0.016)
+
+
+@pytest.mark.parametrize("line, message", [
+    (LOW_FS_37, f"{LOW_ROW}: no figure at fs 37 C"),
+    ("st_high_threshold_1v6,fs temp=27 vdd=1.6,0.7948,V,layout", "st_high_threshold_1v6: no figure at fs 27 C"),
+])
+def test_low_missing_condition_fails(tmp_path, capsys, line, message):
+    path = edited(tmp_path, line + "\n", "")
+    with pytest.raises(LoopError, match=message):
+        loop.join_low(path, SUPPLIES)
+    status, lines = run(capsys, path)
+    assert (status, lines[-1]) == (2, f"loop ERROR: {message}")
+
+
+def test_low_vh_is_never_taken_from_1p8(tmp_path):
+    text = "\n".join(line for line in VALUES.read_text().splitlines() if not line.startswith("st_high_threshold_1v6,"))
+    path = tmp_path / "values.csv"
+    path.write_text(text + "\n")
+    with pytest.raises(LoopError, match="no st_high_threshold_1v6 row from the layout netlist"):
+        loop.join_low(path, SUPPLIES)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (LOW_FS_37, LOW_FS_37.replace("0.7988", "n/a"), f"value 'n/a' of {LOW_ROW} is not a number"),
+    (LOW_FS_37, LOW_FS_37.replace("0.7988,V", "798.8,mV"), f"{LOW_ROW} is in 'mV'"),
+    (LOW_FS_37, LOW_FS_37.replace("vdd=1.6", "vdd=1.8"), "expected the settings lone_point=10 vdd=1.6"),
+    (LOW_FS_37, LOW_FS_37.replace("lone_point=10 ", ""), "expected the settings lone_point=10 vdd=1.6"),
+    ("st_high_threshold_1v6,fs temp=27 vdd=1.6,", "st_high_threshold_1v6,fs temp=27,", "expected the settings vdd=1.6"),
+    (LOW_FS_37, LOW_FS_37.replace("temp=37", "temp=warm"), "'temp=warm' is not a number"),
+    (LOW_FS_37, LOW_FS_37 + "\n" + LOW_FS_37.replace("0.7988", "0.7990"), f"a second {LOW_ROW} row"),
+])
+def test_low_garbled_values_fail(tmp_path, old, new, message):
+    with pytest.raises(LoopError, match=message):
+        loop.join_low(edited(tmp_path, old, new), SUPPLIES)
+
+
+# the supply current at 10 nA against its hand estimate
+
+def test_supply_estimate_by_hand():
+    item = Supply(bench_ua=1.0, iph_na=10.0, k_hz_per_na=340.0, st_mean_ua=0.9, i0_mean_ua=50.0, td_fall_ns=10.0,
+                  driver_ohm=200.0, plates_pf=0.5)
+    # f 3400 Hz, Iph T = 2.94 pC charged at 50 uA in 58.8 ns, plus Td_f
+    pulse = 10e-9 + 10e-9 / 3400 / 50e-6
+    electrode = 1e-9 * 1.8 * (1 - math.exp(-pulse / (10.2e3 * 1e-9)))
+    assert item.pulse_s == pytest.approx(pulse)
+    assert item.electrode_c == pytest.approx(electrode)
+    assert 1e12 * item.electrode_c == pytest.approx(12.2, abs=0.1)
+    assert item.hand_ua == pytest.approx(0.01 + 0.9 + 3400 * (electrode + 0.9e-12) * 1e6)
+    assert item.error == pytest.approx(item.hand_ua - 1.0)
+
+
+@pytest.mark.parametrize("factor", [2.0, 0.5])
+def test_supply_estimate_catches_a_factor_of_two(factor):
+    item = Supply(1.0, 10.0, 340.0, 0.9, 50.0, 10.0, 200.0, 0.5)
+    assert item.met
+    assert not Supply(factor * item.hand_ua, 10.0, 340.0, 0.9, 50.0, 10.0, 200.0, 0.5).met
+
+
+def test_supply_of_the_case():
+    item = loop.supply(VALUES)
+    assert (item.bench_ua, item.k_hz_per_na, item.st_mean_ua, item.i0_mean_ua) == (0.95, 338.6, 0.87, 60.5)
+    assert (item.td_fall_ns, item.driver_ohm) == (9.6, 160.0)
+    assert item.plates_pf == pytest.approx(0.415)
+
+
+@pytest.mark.parametrize("error, met", [(0.249, True), (0.251, False), (-0.249, True), (-0.251, False)])
+def test_supply_tolerance_either_way(tmp_path, capsys, error, met):
+    hand = loop.supply(VALUES).hand_ua
+    bench = hand / (1 + error)
+    status, lines = run(capsys, edited(tmp_path, "loop_supply_current_10na,tt temp=27,0.95,",
+                                       f"loop_supply_current_10na,tt temp=27,{bench:.9f},"))
+    verdict = [line for line in lines if line.startswith("hand off the bench by ")]
+    assert verdict == [f"hand off the bench by {100 * error:+.1f}% (tolerance 25%): {'met' if met else 'FAIL'}"]
+    if met:
+        assert (status, lines[-1]) == (0, PASS)
+    else:
+        assert status == 1
+        assert lines[-1] == f"loop FAIL: the hand supply current at 10 nA is {100 * error:+.1f}% off the bench (tolerance 25%)"
+
+
+@pytest.mark.parametrize("line, message", [
+    ("loop_supply_current_10na,tt temp=27,0.95,uA,layout", "no loop_supply_current_10na row at 'tt temp=27'"),
+    ("loop_k_10na,tt temp=27,338.6,Hz/nA,layout", "no loop_k_10na row at 'tt temp=27'"),
+    ("st_fall_mean_current,tt temp=27,0.87,uA,layout", "no st_fall_mean_current row at 'tt temp=27'"),
+    ("charge_mean_current,tt temp=27 vdd=1.8,60.5,uA,layout", "no charge_mean_current row at 'tt temp=27 vdd=1.8'"),
+    ("delay_td_fall,tt temp=27,9.6,ns,layout", "no delay_td_fall row at 'tt temp=27'"),
+    ("delay_driver_resistance,tt temp=27,160,Ohm,layout", "no delay_driver_resistance row at 'tt temp=27'"),
+])
+def test_supply_missing_input_fails(tmp_path, capsys, line, message):
+    path = edited(tmp_path, line + "\n", "")
+    with pytest.raises(LoopError, match=message):
+        loop.supply(path)
+    status, lines = run(capsys, path)
+    assert status == 2 and lines[-1].startswith("loop ERROR: ") and message in lines[-1]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("delay_td_fall,tt temp=27,9.6,ns", "delay_td_fall,tt temp=27,fast,ns", "value 'fast' of delay_td_fall is not a number"),
+    ("st_fall_mean_current,tt temp=27,0.87,uA", "st_fall_mean_current,tt temp=27,870,nA", "st_fall_mean_current is in 'nA'"),
+    ("loop_k_10na,tt temp=27,338.6,", "loop_k_10na,tt temp=27,338.6,Hz/nA,layout\nloop_k_10na,tt temp=27,338.7,",
+     "2 loop_k_10na row at 'tt temp=27'"),
+])
+def test_supply_garbled_input_fails(tmp_path, old, new, message):
+    with pytest.raises(LoopError, match=message):
+        loop.supply(edited(tmp_path, old, new))
+
+
+def test_supply_without_the_variant_fails(tmp_path, capsys):
+    with pytest.raises(LoopError, match="absent.yaml"):
+        loop.supply(VALUES, tmp_path / "absent.yaml")
+    status = loop.main(["check", "--values", str(VALUES), "--limits", str(LIMITS),
+                        "--variant", str(tmp_path / "absent.yaml")])
+    assert status == 2 and "absent.yaml" in capsys.readouterr().out
+
+
 # our signoff run (tests/fixtures/loop/README)
 
 def test_signoff_run():
@@ -296,6 +483,15 @@ def test_signoff_run():
     assert len(joins) == 10
     furthest = loop.worst_join(joins)
     assert (furthest.corner, furthest.temperature) == ("fs", 37.0)
-    assert furthest.worst == ("loop_vpd_max", pytest.approx(0.0144, abs=5e-5))
-    lines, failing, unmet = loop.report(agreements, joins)
+    assert furthest.worst == ("loop_vpd_max", pytest.approx(0.0190, abs=5e-5))
+    low_joins = loop.join_low(run, supplies)
+    assert len(low_joins) == 10
+    low = loop.worst_join(low_joins)
+    assert (low.corner, low.temperature) == ("sf", 27.0)
+    assert low.worst == (LOW_ROW, pytest.approx(-0.0292, abs=5e-5))
+    current = loop.supply(run)
+    assert (current.bench_ua, current.hand_ua) == (pytest.approx(0.9802, abs=5e-5), pytest.approx(0.9167, abs=5e-5))
+    lines, failing, unmet, missed = loop.report(agreements, joins, low_joins, current)
     assert failing == [] and unmet == []
+    # the charge stalls under VH at sf, 1.6 V (PX3): printed, not failed
+    assert missed == ["the VPD maximum at 10 nA -29.2 mV from VH at sf, 27 C, 1.6 V against 20 mV"]

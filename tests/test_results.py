@@ -7,7 +7,7 @@ import pytest
 
 from pallet_pixel import build as build_module
 from pallet_pixel import gallery, variant
-from pallet_pixel.analysis import results
+from pallet_pixel.analysis import loop, results
 from pallet_pixel.cells import delay_cell
 from pallet_pixel.analysis.results import ResultsError
 
@@ -528,14 +528,64 @@ def set_value(row: str, where: str, value: str):
 
 def test_loop_section_rows_and_worst(tmp_path):
     text = "\n".join(results.loop_section(loop_build(tmp_path)))
-    assert ("| fs | 37 | 331.7 | 330.5 | 329.1 | 326.5 | 1.48 | 0.013 | 0.3420 | 0.8848 | 0.8703 | +14.4 "
-            "| 0.5371 |") in text
-    assert "- The worst linearity is 1.79% at ss, 27 C." in text
-    assert "- The worst period spread is 0.049% at sf, 27 C, within the plan's 1%." in text
-    assert ("- The highest VPD maximum of the four points lies furthest from VH, +14.4 mV at fs, 37 C, "
+    assert ("| fs | 37 | 331.7 | 330.5 | 329.0 | 326.4 | 1.49 | 1.60 | 0.023 | 0.3420 | 0.8850 | 0.8660 | +19.0 "
+            "| 0.5372 | 1.208 |") in text
+    assert "- The worst linearity is 1.82% at ss, 27 C." in text
+    assert "- The worst k spread is 1.97% at ss, 27 C, within our own 4%." in text
+    assert "- The worst period spread is 0.060% at sf, 27 C, within the plan's 1%." in text
+    assert ("- The highest VPD maximum of the four points lies furthest from VH, +19.0 mV at fs, 37 C, "
             "within the plan's 20 mV either way.") in text
-    assert "| loop_k_1na | 27 | 341.302 | 341.288 | -0.0040% | 0.5% | yes |" in text
+    assert "| loop_k_1na | 27 | 341.545 | 341.538 | -0.0021% | 0.5% | yes |" in text
     assert "with the maximum step at T / 2000" in text and "at tt with T / 8000" in text
+
+
+def test_loop_section_supply_estimate(tmp_path):
+    text = "\n".join(results.loop_section(loop_build(tmp_path)))
+    assert "T_pulse = Td_f + Iph / (f I0_avg) = 58.3 ns, which is 10.3 pC or 0.035 uA at 3388 Hz" in text
+    assert "The estimate of 0.917 uA lies -6.5% from the bench's 0.980 uA, within the check's 25%." in text
+
+
+@pytest.mark.parametrize("error, verdict", [(0.249, "within"), (0.251, "outside")])
+def test_loop_section_supply_estimate_at_the_tolerance(tmp_path, error, verdict):
+    hand = loop.supply(LOOP_VALUES).hand_ua
+    build = loop_build(tmp_path, set_value("loop_supply_current_10na", "tt temp=27", f"{hand / (1 - error):.9f}"))
+    text = "\n".join(results.loop_section(build))
+    assert f"lies {-100 * error:+.1f}% from the bench's {hand / (1 - error):.3f} uA, {verdict} the check's 25%." in text
+
+
+def test_loop_section_at_1p6(tmp_path):
+    text = "\n".join(results.loop_section(loop_build(tmp_path)))
+    assert "| sf | 27 | 427.3 | 0.132 | 0.2820 | 0.6977 | 0.7269 | -29.2 | 0.4152 | 0.462 | 0.70 |" in text
+    assert "213 mV above the highest VH at 1.6 V (0.787 V at fs, 27 C)" in text
+    assert "At tt, 27 C k at 10 nA is 398.2 Hz/nA at 1.6 V against 338.8 at 1.8 V." in text
+    assert ("- The VPD maximum lies furthest from VH at sf, 27 C, -29.2 mV, outside 20 mV either way "
+            "(MISS, printed only).") in text
+
+
+# sf at 1.6 V: VH 0.72691901944 V at 27 C and 0.723713075 V at 37 C
+@pytest.mark.parametrize("offset, verdict", [(0.0199, "within"), (0.0201, "outside"), (-0.0199, "within"),
+                                             (-0.0201, "outside")])
+def test_loop_section_1p6_at_the_budget(tmp_path, offset, verdict):
+    build = loop_build(tmp_path, set_value("loop_vpd_max_10na_1v6", "sf lone_point=10 temp=27 vdd=1.6",
+                                           f"{0.72691901944 + offset:.9f}"))
+    rewrite_values(build, set_value("loop_vpd_max_10na_1v6", "sf lone_point=10 temp=37 vdd=1.6", "0.7237"))
+    text = "\n".join(results.loop_section(build))
+    assert (f"- The VPD maximum lies furthest from VH at sf, 27 C, {1000 * offset:+.1f} mV, {verdict} 20 mV either "
+            f"way{'' if verdict == 'within' else ' (MISS, printed only)'}.") in text
+
+
+@pytest.mark.parametrize("first, second", [("tt temp=27", "ff temp=37"), ("ff temp=37", "tt temp=27")])
+def test_loop_section_worst_k_spread_whichever_comes_first(tmp_path, first, second):
+    build = loop_build(tmp_path, set_value("loop_k_spread", first, "3.5"))
+    rewrite_values(build, set_value("loop_k_spread", second, "3.4"))
+    text = "\n".join(results.loop_section(build))
+    assert f"- The worst k spread is 3.50% at {first.replace(' temp=', ', ')} C, within our own 4%." in text
+
+
+@pytest.mark.parametrize("value, verdict", [("3.99", "within"), ("4.01", "outside")])
+def test_loop_section_k_spread_at_the_bound(tmp_path, value, verdict):
+    text = "\n".join(results.loop_section(loop_build(tmp_path, set_value("loop_k_spread", "sf temp=37", value))))
+    assert f"- The worst k spread is {float(value):.2f}% at sf, 37 C, {verdict} our own 4%." in text
 
 
 @pytest.mark.parametrize("first, second", [("tt temp=27", "ff temp=37"), ("ff temp=37", "tt temp=27")])
@@ -560,21 +610,23 @@ def test_loop_section_time_at_the_budget(tmp_path, value, verdict):
     assert f"At T / 2000 the highest is {float(value):.2f} s at ss, 37 C, {verdict} the plan's 1 s." in text
 
 
-@pytest.mark.parametrize("value, verdict", [("0.8902", "within"), ("0.8904", "outside")])
+@pytest.mark.parametrize("value, verdict", [("0.8859", "within"), ("0.8861", "outside")])
 def test_loop_section_vh_at_the_budget(tmp_path, value, verdict):
-    # fs 37 C: VH 0.8703467 V
+    # fs 37 C: VH 0.86597745938 V
     build = loop_build(tmp_path, set_value("loop_vpd_max", "fs temp=37", value))
     text = "\n".join(results.loop_section(build))
-    assert f"{1000 * (float(value) - 0.8703467):+.1f} mV at fs, 37 C, {verdict} the plan's 20 mV either way." in text
+    assert f"{1000 * (float(value) - 0.86597745938):+.1f} mV at fs, 37 C, {verdict} the plan's 20 mV either way." in text
 
 
 def test_loop_section_shows_a_quarter_step_miss(tmp_path):
     build = loop_build(tmp_path, set_value("loop_k_30na_quarter", "tt ends_only=1 step_div=8000 temp=37", "338.0"))
     text = "\n".join(results.loop_section(build))
-    assert "| loop_k_30na | 37 | 335.105 | 338 | +0.8640% | 0.5% | no |" in text
+    assert "| loop_k_30na | 37 | 335.195 | 338 | +0.8369% | 0.5% | no |" in text
 
 
-@pytest.mark.parametrize("row", ["loop_linearity", "loop_time_per_period_quarter", "loop_k_30na_quarter"])
+@pytest.mark.parametrize("row", ["loop_linearity", "loop_time_per_period_quarter", "loop_k_30na_quarter", "loop_k_spread",
+                                 "loop_supply_current_10na", "loop_vpd_max_10na_1v6", "loop_k_10na_1v6",
+                                 "st_high_threshold_1v6", "st_fall_mean_current"])
 def test_loop_section_missing_row_fails(tmp_path, row):
     build = loop_build(tmp_path, lambda line: "" if line.startswith(f"{row},") else line)
     with pytest.raises(ResultsError, match=f"loop: .*no {row} row"):
@@ -584,6 +636,18 @@ def test_loop_section_missing_row_fails(tmp_path, row):
 def test_loop_section_missing_corner_fails(tmp_path):
     build = loop_build(tmp_path, lambda line: "" if line.startswith("loop_k_3na,ss temp=37,") else line)
     with pytest.raises(ResultsError, match="loop_k_3na is not given at the same corners"):
+        results.loop_section(build)
+
+
+def test_loop_section_missing_corner_at_1p6_fails(tmp_path):
+    build = loop_build(tmp_path, lambda line: "" if line.startswith("loop_k_10na_1v6,ff lone_point=10 temp=37 ") else line)
+    with pytest.raises(ResultsError, match="loop_k_10na_1v6 is not given at the same corners"):
+        results.loop_section(build)
+
+
+def test_loop_section_garbled_1p6_line_fails(tmp_path):
+    build = loop_build(tmp_path, set_value("loop_supply_current_10na_1v6", "ss lone_point=10 temp=27 vdd=1.6", "n/a"))
+    with pytest.raises(ResultsError, match="loop: .*value 'n/a' of loop_supply_current_10na_1v6 is not a number"):
         results.loop_section(build)
 
 

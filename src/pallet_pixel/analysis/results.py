@@ -374,12 +374,19 @@ DRIVER_NAMES = {"delay_out_peak": "OUT peak over VDD", "delay_driver_resistance"
 
 
 LOOP_K_ROWS = tuple(f"loop_k_{point}na" for point in loop_bench.POINTS)
-LOOP_ROWS = {**{row: "Hz/nA" for row in LOOP_K_ROWS}, "loop_linearity": "%", "loop_period_spread": "%",
-             "loop_vpd_min": "V", "loop_vpd_max": "V", "loop_vpd_swing_least": "V", "loop_time_per_period": "s"}
+LOOP_ROWS = {**{row: "Hz/nA" for row in LOOP_K_ROWS}, "loop_linearity": "%", "loop_k_spread": "%",
+             "loop_period_spread": "%", "loop_vpd_min": "V", "loop_vpd_max": "V", "loop_vpd_swing_least": "V",
+             "loop_supply_current_10na": "uA", "loop_time_per_period": "s"}
 LOOP_QUARTER_TIME = "loop_time_per_period_quarter"
+# the 10 nA point alone at 1.6 V, beside its VPD maximum of the VH join
+LOOP_LOW_ROWS = {"loop_k_10na_1v6": "Hz/nA", "loop_period_spread_10na_1v6": "%", "loop_vpd_min_10na_1v6": "V",
+                 "loop_vpd_swing_least_10na_1v6": "V", "loop_supply_current_10na_1v6": "uA",
+                 "loop_time_per_period_1v6": "s"}
 # the plan's budgets of the loop: period spread and time per period at most, VPD maximum against VH either way
 LOOP_SPREAD_PCT = 1.0
 LOOP_TIME_S = 1.0
+# our own bound of the k spread over the four points (PX1)
+LOOP_K_SPREAD_PCT = 4.0
 
 
 def size_case_files() -> tuple[tuple[str, ...], str]:
@@ -401,12 +408,17 @@ def loop_section(build_dir: pathlib.Path) -> list[str]:
         supplies = headroom.corner_supplies()
         agreements = loop.convergence(path, list(supplies))
         joins = loop.join(path, supplies)
-        table = values.table(path, {**LOOP_ROWS, LOOP_QUARTER_TIME: "s"}, headroom.NETLIST)
+        low_joins = loop.join_low(path, supplies)
+        current = loop.supply(path)
+        table = values.table(path, {**LOOP_ROWS, **LOOP_LOW_ROWS, LOOP_QUARTER_TIME: "s"}, headroom.NETLIST)
         rows = {row: loop.by_temperature(table[row], supplies, {}, row) for row in LOOP_ROWS}
+        rows |= {row: loop.by_temperature(table[row], supplies, loop.LONE, row) for row in LOOP_LOW_ROWS}
         quarter_time = loop.by_temperature(table[LOOP_QUARTER_TIME], supplies, loop.QUARTER, LOOP_QUARTER_TIME)
     except (loop.LoopError, headroom.HeadroomError, values.ValuesError) as error:
         raise ResultsError(f"loop: {error}") from error
     places = [(item.corner, item.temperature) for item in joins]
+    if [(item.corner, item.temperature) for item in low_joins] != places:
+        raise ResultsError("loop: the joins at 1.8 and 1.6 V are not at the same corners")
     for row, found in rows.items():
         if set(found) != set(places):
             raise ResultsError(f"loop: {row} is not given at the same corners as the VH join")
@@ -430,30 +442,39 @@ def loop_section(build_dir: pathlib.Path) -> list[str]:
              f"at tt with T / {quarter}. k must agree within {loop.K_BOUND_PCT:g}%, the period spread within "
              f"{loop.SPREAD_BOUND_PCT:g} percentage points and the VPD extremes within "
              f"{1000 * loop.VPD_BOUND_V:g} mV (`make loop`).", "",
+             "The k spread is the largest k of the four points over the smallest, less 1. The supply current "
+             f"is the mean current from VDD over the measured periods of the {loop_bench.SUPPLY_POINT} nA point, "
+             "the electrode's included.", "",
              f"Run: {run_name(report, 'pfm_pixel', size_case_files())}.", "",
              "| corner | temp (C) | " + " | ".join(f"k {point} nA (Hz/nA)" for point in loop_bench.POINTS)
-             + " | linearity (%) | period spread (%) | VPD min (V) | VPD max (V) | VH (V) | VPD max - VH (mV) "
-             "| least swing (V) | time per period (s) |",
-             "|---" * 14 + "|"]
+             + " | linearity (%) | k spread (%) | period spread (%) | VPD min (V) | VPD max (V) | VH (V) "
+             f"| VPD max - VH (mV) | least swing (V) | supply at {loop_bench.SUPPLY_POINT} nA (uA) "
+             "| time per period (s) |",
+             "|---" * 16 + "|"]
     for item in joins:
         key = (item.corner, item.temperature)
         ks = " | ".join(f"{rows[row][key]:.1f}" for row in LOOP_K_ROWS)
         lines.append(f"| {item.corner} | {item.temperature:g} | {ks} | {rows['loop_linearity'][key]:.2f} "
+                     f"| {rows['loop_k_spread'][key]:.2f} "
                      f"| {rows['loop_period_spread'][key]:.3f} | {rows['loop_vpd_min'][key]:.4f} "
                      f"| {rows['loop_vpd_max'][key]:.4f} | {item.vh:.4f} | {1000 * item.margin('loop_vpd_max'):+.1f} "
-                     f"| {rows['loop_vpd_swing_least'][key]:.4f} | {rows['loop_time_per_period'][key]:.2f} |")
+                     f"| {rows['loop_vpd_swing_least'][key]:.4f} | {rows['loop_supply_current_10na'][key]:.3f} "
+                     f"| {rows['loop_time_per_period'][key]:.2f} |")
 
     def worst(row: str, pick=max) -> tuple[float, str]:
         key = pick(places, key=lambda place: rows[row][place])
         return rows[row][key], f"{key[0]}, {key[1]:g} C"
 
     linearity, linearity_at = worst("loop_linearity")
+    k_spread, k_spread_at = worst("loop_k_spread")
     spread, spread_at = worst("loop_period_spread")
     time, time_at = worst("loop_time_per_period")
     furthest = loop.worst_join(joins)
     row, margin = furthest.worst
     lines += ["",
               f"- The worst linearity is {linearity:.2f}% at {linearity_at}.",
+              f"- The worst k spread is {k_spread:.2f}% at {k_spread_at}, "
+              f"{'within' if k_spread <= LOOP_K_SPREAD_PCT else 'outside'} our own {LOOP_K_SPREAD_PCT:g}%.",
               f"- The worst period spread is {spread:.3f}% at {spread_at}, "
               f"{'within' if spread <= LOOP_SPREAD_PCT else 'outside'} the plan's {LOOP_SPREAD_PCT:g}%.",
               f"- The {loop.PEAK_ROWS[row]} of the four points lies furthest from VH, {1000 * margin:+.1f} mV at "
@@ -473,7 +494,63 @@ def loop_section(build_dir: pathlib.Path) -> list[str]:
               f"core of its own. At T / {step} the highest is {time:.2f} s at {time_at}, "
               f"{'within' if time <= LOOP_TIME_S else 'over'} the plan's {LOOP_TIME_S:g} s. The quarter-step "
               f"runs at tt took " + " and ".join(f"{value:.2f}" for value in quarter_times) + " s a period.", ""]
-    return lines
+    return lines + loop_supply_lines(current) + loop_low_lines(low_joins, rows)
+
+
+def loop_supply_lines(current: loop.Supply) -> list[str]:
+    """The supply current at tt, 27 C against the hand estimate of make loop."""
+    electrode = 1e6 * current.frequency * current.electrode_c
+    return [f"The supply current at {current.iph_na:g} nA was estimated by hand at tt, 27 C (`make loop`). The "
+            "charging path delivers exactly Iph on average, because VPD ends each period where it began. The "
+            "Schmitt trigger draws the mean current of its falling branch from the hysteresis bench "
+            f"({current.st_mean_ua:.3f} uA) for nearly the whole period. Each pulse charges the electrode's 1 nF "
+            f"through 10 kOhm and the driver for T_pulse = Td_f + Iph / (f I0_avg) = {1e9 * current.pulse_s:.1f} ns, "
+            f"which is {1e12 * current.electrode_c:.1f} pC or {electrode:.3f} uA at {current.frequency:.0f} Hz, and "
+            f"the MOS plates on inverter 1's output add {1e12 * current.plates_c:.2f} pC a period. The estimate "
+            f"of {current.hand_ua:.3f} uA lies {100 * current.error:+.1f}% from the bench's {current.bench_ua:.3f} "
+            f"uA, {'within' if current.met else 'outside'} the check's {100 * loop.SUPPLY_TOLERANCE:g}%. It leaves "
+            "out the Schmitt trigger's current on its rising branch while VPD is charged, and its I0_avg is the "
+            "charge bench's with both gates at VDD, which overstates what the loop gets while STO sags (PX3), so "
+            "the estimated pulse is short.", ""]
+
+
+def loop_low_lines(low_joins: list, rows: dict) -> list[str]:
+    """The 10 nA point alone at 1.6 V and its VPD maximum against VH at 1.6 V."""
+    (peak_row, _), = loop.LOW_PEAK_ROWS.items()
+    point, vdd = loop_bench.SUPPLY_POINT, loop.LOW_VDD
+    highest = max(low_joins, key=lambda item: item.vh)
+    key = ("tt", 27.0)
+    if key not in rows[f"loop_k_{point}na_1v6"]:
+        raise ResultsError("loop: no figures at tt, 27 C")
+    lines = [f"### The {point} nA point at {vdd:g} V", "",
+             f"The {point} nA point is also run alone at VDD = {vdd:g} V at every corner and temperature, in the "
+             f"same window of {loop_bench.STOP_PERIODS:g} target periods. It starts from the same "
+             f"VPD = {loop_bench.VPD_START:g} V, {1000 * (loop_bench.VPD_START - highest.vh):.0f} mV above the "
+             f"highest VH at {vdd:g} V ({highest.vh:.3f} V at {highest.corner}, {highest.temperature:g} C). Its VPD "
+             f"maximum is joined with the Schmitt trigger's VH at {vdd:g} V from the hysteresis bench. The plan "
+             f"states the budget of {1000 * loop.VH_BUDGET_V:g} mV either way at 1.8 V only, so `make loop` prints "
+             f"a miss at {vdd:g} V as MISS and does not fail.", "",
+             f"At tt, 27 C k at {point} nA is {rows[f'loop_k_{point}na_1v6'][key]:.1f} Hz/nA at {vdd:g} V against "
+             f"{rows[f'loop_k_{point}na'][key]:.1f} at 1.8 V. k goes as 1 / (C_total dV), and the least VPD swing "
+             f"is {rows[f'loop_vpd_swing_least_{point}na_1v6'][key]:.3f} V at {vdd:g} V against "
+             f"{rows['loop_vpd_swing_least'][key]:.3f} V over the four points at 1.8 V.", "",
+             f"| corner | temp (C) | k (Hz/nA) | period spread (%) | VPD min (V) | VPD max (V) | VH (V) "
+             "| VPD max - VH (mV) | least swing (V) | supply (uA) | time per period (s) |",
+             "|---" * 11 + "|"]
+    for item in low_joins:
+        key = (item.corner, item.temperature)
+        lines.append(f"| {item.corner} | {item.temperature:g} | {rows['loop_k_10na_1v6'][key]:.1f} "
+                     f"| {rows['loop_period_spread_10na_1v6'][key]:.3f} | {rows['loop_vpd_min_10na_1v6'][key]:.4f} "
+                     f"| {item.peaks[peak_row]:.4f} | {item.vh:.4f} | {1000 * item.margin(peak_row):+.1f} "
+                     f"| {rows['loop_vpd_swing_least_10na_1v6'][key]:.4f} "
+                     f"| {rows['loop_supply_current_10na_1v6'][key]:.3f} | {rows['loop_time_per_period_1v6'][key]:.2f} |")
+    furthest = loop.worst_join(low_joins)
+    margin = furthest.margin(peak_row)
+    met = abs(margin) <= loop.VH_BUDGET_V + 1e-9
+    return lines + ["",
+                    f"- The VPD maximum lies furthest from VH at {furthest.corner}, {furthest.temperature:g} C, "
+                    f"{1000 * margin:+.1f} mV, {'within' if met else 'outside'} {1000 * loop.VH_BUDGET_V:g} mV "
+                    f"either way{'' if met else ' (MISS, printed only)'}.", ""]
 
 
 def check_verdict(report: dict, check: str, cell: str) -> str:
