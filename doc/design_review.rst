@@ -384,7 +384,9 @@ the last two columns come from the ``make test`` run at 17c2e1b (sections
        7.3 mV (worst at ss, 27 C) and the falling-branch current at most
        2.73 uA (ff, 37 C). In the loop bench k runs from 341.5 Hz/nA at
        1 nA to 336.3 at 30 nA at tt, 27 C, and the worst fit through the
-       origin over the four points is 1.82% (ss, 27 C). The linearity row
+       origin over the four points is 1.82% (ss, 27 C). Our row
+       ``loop_k_spread`` (largest k over smallest, less 1, at most 4%) is
+       at most 1.97% (ss, 27 C) in our run at 66de331. The linearity row
        itself waits for ``pfm_pixel:spec:linearity``.
    * - PX2
      - The hysteresis bench swept its input at 18 mV/us, far faster than
@@ -414,7 +416,12 @@ the last two columns come from the ``make test`` run at 17c2e1b (sections
        and temperature: -3.5 mV (sf, 27 C) to +19.0 mV (fs, 37 C). ``make
        headroom`` gives +0.201 V at fs, 27 C, 1.8 V (budget 0.2 V) and
        +0.106 V at 1.6 V, which stays short of the 0.15 V budget and is
-       printed as a miss. The loop at fs, 1.6 V waits for
+       printed as a miss. In our run at 66de331 the 10 nA point runs
+       alone at 1.6 V at every corner, and ``make loop`` joins its VPD
+       maximum with VH at 1.6 V: -29.2 mV at sf, 27 C and -20.9 mV at sf,
+       37 C, past 20 mV, and between -9.0 mV (ss, 27 C) and +11.4 mV (fs,
+       37 C) at the other corners. The plan states the 20 mV at 1.8 V, so
+       the miss is printed and gates nothing. The other benches at the corner crossings wait for
        ``pallet-pixel:review:corner_crossings``.
    * - PX4
      - With a faster Schmitt trigger the loop at 1 nA fired part-way: the
