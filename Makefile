@@ -7,7 +7,8 @@
 #   make attempt-drive-first, attempt-drive-sweep
 #               the MOS cells of one drive-row attempt (doc/attempts), signed off against
 #               the locked primitives limits; neither make nor make test runs them
-# Each signoff run leaves build/signoff/NAME/ (report.json, bench logs) and its output in build/logs/.
+# Each signoff run leaves build/signoff/NAME/ (report.json, bench logs), the record of its
+# commit in build/signoff/NAME.commit and its output in build/logs/.
 
 PYTHON ?= python3
 # Every step imports this checkout's package. signoff plants a fault in a copy of
@@ -58,11 +59,20 @@ benches: | $(INSTALLED)
 # signoff/pending.
 signoff: $(addprefix signoff-,$(CONFIGS))
 
+# The commit of each run, clean or modified (untracked files count), and the
+# sha256 of its report.json go to build/signoff/NAME.commit for doc/results.md.
+# signoff empties build/signoff/NAME/ on every run, so the record lies beside it.
 $(addprefix signoff-,$(CONFIGS)): signoff-%: views
 	@mkdir -p $(LOGS)
-	@echo "signoff run signoff/$*.toml"
-	@$(call timed,signoff run signoff/$*.toml > $(LOGS)/signoff-$*.log 2>&1); \
+	@rm -f $(BUILD)/signoff/$*.commit
+	@commit=$$(git rev-parse --short HEAD) && changes=$$(git status --porcelain) \
+	  || { echo "signoff $*: git gave no commit to record"; exit 1; }; \
+	  echo "signoff run signoff/$*.toml at $$commit"; \
+	  $(call timed,signoff run signoff/$*.toml > $(LOGS)/signoff-$*.log 2>&1); \
 	  tail -n 40 $(LOGS)/signoff-$*.log; \
+	  if [ -f $(BUILD)/signoff/$*/report.json ]; then \
+	    printf '%s %s %s\n' $$commit $$([ -z "$$changes" ] && echo clean || echo modified) \
+	      $$(sha256sum < $(BUILD)/signoff/$*/report.json | cut -d ' ' -f 1) > $(BUILD)/signoff/$*.commit; fi; \
 	  verdict=$$(tail -n 1 $(LOGS)/signoff-$*.log); \
 	  case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) exit $$status ;; *) echo "signoff $*: $$verdict"; exit 1 ;; esac
 

@@ -1,6 +1,7 @@
 import hashlib
 import json
 import pathlib
+import re
 import shutil
 
 import pytest
@@ -83,7 +84,15 @@ def make_build(tmp_path, drive=None, checks=None, pixel=None):
     (tmp_path / "logs").mkdir()
     (tmp_path / "logs" / "check-rings.log").write_text(RING_LOG)
     (tmp_path / "logs" / "check-diodes.log").write_text(DIODE_LOG)
+    for config in ("primitives", "pfm_pixel"):
+        record_commit(tmp_path / "signoff" / config)
     return tmp_path
+
+
+def record_commit(run, commit="3bdf220", state="clean"):
+    """The record of make's signoff target beside the run's folder."""
+    report = hashlib.sha256((run / "report.json").read_bytes()).hexdigest()
+    run.with_name(f"{run.name}.commit").write_text(f"{commit} {state} {report}\n")
 
 
 def row_of(text: str, first_cell: str) -> str:
@@ -265,15 +274,136 @@ def test_garbled_size_cases_fail(tmp_path, cases):
         results.size_section(make_build(tmp_path), [cases / "variants" / "sizes_garbled.yaml"])
 
 
-def test_grouped_inputs_digest():
-    report = {"version": "1", "verdict": "OPEN", "inputs": {
+# Run lines and the inputs table
+
+SIZE_CASE_INPUTS = {"build/gds/schmitt_m1_l_20.gds": "b" * 64, "build/spice/schmitt_m1_l_20.spice": "c" * 64}
+
+
+def inputs_build(tmp_path, inputs=None, state="clean"):
+    """A build whose pixel run read inputs (the schmitt layout and one size case unless given)."""
+    build = make_build(tmp_path)
+    run = build / "signoff" / "pfm_pixel"
+    report = json.loads((run / "report.json").read_text())
+    report["inputs"] = {"build/gds/schmitt.gds": "a" * 64, **SIZE_CASE_INPUTS} if inputs is None else inputs
+    if inputs == "absent":
+        del report["inputs"]
+    (run / "report.json").write_text(json.dumps(report))
+    record_commit(run, state=state)
+    return build
+
+
+def run_lines(text: str) -> list[str]:
+    return [line for line in text.splitlines() if line.startswith("Run: ")]
+
+
+def inputs_table(text: str) -> dict[str, list[tuple[str, str]]]:
+    """The rows of the inputs table by the run cell that opens them."""
+    runs: dict[str, list[tuple[str, str]]] = {}
+    table = text[text.index("## Inputs"):].splitlines()
+    for line in table[table.index("|---|---|---|") + 1:]:
+        if not line.startswith("|"):
+            break
+        run, name, digest = (cell.strip() for cell in line.strip("|").split("|"))
+        if run:
+            current = runs.setdefault(run, [])
+        current.append((name, digest))
+    return runs
+
+
+def test_run_line_names_command_commit_and_digest(tmp_path):
+    text = results.render(inputs_build(tmp_path))
+    rows = [("build/gds/schmitt.gds", "a" * 12),
+            ("2 files of the size cases",
+             hashlib.sha256("".join(f"{path} {digest}\n" for path, digest in SIZE_CASE_INPUTS.items()).encode())
+             .hexdigest()[:12])]
+    digest = hashlib.sha256("".join(sorted(f"{name} {value}\n" for name, value in rows)).encode()).hexdigest()[:12]
+    assert (f"Run: `signoff run signoff/pfm_pixel.toml` at 3bdf220 (signoff 1.6c, verdict OPEN, "
+            f"inputs {digest}).") in run_lines(text)
+    assert len(run_lines(text)) == 7
+    assert all(len(line) < 120 for line in run_lines(text))
+
+
+def test_run_line_names_local_changes(tmp_path):
+    text = results.render(inputs_build(tmp_path, state="modified"))
+    assert "Run: `signoff run signoff/pfm_pixel.toml` at 3bdf220 with local changes (signoff 1.6c" in text
+
+
+def test_every_run_line_digest_recomputed_from_the_inputs_table(tmp_path):
+    text = results.render(inputs_build(tmp_path))
+    table = inputs_table(text)
+    assert len(table) == 2
+    for line in run_lines(text):
+        command, digest = re.fullmatch(r"Run: (.*) \(signoff .*, inputs ([0-9a-f]{12})\)\.", line).groups()
+        run = f"{command}, inputs {digest}"
+        assert run in table
+        lines = "".join(sorted(f"{name} {value}\n" for name, value in table[run]))
+        assert hashlib.sha256(lines.encode()).hexdigest()[:12] == digest
+    pixel = next(rows for run, rows in table.items() if "pfm_pixel.toml" in run)
+    assert [name for name, _ in pixel] == ["build/gds/schmitt.gds", "2 files of the size cases"]
+
+
+def test_inputs_digest_follows_every_input_and_not_their_order():
+    inputs = {"build/gds/schmitt.gds": "a" * 64, "benches/charge.sp": "d" * 64, **SIZE_CASE_INPUTS}
+    digest = results.inputs_digest(results.input_rows({"inputs": inputs}, "pfm_pixel"))
+    reordered = dict(reversed(list(inputs.items())))
+    assert results.inputs_digest(results.input_rows({"inputs": reordered}, "pfm_pixel")) == digest
+    for path in inputs:
+        changed = dict(inputs, **{path: "e" + inputs[path][1:]})
+        assert results.inputs_digest(results.input_rows({"inputs": changed}, "pfm_pixel")) != digest
+    # a change past the 12 digits that the table shows reaches the run's digest through the size cases' row
+    changed = dict(inputs, **{"build/gds/schmitt_m1_l_20.gds": "b" * 63 + "e"})
+    assert results.inputs_digest(results.input_rows({"inputs": changed}, "pfm_pixel")) != digest
+
+
+def test_input_rows_group_the_size_cases():
+    report = {"inputs": {
         "build/gds/schmitt.gds": "a" * 64, "build/gds/schmitt_m1_l_20.gds": "b" * 64,
         "build/spice/schmitt_m1_l_20.spice": "c" * 64}}
     lines = f"build/gds/schmitt_m1_l_20.gds {'b' * 64}\nbuild/spice/schmitt_m1_l_20.spice {'c' * 64}\n"
-    text = results.run_name(report, "pfm_pixel", ("/schmitt_", "case files"))
-    assert f"build/gds/schmitt.gds {'a' * 12}; 2 case files, together " \
-           f"{hashlib.sha256(lines.encode()).hexdigest()[:12]})" in text
-    assert "schmitt_m1_l_20" not in text
+    assert results.input_rows(report, "pfm_pixel") == [
+        ("build/gds/schmitt.gds", "a" * 12),
+        ("2 files of the size cases", hashlib.sha256(lines.encode()).hexdigest()[:12])]
+
+
+@pytest.mark.parametrize("inputs", [{}, "absent", ["build/gds/schmitt.gds"]])
+def test_run_without_inputs_fails(tmp_path, inputs):
+    build = inputs_build(tmp_path, inputs=inputs)
+    with pytest.raises(ResultsError, match="pfm_pixel: report.json lists no inputs"):
+        results.render(build)
+
+
+@pytest.mark.parametrize("digest", ["a" * 63, "A" * 64, None])
+def test_input_without_sha256_fails(tmp_path, digest):
+    build = inputs_build(tmp_path, inputs={"build/gds/schmitt.gds": digest})
+    with pytest.raises(ResultsError, match="input build/gds/schmitt.gds has no sha256"):
+        results.render(build)
+
+
+def test_missing_commit_record_fails(tmp_path):
+    build = make_build(tmp_path)
+    (build / "signoff" / "primitives.commit").unlink()
+    with pytest.raises(ResultsError, match="primitives.commit: missing; run make signoff-primitives"):
+        results.render(build)
+
+
+@pytest.mark.parametrize("record", ["", "3bdf220\n", "3bdf220 clean\n", "3bdf22 clean {}\n",
+                                    "3bdf220 dirty {}\n", "3bdf220 clean {}0\n", "HEAD clean {}\n",
+                                    "3bdf220 clean {} extra\n"])
+def test_garbled_commit_record_fails(tmp_path, record):
+    build = make_build(tmp_path)
+    run = build / "signoff" / "pfm_pixel"
+    report = hashlib.sha256((run / "report.json").read_bytes()).hexdigest()
+    (build / "signoff" / "pfm_pixel.commit").write_text(record.format(report))
+    with pytest.raises(ResultsError, match="pfm_pixel.commit: expected a commit, clean or modified"):
+        results.render(build)
+
+
+def test_commit_record_of_another_report_fails(tmp_path):
+    build = make_build(tmp_path)
+    report = build / "signoff" / "pfm_pixel" / "report.json"
+    report.write_text(report.read_text().replace('"OPEN"', '"PASS"'))
+    with pytest.raises(ResultsError, match="pfm_pixel.commit: the record belongs to another run than report.json"):
+        results.render(build)
 
 
 # guard rings and faults
@@ -389,14 +519,14 @@ def test_missing_mim_check_output_fails(tmp_path):
 
 
 def test_size_case_inputs_of_every_generator_grouped():
-    report = {"version": "1", "verdict": "OPEN", "inputs": {
+    report = {"inputs": {
         "build/gds/photodiode.gds": "a" * 64, "build/gds/photodiode_pitch_5.gds": "b" * 64,
         "build/gds/mim_rows_8.gds": "c" * 64, "build/gds/schmitt_m1_l_20.gds": "d" * 64,
         "build/gds/mim_array.gds": "e" * 64, "build/spice/mim_array.spice": "f" * 64}}
-    text = results.run_name(report, "pfm_pixel", results.size_case_files())
+    rows = results.input_rows(report, "pfm_pixel")
     # the base MiM array is a cell of the pixel, not a size case
-    assert (f"build/gds/mim_array.gds {'e' * 12}, build/gds/photodiode.gds {'a' * 12}, "
-            f"build/spice/mim_array.spice {'f' * 12}; 3 files of the size cases") in text
+    assert [name for name, _ in rows] == ["build/gds/mim_array.gds", "build/gds/photodiode.gds",
+                                          "build/spice/mim_array.spice", "3 files of the size cases"]
 
 
 def test_true_or_false_case_shown_as_such(tmp_path):

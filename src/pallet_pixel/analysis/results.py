@@ -28,7 +28,14 @@ PIXEL_LIMITS = LIMITS.with_name("pfm_pixel.limits.toml")
 EARLIER_CI = build.ROOT / "doc" / "ci" / "steps_aeff6df.tsv"
 # the sizing budget of C_total (architecture, section 2)
 C_TOTAL_PF = (5.0, 7.0)
-# the drawn size cases, given as one digest in a run's inputs
+# the record of a run's commit that make's signoff target writes beside its folder:
+# short hash, clean or modified, and the sha256 of the run's report.json
+COMMIT_RECORD = re.compile(r"([0-9a-f]{7,40}) (clean|modified) ([0-9a-f]{64})")
+DIGEST = re.compile(r"[0-9a-f]{64}")
+# the runs named in the Run lines, in the order of the inputs table
+RUNS = ("primitives", "pfm_pixel")
+
+
 class ResultsError(Exception):
     pass
 
@@ -69,23 +76,61 @@ def corner_runs(bench: pathlib.Path) -> list[tuple[str, int, pathlib.Path]]:
     return runs
 
 
-def run_name(report: dict, config: str, grouped: tuple | None = None) -> str:
-    """The command, version, verdict and input digests of a run.
+def run_commit(run: pathlib.Path) -> str:
+    """The commit of a run, from the record beside its folder, which must name this report.json."""
+    path = run.with_name(f"{run.name}.commit")
+    if not path.is_file():
+        raise ResultsError(f"{path}: missing; run make signoff-{run.name}, which records the commit")
+    match = COMMIT_RECORD.fullmatch(path.read_text().strip())
+    if match is None:
+        raise ResultsError(f"{path}: expected a commit, clean or modified, and the sha256 of report.json")
+    try:
+        report = hashlib.sha256((run / "report.json").read_bytes()).hexdigest()
+    except OSError as error:
+        raise ResultsError(f"{run / 'report.json'}: {error.strerror}") from error
+    if match.group(3) != report:
+        raise ResultsError(f"{path}: the record belongs to another run than report.json; "
+                           f"run make signoff-{run.name}")
+    commit, state = match.group(1), match.group(2)
+    return commit if state == "clean" else f"{commit} with local changes"
 
-    grouped is a path fragment (or a tuple of them) and a name: the inputs
-    whose path holds a fragment are given as their count and one sha256 over
-    their sorted path and digest lines.
+
+def run_command(run: pathlib.Path) -> str:
+    return f"`signoff run signoff/{run.name}.toml` at {run_commit(run)}"
+
+
+def input_rows(report: dict, config: str) -> list[tuple[str, str]]:
+    """A run's inputs and their sha256 to 12 digits, sorted, the files of the size cases as one row.
+
+    The row of the size cases carries the sha256 over their sorted path and
+    full digest lines.
     """
-    inputs = sorted(report.get("inputs", {}).items())
-    fragments = () if not grouped else (grouped[0],) if isinstance(grouped[0], str) else grouped[0]
-    group = [(path, digest) for path, digest in inputs if any(fragment in path for fragment in fragments)]
-    digests = ", ".join(f"{path} {digest[:12]}" for path, digest in inputs if (path, digest) not in group)
+    inputs = report.get("inputs")
+    if not isinstance(inputs, dict) or not inputs:
+        raise ResultsError(f"{config}: report.json lists no inputs")
+    for path, digest in inputs.items():
+        if not isinstance(digest, str) or not DIGEST.fullmatch(digest):
+            raise ResultsError(f"{config}: input {path} has no sha256 ({digest!r})")
+    fragments, name = size_case_files()
+    group = sorted(path for path in inputs if any(fragment in path for fragment in fragments))
+    rows = [(path, inputs[path][:12]) for path in sorted(inputs) if path not in group]
     if group:
-        lines = "".join(f"{path} {digest}\n" for path, digest in group)
-        digests += (f"; {len(group)} {grouped[1]}, together "
-                    f"{hashlib.sha256(lines.encode()).hexdigest()[:12]}")
-    return (f"`signoff run signoff/{config}.toml` (signoff {report.get('version', '?')}, "
-            f"verdict {report.get('verdict', '?')}; inputs by sha256: {digests})")
+        lines = "".join(f"{path} {inputs[path]}\n" for path in group)
+        rows.append((f"{len(group)} {name}", hashlib.sha256(lines.encode()).hexdigest()[:12]))
+    return rows
+
+
+def inputs_digest(rows: list[tuple[str, str]]) -> str:
+    """The sha256 to 12 digits over a run's rows of the inputs table, each as a sorted 'input digest' line."""
+    lines = "".join(sorted(f"{name} {digest}\n" for name, digest in rows))
+    return hashlib.sha256(lines.encode()).hexdigest()[:12]
+
+
+def run_name(run: pathlib.Path, report: dict) -> str:
+    """The command, commit, version, verdict and inputs digest of a run."""
+    digest = inputs_digest(input_rows(report, run.name))
+    return (f"{run_command(run)} (signoff {report.get('version', '?')}, "
+            f"verdict {report.get('verdict', '?')}, inputs {digest})")
 
 
 def drive_limits(path: pathlib.Path = LIMITS) -> dict[str, float]:
@@ -115,7 +160,7 @@ def drive_section(build: pathlib.Path) -> list[str]:
              "Drive error of each drawn gallery cell against the kit device of the same W, L and "
              "fingers, extracted with resistance, at |VGS| = |VDS| = 1.8 V. The worst of the ten "
              "corner-temperatures is given for each cell.", "",
-             f"Run: {run_name(report, 'primitives')}.", "",
+             f"Run: {run_name(run, report)}.", "",
              "| cell | device | W (um) | L (um) | fingers | worst error (%) | at |",
              "|---|---|---|---|---|---|---|"]
     by_device: dict[str, tuple[float, str, str]] = {}
@@ -226,7 +271,7 @@ def hysteresis_section(build_dir: pathlib.Path) -> list[str]:
              "steps, which also bound the time step. The plan budgets the shift between the two at "
              "10 mV, the current on the falling branch at 4 uA and Vhys at 0.5 to 0.65 V, at every "
              "corner.", "",
-             f"Run: {run_name(report, 'pfm_pixel', size_case_files())}.", "",
+             f"Run: {run_name(run, report)}.", "",
              "| corner | temp (C) | VH (V) | VL (V) | Vhys (V) | VL at 0.18 mV/us (V) | VL at 5.3 mV/us (V) "
              "| shift (mV) | falling, largest (uA) | falling, mean (uA) | rising, largest (uA) |",
              "|---|---|---|---|---|---|---|---|---|---|---|"]
@@ -277,7 +322,7 @@ def charge_section(build_dir: pathlib.Path, base_path: pathlib.Path = build.VARI
              "trigger's VH from the hysteresis bench at the same corner, temperature and VDD "
              "(`make headroom`). The plan budgets at least 0.2 V at 1.8 V and 0.15 V at 1.6 V at "
              "the worst corner.", "",
-             f"Run: {run_name(report, 'pfm_pixel', size_case_files())}.", "",
+             f"Run: {run_name(run, report)}.", "",
              "| VDD (V) | corner | temp (C) | VH (V) | 1 uA point (V) | headroom (V) "
              "| mean I0, 0.30 to 0.87 V (uA) | I0 at 0.8 V (uA) |",
              "|---|---|---|---|---|---|---|---|"]
@@ -355,7 +400,7 @@ def delay_section(build_dir: pathlib.Path, base_path: pathlib.Path = build.VARIA
              "OUT drives the electrode's 1 nF, "
              "beside which a plate of a few fF changes nothing, and a load on OUTI would only add to "
              "T_wait and so to the dead time.", "",
-             f"Run: {run_name(report, 'pfm_pixel', size_case_files())}.", "",
+             f"Run: {run_name(run, report)}.", "",
              "| corner | temp (C) | Td_r (ns) | Td_f (ns) | T_wait (ns) | OUTI fall (ns) "
              "| OUT peak / VDD | driver (Ohm) |",
              "|---|---|---|---|---|---|---|---|"]
@@ -430,7 +475,7 @@ def loop_section(build_dir: pathlib.Path) -> list[str]:
              f"at tt with T / {quarter}. k must agree within {loop.K_BOUND_PCT:g}%, the period spread within "
              f"{loop.SPREAD_BOUND_PCT:g} percentage points and the VPD extremes within "
              f"{1000 * loop.VPD_BOUND_V:g} mV (`make loop`).", "",
-             f"Run: {run_name(report, 'pfm_pixel', size_case_files())}.", "",
+             f"Run: {run_name(run, report)}.", "",
              "| corner | temp (C) | " + " | ".join(f"k {point} nA (Hz/nA)" for point in loop_bench.POINTS)
              + " | linearity (%) | period spread (%) | VPD min (V) | VPD max (V) | VH (V) | VPD max - VH (mV) "
              "| least swing (V) | time per period (s) |",
@@ -507,7 +552,7 @@ def size_section(build_dir: pathlib.Path, cases_paths=build.SIZE_CASE_FILES,
              "DRC errors (draw), the ends of each range (low, high), values beyond a range "
              "(past) and keys that together push the distance from diffusion to a tap "
              "(combined).", "",
-             f"Run: {run_name(report, 'pfm_pixel', size_case_files())}.", ""]
+             f"Run: {run_name(run, report)}.", ""]
     for path, cases in lists:
         generators = sorted({case.generator for case in cases})
         title = ", ".join(CASE_TITLES.get(name, name) for name in generators)
@@ -708,7 +753,7 @@ def capacity_section(build_dir: pathlib.Path, base_path: pathlib.Path = build.VA
               f"{direction}. The base variant draws {base.mim.rows} x {base.mim.columns}, "
               f"{base_hand:.2f} pF from the hand formula, and its extracted array gave {measured[pixel_row]:.2f} pF at tt, "
               f"27 C ({100 * (measured[pixel_row] / base_hand - 1):+.1f}%, the plate edges).",
-              "", f"Run: {run_name(report, 'primitives')}.", ""]
+              "", f"Run: {run_name(run, report)}.", ""]
     return lines
 
 
@@ -791,6 +836,25 @@ def ci_section(build: pathlib.Path, earlier: pathlib.Path | None = None) -> list
     return lines
 
 
+def inputs_section(build_dir: pathlib.Path) -> list[str]:
+    """Every input of each run named in a Run line, with the digests that the Run lines give."""
+    lines = ["## Inputs", "",
+             "Each Run line above names the commit at which make started the signoff run and one digest "
+             "of the files that the run read. They are listed here with the first 12 digits of their "
+             "sha256, from the run's report.json. The layouts and netlists of the size cases share one "
+             "row, whose digest is the sha256 over one line for each file (its path, a space and its full "
+             "sha256), sorted. The digest of a run is the sha256 over its rows of this table, written the "
+             "same way (input, a space and the 12 digits, sorted), so it can be checked here.", "",
+             "| run | input | sha256 |", "|---|---|---|"]
+    for config in RUNS:
+        run = build_dir / "signoff" / config
+        rows = input_rows(read_report(run), config)
+        first = f"{run_command(run)}, inputs {inputs_digest(rows)}"
+        for number, (name, digest) in enumerate(rows):
+            lines.append(f"| {first if number == 0 else ''} | {name} | {digest} |")
+    return lines + [""]
+
+
 def render(build: pathlib.Path) -> str:
     stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     lines = [HEADER, "", "# Results", "", f"Made at {stamp}.", ""]
@@ -806,6 +870,7 @@ def render(build: pathlib.Path) -> str:
     lines += faults_section(build)
     lines += hand_section(build)
     lines += ci_section(build)
+    lines += inputs_section(build)
     return "\n".join(lines)
 
 
