@@ -398,6 +398,13 @@ def test_garbled_commit_record_fails(tmp_path, record):
         results.render(build)
 
 
+def test_binary_commit_record_fails(tmp_path):
+    build = make_build(tmp_path)
+    (build / "signoff" / "pfm_pixel.commit").write_bytes(b"\xff\xfe3bdf220 clean\n")
+    with pytest.raises(ResultsError, match="pfm_pixel.commit: expected a commit, clean or modified"):
+        results.render(build)
+
+
 def test_commit_record_of_another_report_fails(tmp_path):
     build = make_build(tmp_path)
     report = build / "signoff" / "pfm_pixel" / "report.json"

@@ -81,7 +81,7 @@ def run_commit(run: pathlib.Path) -> str:
     path = run.with_name(f"{run.name}.commit")
     if not path.is_file():
         raise ResultsError(f"{path}: missing; run make signoff-{run.name}, which records the commit")
-    match = COMMIT_RECORD.fullmatch(path.read_text().strip())
+    match = COMMIT_RECORD.fullmatch(path.read_text(errors="replace").strip())
     if match is None:
         raise ResultsError(f"{path}: expected a commit, clean or modified, and the sha256 of report.json")
     try:
