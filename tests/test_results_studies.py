@@ -21,7 +21,7 @@ def studies(tmp_path, steps=STEPS, shrunk=SHRUNK, sizing="| sizing |\n|---|\n| 1
 def test_sections_and_rows(tmp_path):
     text = "\n".join(results.studies_section(studies(tmp_path)))
     assert "## Sizing of the loop\n\n| sizing |" in text
-    assert "Run: `make loop-steps` at 3bdf220+." in text
+    assert "Made by `make loop-steps` at 3bdf220+, kept in doc/studies/loop_steps.tsv." in text
     assert "| ff | 27 | k_1na_hz_per_na | 345.317 | 345.301 | -0.0044% | 0.5% | met |" in text
     assert "| 0.42/1.6 | 0.42/0.8 | 27 | 0.598 | 0.393 | 0.205 | 721.6 | 713.8 | 0.080 | 0.247 | d887fcb |" in text
 
