@@ -95,3 +95,13 @@ cell's worst drive error to `build/attempts/SET`, and runs
 primitives limits. That configuration is named after the gallery's so that its
 failing drive rows fall under the same rows of `signoff/pending`, and its logs
 go to `build/signoff/primitives-SET`, apart from CI's.
+
+### Design runs outside CI
+
+Two studies keep their figures in `doc/studies`, and `make results` prints
+them. Neither `make` nor `make test` runs them.
+
+| target | what it runs | kept table |
+|---|---|---|
+| `make loop-steps` | the loop bench's 1 and 30 nA points at T / 2000 and T / 8000, at ff and fs, 27 C, on the extracted cells of the last pfm_pixel signoff run | `loop_steps.tsv` |
+| `make feedback-shrunk` | a copy of the project with `tests/faults/st_feedback_shrunk.patch` applied, the loop's cells drawn and extracted there, and the hysteresis and loop benches at tt (`M3_L=` and `M6_L=` set other lengths) | `feedback_shrunk.tsv` |
