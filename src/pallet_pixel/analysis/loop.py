@@ -228,7 +228,7 @@ COX_F_PER_UM2 = 8.3e-15
 
 @dataclass(frozen=True)
 class Supply:
-    """The mean supply current of the loop at one point, by hand and from the bench.
+    """The mean supply current of the loop at one point, the hand estimate and the bench's figure.
 
     The charging path delivers exactly Iph on average, because VPD returns to
     where it started each period. The ST draws its DC current of the falling

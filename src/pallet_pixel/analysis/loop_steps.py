@@ -12,7 +12,7 @@ import re
 import subprocess
 import sys
 
-from . import loop, values
+from . import loop, shrunk, values
 from .. import loop_bench
 
 CORNERS = ("ff", "fs")
@@ -125,16 +125,6 @@ def repeats(corner: str, normal: dict[str, float], signoff: dict[str, dict[str, 
             raise StepsError(f"{row} at {where}: {ours:.6g} here against {theirs:.6g} in signoff's run")
 
 
-def commit() -> str:
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True)
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
-                               capture_output=True, text=True, check=True)
-    except (OSError, subprocess.CalledProcessError) as error:
-        raise StepsError(f"no commit to name: {error}") from None
-    return head.stdout.strip() + ("+" if dirty.stdout.strip() else "")
-
-
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python -m pallet_pixel.analysis.loop_steps")
     parser.add_argument("--signoff", default="build/signoff/pfm_pixel", help="a finished pfm_pixel signoff run")
@@ -145,7 +135,10 @@ def main(argv: list[str] | None = None) -> int:
     names = [figure_name(point, kind) for point, kind, _, _ in FIGURES]
     table, failing = [], []
     try:
-        made_at = commit()
+        try:
+            made_at = shrunk.commit()
+        except shrunk.ShrunkError as error:
+            raise StepsError(str(error)) from None
         rows_by_name = {f"loop_k_{loop_bench.label(point)}": "Hz/nA" for point in loop_bench.ENDS}
         try:
             signoff = values.table(pathlib.Path(args.signoff) / "spec" / "values.csv", rows_by_name, loop.NETLIST)

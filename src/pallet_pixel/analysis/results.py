@@ -562,7 +562,7 @@ def loop_section(build_dir: pathlib.Path) -> list[str]:
 def loop_supply_lines(current: loop.Supply) -> list[str]:
     """The supply current at tt, 27 C against the hand estimate of make loop."""
     electrode = 1e6 * current.frequency * current.electrode_c
-    return [f"The supply current at {current.iph_na:g} nA was estimated by hand at tt, 27 C (`make loop`). The "
+    return [f"`make loop` sets a hand estimate against the supply current at {current.iph_na:g} nA, tt, 27 C. The "
             "charging path delivers exactly Iph on average, because VPD ends each period where it began. The "
             "Schmitt trigger draws the mean current of its falling branch from the hysteresis bench "
             f"({current.st_mean_ua:.3f} uA) for nearly the whole period. Each pulse charges the electrode's 1 nF "

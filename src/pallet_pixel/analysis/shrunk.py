@@ -75,6 +75,7 @@ def read_table(path: pathlib.Path) -> list[list[str]]:
 
 
 def commit() -> str:
+    """The short commit of this checkout, with a + when tracked files have local changes."""
     try:
         head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True)
         dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
