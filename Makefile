@@ -7,6 +7,11 @@
 #   make attempt-drive-first, attempt-drive-sweep
 #               the MOS cells of one drive-row attempt (doc/attempts), signed off against
 #               the locked primitives limits; neither make nor make test runs them
+#   make attempt-headroom-1, -2, -3
+#               the pixel's cells of one sizing attempt for the headroom at 1.6 V
+#               (variants/attempts, doc/attempts), their hysteresis, charge and loop
+#               benches against the locked pixel limits, and the attempt's budgets;
+#               neither make nor make test runs them
 # Each signoff run leaves build/signoff/NAME/ (report.json, bench logs) and its output in build/logs/.
 
 PYTHON ?= python3
@@ -16,6 +21,7 @@ export PYTHONPATH := $(CURDIR)/src$(if $(PYTHONPATH),:$(PYTHONPATH))
 BUILD := build
 CONFIGS := primitives pfm_pixel
 ATTEMPTS := drive-first drive-sweep
+HEADROOM_ATTEMPTS := $(addprefix attempt-headroom-,1 2 3)
 LOGS := $(BUILD)/logs
 # Each long target appends its name, seconds and status to this table, which
 # doc/results.md prints under the CI step of make test.
@@ -25,7 +31,7 @@ timed = mkdir -p $(dir $(TARGET_TIMES)); start=$$(date +%s); $(1); status=$$?; \
 INSTALLED := $(BUILD)/stamp/installed
 
 .PHONY: all views gds gds-cells netlist benches signoff test pytest check-rings check-diodes hand delay-hand mim-check headroom loop sizing review results clean \
-        $(addprefix signoff-,$(CONFIGS)) $(addprefix attempt-,$(ATTEMPTS))
+        $(addprefix signoff-,$(CONFIGS)) $(addprefix attempt-,$(ATTEMPTS)) $(HEADROOM_ATTEMPTS)
 
 all: views signoff
 
@@ -84,6 +90,25 @@ $(addprefix attempt-,$(ATTEMPTS)): attempt-%: | $(INSTALLED)
 	  case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) exit $$status ;; *) echo "attempt $*: $$verdict"; exit 1 ;; esac
 	$(PYTHON) -m pallet_pixel.analysis.attempts --set $(attempt_set) --build $(BUILD) > $(BUILD)/attempts/$(attempt_set)/table.md; \
 	  status=$$?; cat $(BUILD)/attempts/$(attempt_set)/table.md; exit $$status
+
+# one pixel sizing attempt: the five cells of the loop drawn from
+# variants/attempts/headroom_1v6_N.yaml into build/attempts/headroom_1v6_N, its own
+# run in build/signoff/pfm_pixel-headroom_1v6_N and its budgets in table.md beside the cells
+$(HEADROOM_ATTEMPTS): attempt-headroom-%: | $(INSTALLED)
+	@mkdir -p $(LOGS)
+	rm -rf $(BUILD)/attempts/headroom_1v6_$*
+	$(PYTHON) -m pallet_pixel.build gds --set headroom_1v6_$* --out $(BUILD)/attempts/headroom_1v6_$*
+	$(PYTHON) -m pallet_pixel.build netlist --set headroom_1v6_$* --out $(BUILD)/attempts/headroom_1v6_$*
+	$(PYTHON) -m pallet_pixel.build benches --set headroom_1v6_$* --out $(BUILD)/attempts/headroom_1v6_$*
+	@echo "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- || echo ', with local changes')"
+	@echo "signoff run signoff/attempts/pfm_pixel.toml -D set=headroom_1v6_$*"
+	@signoff run signoff/attempts/pfm_pixel.toml -D set=headroom_1v6_$* > $(LOGS)/attempt-headroom-$*.log 2>&1; \
+	  status=$$?; tail -n 40 $(LOGS)/attempt-headroom-$*.log; \
+	  verdict=$$(tail -n 1 $(LOGS)/attempt-headroom-$*.log); \
+	  case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) exit $$status ;; *) echo "attempt headroom-$*: $$verdict"; exit 1 ;; esac
+	$(PYTHON) -m pallet_pixel.analysis.pixel_attempts --set headroom_1v6_$* --build $(BUILD) \
+	  > $(BUILD)/attempts/headroom_1v6_$*/table.md; \
+	  status=$$?; cat $(BUILD)/attempts/headroom_1v6_$*/table.md; exit $$status
 
 test: pytest check-rings signoff check-diodes hand delay-hand mim-check headroom loop sizing review results
 

@@ -60,8 +60,8 @@ CASE_GENERATORS = {"schmitt": (schmitt.draw, schmitt.netlist),
                    "charge_path": (charge_path.draw, charge_path.netlist)}
 
 
-def pixel_cells(path=VARIANT):
-    base = variant.load(path)
+def pixel_cells(path=VARIANT, base: variant.Variant | None = None):
+    base = base or variant.load(path)
     yield schmitt.CELL, (lambda layout: schmitt.draw(layout, base)), schmitt.netlist(base)
     yield photodiode.CELL, (lambda layout: photodiode.draw(layout, base)), photodiode.netlist(base)
     yield delay_cell.CELL, (lambda layout: delay_cell.draw(layout, base)), delay_cell.netlist(base)
@@ -81,8 +81,26 @@ def size_cells(paths=SIZE_CASE_FILES, base_path=VARIANT):
                        netlist(chosen, case.cell))
 
 
-# the set of every signed-off cell; the others are gallery.ATTEMPT_SETS
+# the set of every signed-off cell; the others are gallery.ATTEMPT_SETS and the
+# pixel attempts of ATTEMPT_VARIANTS
 MAIN = "main"
+ATTEMPT_VARIANTS = ROOT / "variants" / "attempts"
+
+
+def pixel_attempts(folder: pathlib.Path = ATTEMPT_VARIANTS) -> dict[str, pathlib.Path]:
+    """Each sizing attempt of the pixel's cells by name: variants/attempts/NAME.yaml."""
+    return {path.stem: path for path in sorted(folder.glob("*.yaml"))}
+
+
+def attempt_variant(name: str, folder: pathlib.Path = ATTEMPT_VARIANTS) -> variant.Variant:
+    """The variant of one pixel attempt, whose name must be attempts/NAME, the path its benches name."""
+    path = pixel_attempts(folder).get(name)
+    if path is None:
+        raise variant.VariantError(f"{folder}: no attempt {name}")
+    chosen = variant.load(path)
+    if chosen.name != f"attempts/{name}":
+        raise variant.VariantError(f"{path}: name is {chosen.name!r}, expected 'attempts/{name}'")
+    return chosen
 
 
 def cells():
@@ -106,7 +124,13 @@ def ringed_cells():
 
 
 def set_cells(name: str):
-    return cells() if name == MAIN else mos_cells(gallery.ATTEMPT_SETS[name])
+    """The cells of a set: every signed-off cell, a drive attempt's MOS cells, or the
+    pixel's five cells drawn from a pixel attempt's variant."""
+    if name == MAIN:
+        return cells()
+    if name in gallery.ATTEMPT_SETS:
+        return mos_cells(gallery.ATTEMPT_SETS[name])
+    return pixel_cells(base=attempt_variant(name))
 
 
 def write_gds(out: pathlib.Path, name: str = MAIN, workers: int | None = None,
@@ -173,7 +197,9 @@ BENCHES = {"mos_drive.sp": gallery.mos_drive_deck, "mim_cap.sp": gallery.mim_cap
 def set_benches(name: str) -> dict:
     if name == MAIN:
         return BENCHES
-    return {"mos_drive.sp": lambda: gallery.mos_drive_deck(gallery.ATTEMPT_SETS[name])}
+    if name in gallery.ATTEMPT_SETS:
+        return {"mos_drive.sp": lambda: gallery.mos_drive_deck(gallery.ATTEMPT_SETS[name])}
+    return {"loop.sp": lambda: loop_bench.bench(attempt_variant(name))}
 
 
 def write_benches(out: pathlib.Path, name: str = MAIN) -> list[pathlib.Path]:
@@ -189,8 +215,9 @@ def write_benches(out: pathlib.Path, name: str = MAIN) -> list[pathlib.Path]:
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python -m pallet_pixel.build")
     parser.add_argument("what", choices=("gds", "netlist", "benches", "names"))
-    parser.add_argument("--set", default=MAIN, choices=(MAIN, *gallery.ATTEMPT_SETS),
-                        help="the signed-off cells (main), or the MOS cells of one drive-row attempt")
+    parser.add_argument("--set", default=MAIN, choices=(MAIN, *gallery.ATTEMPT_SETS, *pixel_attempts()),
+                        help="the signed-off cells (main), the MOS cells of one drive-row attempt, "
+                             "or the pixel's cells of one sizing attempt (variants/attempts)")
     parser.add_argument("--out", default="build")
     parser.add_argument("--cells", nargs="+", default=None,
                         help="draw only these cells of the set (gds only), as a planted fault's build does")
