@@ -229,6 +229,11 @@ def main(argv: list[str] | None = None) -> int:
     out = pathlib.Path(args.out)
     if args.cells is not None and args.what != "gds":
         parser.error("--cells goes with gds only")
+    if args.set in pixel_attempts():
+        try:
+            attempt_variant(args.set)
+        except variant.VariantError as error:
+            parser.error(str(error))
     if args.what == "gds":
         try:
             paths = write_gds(out / "gds", args.set, args.workers, args.cells)
