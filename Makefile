@@ -7,9 +7,9 @@
 #   make attempt-drive-first, attempt-drive-sweep
 #               the MOS cells of one drive-row attempt (doc/attempts), signed off against
 #               the locked primitives limits; neither make nor make test runs them
-#   make attempt-headroom-1, -2, -3
-#               the pixel's cells of one sizing attempt for the headroom at 1.6 V
-#               (variants/attempts, doc/attempts), their hysteresis, charge and loop
+#   make attempt-headroom-base, -1, -2, -3
+#               the pixel's cells of one sizing attempt for the headroom at 1.6 V, or of
+#               the base variant for reference (variants/attempts, doc/attempts), their hysteresis, charge and loop
 #               benches against the locked pixel limits, and the attempt's budgets;
 #               neither make nor make test runs them
 # Each signoff run leaves build/signoff/NAME/ (report.json, bench logs) and its output in build/logs/.
@@ -21,7 +21,7 @@ export PYTHONPATH := $(CURDIR)/src$(if $(PYTHONPATH),:$(PYTHONPATH))
 BUILD := build
 CONFIGS := primitives pfm_pixel
 ATTEMPTS := drive-first drive-sweep
-HEADROOM_ATTEMPTS := $(addprefix attempt-headroom-,1 2 3)
+HEADROOM_ATTEMPTS := $(addprefix attempt-headroom-,base 1 2 3)
 LOGS := $(BUILD)/logs
 # Each long target appends its name, seconds and status to this table, which
 # doc/results.md prints under the CI step of make test.
@@ -92,8 +92,8 @@ $(addprefix attempt-,$(ATTEMPTS)): attempt-%: | $(INSTALLED)
 	  status=$$?; cat $(BUILD)/attempts/$(attempt_set)/table.md; exit $$status
 
 # one pixel sizing attempt: the five cells of the loop drawn from
-# variants/attempts/headroom_1v6_N.yaml into build/attempts/headroom_1v6_N, its own
-# run in build/signoff/pfm_pixel-headroom_1v6_N and its budgets in table.md beside the cells
+# variants/attempts/headroom_1v6_N.yaml into build/attempts/headroom_1v6_N (N is
+# base, 1, 2 or 3), its own run in build/signoff/pfm_pixel-headroom_1v6_N and its budgets in table.md beside the cells
 $(HEADROOM_ATTEMPTS): attempt-headroom-%: | $(INSTALLED)
 	@mkdir -p $(LOGS)
 	rm -rf $(BUILD)/attempts/headroom_1v6_$*
