@@ -24,10 +24,10 @@ xmr mid vdd vpd 0 sky130_fd_pr__nfet_01v8_lvt w={wr} l={lr}
 .control
 set num_threads=1
 * size sets: Mx W, Mx L, Mr W, Mr L (um)
-compose wxs values 4 4 4 8 8 8 6 8
-compose lxs values 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5
-compose wrs values 5.5 5 8 4.4 5.5 6.6 6.6 2.2
-compose lrs values 0.5 0.4 0.6 0.5 0.5 0.5 0.5 0.5
+compose wxs values 4 4 4 4 4 4 4 4 4 4 4 4 4 4 4 4 4 4 4 4 4 4 8 8 8 8 8 8 8 8 6
+compose lxs values 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.15 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5
+compose wrs values 2.2 3.3 4.4 6.6 8.8 2.2 2.2 2.2 1.1 0.6 3.3 5 4.4 6.6 8.8 8 4.4 5.5 6.6 8.8 10 2.2 2.2 4.4 6.6 8.8 2.2 4.4 5.5 6.6 6.6
+compose lrs values 1.5 1.5 1.5 1.5 1.5 1 0.8 0.5 0.5 0.15 0.3 0.4 0.8 0.8 0.8 0.6 0.5 0.5 0.5 0.5 0.5 1.5 1.5 1.5 0.8 0.8 0.5 0.5 0.5 0.5 0.5
 let count = length(wxs)
 let index = 0
 while index < count

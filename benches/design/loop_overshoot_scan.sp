@@ -50,10 +50,10 @@ meas dc vh find v(in) when v(sweep_out)=0.9 fall=1
 let kept_vh[0] = vh
 destroy
 * size sets: Mx W, Mx L, Mr W, Mr L (um)
-compose wxs values 8 8 4 8
-compose lxs values 0.5 0.5 0.5 0.5
-compose wrs values 6.6 4.4 5 5.5
-compose lrs values 0.5 0.5 0.4 0.5
+compose wxs values 4 4 4 8 4 4 4 4 4 4 8 8 8
+compose lxs values 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5
+compose wrs values 2.2 4.4 6.6 4.4 2.2 4.4 6.6 8.8 5 6.6 4.4 5.5 6.6
+compose lrs values 1.5 1.5 1.5 1.5 0.8 0.8 0.8 0.8 0.4 0.5 0.5 0.5 0.5
 let count = length(wxs)
 let index = 0
 while index < count
@@ -66,7 +66,7 @@ while index < count
   alterparam wr = $&mr_w
   alterparam lr = $&mr_l
   reset
-  foreach iph_na 1
+  foreach iph_na 1 30
     let iph_value[0] = $iph_na * 1e-9
     alter iph dc = $&iph_value
     let period[0] = 1 / (340e9 * iph_value)
