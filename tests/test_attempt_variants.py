@@ -16,7 +16,7 @@ def write(folder, stem: str, name: str) -> None:
 def test_each_committed_attempt_loads_under_its_own_name(name):
     assert build.attempt_variant(name).name == f"attempts/{name}"
     assert [cell for cell, _, _ in build.set_cells(name)] == PIXEL_CELLS
-    assert list(build.set_benches(name)) == ["loop.sp"]
+    assert list(build.set_benches(name)) == ["delay.sp", "loop.sp"]
 
 
 def test_attempt_named_after_another_file_is_refused(tmp_path):

@@ -149,6 +149,17 @@ def test_missing_corner_fails(tmp_path):
         budgets(tmp_path, "st_vl_shift,fs temp=27,7.0,mV,layout\n", "")
 
 
+def test_missing_t_wait_fails(tmp_path):
+    with pytest.raises(AttemptError, match="delay_t_wait: no figure at tt, 37 C"):
+        budgets(tmp_path, "delay_t_wait,tt temp=37,25.4,ns,layout\n", "")
+
+
+def test_corner_table_gives_t_wait(tmp_path):
+    lines = pixel_attempts.table(make_run(tmp_path), SET, LIMITS)
+    row = next(line for line in lines if line.startswith("| fs | 37 | 330.0 |"))
+    assert row.endswith("| 6.00 | 2.70 | 25.3 | 0.90 |")
+
+
 def test_garbled_value_fails(tmp_path):
     with pytest.raises(AttemptError, match="is not a number"):
         budgets(tmp_path, "loop_k_3na,fs temp=37,329", "loop_k_3na,fs temp=37,3x9")

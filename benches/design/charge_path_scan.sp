@@ -5,8 +5,9 @@ charge_path_scan: the schematic charging path's 1 uA point and its current near 
 * For each size set it prints the 1 uA point at 1.6 and 1.8 V and I0 at
 * VPD = 0.787 and 0.870 V, the extracted ST's VH at fs, 27 C, 1.6 and 1.8 V.
 * The corner is fs, the worst for the headroom; run again with another .lib
-* line for the rest. Schematic only: the extracted cell's points lie a few mV
-* lower. Run from the project root: ngspice -b benches/design/charge_path_scan.sp
+* line for the rest. A W of 16 um stands for the drawn cell's two fingers of
+* 8 um. Schematic only: the drawn cells of the attempts came out within 5 mV
+* of these points. Run from the project root: ngspice -b benches/design/charge_path_scan.sp
 .lib $PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice fs
 .temp 27
 
@@ -24,10 +25,10 @@ xmr mid vdd vpd 0 sky130_fd_pr__nfet_01v8_lvt w={wr} l={lr}
 .control
 set num_threads=1
 * size sets: Mx W, Mx L, Mr W, Mr L (um)
-compose wxs values 4 4 4 4 4 4 4 4 4 4 4 4 4 4 4 4 4 4 4 4 4 4 8 8 8 8 8 8 8 8 6
-compose lxs values 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.15 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5
-compose wrs values 2.2 3.3 4.4 6.6 8.8 2.2 2.2 2.2 1.1 0.6 3.3 5 4.4 6.6 8.8 8 4.4 5.5 6.6 8.8 10 2.2 2.2 4.4 6.6 8.8 2.2 4.4 5.5 6.6 6.6
-compose lrs values 1.5 1.5 1.5 1.5 1.5 1 0.8 0.5 0.5 0.15 0.3 0.4 0.8 0.8 0.8 0.6 0.5 0.5 0.5 0.5 0.5 1.5 1.5 1.5 0.8 0.8 0.5 0.5 0.5 0.5 0.5
+compose wxs values 4 4 4 4 4 4 4 4 4 4 4 4 4 4 4 4 4 4 4 4 4 4 6 8 8 8 8 8 8 8 8 8 8 8 8 16 16 16 16 16 16 16 16
+compose lxs values 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.15 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5
+compose wrs values 2.2 3.3 4.4 6.6 8.8 2.2 2.2 2.2 1.1 0.6 3.3 5 4.4 6.6 8.8 8 4.4 5.5 6.6 8.8 10 2.2 6.6 2.2 4.4 3.3 4.4 6.6 8.8 3.3 4.4 2.2 4.4 5.5 6.6 3.3 4.4 4.8 5.3 5.5 6 6.6 3.3
+compose lrs values 1.5 1.5 1.5 1.5 1.5 1 0.8 0.5 0.5 0.15 0.3 0.4 0.8 0.8 0.8 0.6 0.5 0.5 0.5 0.5 0.5 1.5 0.5 1.5 1.5 0.8 0.8 0.8 0.8 1 1 0.5 0.5 0.5 0.5 1 1 1.1 1.2 1.25 1.35 1.5 1.5
 let count = length(wxs)
 let index = 0
 while index < count

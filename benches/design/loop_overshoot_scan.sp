@@ -4,11 +4,15 @@ loop_overshoot_scan: the schematic loop's VPD maximum against the ST's DC VH ove
 * netlists of make netlist (variants/base.yaml); Mx and Mr are kit
 * nfet_01v8_lvt devices whose sizes the control section sets. A second ST on a
 * supply of its own gives the DC VH from a sweep up in 1800 steps. Each size
-* set runs Iph = 1 and 30 nA for 6 periods of the target pixel (340 Hz/nA) at
-* a maximum step of T / 2000, with the loop bench's solver options, and prints
-* the highest VPD over the periods after the first rising OUT less VH, and k.
+* set runs Iph = 1 nA for 6 periods of the target pixel (340 Hz/nA) at a
+* maximum step of T / 2000, with the loop bench's solver options, and prints
+* the highest VPD over the 4 periods after the first rising OUT less VH, and k.
+* At 30 nA the maximum of the first size sets came within 1 mV of the 1 nA one.
 * The corner and temperature are fs, 37 C, where the drawn loop's maximum lies
-* furthest above VH; edit the .lib and .temp lines for another.
+* furthest above VH. The records also quote sf, 27 C, where it lies lowest:
+*   sed 's/spice fs$/spice sf/; s/^.temp 37/.temp 27/' benches/design/loop_overshoot_scan.sp > /tmp/sf.sp
+* Schematic only: the drawn cells' maxima differ by up to 25 mV, so the scan
+* ranks sizes and the attempts measure them.
 * Run from the project root after make netlist: ngspice -b benches/design/loop_overshoot_scan.sp
 .lib $PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice fs
 .temp 37
@@ -50,10 +54,10 @@ meas dc vh find v(in) when v(sweep_out)=0.9 fall=1
 let kept_vh[0] = vh
 destroy
 * size sets: Mx W, Mx L, Mr W, Mr L (um)
-compose wxs values 4 4 4 8 4 4 4 4 4 4 8 8 8
-compose lxs values 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5
-compose wrs values 2.2 4.4 6.6 4.4 2.2 4.4 6.6 8.8 5 6.6 4.4 5.5 6.6
-compose lrs values 1.5 1.5 1.5 1.5 0.8 0.8 0.8 0.8 0.4 0.5 0.5 0.5 0.5
+compose wxs values 4 4 4 8 4 4 4 4 4 4 8 8 8 8 8 8 8 16 16 16 16 16 16 16 16
+compose lxs values 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5
+compose wrs values 2.2 4.4 6.6 4.4 2.2 4.4 6.6 8.8 5 6.6 4.4 5.5 6.6 3.3 4.4 3.3 4.4 3.3 4.4 4.8 5.3 5.5 6 6.6 3.3
+compose lrs values 1.5 1.5 1.5 1.5 0.8 0.8 0.8 0.8 0.4 0.5 0.5 0.5 0.5 0.8 0.8 1 1 1 1 1.1 1.2 1.25 1.35 1.5 1.5
 let count = length(wxs)
 let index = 0
 while index < count
@@ -66,7 +70,7 @@ while index < count
   alterparam wr = $&mr_w
   alterparam lr = $&mr_l
   reset
-  foreach iph_na 1 30
+  foreach iph_na 1
     let iph_value[0] = $iph_na * 1e-9
     alter iph dc = $&iph_value
     let period[0] = 1 / (340e9 * iph_value)

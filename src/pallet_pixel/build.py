@@ -199,7 +199,8 @@ def set_benches(name: str) -> dict:
         return BENCHES
     if name in gallery.ATTEMPT_SETS:
         return {"mos_drive.sp": lambda: gallery.mos_drive_deck(gallery.ATTEMPT_SETS[name])}
-    return {"loop.sp": lambda: loop_bench.bench(attempt_variant(name))}
+    return {"delay.sp": lambda: delay_cell.bench(attempt_variant(name)),
+            "loop.sp": lambda: loop_bench.bench(attempt_variant(name))}
 
 
 def write_benches(out: pathlib.Path, name: str = MAIN) -> list[pathlib.Path]:

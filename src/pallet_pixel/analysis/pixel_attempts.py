@@ -25,6 +25,8 @@ LOOP_ROWS = {**{row: "Hz/nA" for row in K_ROWS.values()}, "loop_period_spread": 
              "loop_time_per_period": "s"}
 ST_ROWS = {"st_high_threshold": "V", "st_low_threshold": "V", "st_hysteresis": "V", "st_vl_shift": "mV",
            "st_fall_current": "uA"}
+# printed beside the loop, no budget: OUTI drives the gate of Mx
+DELAY_ROWS = {"delay_t_wait": "ns"}
 
 
 class AttemptError(Exception):
@@ -92,7 +94,7 @@ def budgets(path, supplies: dict[str, float]) -> tuple[list[Budget], dict]:
     except (headroom.HeadroomError, loop.LoopError) as error:
         raise AttemptError(str(error)) from None
     loop_rows = _rows(path, LOOP_ROWS, list(supplies))
-    st_rows = _rows(path, ST_ROWS, list(supplies))
+    st_rows = _rows(path, {**ST_ROWS, **DELAY_ROWS}, list(supplies))
     places = [(corner, temperature) for corner in corners for temperature in loop.TEMPERATURES]
     for row, found in {**loop_rows, **st_rows}.items():
         lacking = [_place(place) for place in places if place not in found]
@@ -179,7 +181,7 @@ def table(build_dir: pathlib.Path, name: str, limits=headroom.LIMITS) -> list[st
     loop_rows, st_rows = tables["loop"], tables["st"]
     lines += ["", "| corner | temp (C) | " + " | ".join(f"k {point} nA" for point in K_ROWS)
               + " | k spread (%) | period spread (%) | VH (V) | VPD max - VH (mV) | lowest max - VH (mV) "
-              "| VL shift (mV) | ST current (uA) | s per period |", "|---" * 14 + "|"]
+              "| VL shift (mV) | ST current (uA) | T_wait (ns) | s per period |", "|---" * 15 + "|"]
     for item in tables["joins"]:
         key = (item.corner, item.temperature)
         ks = " | ".join(f"{loop_rows[row][key]:.1f}" for row in K_ROWS.values())
@@ -187,6 +189,7 @@ def table(build_dir: pathlib.Path, name: str, limits=headroom.LIMITS) -> list[st
                      f"| {loop_rows['loop_period_spread'][key]:.3f} | {item.vh:.4f} "
                      f"| {1000 * item.margin('loop_vpd_max'):+.1f} | {1000 * item.margin('loop_vpd_max_lowest'):+.1f} "
                      f"| {st_rows['st_vl_shift'][key]:.2f} | {st_rows['st_fall_current'][key]:.2f} "
+                     f"| {st_rows['delay_t_wait'][key]:.1f} "
                      f"| {loop_rows['loop_time_per_period'][key]:.2f} |")
     missed = [item.what for item in found if not item.met]
     lines += ["", "Every budget is met." if not missed else "Missed: " + "; ".join(missed) + "."]
