@@ -95,3 +95,26 @@ cell's worst drive error to `build/attempts/SET`, and runs
 primitives limits. That configuration is named after the gallery's so that its
 failing drive rows fall under the same rows of `signoff/pending`, and its logs
 go to `build/signoff/primitives-SET`, apart from CI's.
+
+### Headroom attempts at 1.6 V
+
+The charging path's headroom at 1.6 V was tried with three sizings of Mx and
+Mr, each a variant under `variants/attempts` with a record in `doc/attempts`
+(headroom_1v6_1 to headroom_1v6_3). Neither `make` nor `make test` runs them.
+
+| target | variant | attempt |
+|---|---|---|
+| `make attempt-headroom-base` | the base sizes, as the reference | |
+| `make attempt-headroom-1` | Mr 6.6/0.5 um | 1 |
+| `make attempt-headroom-2` | Mx 16/0.5 um in two fingers, Mr 4.4/1 um | 2 |
+| `make attempt-headroom-3` | Mx 16/0.5 um in two fingers, Mr 5.3/1.2 um | 3 |
+
+A target draws the loop's five cells (Schmitt trigger, charging path, delay
+cell, photodiode and MiM array) and the delay and loop decks from its variant
+into `build/attempts/headroom_1v6_N`, and runs `signoff/attempts/pfm_pixel.toml`
+with `-D set=headroom_1v6_N` against the locked pixel limits, with the
+hysteresis, charge, delay and loop benches. That configuration is named after
+the pixel's, so the pending rows that need the whole pixel cover it, and its
+logs go to `build/signoff/pfm_pixel-headroom_1v6_N`. The attempt's budgets, per
+corner and temperature, are written to `build/attempts/headroom_1v6_N/table.md`.
+A target takes about 8 minutes on two cores.
