@@ -17,7 +17,7 @@ The first thing to try is a wider Mr at L = 1.5 um. The schematic scans (benches
 | 6.6/0.8 | 0.9321 | +32.0 |
 | 6.6/0.5 | 0.9344 | +14.6 |
 
-The scan's base figure (+19.0 mV) equals that of the drawn loop at fs, 37 C. Its 1 uA point lies 5 mV under the drawn cell's 0.893 V.
+The scan's base figure (+19.0 mV) equals that of the drawn loop at fs, 37 C. Its 1 uA point lies 5 mV under the drawn cell's 0.893 V. The scan figures in the three records come from the two decks as committed at 268299a, each run with `taskset -c 6` or `taskset -c 7` from the project root after `make netlist`, and those at sf, 27 C from the loop deck with its .lib and .temp lines changed as its header shows.
 
 | device | base | attempt 1 | gate on |
 |---|---|---|---|

@@ -2,7 +2,7 @@
 
 ## Sizes
 
-Attempt 2 met the headroom at 1.6 V (+0.157 V at fs, 27 C) but its loop stalled 24.6 mV below VH at sf, 27 C, while its highest VPD maximum (+4.4 mV at fs, 37 C) left 15 mV of room above. The loop's maxima had to move up by about 10 mV at every corner without losing the 1 uA point. Near VH the Schmitt trigger's output sags before it flips, and the charge stalls once STO less VPD falls to Mr's threshold (design review PX3). A longer Mr has a lower threshold, so it keeps charging further into the sag, while the same W/L keeps the 1 uA point. Attempt 3 therefore takes attempt 2's W/L (4.4) at L = 1.2 um. Mx is that of attempt 2.
+Attempt 2 met the headroom at 1.6 V (+0.157 V at fs, 27 C) but its loop stalled 24.6 mV below VH at sf, 27 C, while its highest VPD maximum (+4.4 mV at fs, 37 C) left 15 mV of room above. The loop's maxima had to move up by about 10 mV at every corner without losing the 1 uA point. Near VH the Schmitt trigger's output sags before it flips, and the charge stalls once STO less VPD falls to Mr's threshold (design review PX3). The lvt device's threshold falls with its length (at a W/L of 4.4 the scan's 1 uA point rises by 10 mV from L = 1.0 to 1.5 um), so a longer Mr keeps charging further into the sag, while the same W/L keeps the 1 uA point. Attempt 3 therefore takes attempt 2's W/L (4.4) at L = 1.2 um. Mx is that of attempt 2.
 
 | device | base | attempt 2 | attempt 3 | gate on |
 |---|---|---|---|---|
@@ -20,7 +20,7 @@ The schematic scans (benches/design/charge_path_scan.sp and loop_overshoot_scan.
 | 6.0/1.35 | 0.9503 | -17.2 | +46.5 |
 | 6.6/1.5 | 0.9526 | -9.8 | +55.7 |
 
-Each step of 0.1 um in length raised both ends of the schematic window by 7 to 8 mV. In the drawn loop, attempt 2's window ran from -24.6 to +4.4 mV, so two steps (L = 1.2 um) were chosen to bring it to the middle of the budget.
+Each 0.1 um of length raised both ends of the schematic window by 6 to 9 mV. In the drawn loop, attempt 2's window ran from -24.6 to +4.4 mV, so two steps (L = 1.2 um) were chosen to bring it to the middle of the budget.
 
 ## Run
 
