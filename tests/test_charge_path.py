@@ -51,10 +51,13 @@ def test_netlist_ports(base_variant):
 
 def test_netlist_series_pair(base_variant):
     sizes = base_variant.charge_path
-    assert transistors(charge_path.netlist(base_variant)) == {
-        "XMX_0": ("VDD", "OUTI", "MID", "VSS", MODEL, f"w={sizes.mx.w:g}", f"l={sizes.mx.l:g}"),
-        "XMR_0": ("MID", "STO", "VPD", "VSS", MODEL, f"w={sizes.mr.w:g}", f"l={sizes.mr.l:g}"),
-    }
+    expected = {}
+    for name, device, ends in (("XMX", sizes.mx, ("VDD", "MID")), ("XMR", sizes.mr, ("MID", "VPD"))):
+        gate = "OUTI" if name == "XMX" else "STO"
+        for finger in range(device.nf):
+            drain, source = ends if finger % 2 == 0 else ends[::-1]
+            expected[f"{name}_{finger}"] = (drain, gate, source, "VSS", MODEL, f"w={device.w:g}", f"l={device.l:g}")
+    assert transistors(charge_path.netlist(base_variant)) == expected
 
 
 def test_netlist_repeats_each_finger(root):
@@ -87,9 +90,9 @@ def test_drawn_gates(cell, gate_sizes, base_variant):
     assert gate_sizes(cell) == expected
 
 
-def test_every_gate_is_low_threshold(cell):
+def test_every_gate_is_low_threshold(cell, base_variant):
     gates = region(cell, "poly") & region(cell, "diff")
-    assert gates.count() == 2
+    assert gates.count() == base_variant.charge_path.mx.nf + base_variant.charge_path.mr.nf
     assert (gates - region(cell, "lvtn")).is_empty()
 
 

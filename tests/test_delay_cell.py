@@ -97,9 +97,10 @@ def test_bench_mx_is_the_variants(base_variant):
     deck = delay_cell.bench(base_variant)
     mx = [line for line in deck.splitlines() if line.startswith("XMX_")]
     assert len(mx) == size.nf
-    for line in mx:
-        assert line.split()[1:] == ["vdd", "outi", "vpd", "0", "sky130_fd_pr__nfet_01v8_lvt",
-                                    f"w={size.w:g}", f"l={size.l:g}"]
+    for finger, line in enumerate(mx):
+        # fingers share diffusion, so drain and source alternate
+        ends = ["vdd", "outi", "vpd"] if finger % 2 == 0 else ["vpd", "outi", "vdd"]
+        assert line.split()[1:] == [*ends, "0", "sky130_fd_pr__nfet_01v8_lvt", f"w={size.w:g}", f"l={size.l:g}"]
 
 
 def test_bench_follows_a_resized_mx(variant_with):

@@ -550,7 +550,7 @@ def test_charge_section_joins_by_corner_and_supply(tmp_path):
     assert "At 1.8 V the least headroom is +0.223 V at fs, 27 C, within the 0.2 V budget." in text
     assert "At 1.6 V the least headroom is +0.099 V at fs, 27 C, short of the 0.15 V budget." in text
     # the sizes come from the base variant
-    assert "Mx is 4/0.5 um and Mr 2.2/1.5 um, both nfet_01v8_lvt." in text
+    assert "Mx is 8/0.5 x 2 um and Mr 5.3/1.2 um, both nfet_01v8_lvt." in text
 
 
 @pytest.mark.parametrize("section", [results.charge_section, results.delay_section])

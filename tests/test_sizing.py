@@ -155,7 +155,8 @@ def test_fits_take_each_device_at_its_body_bias(sweep):
     mr = sizing.fit_device(sweep, "mr", 0.5, *sizing.window(sweep, 1.3))
     assert 0.5 < mid < 1.8 - mx.vt
     assert mx.vt > mr.vt
-    assert 10e-6 < i0 < 200e-6
+    # Mx 8/0.5 x 2 and Mr 5.3/1.2 drive about 0.23 mA into VPD = 0.5 V
+    assert 50e-6 < i0 < 1e-3
 
 
 def test_hand_within_tolerance_of_the_bench(sweep, base_variant):

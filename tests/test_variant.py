@@ -22,7 +22,8 @@ def test_base_loads(base_variant):
     assert base_variant.schmitt.m4 == variant.Device(0.42, 2.0, 1)
     assert base_variant.schmitt.m5 == variant.Device(6.0, 0.5, 1)
     assert base_variant.schmitt.m6 == variant.Device(3.0, 0.5, 1)
-    assert base_variant.charge_path.mr == variant.Device(2.2, 1.5, 1)
+    assert base_variant.charge_path.mx == variant.Device(8.0, 0.5, 2)
+    assert base_variant.charge_path.mr == variant.Device(5.3, 1.2, 1)
     assert (base_variant.delay_cell.m7, base_variant.delay_cell.m8) == \
         (variant.Device(0.42, 2.0, 1), variant.Device(1.0, 0.5, 1))
     assert base_variant.guard_ring == variant.GuardRing(0.41, 0.5)

@@ -1,6 +1,6 @@
 sto_edge: the Schmitt trigger's output edges that the delay bench copies, schematic, tt 27 C
 * The Schmitt trigger of variants/base.yaml with STO loaded as in the pixel, by
-* the gate of Mr (2.2/1.5) and the delay cell's inverter 1 (M7 0.42/2, M8 1/0.5).
+* the gate of Mr (5.3/1.2) and the delay cell's inverter 1 (M7 0.42/2, M8 1/0.5).
 * VPD ramps down through VL and back up through VH at 10 mV/us. rise_ns and
 * fall_ns are the 10-90% times of STO, which the delay bench takes as the
 * 10-90% part of its linear IN ramps (RISE_STEPS and FALL_STEPS in cells/delay_cell.py).
@@ -28,7 +28,7 @@ xm6 0 sto y vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5
 
 * loads on STO: Mr at a mid VPD, and inverter 1
 vmid mid 0 0.5
-xmr vdd sto mid 0 sky130_fd_pr__nfet_01v8_lvt w=2.2 l=1.5
+xmr vdd sto mid 0 sky130_fd_pr__nfet_01v8_lvt w=5.3 l=1.2
 xm7 n1 sto 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=2
 xm8 n1 sto vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5
 

@@ -368,12 +368,12 @@ def size_text(device: variant.Device) -> str:
 
 
 CHARGE_NOTE = (
-    "Mx is drawn wider than the plan's first 2 um, so that its drop is small and Mr alone sets "
-    "how high VPD is pulled. A wider or shorter Mr would lift the 1 uA point and so the headroom "
-    "at 1.6 V, but it also raises I0 near VH, and I0 sets how far VPD overshoots VH before the "
-    "Schmitt trigger stops the charge, which the plan holds to 2% of Vhys. The plan's own estimate "
-    "was about 0.1 V at 1.6 V (the plan, section 2), so a miss there stands until the overshoot is "
-    "measured on the whole pixel.")
+    "Mx (gate OUTI) is drawn wide, in two fingers, and carries most of the lift of the 1 uA point "
+    "at 1.6 V, because its gate is not on STO. Mr's gate loads the Schmitt trigger's output, and "
+    "its length sets where the loop turns against VH. A short lvt Mr has a higher threshold and "
+    "stops the charge under VH at the slow-nfet corners, while a wide one at L = 1.5 um pushes VPD "
+    "past VH. The three sizings tried for the 1.6 V headroom each have a record in doc/attempts "
+    "(headroom_1v6_1 to headroom_1v6_3), and the third is the one drawn.")
 
 
 DELAY_ROWS = {"delay_td_rise": "ns", "delay_td_fall": "ns", "delay_t_wait": "ns", "delay_outi_fall": "ns",

@@ -185,12 +185,12 @@ def _track_row_below(y: int) -> int:
 
 
 # The bench's IN edges are linear ramps whose 10-90% parts are the Schmitt
-# trigger's output edges, 47.6 ns rising and 4.7 ns falling, as printed by
-# benches/design/sto_edge.sp (schematic, tt, 27 C, STO loaded by Mr and M7, M8,
-# the same at a quarter of its step). A ramp is its 10-90% time over 0.8.
+# trigger's output edges, 57.0 ns rising and 5.8 ns falling, as printed by
+# benches/design/sto_edge.sp (schematic, tt, 27 C, STO loaded by Mr and M7, M8;
+# 56.9 and 5.7 ns at a quarter of its step). A ramp is its 10-90% time over 0.8.
 STEP_NS = 1
-RISE_STEPS = 60
-FALL_STEPS = 6
+RISE_STEPS = 71
+FALL_STEPS = 7
 PULSE_STEPS = 3000
 SETTLE_STEPS = 200
 TAIL_STEPS = 3000

@@ -77,3 +77,7 @@ A longer Mr at the same W/L lifted the loop's maxima by 11 to 13 mV at every cor
 Three figures moved away from the base and stay inside their budgets. The period spread rose from 0.060% to 0.351%, and the quarter step reproduced it, so it is the circuit's own and not the step's. We have not found its cause. The mean I0 over 0.30 to 0.87 V at tt, 27 C, 1.8 V is 198.6 uA against the base's 60.5 uA. The VL shift rose from 7.32 to 7.79 mV at ss, 27 C with Mr's larger gate on STO (6.4 against 3.3 um2). k at 1 nA rose by 4 to 6 Hz/nA, as the smaller overshoot shortens the VPD swing (at tt, 27 C the maximum lies 2.5 mV above VH against the base's 8.9 mV).
 
 These runs cover the charge, hysteresis, delay and loop benches. The hand checks (make hand, make sizing, make delay-hand) and the whole-pixel benches were not run with these sizes, and the loop was not run at 1.6 V.
+
+## Outcome
+
+The base variant took these sizes after this record was written. Its sections in doc/results.md ("Charging path" and "Loop of the drawn cells") give the figures of the CI run, and the hand checks are run there with the new sizes.
