@@ -173,10 +173,12 @@ let vh_slope = kept_i0 / c_total
 let vh_slope_v_us = 1e-6 * vh_slope
 print i0_vh_ua sto_i0_v outi_i0_v vh_slope_v_us
 
-* VH ramp: VPD rises straight from 0 V to 150 mV over the DC VH at I0 over
+* VH ramp: VPD rises straight from 0 V to 300 mV over the DC VH at I0 over
 * C_total. A lead of a tenth of the ramp's time, as in the VL ramps, kicks
-* VPD at some 100 V/us and leaves the ST unsettled when it nears VH.
-let vh_end = kept_vh + 0.15
+* VPD at some 100 V/us and leaves the ST unsettled when it nears VH. The ST
+* flips up to 150 mV late on this ramp (feedback devices shrunk, tt, 37 C),
+* and a ramp that ends first voids the whole run.
+let vh_end = kept_vh + 0.3
 let vh_lead = (kept_vh - 0.15) / vh_slope
 alterparam ramp_end = $&vh_end
 alterparam slope = $&vh_slope

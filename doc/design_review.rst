@@ -353,10 +353,11 @@ Before the whole pixel was laid out, the loop was put together at review from
 the cells that signoff had extracted (Schmitt trigger, charging path, delay
 cell, photodiode and the base MiM array), with Iph as an ideal source from
 VPD and OUT into the electrode. It oscillated at every point tried, and the
-rows below are what failed. Our answer is a resized Schmitt trigger, Mr and
-inverter 1, a hysteresis bench that measures what the loop meets, and a loop
-bench of the extracted cells in ``signoff/pfm_pixel.toml``. The figures in
-the last two columns come from the ``make test`` run at 17c2e1b (sections
+rows below are what failed. Our answer is a resized Schmitt trigger,
+charging path and inverter 1, a hysteresis bench that measures what the loop
+meets, and a loop bench of the extracted cells in ``signoff/pfm_pixel.toml``.
+The figures in the last two columns come from our run of ``make
+signoff-pfm_pixel`` and ``make loop`` on the tree of a4127c3 (sections
 "Schmitt trigger", "Charging path" and "Loop of the drawn cells" of
 ``doc/results.md``) unless a row names another run.
 
@@ -384,14 +385,14 @@ the last two columns come from the ``make test`` run at 17c2e1b (sections
        trigger and the loop at every corner, made with scripts that were
        not kept, and then held by the extracted runs below.
      - Our rows ``st_vl_shift`` (at most 10 mV) and ``st_fall_current``
-       (at most 4 uA). The shift between 0.18 and 5.3 mV/us is 3.8 to
-       7.3 mV (worst at ss, 27 C) and the falling-branch current at most
-       2.73 uA (ff, 37 C). In the loop bench k runs from 341.5 Hz/nA at
-       1 nA to 336.3 at 30 nA at tt, 27 C, and the worst fit through the
-       origin over the four points is 1.82% (ss, 27 C). Our row
+       (at most 4 uA). The shift between 0.18 and 5.3 mV/us is 4.1 to
+       7.8 mV (worst at ss, 27 C) and the falling-branch current at most
+       2.73 uA (ff, 37 C). In the loop bench k runs from 347.5 Hz/nA at
+       1 nA to 341.1 at 30 nA at tt, 27 C, and the worst fit through the
+       origin over the four points is 2.22% (ss, 27 C). Our row
        ``loop_k_spread`` (largest k over smallest, less 1, at most 4%) is
-       at most 1.97% (ss, 27 C) in our run at 66de331. The linearity row
-       itself waits for ``pfm_pixel:spec:linearity``.
+       at most 2.43% (ss, 27 C). The linearity row itself waits for
+       ``pfm_pixel:spec:linearity``.
    * - PX2
      - The hysteresis bench swept its input at 18 mV/us, far faster than
        VPD falls in the pixel, and read VL at 0.234 V on the extracted
@@ -413,19 +414,23 @@ the last two columns come from the ``make test`` run at 17c2e1b (sections
        which holds both gates at VDD, overstated what the loop gets.
      - serious
      - M4 and M5 hold STO up, and M3 was sized so that the loop's VPD
-       maximum sits within 20 mV of the DC VH at every corner. Mr is
-       2.2/1.5 um, which keeps the charge bench's 1 uA point 0.2 V above VH
-       at fs, 1.8 V, without pushing the overshoot at fs past 20 mV.
+       maximum sits within 20 mV of the DC VH at every corner. Mx is
+       8/0.5 um in two fingers and Mr 5.3/1.2 um, the third of three
+       recorded attempts at the 1.6 V headroom (``doc/attempts``,
+       headroom_1v6_1 to headroom_1v6_3). Mx, whose gate is not on STO,
+       carries most of the lift of the 1 uA point, and Mr's length keeps
+       the loop from stopping under VH at the slow-nfet corners.
      - ``make loop`` joins the loop's VPD maximum with the DC VH per corner
-       and temperature: -3.5 mV (sf, 27 C) to +19.0 mV (fs, 37 C). ``make
-       headroom`` gives +0.201 V at fs, 27 C, 1.8 V (budget 0.2 V) and
-       +0.106 V at 1.6 V, which stays short of the 0.15 V budget and is
-       printed as a miss. In our run at 66de331 the 10 nA point runs
-       alone at 1.6 V at every corner, and ``make loop`` joins its VPD
-       maximum with VH at 1.6 V: -29.2 mV at sf, 27 C and -20.9 mV at sf,
-       37 C, past 20 mV, and between -9.0 mV (ss, 27 C) and +11.4 mV (fs,
-       37 C) at the other corners. The plan states the 20 mV at 1.8 V, so
-       the miss is printed and gates nothing. The other benches at the corner crossings wait for
+       and temperature: -9.7 mV (sf, 27 C) to +15.5 mV (fs, 37 C). ``make
+       headroom`` gives +0.257 V at fs, 27 C, 1.8 V (budget 0.2 V) and
+       +0.162 V at fs, 27 C, 1.6 V (budget 0.15 V). The 10 nA point also
+       runs alone at 1.6 V at every corner, and ``make loop`` joins its
+       VPD maximum with VH at 1.6 V: -39.4 mV at sf, 27 C and -31.5 mV at
+       sf, 37 C, past 20 mV, and between -20.0 mV (tt, 27 C) and +2.4 mV
+       (fs, 37 C) at the other corners. The plan states the 20 mV at
+       1.8 V, so the miss is printed and gates nothing. Before the
+       charging path was resized the same point read -29.2 mV at sf,
+       27 C. The other benches at the corner crossings wait for
        ``pallet-pixel:review:corner_crossings``.
    * - PX4
      - With a faster Schmitt trigger the loop at 1 nA fired part-way: the
@@ -435,9 +440,12 @@ the last two columns come from the ``make test`` run at 17c2e1b (sections
      - Inverter 1's pfet is stronger than its nfet (1/0.5 um against
        0.42/2 um), so it switches well above the creep, and the flip itself
        ends sooner (PX1).
-     - Our rows of the loop bench: the worst period spread is 0.060%
-       (sf, 27 C, budget 1%), and the smallest VPD swing of any single
-       period is 0.502 V, so no period ended early.
+     - Our rows of the loop bench: the worst period spread is 0.351%
+       (ss, 27 C, budget 1%), and the smallest VPD swing of any single
+       period is 0.494 V, so no period ended early. The spread was 0.060%
+       with Mr 2.2/1.5 um, and the quarter-step run gives the same figure,
+       so it belongs to the circuit and not to the step. Its cause has not
+       been found.
    * - PX5
      - The time step set the answer: at a maximum step of T/1000 k came
        out at 674 Hz/nA against 429 at T/3000, because a large step landed
@@ -454,8 +462,8 @@ the last two columns come from the ``make test`` run at 17c2e1b (sections
        with 0.03% and 0.02% (``benches/design/loop_step_default.sp`` and
        ``loop_step_tight.sp``, run at f6ce4b5).
      - The quarter-step rows at tt and ``make loop``: k moves at most
-       0.003% between T/2000 and T/8000 at 1 and 30 nA, the period spread
-       at most 0.01 points and the VPD extremes at most 0.06 mV. T/1000
+       0.008% between T/2000 and T/8000 at 1 and 30 nA, the period spread
+       at most 0.004 points and the VPD extremes at most 0.025 mV. T/1000
        was tried first, in a run not kept, and its quarter-step run missed
        the 0.1-point bound on the period spread at 1 nA, so the step is
        T/2000.
@@ -497,15 +505,16 @@ trigger and with a probe of new sizes.
        charging slope.
      - Pending in ``pallet-pixel:proof:closed_form_period``. The loop
        bench's VPD extremes show what the closed form must meet: at tt,
-       27 C the loop swings from 0.3233 to 0.8507 V against a DC Vhys of
+       27 C the loop swings from 0.3230 to 0.8443 V against a DC Vhys of
        0.513 V. The hysteresis bench now gives VH on a ramp at the
-       charging slope (our row ``st_high_threshold_ramp``), 37 to 43 mV
-       over the DC VH. That overstates what the loop meets, because in
+       charging slope (our row ``st_high_threshold_ramp``), 66 to 96 mV
+       over the DC VH (37 to 43 mV before the charging path was resized). That overstates what the loop meets, because in
        the pixel Mr turns off as STO starts to fall and VPD stops rising,
        while the ramp's ideal source keeps going. A schematic deck at tt,
        27 C (``benches/design/vh_charge.sp``) charged 5.6 pF through the
-       loaded path to 10.1 mV over VH against 30.3 mV on the ramp, and the
-       loop bench's VPD maximum sits 8.9 mV over VH. The closed form must
+       loaded path to 10.1 mV over VH against 30.3 mV on the ramp (with
+       Mr 2.2/1.5 um), and the loop bench's VPD maximum sits 2.5 mV over
+       VH. The closed form must
        settle which VH it takes before it is built.
    * - LR2
      - One convergence point could not vouch for the rest: at T/3000 the
@@ -517,19 +526,21 @@ trigger and with a probe of new sizes.
        the VPD extremes (PX5).
      - ``make loop`` in CI at tt. The same pair at ff and fs, 27 C, was
        run once outside CI (``make loop-steps``, section "Convergence at ff
-       and fs" of ``doc/results.md``): k moved at most 0.006%, the period
-       spread at most 0.02 points and the VPD extremes at most 0.061 mV.
+       and fs" of ``doc/results.md``, at a4127c3): k moved at most 0.008%,
+       the period spread at most 0.012 points and the VPD extremes at most
+       0.078 mV.
    * - LR3
      - The step the probe needed broke the budget: T/12000 cost 2.5 to
        2.7 s a period and still missed 0.5%.
      - serious
      - With the tight tolerances T/2000 converges (PX5), so the lever of a
        smaller I0, which would have cost the headroom, is not needed.
-     - Our row ``loop_time_per_period``: 0.64 to 0.81 s a period at T/2000
-       in the 8-core ``make test`` run at 17c2e1b, inside the 1 s budget
-       and over the plan's 0.5 s target. ngspice counts the time in
-       wall-clock seconds, so the two-core CI run gives its own figure in
-       ``doc/results.md``.
+     - Our row ``loop_time_per_period``: 0.66 to 0.86 s a period at T/2000
+       in our 6-core run, inside the 1 s budget and over the plan's 0.5 s
+       target. ngspice counts the time in wall-clock seconds, and the same
+       deck read 0.59 to 1.00 s in two-core CI runs as other work loaded
+       the machine, so the figure can be judged only to about a third. The
+       CI run gives its own in ``doc/results.md``.
    * - LR4
      - The plan's capacity figures did not fit the array as built (70
        units, 5.59 pF extracted), so C_total * Vhys landed under its first
@@ -539,8 +550,8 @@ trigger and with a probe of new sizes.
        Hz/nA). The resized cells meet the probe's five misses: the VL
        shift, the Schmitt trigger's current, the headroom at 1.8 V and the
        overshoot (PX1, PX3).
-     - The loop bench's k at tt, 27 C is 336.3 to 341.5 Hz/nA, that is
-       C_total * dV of 2.93 to 2.97 pC, and 326.4 to 354.7 Hz/nA over every
+     - The loop bench's k at tt, 27 C is 341.1 to 347.5 Hz/nA, that is
+       C_total * dV of 2.88 to 2.93 pC, and 329.0 to 360.9 Hz/nA over every
        corner. The gain row waits for ``pfm_pixel:spec:gain``.
    * - LR5
      - A dead time of 6% and a VL shift of 10 mV together took a fit
@@ -549,4 +560,4 @@ trigger and with a probe of new sizes.
      - The dead-time budget is 2% of the 30 nA period.
      - The dead time comes with the transfer bench, pending in
        ``pallet-pixel:bench:iph_sweep``. The loop's worst fit through the
-       origin is 1.82%.
+       origin is 2.22%.

@@ -278,11 +278,12 @@ def hysteresis_section(build_dir: pathlib.Path) -> list[str]:
              "0 V and held 1 mV under the DC VH, where STO stays on its high branch and the delay "
              "cell holds OUTI high, and the current that the charging path then drives into VPD is "
              "I0 at VH. VPD next rises straight from 0 V at I0 over a C_total of 5.6 pF, in 2000 "
-             "steps up to 150 mV over the DC VH. VH on the ramp is the VPD at which STO falls "
+             "steps up to 300 mV over the DC VH. VH on the ramp is the VPD at which STO falls "
              "through VDD/2, and the VH shift is that less the DC VH. The plan sets no bound on "
              "this shift. Note that the ramp's source keeps the slope while STO falls, whereas in "
              "the pixel the charge slows as Mr turns off, so the loop meets a lower VH. On the "
-             "schematic cells at tt, 27 C (`ngspice -b benches/design/vh_charge.sp` at 90c69a5), "
+             "schematic cells at tt, 27 C, with the earlier Mr of 2.2/1.5 um "
+             "(`ngspice -b benches/design/vh_charge.sp` at 90c69a5), "
              "5.6 pF charged from 0 V through the charging path took STO through VDD/2 at 10.1 mV "
              "over the DC VH, and a ramp at I0 over 5.6 pF at 30.3 mV.", "",
              f"Run: {run_name(run, report)}.", "",
