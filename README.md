@@ -100,7 +100,9 @@ go to `build/signoff/primitives-SET`, apart from CI's.
 
 The charging path's headroom at 1.6 V was tried with three sizings of Mx and
 Mr, each a variant under `variants/attempts` with a record in `doc/attempts`
-(headroom_1v6_1 to headroom_1v6_3). Neither `make` nor `make test` runs them.
+(headroom_1v6_1 to headroom_1v6_3). The third met every budget of the loop at
+every corner, and the base variant now draws it. Neither `make` nor `make
+test` runs these targets.
 
 | target | variant | attempt |
 |---|---|---|
