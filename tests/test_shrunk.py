@@ -6,7 +6,8 @@ from pallet_pixel.analysis import shrunk
 from pallet_pixel.analysis.shrunk import ShrunkError
 
 VARIANT = "schmitt:\n  m3: {w: 0.42, l: 1.6, nf: 1}\n  m6: {w: 0.42, l: 0.8, nf: 1}\n"
-UNITS = {row: unit for rows in shrunk.ROWS.values() for row, unit in rows.items()}
+UNITS = {row: unit for rows in shrunk.ROWS.values() for row, (unit, _) in rows.items()}
+SETTINGS = {row: settings for rows in shrunk.ROWS.values() for row, (_, settings) in rows.items()}
 
 
 def project(tmp_path, drop: str | None = None, garble: str | None = None) -> pathlib.Path:
@@ -18,8 +19,8 @@ def project(tmp_path, drop: str | None = None, garble: str | None = None) -> pat
         lines = ["row,where,value,unit,netlist"]
         for number, row in enumerate(rows):
             for temperature in shrunk.TEMPERATURES:
-                where = f"tt temp={temperature}"
-                if (row, where) == (drop, "tt temp=37"):
+                where = f"tt{SETTINGS[row]} temp={temperature}"
+                if (row, temperature) == (drop, 37):
                     continue
                 value = "0.2x" if row == garble else f"{number + temperature / 100:g}"
                 lines.append(f"{row},{where},{value},{UNITS[row]},layout")
@@ -29,14 +30,19 @@ def project(tmp_path, drop: str | None = None, garble: str | None = None) -> pat
 
 def test_figures_in_header_order(tmp_path):
     found = shrunk.figures(project(tmp_path))
-    assert found[27] == [0.27, 1.27, 2.27, 0.27, 1.27, 2.27, 3.27]
-    assert found[37] == [0.37, 1.37, 2.37, 0.37, 1.37, 2.37, 3.37]
+    assert found[27] == [0.27, 1.27, 2.27, 0.27, 1.27, 2.27, 3.27, 4.27, 5.27, 6.27]
+    assert found[37] == [0.37, 1.37, 2.37, 0.37, 1.37, 2.37, 3.37, 4.37, 5.37, 6.37]
     assert len(found[27]) == len(shrunk.HEADER) - 4
 
 
 def test_a_missing_temperature_fails(tmp_path):
     with pytest.raises(ShrunkError, match="no st_hysteresis at 'tt temp=37'"):
         shrunk.figures(project(tmp_path, drop="st_hysteresis"))
+
+
+def test_a_missing_quarter_step_fails(tmp_path):
+    with pytest.raises(ShrunkError, match="no loop_k_1na_quarter at 'tt ends_only=1 step_div=8000 temp=37'"):
+        shrunk.figures(project(tmp_path, drop="loop_k_1na_quarter"))
 
 
 def test_a_garbled_figure_fails(tmp_path):
@@ -76,7 +82,7 @@ def test_a_garbled_kept_table_fails(tmp_path, text, message):
 
 def test_main_writes_and_keeps_other_sizes(tmp_path, capsys):
     table = tmp_path / "table.tsv"
-    kept = ["0.42/2.4", "0.42/0.8", "27", *["1"] * 7, "abc1234"]
+    kept = ["0.42/2.4", "0.42/0.8", "27", *["1"] * 10, "abc1234"]
     table.write_text("# earlier\n" + "\t".join(shrunk.HEADER) + "\n" + "\t".join(kept) + "\n")
     assert shrunk.main(["--project", str(project(tmp_path / "copy")), "--table", str(table)]) == 0
     lines = [line.split("\t") for line in table.read_text().splitlines()[2:]]

@@ -936,7 +936,8 @@ STEP_COLUMNS = ["corner", "temp", "figure", "unit", "normal", "quarter", "differ
 # the hysteresis the planted feedback fault aims at
 SHRUNK_VHYS_V = 0.2
 SHRUNK_COLUMNS = ["m3", "m6", "temp", "vh_v", "vl_v", "vhys_v", "k_1na_hz_per_na", "k_30na_hz_per_na",
-                  "period_spread_pct", "swing_least_v", "commit"]
+                  "period_spread_pct", "swing_least_v", "k_1na_quarter_hz_per_na", "period_spread_1na_quarter_pct",
+                  "period_spread_30na_quarter_pct", "commit"]
 
 
 def study_table(path: pathlib.Path, columns: list[str]) -> tuple[str, list[list[str]]]:
@@ -992,21 +993,34 @@ def studies_section(studies: pathlib.Path = STUDIES) -> list[str]:
               "the project, draws and extracts the loop's cells there, and runs the hysteresis and loop benches "
               "at tt with `signoff sim`. This is a design run outside CI, kept in doc/studies/feedback_shrunk.tsv "
               "with the commit of each line. Sizes are W/L in um.", "",
+              "The loop columns come from the bench's step of T / 2000, except the last three, which come from "
+              "its quarter-step run of the 1 and 30 nA points.", "",
               "| M3 | M6 | temp (C) | VH (V) | VL (V) | Vhys (V) | k 1 nA (Hz/nA) | k 30 nA (Hz/nA) "
-              "| period spread (%) | least swing (V) | commit |",
-              "|---|---|---|---|---|---|---|---|---|---|---|"]
+              "| period spread (%) | least swing (V) | k 1 nA, T / 8000 (Hz/nA) | spread 1 nA, T / 8000 (%) "
+              "| spread 30 nA, T / 8000 (%) | commit |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     lines += ["| " + " | ".join(row) + " |" for row in rows]
     lines += ["", "A + after the commit marks a run made with local changes.", ""]
     try:
         at_27 = [(abs(float(row[5]) - SHRUNK_VHYS_V), row) for row in rows if row[2] == "27"]
         _, chosen = min(at_27, key=lambda item: item[0])
-        spreads = [float(row[8]) for row in rows if row[:2] == chosen[:2]]
-    except ValueError as error:
+        same = [row for row in rows if row[:2] == chosen[:2]]
+        spreads = [float(row[8]) for row in same]
+        quarter_spreads = [float(value) for row in same for value in row[11:13]]
+        k_moves = [(abs(float(row[10]) - float(row[6])) / float(row[6]), row) for row in same]
+    except (ValueError, ZeroDivisionError) as error:
         raise ResultsError(f"feedback_shrunk.tsv: {error}") from None
     lines += [f"The fault takes M3 {chosen[0]} and M6 {chosen[1]}, whose Vhys at 27 C lies nearest "
-              f"{SHRUNK_VHYS_V:g} V ({chosen[5]} V). The loop still oscillates there, with its periods spread by "
-              f"at most {max(spreads):.3f}%.", ""]
-    return lines
+              f"{SHRUNK_VHYS_V:g} V ({chosen[5]} V). The loop still oscillates there. Its periods spread by at "
+              f"most {max(spreads):.3f}% at the bench's step and by at most {max(quarter_spreads):.3f}% at a "
+              "quarter of it."]
+    move, worst = max(k_moves, key=lambda item: item[0])
+    if 100 * move > loop.K_BOUND_PCT:
+        lines[-1] += (f" The bench's step does not converge for this variant, as k at 1 nA, {worst[2]} C moves "
+                      f"from {worst[6]} to {worst[10]} Hz/nA at a quarter of the step, past the "
+                      f"{loop.K_BOUND_PCT:g}% of the convergence check. The step rule of the loop bench holds "
+                      "for the base variant only.")
+    return lines + [""]
 
 
 def inputs_section(build_dir: pathlib.Path) -> list[str]:

@@ -16,12 +16,17 @@ from . import values
 NETLIST = "layout"
 TEMPERATURES = (27, 37)
 CORNER = "tt"
+# each row's unit and the settings of its where column beside the temperature
+QUARTER = " ends_only=1 step_div=8000"
 ROWS = {
-    "hysteresis": {"st_high_threshold": "V", "st_low_threshold": "V", "st_hysteresis": "V"},
-    "loop": {"loop_k_1na": "Hz/nA", "loop_k_30na": "Hz/nA", "loop_period_spread": "%", "loop_vpd_swing_least": "V"},
+    "hysteresis": {"st_high_threshold": ("V", ""), "st_low_threshold": ("V", ""), "st_hysteresis": ("V", "")},
+    "loop": {"loop_k_1na": ("Hz/nA", ""), "loop_k_30na": ("Hz/nA", ""), "loop_period_spread": ("%", ""),
+             "loop_vpd_swing_least": ("V", ""), "loop_k_1na_quarter": ("Hz/nA", QUARTER),
+             "loop_period_spread_1na_quarter": ("%", QUARTER), "loop_period_spread_30na_quarter": ("%", QUARTER)},
 }
 HEADER = ["m3", "m6", "temp", "vh_v", "vl_v", "vhys_v", "k_1na_hz_per_na", "k_30na_hz_per_na",
-          "period_spread_pct", "swing_least_v", "commit"]
+          "period_spread_pct", "swing_least_v", "k_1na_quarter_hz_per_na", "period_spread_1na_quarter_pct",
+          "period_spread_30na_quarter_pct", "commit"]
 
 
 class ShrunkError(Exception):
@@ -43,12 +48,12 @@ def figures(project: pathlib.Path) -> dict[int, list[float]]:
     for bench, rows in ROWS.items():
         path = project / "build" / "signoff" / f"pfm_pixel.sim.{bench}" / "spec" / "values.csv"
         try:
-            table = values.table(path, rows, NETLIST)
+            table = values.table(path, {row: unit for row, (unit, _) in rows.items()}, NETLIST)
         except values.ValuesError as error:
             raise ShrunkError(str(error)) from None
         for temperature in TEMPERATURES:
-            where = f"{CORNER} temp={temperature}"
-            for row in rows:
+            for row, (_, settings) in rows.items():
+                where = f"{CORNER}{settings} temp={temperature}"
                 if where not in table[row]:
                     raise ShrunkError(f"{path}: no {row} at {where!r}")
                 found[temperature].append(table[row][where])
