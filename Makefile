@@ -186,6 +186,8 @@ SHRUNK := $(BUILD)/shrunk$(if $(M3_L),_m3_$(M3_L))$(if $(M6_L),_m6_$(M6_L))
 SHRUNK_CELLS := schmitt charge_path delay_cell photodiode mim_array
 feedback-shrunk: | $(INSTALLED)
 	rm -rf $(SHRUNK) && mkdir -p $(SHRUNK)/project/build/stamp
+	commit=$$(git rev-parse --short HEAD) && changes=$$(git status --porcelain --untracked-files=no) \
+	  && echo "$$commit$${changes:+ +}" > $(SHRUNK)/commit
 	git ls-files -z --cached --others --exclude-standard | xargs -0 cp --parents -t $(SHRUNK)/project
 	touch $(SHRUNK)/project/build/stamp/installed
 	cd $(SHRUNK)/project && patch -s -p1 < tests/faults/st_feedback_shrunk.patch

@@ -84,6 +84,7 @@ def test_main_writes_and_keeps_other_sizes(tmp_path, capsys):
     table = tmp_path / "table.tsv"
     kept = ["0.42/2.4", "0.42/0.8", "27", *["1"] * 10, "abc1234"]
     table.write_text("# earlier\n" + "\t".join(shrunk.HEADER) + "\n" + "\t".join(kept) + "\n")
+    (tmp_path / "commit").write_text("84a1b9f\n")
     assert shrunk.main(["--project", str(project(tmp_path / "copy")), "--table", str(table)]) == 0
     lines = [line.split("\t") for line in table.read_text().splitlines()[2:]]
     assert [line[:3] for line in lines] == [["0.42/1.6", "0.42/0.8", "27"], ["0.42/1.6", "0.42/0.8", "37"],
@@ -97,3 +98,21 @@ def test_main_without_the_runs_fails(tmp_path, capsys):
     assert shrunk.main(["--project", str(tmp_path), "--table", str(table)]) == 2
     assert "shrunk ERROR" in capsys.readouterr().err
     assert not table.exists()
+
+
+@pytest.mark.parametrize("text, commit", [("84a1b9f\n", "84a1b9f"), ("84a1b9f +\n", "84a1b9f+")])
+def test_run_commit(tmp_path, text, commit):
+    (tmp_path / "commit").write_text(text)
+    assert shrunk.run_commit(tmp_path / "commit") == commit
+
+
+@pytest.mark.parametrize("text", ["", "84a1b9f x\n", "main\n", "84a1b9f + +\n"])
+def test_a_garbled_run_commit_fails(tmp_path, text):
+    (tmp_path / "commit").write_text(text)
+    with pytest.raises(ShrunkError, match="not a short commit"):
+        shrunk.run_commit(tmp_path / "commit")
+
+
+def test_a_missing_run_commit_fails(tmp_path):
+    with pytest.raises(ShrunkError, match="commit"):
+        shrunk.run_commit(tmp_path / "commit")
