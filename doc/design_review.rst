@@ -95,7 +95,11 @@ that will hold it by its key.
        (``make feedback-shrunk``, section "Schmitt trigger with shrunk
        feedback devices" of ``doc/results.md``) the same sizes give a Vhys
        of 0.205 V at 27 C and 0.199 V at 37 C, and the loop still
-       oscillates with k at 714 to 736 Hz/nA.
+       oscillates, with k at 1 nA of 656 and 664 Hz/nA at a quarter of the
+       loop bench's step (runs at 84a1b9f). At the bench's own step of
+       T/2000 the 1 nA point at 27 C does not converge under the fault
+       (712.6 Hz/nA, periods spread by 34.8%), so a check that reads this
+       point under the fault needs the finer step.
      - The variant loader rejects M3 or M6 narrower than 1 um. The fault,
        which must fail ``pfm_pixel:spec:gain`` and prints the Vhys of the
        patched variant from the hysteresis bench, is pending in
