@@ -10,7 +10,7 @@ loop_overshoot_scan: the schematic loop's VPD maximum against the ST's DC VH ove
 * At 30 nA the maximum of the first size sets came within 1 mV of the 1 nA one.
 * The corner and temperature are fs, 37 C, where the drawn loop's maximum lies
 * furthest above VH. The records also quote sf, 27 C, where it lies lowest:
-*   sed 's/spice fs$/spice sf/; s/^.temp 37/.temp 27/' benches/design/loop_overshoot_scan.sp > /tmp/sf.sp
+*   sed 's/spice fs$/spice sf/; s/^.temp 37/.temp 27/' benches/design/loop_overshoot_scan.sp > build/sf.sp
 * Schematic only: the drawn cells' maxima differ by up to 25 mV, so the scan
 * ranks sizes and the attempts measure them.
 * Run from the project root after make netlist: ngspice -b benches/design/loop_overshoot_scan.sp
