@@ -425,7 +425,8 @@ signoff-pfm_pixel`` and ``make loop`` on the tree of a4127c3 (sections
        carries most of the lift of the 1 uA point, and Mr's length keeps
        the loop from stopping under VH at the slow-nfet corners.
      - ``make loop`` joins the loop's VPD maximum with the DC VH per corner
-       and temperature: -9.7 mV (sf, 27 C) to +15.5 mV (fs, 37 C). ``make
+       and temperature: -12.2 mV (sf, 27 C, the lowest of the four
+       points' maxima) to +15.5 mV (fs, 37 C). ``make
        headroom`` gives +0.257 V at fs, 27 C, 1.8 V (budget 0.2 V) and
        +0.162 V at fs, 27 C, 1.6 V (budget 0.15 V). The 10 nA point also
        runs alone at 1.6 V at every corner, and ``make loop`` joins its
