@@ -52,8 +52,8 @@ def test_case_meets_every_budget(tmp_path):
 
 def test_k_spread_and_charge_are_taken_per_corner(tmp_path):
     found = budgets(tmp_path)
-    # (340 - 336) / 338.25 at tt against (330 - 326) / 328.25 at fs
-    assert found["k spread over the four points"].value == pytest.approx(100 * 4 / 328.25)
+    # 340 / 336 - 1 at tt against 330 / 326 - 1 at fs
+    assert found["k spread over the four points"].value == pytest.approx(100 * (330 / 326 - 1))
     assert found["k spread over the four points"].where == "fs, 27 C"
     assert found["C_total * dV at tt, least"].value == pytest.approx(1000 / 340)
     assert found["C_total * dV at tt, greatest"].value == pytest.approx(1000 / 336)
@@ -61,7 +61,7 @@ def test_k_spread_and_charge_are_taken_per_corner(tmp_path):
 
 
 def test_k_spread_and_charge_by_hand():
-    assert pixel_attempts.k_spread({1: 300.0, 3: 310.0, 10: 320.0, 30: 330.0}) == pytest.approx(100 * 30 / 315)
+    assert pixel_attempts.k_spread({1: 300.0, 3: 310.0, 10: 320.0, 30: 330.0}) == pytest.approx(10.0)
     assert pixel_attempts.charge_pc(340.0) == pytest.approx(2.941, abs=1e-3)
     with pytest.raises(AttemptError, match="not positive"):
         pixel_attempts.charge_pc(0.0)
@@ -78,8 +78,9 @@ def test_k_spread_and_charge_by_hand():
     ("charge_1ua_point,fs temp=27 vdd=1.8,1.08", "charge_1ua_point,fs temp=27 vdd=1.8,1.0699", "headroom at 1.8 V", False),
     ("loop_period_spread,fs temp=27,0.1", "loop_period_spread,fs temp=27,1.0", "period spread", True),
     ("loop_period_spread,fs temp=27,0.1", "loop_period_spread,fs temp=27,1.001", "period spread", False),
-    ("loop_k_30na,fs temp=27,326", "loop_k_30na,fs temp=27,317", "k spread over the four points", True),
-    ("loop_k_30na,fs temp=27,326", "loop_k_30na,fs temp=27,316", "k spread over the four points", False),
+    # 330 / 317.31 - 1 is 4%
+    ("loop_k_30na,fs temp=27,326", "loop_k_30na,fs temp=27,317.4", "k spread over the four points", True),
+    ("loop_k_30na,fs temp=27,326", "loop_k_30na,fs temp=27,317.2", "k spread over the four points", False),
     ("loop_k_1na,tt temp=27,340", "loop_k_1na,tt temp=27,370.3", "C_total * dV at tt, least", True),
     ("loop_k_1na,tt temp=27,340", "loop_k_1na,tt temp=27,370.4", "C_total * dV at tt, least", False),
     ("loop_k_30na,tt temp=37,336", "loop_k_30na,tt temp=37,303.1", "C_total * dV at tt, greatest", True),

@@ -38,13 +38,13 @@ def run_folder(build_dir: pathlib.Path, name: str) -> pathlib.Path:
 
 
 def k_spread(ks: dict[int, float]) -> float:
-    """(greatest - least) / mean of the loop's k over its points, in %."""
+    """The greatest k over the least, less 1, in %: the loop bench's own k_spread_pct."""
     if len(ks) < 2:
         raise AttemptError(f"k spread needs two points or more, got {len(ks)}")
     figures = list(ks.values())
     if min(figures) <= 0:
         raise AttemptError(f"k of {min(figures):g} Hz/nA is not positive")
-    return 100 * (max(figures) - min(figures)) / (sum(figures) / len(figures))
+    return 100 * (max(figures) / min(figures) - 1)
 
 
 def charge_pc(k: float) -> float:

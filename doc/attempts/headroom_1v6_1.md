@@ -32,7 +32,7 @@ taskset -c 6,7 make attempt-headroom-1
 
 at commit 268299a, with signoff 1.6c. The target draws the five cells of the loop (Schmitt trigger, charging path, delay cell, photodiode and MiM array) from variants/attempts/headroom_1v6_1.yaml into build/attempts/headroom_1v6_1, with the delay and loop decks generated from the same variant, and runs `signoff run signoff/attempts/pfm_pixel.toml -D set=headroom_1v6_1` into build/signoff/pfm_pixel-headroom_1v6_1. That configuration includes the locked pixel limits and carries the pixel configuration's own rows of the hysteresis, charge, delay and loop benches. The charging path's GDS had sha256 08bdbedc097e, its netlist 33d829d64ae2, the loop deck 6146a2eda0ba and the delay deck 74a24e7cea07. The other four cells were byte for byte those of the base variant. DRC, LVS and extraction passed on all five cells, and the verdict was OPEN, because only the pending rows that need the whole pixel failed. The tables are the target's table.md, written by python -m pallet_pixel.analysis.pixel_attempts.
 
-The reference is the same target on the base variant, `make attempt-headroom-base` (variants/attempts/headroom_1v6_base.yaml), at the same commit. It gave the figures of the Results note (sections "Charging path" and "Loop of the drawn cells") to the digits given there: +0.201 and +0.106 V of headroom at fs, 27 C, a VPD maximum of +19.0 mV over VH at fs, 37 C, a period spread of 0.060% at sf, 27 C and a k spread of 1.95% at ss, 27 C.
+The reference is the same target on the base variant, `make attempt-headroom-base` (variants/attempts/headroom_1v6_base.yaml), at the same commit. It gave the figures of the Results note (sections "Charging path" and "Loop of the drawn cells") to the digits given there: +0.201 and +0.106 V of headroom at fs, 27 C, a VPD maximum of +19.0 mV over VH at fs, 37 C, a period spread of 0.060% at sf, 27 C and a k spread of 1.97% at ss, 27 C.
 
 The time per period is ngspice's analysis time, which it counts on the wall clock, and other sessions' simulations shared the machine during these runs. The same deck gives different figures from run to run, so the cost budget can only be judged to about a third.
 
@@ -47,13 +47,15 @@ The first runs of the attempts gave the same figures as the second in everything
 
 ## Result
 
+The k spread is the greatest k of the four points over the least, less 1, as the loop bench prints it. The first tables of these records took the spread over the mean instead, and the k spread columns were remade from the same runs with `python -m pallet_pixel.analysis.pixel_attempts`.
+
 | budget | bound | worst | at | met |
 |---|---|---|---|---|
 | headroom at 1.8 V | at least 0.2 V | +0.242 V | fs, 27 C | yes |
 | headroom at 1.6 V | at least 0.15 V | +0.146 V | fs, 27 C | no |
 | VPD maximum of the loop against VH | within 20 mV either way | -36.8 mV | sf, 27 C | no |
 | period spread | at most 1% | 0.274% | ss, 27 C | yes |
-| k spread over the four points | at most 4% | 2.41% | ss, 27 C | yes |
+| k spread over the four points | at most 4% | 2.45% | ss, 27 C | yes |
 | C_total * dV at tt | 2.7 to 3.3 pC | 2.729 to 2.808 pC | tt | yes |
 | cost of one period at T / 2000 | at most 1 s, quarter step agreeing | 0.94 s | ff, 27 C | yes |
 | ST current on the falling branch | at most 4 uA | 2.73 uA | ff, 37 C | yes |
@@ -69,16 +71,16 @@ The first runs of the attempts gave the same figures as the second in everything
 
 | corner | temp (C) | k 1 nA | k 30 nA | k spread (%) | period spread (%) | VPD max - VH (mV) | lowest max - VH (mV) | VL shift (mV) | T_wait (ns) | s per period |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 27 | 366.4 | 359.6 | 1.88 | 0.253 | -24.5 | -26.8 | 5.62 | 25.1 | 0.83 |
-| tt | 37 | 362.2 | 356.1 | 1.69 | 0.228 | -17.7 | -19.7 | 5.03 | 25.4 | 0.83 |
-| ss | 27 | 362.0 | 353.4 | 2.41 | 0.274 | -27.4 | -30.5 | 7.64 | 27.8 | 0.85 |
-| ss | 37 | 358.0 | 350.4 | 2.13 | 0.247 | -21.2 | -23.8 | 6.62 | 28.1 | 0.77 |
-| ff | 27 | 369.1 | 363.6 | 1.49 | 0.225 | -19.9 | -21.7 | 4.31 | 22.9 | 0.94 |
-| ff | 37 | 364.9 | 360.0 | 1.34 | 0.193 | -12.9 | -14.3 | 3.88 | 23.1 | 0.66 |
-| sf | 27 | 379.3 | 372.9 | 1.70 | 0.273 | -34.5 | -36.8 | 4.64 | 25.2 | 0.66 |
-| sf | 37 | 374.1 | 368.4 | 1.52 | 0.243 | -26.9 | -28.8 | 4.17 | 25.5 | 0.70 |
-| fs | 27 | 353.6 | 346.4 | 2.06 | 0.205 | -14.1 | -16.1 | 6.90 | 25.1 | 0.66 |
-| fs | 37 | 350.8 | 344.4 | 1.84 | 0.178 | -8.6 | -10.3 | 6.12 | 25.3 | 0.65 |
+| tt | 27 | 366.4 | 359.6 | 1.91 | 0.253 | -24.5 | -26.8 | 5.62 | 25.1 | 0.83 |
+| tt | 37 | 362.2 | 356.1 | 1.71 | 0.228 | -17.7 | -19.7 | 5.03 | 25.4 | 0.83 |
+| ss | 27 | 362.0 | 353.4 | 2.45 | 0.274 | -27.4 | -30.5 | 7.64 | 27.8 | 0.85 |
+| ss | 37 | 358.0 | 350.4 | 2.16 | 0.247 | -21.2 | -23.8 | 6.62 | 28.1 | 0.77 |
+| ff | 27 | 369.1 | 363.6 | 1.51 | 0.225 | -19.9 | -21.7 | 4.31 | 22.9 | 0.94 |
+| ff | 37 | 364.9 | 360.0 | 1.35 | 0.193 | -12.9 | -14.3 | 3.88 | 23.1 | 0.66 |
+| sf | 27 | 379.3 | 372.9 | 1.72 | 0.273 | -34.5 | -36.8 | 4.64 | 25.2 | 0.66 |
+| sf | 37 | 374.1 | 368.4 | 1.53 | 0.243 | -26.9 | -28.8 | 4.17 | 25.5 | 0.70 |
+| fs | 27 | 353.6 | 346.4 | 2.09 | 0.205 | -14.1 | -16.1 | 6.90 | 25.1 | 0.66 |
+| fs | 37 | 350.8 | 344.4 | 1.86 | 0.178 | -8.6 | -10.3 | 6.12 | 25.3 | 0.65 |
 
 ## What it showed
 

@@ -32,13 +32,15 @@ A first run of the same variant at commit 65429f3 (local changes only in the two
 
 ## Result
 
+The k spread is the greatest k of the four points over the least, less 1, as the loop bench prints it. The first tables of these records took the spread over the mean instead, and the k spread columns were remade from the same runs with `python -m pallet_pixel.analysis.pixel_attempts`.
+
 | budget | bound | worst | at | met |
 |---|---|---|---|---|
 | headroom at 1.8 V | at least 0.2 V | +0.253 V | fs, 27 C | yes |
 | headroom at 1.6 V | at least 0.15 V | +0.157 V | fs, 27 C | yes |
 | VPD maximum of the loop against VH | within 20 mV either way | -24.6 mV | sf, 27 C | no |
 | period spread | at most 1% | 0.258% | ss, 27 C | yes |
-| k spread over the four points | at most 4% | 2.27% | ss, 27 C | yes |
+| k spread over the four points | at most 4% | 2.30% | ss, 27 C | yes |
 | C_total * dV at tt | 2.7 to 3.3 pC | 2.810 to 2.879 pC | tt | yes |
 | cost of one period at T / 2000 | at most 1 s, quarter step agreeing | 0.91 s | fs, 37 C | yes |
 | ST current on the falling branch | at most 4 uA | 2.73 uA | ff, 37 C | yes |
@@ -53,16 +55,16 @@ A first run of the same variant at commit 65429f3 (local changes only in the two
 
 | corner | temp (C) | k 1 nA | k 30 nA | k spread (%) | period spread (%) | VPD max - VH (mV) | lowest max - VH (mV) | VL shift (mV) | T_wait (ns) | s per period |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 27 | 355.9 | 349.5 | 1.79 | 0.234 | -10.3 | -12.3 | 5.68 | 25.8 | 0.80 |
-| tt | 37 | 352.9 | 347.3 | 1.61 | 0.211 | -5.0 | -6.5 | 5.08 | 26.1 | 0.82 |
-| ss | 27 | 350.2 | 342.4 | 2.27 | 0.258 | -11.3 | -13.8 | 7.52 | 28.8 | 0.83 |
-| ss | 37 | 347.4 | 340.5 | 2.02 | 0.235 | -6.3 | -8.5 | 6.69 | 29.1 | 0.81 |
-| ff | 27 | 360.3 | 355.1 | 1.43 | 0.201 | -8.3 | -9.7 | 4.37 | 23.4 | 0.65 |
-| ff | 37 | 357.3 | 352.7 | 1.29 | 0.169 | -2.6 | -3.7 | 3.92 | 23.6 | 0.76 |
-| sf | 27 | 369.9 | 363.9 | 1.64 | 0.253 | -22.6 | -24.6 | 4.69 | 25.8 | 0.87 |
-| sf | 37 | 365.8 | 360.4 | 1.48 | 0.229 | -16.1 | -17.8 | 4.22 | 26.1 | 0.73 |
-| fs | 27 | 343.5 | 336.8 | 1.96 | 0.169 | +0.5 | -1.0 | 7.10 | 25.8 | 0.80 |
-| fs | 37 | 341.8 | 335.8 | 1.74 | 0.147 | +4.4 | +3.3 | 6.31 | 26.0 | 0.91 |
+| tt | 27 | 355.9 | 349.5 | 1.81 | 0.234 | -10.3 | -12.3 | 5.68 | 25.8 | 0.80 |
+| tt | 37 | 352.9 | 347.3 | 1.62 | 0.211 | -5.0 | -6.5 | 5.08 | 26.1 | 0.82 |
+| ss | 27 | 350.2 | 342.4 | 2.30 | 0.258 | -11.3 | -13.8 | 7.52 | 28.8 | 0.83 |
+| ss | 37 | 347.4 | 340.5 | 2.05 | 0.235 | -6.3 | -8.5 | 6.69 | 29.1 | 0.81 |
+| ff | 27 | 360.3 | 355.1 | 1.44 | 0.201 | -8.3 | -9.7 | 4.37 | 23.4 | 0.65 |
+| ff | 37 | 357.3 | 352.7 | 1.30 | 0.169 | -2.6 | -3.7 | 3.92 | 23.6 | 0.76 |
+| sf | 27 | 369.9 | 363.9 | 1.66 | 0.253 | -22.6 | -24.6 | 4.69 | 25.8 | 0.87 |
+| sf | 37 | 365.8 | 360.4 | 1.49 | 0.229 | -16.1 | -17.8 | 4.22 | 26.1 | 0.73 |
+| fs | 27 | 343.5 | 336.8 | 1.98 | 0.169 | +0.5 | -1.0 | 7.10 | 25.8 | 0.80 |
+| fs | 37 | 341.8 | 335.8 | 1.76 | 0.147 | +4.4 | +3.3 | 6.31 | 26.0 | 0.91 |
 
 ## What it showed
 

@@ -32,6 +32,8 @@ at commit 268299a, with signoff 1.6c. The target draws the five cells of the loo
 
 ## Result
 
+The k spread is the greatest k of the four points over the least, less 1, as the loop bench prints it. The first tables of these records took the spread over the mean instead, and the k spread columns were remade from the same runs with `python -m pallet_pixel.analysis.pixel_attempts`.
+
 Every budget is met at every corner and both temperatures.
 
 | budget | bound | worst | at | met |
@@ -40,7 +42,7 @@ Every budget is met at every corner and both temperatures.
 | headroom at 1.6 V | at least 0.15 V | +0.162 V | fs, 27 C | yes |
 | VPD maximum of the loop against VH | within 20 mV either way | +15.5 mV | fs, 37 C | yes |
 | period spread | at most 1% | 0.351% | ss, 27 C | yes |
-| k spread over the four points | at most 4% | 2.39% | ss, 27 C | yes |
+| k spread over the four points | at most 4% | 2.43% | ss, 27 C | yes |
 | C_total * dV at tt, least | 2.7 to 3.3 pC | 2.878 pC (347.5 Hz/nA) | tt, 27 C, 1 nA | yes |
 | C_total * dV at tt, greatest | 2.7 to 3.3 pC | 2.950 pC (339.0 Hz/nA) | tt, 37 C, 30 nA | yes |
 | cost of one period at T / 2000 | at most 1 s, quarter step agreeing | 0.82 s | tt, 27 C | yes |
@@ -57,16 +59,16 @@ Every budget is met at every corner and both temperatures.
 
 | corner | temp (C) | k 1 nA | k 30 nA | k spread (%) | period spread (%) | VPD max - VH (mV) | lowest max - VH (mV) | VL shift (mV) | T_wait (ns) | s per period |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 27 | 347.5 | 341.1 | 1.87 | 0.311 | +2.5 | +0.1 | 6.09 | 25.8 | 0.82 |
-| tt | 37 | 344.7 | 339.0 | 1.66 | 0.265 | +7.8 | +5.9 | 5.28 | 26.1 | 0.80 |
-| ss | 27 | 342.0 | 333.9 | 2.39 | 0.351 | +2.1 | -1.2 | 7.79 | 28.8 | 0.75 |
-| ss | 37 | 339.3 | 332.2 | 2.11 | 0.314 | +6.9 | +4.2 | 6.94 | 29.1 | 0.78 |
-| ff | 27 | 351.8 | 346.6 | 1.48 | 0.256 | +4.2 | +2.5 | 4.52 | 23.4 | 0.73 |
-| ff | 37 | 349.0 | 344.4 | 1.33 | 0.222 | +9.8 | +8.4 | 4.06 | 23.6 | 0.71 |
-| sf | 27 | 360.9 | 354.7 | 1.71 | 0.333 | -9.7 | -12.2 | 4.86 | 25.8 | 0.74 |
-| sf | 37 | 356.7 | 351.2 | 1.54 | 0.295 | -3.0 | -5.1 | 4.37 | 26.1 | 0.69 |
-| fs | 27 | 336.6 | 329.8 | 2.03 | 0.246 | +11.8 | +9.8 | 7.20 | 25.8 | 0.71 |
-| fs | 37 | 335.1 | 329.0 | 1.82 | 0.205 | +15.5 | +14.0 | 6.39 | 26.0 | 0.68 |
+| tt | 27 | 347.5 | 341.1 | 1.89 | 0.311 | +2.5 | +0.1 | 6.09 | 25.8 | 0.82 |
+| tt | 37 | 344.7 | 339.0 | 1.68 | 0.265 | +7.8 | +5.9 | 5.28 | 26.1 | 0.80 |
+| ss | 27 | 342.0 | 333.9 | 2.43 | 0.351 | +2.1 | -1.2 | 7.79 | 28.8 | 0.75 |
+| ss | 37 | 339.3 | 332.2 | 2.14 | 0.314 | +6.9 | +4.2 | 6.94 | 29.1 | 0.78 |
+| ff | 27 | 351.8 | 346.6 | 1.50 | 0.256 | +4.2 | +2.5 | 4.52 | 23.4 | 0.73 |
+| ff | 37 | 349.0 | 344.4 | 1.34 | 0.222 | +9.8 | +8.4 | 4.06 | 23.6 | 0.71 |
+| sf | 27 | 360.9 | 354.7 | 1.73 | 0.333 | -9.7 | -12.2 | 4.86 | 25.8 | 0.74 |
+| sf | 37 | 356.7 | 351.2 | 1.55 | 0.295 | -3.0 | -5.1 | 4.37 | 26.1 | 0.69 |
+| fs | 27 | 336.6 | 329.8 | 2.05 | 0.246 | +11.8 | +9.8 | 7.20 | 25.8 | 0.71 |
+| fs | 37 | 335.1 | 329.0 | 1.84 | 0.205 | +15.5 | +14.0 | 6.39 | 26.0 | 0.68 |
 
 The quarter-step run at tt agreed within 0.008% in k, 0.004 percentage points in the period spread and 0.025 mV in the VPD extremes. The loop's linearity is at worst 2.22% (ss, 27 C), against 1.82% for the base, and the least VPD swing of one period is 0.494 V (sf, 27 C), so no period fired part-way. T_wait grew by under 1 ns with Mx's larger gate (25.1 ns for the base at tt, 27 C).
 
