@@ -181,12 +181,14 @@ loop-steps: | $(INSTALLED)
 # outside make test: the hysteresis and loop benches at tt on a copy of the
 # project with the Schmitt trigger's feedback devices shrunk as the planted fault
 # st_feedback_shrunk does; M3_L and M6_L override the patch's lengths for a scan.
-# The copy imports this checkout's installed packages, so its stamp is set.
+# The copy imports this checkout's installed packages, so its stamp is set. The
+# kept study tables are this target's output, so their changes do not mark the run.
 SHRUNK := $(BUILD)/shrunk$(if $(M3_L),_m3_$(M3_L))$(if $(M6_L),_m6_$(M6_L))
 SHRUNK_CELLS := schmitt charge_path delay_cell photodiode mim_array
 feedback-shrunk: | $(INSTALLED)
 	rm -rf $(SHRUNK) && mkdir -p $(SHRUNK)/project/build/stamp
-	commit=$$(git rev-parse --short HEAD) && changes=$$(git status --porcelain --untracked-files=no) \
+	commit=$$(git rev-parse --short HEAD) \
+	  && changes=$$(git status --porcelain --untracked-files=no -- . ':!doc/studies') \
 	  && echo "$$commit$${changes:+ +}" > $(SHRUNK)/commit
 	git ls-files -z --cached --others --exclude-standard | xargs -0 cp --parents -t $(SHRUNK)/project
 	touch $(SHRUNK)/project/build/stamp/installed

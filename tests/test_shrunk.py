@@ -1,4 +1,5 @@
 import pathlib
+import subprocess
 
 import pytest
 
@@ -116,3 +117,20 @@ def test_a_garbled_run_commit_fails(tmp_path, text):
 def test_a_missing_run_commit_fails(tmp_path):
     with pytest.raises(ShrunkError, match="commit"):
         shrunk.run_commit(tmp_path / "commit")
+
+
+def test_commit_leaves_out_the_study_tables(tmp_path, monkeypatch):
+    def git(*words):
+        subprocess.run(["git", *words], cwd=tmp_path, check=True, capture_output=True)
+
+    (tmp_path / "doc" / "studies").mkdir(parents=True)
+    (tmp_path / "doc" / "studies" / "table.tsv").write_text("a\n")
+    (tmp_path / "README.md").write_text("a\n")
+    git("init", "-q")
+    git("add", ".")
+    git("-c", "user.name=test", "-c", "user.email=test@example.invalid", "commit", "-q", "-m", "first")
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "doc" / "studies" / "table.tsv").write_text("b\n")
+    assert not shrunk.commit().endswith("+")
+    (tmp_path / "README.md").write_text("b\n")
+    assert shrunk.commit().endswith("+")

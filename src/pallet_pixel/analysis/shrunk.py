@@ -81,10 +81,13 @@ def read_table(path: pathlib.Path) -> list[list[str]]:
 
 
 def commit() -> str:
-    """The short commit of this checkout, with a + when tracked files have local changes."""
+    """The short commit of this checkout, with a + when tracked files have local changes.
+
+    The kept study tables are what the studies write, so their own changes are left out.
+    """
     try:
         head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True)
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":!doc/studies"],
                                capture_output=True, text=True, check=True)
     except (OSError, subprocess.CalledProcessError) as error:
         raise ShrunkError(f"no commit to name: {error}") from None
