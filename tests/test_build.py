@@ -97,8 +97,8 @@ def test_write_netlists(tmp_path):
     assert build.main(["netlist", "--out", str(tmp_path)]) == 0
 
     written = sorted(path.name for path in (tmp_path / "spice").iterdir())
-    assert written == sorted(f"{name}.spice" for name in CELLS)
-    for name in CELLS:
+    assert written == sorted(f"{name}.spice" for name in [*CELLS, "pfm_pixel"])
+    for name in [*CELLS, "pfm_pixel"]:
         text = (tmp_path / "spice" / f"{name}.spice").read_text()
         assert f"\n.subckt {name} " in text
         assert text.rstrip().endswith(".ends")

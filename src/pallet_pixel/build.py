@@ -11,7 +11,7 @@ import klayout.db as db
 
 from . import gallery, loop_bench, variant
 from .primitives import mim, photodiode
-from .cells import charge_path, delay_cell, schmitt
+from .cells import charge_path, delay_cell, pfm_pixel, schmitt
 
 HEADER = "* {cell}: schematic netlist written by python -m pallet_pixel.build from the generator parameters\n"
 
@@ -185,6 +185,11 @@ def write_netlists(out: pathlib.Path, name: str = MAIN) -> list[pathlib.Path]:
     for cell, _, netlist in set_cells(name):
         path = out / f"{cell}.spice"
         path.write_text(HEADER.format(cell=cell) + netlist)
+        written.append(path)
+    if name == MAIN:
+        # the whole pixel's schematic, until its layout is drawn
+        path = out / f"{pfm_pixel.CELL}.spice"
+        path.write_text(HEADER.format(cell=pfm_pixel.CELL) + pfm_pixel.netlist(variant.load(VARIANT)))
         written.append(path)
     return written
 

@@ -73,6 +73,14 @@ RULES = {
     "m2.5": 85,
     "m2.6": 67600,       # met2 area, nm2
     "m2.7": 140000,      # met2 hole area, nm2
+    # via2 and met3
+    "via2.1a": 200,      # via2 size
+    "via2.2": 200,       # via2 spacing
+    "via2.4": 40,        # met2 enclosure of via2
+    "via2.4a": 85,       # met2 enclosure of via2, two adjacent sides
+    "via2.5": 65,        # met3 enclosure of via2 (m3.4)
+    "m3.1": 300,         # met3 width
+    "m3.2": 300,         # met3 spacing
     # via3, met3 and met4
     "via3.1": 200,       # via3 size
     "via3.2": 200,       # via3 spacing

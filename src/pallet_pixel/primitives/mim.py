@@ -52,6 +52,13 @@ class Plan:
     def active(self) -> list[tuple[int, int]]:
         return [(x, y) for x in self.xs[1:-1] for y in self.ys[1:-1]]
 
+    def unit_at(self, row: int, column: int) -> db.Box:
+        """The capm box of the active unit in a row and column, counted from 0 inside the ring."""
+        if not (0 <= row < len(self.ys) - 2 and 0 <= column < len(self.xs) - 2):
+            raise ValueError(f"no active unit in row {row}, column {column}")
+        x, y = self.xs[column + 1], self.ys[row + 1]
+        return db.Box(x, y, x + self.w, y + self.l)
+
     @property
     def dummies(self) -> list[tuple[int, int]]:
         return [(x, y) for x in self.xs for y in self.ys
@@ -112,20 +119,29 @@ def unit(layout: db.Layout, mim: Mim, name: str) -> db.Cell:
     return cell
 
 
-def array(layout: db.Layout, mim: Mim, name: str) -> db.Cell:
-    """The array with its ports VPD (met4) and VSS (met3) labelled."""
+def array(layout: db.Layout, mim: Mim, name: str, holes: tuple[tuple[int, int], ...] = ()) -> db.Cell:
+    """The array with its ports VPD (met4) and VSS (met3) labelled.
+
+    holes: active units (row, column) left out, each for a via stack from the
+    VPD plate down through a hole in the met3 plate (via_stack_hole)."""
     where = plan(mim)
     outline = where.outline
     plate = where.plate
+    left_out = [where.unit_at(row, column) for row, column in holes]
 
     top = layout.create_cell(name)
     d = Drawing(layout, top)
     cell = unit(layout, mim, f"{name}_unit")
     for x, y in where.active + where.dummies:
+        if any(box.left == x and box.bottom == y for box in left_out):
+            continue
         d.place(cell, db.Trans(x, y))
 
     # plates
-    d.add("met3", outline)
+    met3 = db.Region(outline)
+    for box in left_out:
+        met3 -= db.Region(box)
+    top.shapes(layers.index(layout, "met3")).insert(met3)
     d.add("met4", plate)
     ring_hole = plate.enlarged(rule("cap2m.2b")) if mim.stacked else plate.enlarged(rule("capm.2a"))
     ring = db.Region(outline) - db.Region(ring_hole)
@@ -156,12 +172,14 @@ def _ties(d: Drawing, strip: db.Box, stacked: bool) -> None:
         d.cuts("via3", [strip.left + rule("via3.5")], ys, VIA3)
 
 
-def netlist_of(mim: Mim, name: str) -> str:
+def netlist_of(mim: Mim, name: str, holes: tuple[tuple[int, int], ...] = ()) -> str:
     """One m3_1 per active unit, top plate (capm) on VPD, and one m3_2 over it, top plate (cap2m) on VSS."""
     lines = [f".subckt {name} {' '.join(PORTS)}"]
     size = f"W={mim.w:g} L={mim.l:g}"
     for row in range(mim.rows):
         for column in range(mim.columns):
+            if (row, column) in holes:
+                continue
             tag = f"{row}_{column}"
             lines.append(f"XC1_{tag} VPD VSS {M3_1} {size}")
             if mim.stacked:
