@@ -8,14 +8,14 @@ import pytest
 
 from pallet_pixel import build, gallery, variant
 from pallet_pixel.primitives import mim, photodiode
-from pallet_pixel.cells import charge_path, delay_cell, schmitt
+from pallet_pixel.cells import charge_path, delay_cell, pfm_pixel, schmitt
 from pallet_pixel.variant import VariantError
 
 CELLS = ([device.name for device in gallery.GALLERY_MOS]
          + [photodiode.cell_name(sizes, ring) for sizes, ring in gallery.GALLERY_PHOTODIODES]
          + [gallery.mim_name(array) for array in gallery.GALLERY_MIM]
          + [spec.name for spec in gallery.ROUTED]
-         + [schmitt.CELL, photodiode.CELL, delay_cell.CELL, charge_path.CELL, mim.CELL]
+         + [schmitt.CELL, photodiode.CELL, delay_cell.CELL, charge_path.CELL, mim.CELL, pfm_pixel.CELL]
          + [case.cell for path in build.SIZE_CASE_FILES for case in variant.load_cases(path)
             if case.refused is None])
 
@@ -97,8 +97,8 @@ def test_write_netlists(tmp_path):
     assert build.main(["netlist", "--out", str(tmp_path)]) == 0
 
     written = sorted(path.name for path in (tmp_path / "spice").iterdir())
-    assert written == sorted(f"{name}.spice" for name in [*CELLS, "pfm_pixel"])
-    for name in [*CELLS, "pfm_pixel"]:
+    assert written == sorted(f"{name}.spice" for name in CELLS)
+    for name in CELLS:
         text = (tmp_path / "spice" / f"{name}.spice").read_text()
         assert f"\n.subckt {name} " in text
         assert text.rstrip().endswith(".ends")

@@ -4,7 +4,7 @@ import pytest
 from pallet_pixel import build, layers
 from pallet_pixel.primitives import guard_ring
 from pallet_pixel.checks import ring_check
-from pallet_pixel.cells import schmitt
+from pallet_pixel.cells import pfm_pixel, schmitt
 from pallet_pixel.geometry import Drawing
 from pallet_pixel.primitives.guard_ring import GuardRing
 from pallet_pixel.checks.ring_check import CheckError
@@ -276,5 +276,10 @@ def test_built_cells_are_listed():
     listed = list(build.ringed_cells())
     assert listed and {name for name, _, _ in listed} <= names
     assert schmitt.CELL in {name for name, _, _ in listed}
-    for name, ringed, _ in listed:
-        assert ringed == [name]
+    for name, ringed, windowed in listed:
+        if name == pfm_pixel.CELL:
+            # the pixel's own copies of the four ringed cells, and the photodiode's window
+            assert ringed == [f"pfm_pixel_{cell}" for cell in ("schmitt", "charge_path", "delay_cell", "photodiode")]
+            assert windowed == ["pfm_pixel_photodiode"]
+        else:
+            assert ringed == [name]

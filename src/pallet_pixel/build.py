@@ -67,6 +67,7 @@ def pixel_cells(path=VARIANT, base: variant.Variant | None = None):
     yield delay_cell.CELL, (lambda layout: delay_cell.draw(layout, base)), delay_cell.netlist(base)
     yield charge_path.CELL, (lambda layout: charge_path.draw(layout, base)), charge_path.netlist(base)
     yield mim.CELL, (lambda layout: mim.draw(layout, base)), mim.netlist(base)
+    yield pfm_pixel.CELL, (lambda layout: pfm_pixel.draw(layout, base)), pfm_pixel.netlist(base)
 
 
 def size_cells(paths=SIZE_CASE_FILES, base_path=VARIANT):
@@ -118,6 +119,9 @@ WINDOWED = ("photodiode",)
 def ringed_cells():
     """Each built layout that holds a ringed cell: (cell, cells to ring, cells with a window)."""
     for name, _, _ in cells():
+        if name == pfm_pixel.CELL:
+            yield name, list(pfm_pixel.RINGED), list(pfm_pixel.WINDOWED)
+            continue
         kind = next((prefix for prefix in RINGED if name == prefix or name.startswith(prefix + "_")), None)
         if kind is not None:
             yield name, [name], [name] if kind in WINDOWED else []
@@ -185,11 +189,6 @@ def write_netlists(out: pathlib.Path, name: str = MAIN) -> list[pathlib.Path]:
     for cell, _, netlist in set_cells(name):
         path = out / f"{cell}.spice"
         path.write_text(HEADER.format(cell=cell) + netlist)
-        written.append(path)
-    if name == MAIN:
-        # the whole pixel's schematic, until its layout is drawn
-        path = out / f"{pfm_pixel.CELL}.spice"
-        path.write_text(HEADER.format(cell=pfm_pixel.CELL) + pfm_pixel.netlist(variant.load(VARIANT)))
         written.append(path)
     return written
 

@@ -15,7 +15,12 @@ The schematic netlist is flat: each cell's devices under its instance name,
 inner nets prefixed the same way, from the same variant as the layout.
 """
 
+import klayout.db as db
+
+from .. import layers, route
+from ..geometry import Drawing, Pin
 from ..primitives import mim, photodiode
+from ..rules import rule
 from ..variant import Variant
 from . import charge_path, delay_cell, schmitt
 
@@ -73,3 +78,139 @@ def netlist(chosen: Variant, name: str = CELL) -> str:
         lines += flatten(_cell_netlist(module, chosen), instance, nets)
     lines.append(".ends")
     return "\n".join(lines) + "\n"
+
+
+# the cells that the ring check finds in the pixel's GDS
+RINGED = tuple(f"{CELL}_{module.CELL}" for module in (schmitt, charge_path, delay_cell, photodiode))
+WINDOWED = (f"{CELL}_{photodiode.CELL}",)
+
+# strip of circuits, nm
+GAP = 1500
+# room kept free for the 1:1 nfet mirror of the second release, width x height
+SLOT = (10_000, 22_000)
+# the core's outline
+CORE = (70_000, 50_000)
+# the met3 island of the VPD via stack, and its cuts
+ISLAND = 1200
+
+
+def _take_pins(layout: db.Layout, cell: db.Cell) -> dict[str, Pin]:
+    """The labelled pins of a drawn cell, by net, with their pin shapes and labels removed:
+    only the top cell carries labels, so that no two nets of the pixel share a name."""
+    pins = {}
+    for layer in layers.PIN:
+        shapes = cell.shapes(layers.index(layout, layer + ".pin"))
+        texts = cell.shapes(layers.index(layout, layer + ".label"))
+        boxes = [shape.box for shape in shapes.each() if shape.is_box()]
+        for text in texts.each():
+            point = db.Point(text.text_pos.x, text.text_pos.y)
+            box = next((box for box in boxes if box.contains(point)), None)
+            if box is None:
+                raise ValueError(f"{cell.name}: label {text.text_string} lies on no pin shape")
+            pins[text.text_string] = Pin(text.text_string, layer, box)
+        shapes.clear()
+        texts.clear()
+    return pins
+
+
+def _cut_box(x: int, y: int, size: int) -> db.Box:
+    return db.Box(x - size // 2, y - size // 2, x + size // 2, y + size // 2)
+
+
+def _on_track(value: int) -> int:
+    return round(value / route.PITCH) * route.PITCH
+
+
+def _via2_pad(d: Drawing, x: int, y: int) -> Pin:
+    """A via2 at a track point with its met2 landing, the router's pin."""
+    cut = rule("via2.1a")
+    d.add("via2", _cut_box(x, y, cut))
+    pad = _cut_box(x, y, cut + 2 * rule("via2.4a"))
+    d.add("met2", pad)
+    return Pin("", "met2", pad)
+
+
+def _via_stack(d: Drawing, hole: db.Box) -> Pin:
+    """VPD from the met4 plate down to met2: via3 onto a met3 island in the plate's hole, via2 below."""
+    x = _on_track(hole.center().x)
+    y = _on_track(hole.center().y)
+    island = _cut_box(x, y, ISLAND)
+    d.add("met3", island)
+    cut = rule("via3.1")
+    pitch = cut + rule("via3.2")
+    top = island.top - rule("via3.5")
+    for column in (-1, 1):
+        centre_x = x + column * pitch // 2
+        d.add("via3", db.Box(centre_x - cut // 2, top - cut, centre_x + cut // 2, top))
+    return _via2_pad(d, x, y)
+
+
+def draw(layout: db.Layout, chosen: Variant, name: str = CELL) -> db.Cell:
+    top = layout.create_cell(name)
+    d = Drawing(layout, top)
+
+    # the MiM array over the whole core, its lower left corner at the origin
+    array = mim.array(layout, chosen.mim, f"{name}_mim", holes=(HOLE,))
+    _take_pins(layout, array)
+    where = mim.plan(chosen.mim)
+    shift = db.Trans(-where.outline.left, -where.outline.bottom)
+    d.place(array, shift)
+    outline = where.outline.transformed(shift)
+
+    # the strip, left to right
+    placed = {}
+    x = 0
+    for instance, module in (("xst", schmitt), ("xcp", charge_path), ("xdelay", delay_cell)):
+        cell = module.draw(layout, chosen, f"{name}_{module.CELL}")
+        pins = _take_pins(layout, cell)
+        frame = cell.bbox()
+        placed[instance] = route.place(d, cell, pins, x - frame.left, -frame.bottom)
+        x = frame.transformed(_placement(top, cell)).right + GAP
+    slot = db.Box(x, 0, x + SLOT[0], SLOT[1])
+
+    # the photodiode at the right end, beside the array
+    cell = photodiode.draw(layout, chosen, f"{name}_{photodiode.CELL}")
+    pins = _take_pins(layout, cell)
+    frame = cell.bbox()
+    placed["xpd"] = route.place(d, cell, pins, CORE[0] - route.PITCH - frame.right, -frame.bottom)
+    window = db.Region(cell.begin_shapes_rec(layers.index(layout, "diode"))).bbox()
+    window = window.transformed(_placement(top, cell))
+
+    # The photodiode's VPD strap is one contact row high, too low for a via,
+    # so it is widened upward, away from the window, to take one.
+    strap = pd_strap = placed["xpd"]["VPD"].box
+    high = rule("via.1a") + 2 * rule("via.5a") + route.PITCH
+    pd_strap = d.add("met1", db.Box(strap.left, strap.bottom, strap.right, strap.bottom + max(high, strap.height())))
+    placed["xpd"]["VPD"] = Pin("VPD", "met1", pd_strap)
+
+    # VPD down from the plate, VSS up to the met3 plate in the tie strip
+    vpd = _via_stack(d, where.unit_at(*HOLE).transformed(shift))
+    tie_x = _on_track((outline.left + where.xs[0] + shift.disp.x) // 2)
+    vss = _via2_pad(d, tie_x, _on_track(vpd.box.center().y + 8 * route.PITCH))
+
+    # nets
+    st, cp, delay, pd = placed["xst"], placed["xcp"], placed["xdelay"], placed["xpd"]
+    nets = [
+        route.Net("VPD", [st["IN"], cp["VPD"], pd["VPD"], vpd]),
+        route.Net("STO", [st["OUT"], cp["STO"], delay["IN"]]),
+        route.Net("OUTI", [cp["OUTI"], delay["OUTI"]]),
+        route.Net("VDD", [st["VDD"], cp["VDD"], delay["VDD"]]),
+        route.Net("VSS", [st["VSS"], cp["VSS"], delay["VSS"], pd["VSS"], vss]),
+    ]
+    obstacles = route.obstacles_of(top)
+    for layer in route.LAYERS:
+        obstacles[layer] = obstacles[layer] + db.Region(window) + db.Region(slot)
+    route.route(d, nets, obstacles, db.Box(0, 0, *CORE))
+
+    # ports in the top cell
+    for net, pin in (("VDD", delay["VDD"]), ("VSS", delay["VSS"]), ("OUT", delay["OUT"]), ("VPD", vpd)):
+        d.add(pin.layer, pin.box)
+        d.label(Pin(net, pin.layer, pin.box))
+    return top
+
+
+def _placement(top: db.Cell, child: db.Cell) -> db.Trans:
+    for inst in top.each_inst():
+        if inst.cell_index == child.cell_index():
+            return inst.trans
+    raise ValueError(f"{child.name} is not placed in {top.name}")
