@@ -9,7 +9,7 @@ import pytest
 from pallet_pixel import build as build_module
 from pallet_pixel import gallery, variant
 from pallet_pixel.analysis import loop, results
-from pallet_pixel.cells import delay_cell
+from pallet_pixel.cells import delay_cell, pfm_pixel
 from pallet_pixel.analysis.results import ResultsError
 
 CASES = pathlib.Path(__file__).parent / "cases" / "results"
@@ -52,7 +52,28 @@ def pixel_values() -> str:
     return PIXEL_VALUES.read_text() + "".join(added)
 
 
-def make_build(tmp_path, drive=None, checks=None, pixel=None):
+# the layout rows of our run at 6b7b8d1 (build/signoff/pfm_pixel/spec/values.csv)
+CORE_ROWS = ("core_width,the bounding box of pfm_pixel,69.71,um,layout\n"
+             "core_height,the bounding box of pfm_pixel,46.08,um,layout\n")
+_PIXEL_GDS = {}
+
+
+def pixel_gds(folder: pathlib.Path) -> None:
+    """The base pixel's GDS in folder/gds, drawn once per test session."""
+    if "bytes" not in _PIXEL_GDS:
+        import klayout.db as db
+        layout = db.Layout()
+        layout.dbu = 0.001
+        pfm_pixel.draw(layout, variant.load(build_module.VARIANT))
+        path = folder / "pixel_draw.gds"
+        layout.write(str(path))
+        _PIXEL_GDS["bytes"] = path.read_bytes()
+        path.unlink()
+    (folder / "gds").mkdir(exist_ok=True)
+    (folder / "gds" / "pfm_pixel.gds").write_bytes(_PIXEL_GDS["bytes"])
+
+
+def make_build(tmp_path, drive=None, checks=None, pixel=None, core=CORE_ROWS):
     """A build tree with both signoff runs; drive maps (corner, temp) to log text, pixel is values.csv text."""
     names = [device.name for device in gallery.GALLERY_MOS]
     for config in ("primitives", "pfm_pixel"):
@@ -81,7 +102,8 @@ def make_build(tmp_path, drive=None, checks=None, pixel=None):
     values = pixel_values() if pixel is None else pixel
     # the delay fixture's run had no loop bench, so the loop rows of our later run go beside it
     values += "".join(line for line in LOOP_VALUES.read_text().splitlines(keepends=True) if line.startswith("loop_"))
-    (tmp_path / "signoff" / "pfm_pixel" / "spec" / "values.csv").write_text(values)
+    (tmp_path / "signoff" / "pfm_pixel" / "spec" / "values.csv").write_text(values + core)
+    pixel_gds(tmp_path)
     (tmp_path / "logs").mkdir()
     (tmp_path / "logs" / "check-rings.log").write_text(RING_LOG)
     (tmp_path / "logs" / "check-diodes.log").write_text(DIODE_LOG)
@@ -320,7 +342,7 @@ def test_run_line_names_command_commit_and_digest(tmp_path):
     digest = hashlib.sha256("".join(sorted(f"{name} {value}\n" for name, value in rows)).encode()).hexdigest()[:12]
     assert (f"Run: `signoff run signoff/pfm_pixel.toml` at 3bdf220 (signoff 1.6c, verdict OPEN, "
             f"inputs {digest}).") in run_lines(text)
-    assert len(run_lines(text)) == 7
+    assert len(run_lines(text)) == 8
     assert all(len(line) < 120 for line in run_lines(text))
 
 
@@ -892,3 +914,32 @@ def test_hysteresis_section_garbled_value_fails(tmp_path, row, where, value):
     text_build = hysteresis_build(tmp_path, {(row, where): value})
     with pytest.raises(ResultsError, match="hysteresis: .*not a number"):
         results.hysteresis_section(text_build)
+
+
+# pixel layout
+
+def test_pixel_layout_gives_size_cells_and_slot(tmp_path):
+    text = results.render(make_build(tmp_path))
+    assert "The pixel measures 69.71 x 46.08 um against the core's 70 x 50 um." in text
+    for cell in ("schmitt", "charge_path", "delay_cell", "photodiode"):
+        assert f"| {cell} | " in text
+    assert "A slot of 10 x 22 um" in text
+
+
+@pytest.mark.parametrize("dropped", ["core_width", "core_height"])
+def test_pixel_layout_without_a_core_row_fails(tmp_path, dropped):
+    core = "".join(line + "\n" for line in CORE_ROWS.splitlines() if not line.startswith(dropped))
+    with pytest.raises(ResultsError, match=f"no {dropped}"):
+        results.render(make_build(tmp_path, core=core))
+
+
+def test_pixel_layout_with_a_garbled_core_row_fails(tmp_path):
+    with pytest.raises(ResultsError, match="core_width is not a number"):
+        results.render(make_build(tmp_path, core=CORE_ROWS.replace("69.71", "wide")))
+
+
+def test_pixel_layout_without_the_gds_fails(tmp_path):
+    build = make_build(tmp_path)
+    (build / "gds" / "pfm_pixel.gds").unlink()
+    with pytest.raises(ResultsError, match="pfm_pixel.gds: missing"):
+        results.render(build)

@@ -1,6 +1,7 @@
 """Write doc/results.md from the signoff runs in build/: python -m pallet_pixel.analysis.results."""
 
 import argparse
+import csv
 import datetime
 import hashlib
 import json
@@ -12,7 +13,7 @@ import tomllib
 
 from .. import build, gallery, loop_bench, variant
 from . import headroom, loop, values
-from ..cells import delay_cell
+from ..cells import delay_cell, pfm_pixel
 from ..primitives import mim, photodiode
 from ..checks import mim_check
 
@@ -852,6 +853,71 @@ def capacity_section(build_dir: pathlib.Path, base_path: pathlib.Path = build.VA
     return lines
 
 
+def pixel_values(run: pathlib.Path) -> dict[str, float]:
+    """The layout rows of the pixel's run (core width and height), from its values.csv."""
+    path = run / "spec" / "values.csv"
+    if not path.is_file():
+        raise ResultsError(f"{path}: missing; run make signoff first")
+    found = {}
+    with path.open() as handle:
+        for row in csv.DictReader(handle):
+            if row.get("row") in ("core_width", "core_height"):
+                try:
+                    found[row["row"]] = float(row["value"])
+                except (TypeError, ValueError) as error:
+                    raise ResultsError(f"{path}: {row['row']} is not a number ({error})") from error
+    missing = sorted({"core_width", "core_height"} - set(found))
+    if missing:
+        raise ResultsError(f"{path}: no {', '.join(missing)}")
+    return found
+
+
+def strip_cells(gds: pathlib.Path) -> list[tuple[str, float, float, float]]:
+    """Each cell of the pixel's strip as placed in its GDS: name, left edge, width and height in um."""
+    import klayout.db as db
+    if not gds.is_file():
+        raise ResultsError(f"{gds}: missing; run make gds first")
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.cell(pfm_pixel.CELL)
+    if top is None:
+        raise ResultsError(f"{gds}: no cell {pfm_pixel.CELL}")
+    found = []
+    for name in pfm_pixel.RINGED:
+        cell = layout.cell(name)
+        if cell is None:
+            raise ResultsError(f"{gds}: no cell {name}")
+        box = cell.dbbox().transformed(pfm_pixel._placement(top, cell).to_dtype(layout.dbu))
+        found.append((name.removeprefix(pfm_pixel.CELL + "_"), box.left, box.width(), box.height()))
+    return sorted(found, key=lambda cell: cell[1])
+
+
+def pixel_section(build_dir: pathlib.Path) -> list[str]:
+    run = build_dir / "signoff" / "pfm_pixel"
+    report = read_report(run)
+    size = pixel_values(run)
+    core = core_limits()
+    cells = strip_cells(build_dir / "gds" / f"{pfm_pixel.CELL}.gds")
+    slot_w, slot_h = (value / 1000 for value in pfm_pixel.SLOT)
+    row, column = pfm_pixel.HOLE
+    lines = ["## Pixel layout", "",
+             f"The pixel measures {size['core_width']:g} x {size['core_height']:g} um against the core's "
+             f"{core[0]:g} x {core[1]:g} um. The stacked MiM array sets both figures, because it covers the "
+             "core over the circuits, and the photodiode beside it takes the rest of the width. The circuits "
+             "stand in a strip along the bottom edge under the array, each in its own p+ ring, wired on li1, "
+             "met1 and met2 by the router.", "",
+             "| cell | left edge (um) | width (um) | height (um) |", "|---|---|---|---|"]
+    lines += [f"| {name} | {left:.2f} | {width:.2f} | {height:.2f} |" for name, left, width, height in cells]
+    lines += ["", f"A slot of {slot_w:g} x {slot_h:g} um between the delay cell and the photodiode is kept free "
+              "of wiring for the 1:1 nfet mirror of the second release (design review SR2). VPD leaves the "
+              f"array's met4 plate through a via stack in a hole of the met3 plate, where the active unit in "
+              f"row {row}, column {column} is left out, so the pixel holds one unit fewer than the array of the "
+              "loop bench. The pixel is extracted with parasitics \"c\", the first lever of the plan's CI "
+              "budget (see the transfer bench's cost of a period).", "",
+              f"Run: {run_name(run, report)}.", ""]
+    return lines
+
+
 HAND_OUTPUTS = (
     ("hand.txt", "hand", "python -m pallet_pixel.analysis.hand",
      "the square-law thresholds of the Schmitt trigger with Vt and beta fitted from DC runs of the kit "
@@ -1052,6 +1118,7 @@ def render(build: pathlib.Path) -> str:
     lines += loop_section(build)
     lines += studies_section()
     lines += capacity_section(build)
+    lines += pixel_section(build)
     lines += size_section(build)
     lines += ring_section(build)
     lines += diode_section(build)
