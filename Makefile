@@ -31,7 +31,7 @@ timed = mkdir -p $(dir $(TARGET_TIMES)); start=$$(date +%s); $(1); status=$$?; \
   printf '%s\t%s\t%s\n' $@ $$(( $$(date +%s) - start )) $$([ $$status = 0 ] && echo ok || echo failed) >> $(TARGET_TIMES)
 INSTALLED := $(BUILD)/stamp/installed
 
-.PHONY: all views gds gds-cells netlist benches signoff test pytest check-rings check-diodes hand delay-hand mim-check headroom loop loop-steps feedback-shrunk sizing review results clean \
+.PHONY: all views gds gds-cells netlist benches signoff test pytest check-rings check-diodes hand delay-hand mim-check headroom loop loop-steps feedback-shrunk pixel-parasitics sizing review results clean \
         $(addprefix signoff-,$(CONFIGS)) $(addprefix attempt-,$(ATTEMPTS)) $(HEADROOM_ATTEMPTS)
 
 all: views signoff
@@ -183,6 +183,16 @@ loop-steps: | $(INSTALLED)
 # st_feedback_shrunk does; M3_L and M6_L override the patch's lengths for a scan.
 # The copy imports this checkout's installed packages, so its stamp is set. The
 # kept study tables are this target's output, so their changes do not mark the run.
+# the transfer bench's two ends at tt, 27 C with the pixel extracted "rc" and "c",
+# for the cost of a period that chose "c" (doc/studies/pixel_parasitics.tsv)
+pixel-parasitics: views
+	@mkdir -p $(LOGS)
+	for kind in rc c; do \
+	  $(PYTHON) -m pallet_pixel.analysis.parasitics config --parasitics $$kind --out $(BUILD)/parasitics/pixel-$$kind.toml \
+	  && signoff sim $(BUILD)/parasitics/pixel-$$kind.toml transfer --corner tt > $(LOGS)/pixel-parasitics-$$kind.log 2>&1 \
+	  || { tail -n 20 $(LOGS)/pixel-parasitics-$$kind.log; exit 1; }; done
+	$(PYTHON) -m pallet_pixel.analysis.parasitics table --build $(BUILD) --table doc/studies/pixel_parasitics.tsv
+
 SHRUNK := $(BUILD)/shrunk$(if $(M3_L),_m3_$(M3_L))$(if $(M6_L),_m6_$(M6_L))
 SHRUNK_CELLS := schmitt charge_path delay_cell photodiode mim_array
 feedback-shrunk: | $(INSTALLED)

@@ -24,11 +24,12 @@ LVS compares the drawing against what the generator meant.
 | charging path (Mx and Mr, nfet_01v8_lvt in series from VDD to VPD) | `pallet_pixel.cells.charge_path` | drawn from `variants/base.yaml` and wired by the router, charge bench at 10 corner-temperatures and at 1.8 and 1.6 V, headroom against the Schmitt trigger's VH by `make headroom`, hand I0 checked by `make sizing`, and 12 size cases signed off for DRC and LVS |
 | delay cell and output driver (inverter 1 with a MOS load, then an OUT driver and an OUTI copy) | `pallet_pixel.cells.delay_cell` | drawn from `variants/base.yaml` and wired by the router, delay bench at 10 corner-temperatures, hand delays checked by `make delay-hand`, and 48 size cases signed off for DRC and LVS |
 | pixel variant file | `pallet_pixel.variant` | YAML read into frozen dataclasses, ranges held with their reasons |
-| guard-ring and light-window check | `pallet_pixel.checks.ring_check` | `make check-rings`: every built Schmitt trigger, photodiode, charging path and delay cell sits in a closed p+ ring that holds its diffusion, and no metal crosses a light window |
+| guard-ring and light-window check | `pallet_pixel.checks.ring_check` | `make check-rings`: every built Schmitt trigger, photodiode, charging path and delay cell, alone and in the pixel, sits in a closed p+ ring that holds its diffusion, and no metal crosses a light window |
 | diode segment check | `pallet_pixel.checks.diode_check` | `make check-diodes`: each photodiode segment in signoff's extracted netlist against the schematic, in area and perimeter, which signoff's LVS does not compare |
 | Manhattan router on li1, met1 and met2 | `pallet_pixel.route` | routes nets of pins round obstacles on one 0.46 um track grid. Three gallery cells of nfets wired by it (a channel, a crossing, a detour round a wall) signed off for DRC, LVS and extraction, and a planted met1 spacing cut caught by DRC |
 | loop of the drawn cells (Schmitt trigger, charging path, delay cell, photodiode and the base MiM array, Iph on VPD, OUT into the electrode) | `pallet_pixel.loop_bench`, `pallet_pixel.analysis.loop` | k at 1, 3, 10 and 30 nA, linearity, k spread, period spread, VPD extremes and the supply current at 10 nA as our own rows at 10 corner-temperatures, the 10 nA point alone at VDD = 1.6 V, the 1 and 30 nA points again at a quarter of the step at tt, checked by `make loop` with the loop's VPD maximum against the Schmitt trigger's VH at 1.8 and 1.6 V and the supply current against a hand estimate |
-| mirrors, whole pixel | | not yet, listed in `signoff/pending` |
+| whole pixel (the strip of ringed cells under the stacked MiM array, the photodiode beside it, a 10 x 22 um slot kept for the nfet mirror of the second release) | `pallet_pixel.cells.pfm_pixel` | drawn and netlisted from `variants/base.yaml`, wired by the router, VPD through a via stack in the met3 plate, signed off for DRC, LVS and extraction with the core size rows, its rings and window checked by `make check-rings` |
+| mirrors | | not yet, listed in `signoff/pending` |
 
 The figures of the last runs are in `doc/results.md` and the design review
 table in `doc/design_review.rst`.
@@ -123,10 +124,11 @@ A target takes about 8 minutes on two cores.
 
 ### Design runs outside CI
 
-Two studies keep their figures in `doc/studies`, and `make results` prints
+Three studies keep their figures in `doc/studies`, and `make results` prints
 them. Neither `make` nor `make test` runs them.
 
 | target | what it runs | kept table |
 |---|---|---|
 | `make loop-steps` | the loop bench's 1 and 30 nA points at T / 2000 and T / 8000, at ff and fs, 27 C, on the extracted cells of the last pfm_pixel signoff run | `loop_steps.tsv` |
 | `make feedback-shrunk` | a copy of the project with `tests/faults/st_feedback_shrunk.patch` applied, the loop's cells drawn and extracted there, and the hysteresis and loop benches at tt (`M3_L=` and `M6_L=` set other lengths) | `feedback_shrunk.tsv` |
+| `make pixel-parasitics` | the transfer bench's 1 and 30 nA points at tt, 27 C on the pixel extracted with "rc" and with "c", for the cost of a period | `pixel_parasitics.tsv` |
