@@ -9,7 +9,7 @@ import sys
 
 import klayout.db as db
 
-from . import gallery, loop_bench, variant
+from . import gallery, loop_bench, transfer_bench, variant
 from .primitives import mim, photodiode
 from .cells import charge_path, delay_cell, pfm_pixel, schmitt
 
@@ -196,7 +196,8 @@ def write_netlists(out: pathlib.Path, name: str = MAIN) -> list[pathlib.Path]:
 
 BENCHES = {"mos_drive.sp": gallery.mos_drive_deck, "mim_cap.sp": gallery.mim_cap_deck,
            "delay.sp": lambda: delay_cell.bench(variant.load(VARIANT)),
-           "loop.sp": lambda: loop_bench.bench(variant.load(VARIANT))}
+           "loop.sp": lambda: loop_bench.bench(variant.load(VARIANT)),
+           "transfer.sp": lambda: transfer_bench.bench(variant.load(VARIANT))}
 
 
 def set_benches(name: str) -> dict:
