@@ -3,7 +3,8 @@
 #               generated bench, then runs signoff on each configuration
 #   make test   the same build, pytest, the guard-ring check, signoff on each configuration once,
 #               the diode, hand, delay hand and MiM checks, the charging path's headroom
-#               and hand sizing, the loop's convergence, VH joins and supply estimate, the review decks and doc/results.md
+#               and hand sizing, the loop's convergence, VH joins and supply estimate, the transfer
+#               bench's convergence and dead time, the review decks and doc/results.md
 #   make attempt-drive-first, attempt-drive-sweep
 #               the MOS cells of one drive-row attempt (doc/attempts), signed off against
 #               the locked primitives limits; neither make nor make test runs them
@@ -31,7 +32,7 @@ timed = mkdir -p $(dir $(TARGET_TIMES)); start=$$(date +%s); $(1); status=$$?; \
   printf '%s\t%s\t%s\n' $@ $$(( $$(date +%s) - start )) $$([ $$status = 0 ] && echo ok || echo failed) >> $(TARGET_TIMES)
 INSTALLED := $(BUILD)/stamp/installed
 
-.PHONY: all views gds gds-cells netlist benches signoff test pytest check-rings check-diodes hand delay-hand mim-check headroom loop loop-steps feedback-shrunk sizing review results clean \
+.PHONY: all views gds gds-cells netlist benches signoff test pytest check-rings check-diodes hand delay-hand mim-check headroom loop transfer loop-steps feedback-shrunk sizing review results clean \
         $(addprefix signoff-,$(CONFIGS)) $(addprefix attempt-,$(ATTEMPTS)) $(HEADROOM_ATTEMPTS)
 
 all: views signoff
@@ -120,7 +121,7 @@ $(HEADROOM_ATTEMPTS): attempt-headroom-%: | $(INSTALLED)
 	  > $(BUILD)/attempts/headroom_1v6_$*/table.md; \
 	  status=$$?; cat $(BUILD)/attempts/headroom_1v6_$*/table.md; exit $$status
 
-test: pytest check-rings signoff check-diodes hand delay-hand mim-check headroom loop sizing review results
+test: pytest check-rings signoff check-diodes hand delay-hand mim-check headroom loop transfer sizing review results
 
 pytest: | $(INSTALLED)
 	@echo "$(PYTHON) -m pytest -q tests"
@@ -171,6 +172,16 @@ loop: signoff-pfm_pixel
 	$(PYTHON) -m pallet_pixel.analysis.loop check \
 	  --values $(BUILD)/signoff/pfm_pixel/spec/values.csv > $(BUILD)/hand/loop.txt; \
 	  status=$$?; cat $(BUILD)/hand/loop.txt; exit $$status
+
+# the whole pixel's transfer bench at T / 2000 against a quarter of the step at tt
+# (fails on a miss); its dead time at 30 nA against 2% of the period at every
+# corner and temperature, the period spreads and the cost per period are printed
+# and gate nothing
+transfer: signoff-pfm_pixel
+	@mkdir -p $(BUILD)/hand
+	$(PYTHON) -m pallet_pixel.analysis.transfer check \
+	  --values $(BUILD)/signoff/pfm_pixel/spec/values.csv > $(BUILD)/hand/transfer.txt; \
+	  status=$$?; cat $(BUILD)/hand/transfer.txt; exit $$status
 
 # outside make test: the loop's two ends at the bench's step and a quarter of it at
 # ff and fs, 27 C, on the extracted cells of the last pfm_pixel signoff run
@@ -231,7 +242,7 @@ review:
 	done
 
 # doc/results.md is generated from the signoff reports and the CI step times
-results: signoff check-rings check-diodes hand delay-hand headroom loop sizing mim-check
+results: signoff check-rings check-diodes hand delay-hand headroom loop transfer sizing mim-check
 	$(PYTHON) -m pallet_pixel.analysis.results --build $(BUILD) --out doc/results.md
 
 clean:
