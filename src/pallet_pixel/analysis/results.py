@@ -10,8 +10,8 @@ import re
 import sys
 import tomllib
 
-from .. import build, gallery, loop_bench, variant
-from . import headroom, loop, values
+from .. import build, gallery, loop_bench, transfer_bench, variant
+from . import headroom, loop, transfer, values
 from ..cells import delay_cell
 from ..primitives import mim, photodiode
 from ..checks import mim_check
@@ -616,6 +616,169 @@ def loop_low_lines(low_joins: list, rows: dict) -> list[str]:
                     f"either way{'' if met else ' (MISS, printed only)'}.", ""]
 
 
+# the locked rows of the transfer bench and our own, at every corner and temperature
+TRANSFER_ROWS = {"gain_all_low": "Hz/nA", "linearity": "%", "duty_cycle": "%", "pulse_width": "us",
+                 "supply_current": "uA", **{f"transfer_k_{point}na": "Hz/nA" for point in transfer_bench.POINTS},
+                 **{f"transfer_vpd_{kind}_{point}na": "V" for kind in ("max", "min") for point in transfer_bench.ENDS},
+                 transfer.TIME_ROW: "s"}
+# the locked bounds that the bullets name
+LINEARITY_PCT = 5.0
+GAIN_HZ_PER_NA = (100.0, 400.0)
+DUTY_PCT = 5.0
+SUPPLY_UA = 10.0
+
+
+def transfer_section(build_dir: pathlib.Path) -> list[str]:
+    """The transfer bench of the whole pixel per corner and temperature, against the loop of the drawn cells."""
+    run = build_dir / "signoff" / "pfm_pixel"
+    report = read_report(run)
+    path = run / "spec" / "values.csv"
+    try:
+        supplies = headroom.corner_supplies()
+        netlist = transfer.pixel_netlist()
+        agreements = transfer.convergence(path, list(supplies), netlist)
+        deads = transfer.dead_times(path, supplies, netlist)
+        spreads = transfer.spreads(path, supplies, netlist)
+        quarter_times = transfer.quarter_times(path, supplies, netlist)
+        table = values.table(path, TRANSFER_ROWS, netlist)
+        rows = {row: transfer.by_temperature(table[row], supplies, {}, row) for row in TRANSFER_ROWS}
+        loop_table = values.table(path, {row: "Hz/nA" for row in LOOP_K_ROWS}, headroom.NETLIST)
+        loops = {row: transfer.by_temperature(loop_table[row], supplies, {}, row) for row in LOOP_K_ROWS}
+    except (transfer.TransferError, headroom.HeadroomError, values.ValuesError) as error:
+        raise ResultsError(f"transfer: {error}") from error
+    places = [(item.corner, item.temperature) for item in deads]
+    for row, found in {**rows, **loops}.items():
+        if set(found) != set(places):
+            raise ResultsError(f"transfer: {row} is not given at the same corners as the dead-time join")
+
+    step, quarter = transfer_bench.STEP_DIV, round(transfer.QUARTER["step_div"])
+    points = ", ".join(map(str, transfer_bench.POINTS))
+    drawn = netlist == "layout"
+    lines = ["## Transfer of the whole pixel", "",
+             "The transfer bench runs the whole pixel, with an ideal Iph from its VPD port to VSS beside the "
+             "drawn photodiode and OUT into the electrode, and probes only the ports VDD, OUT and VPD. Each of "
+             f"Iph = {points} nA is a transient of its own of {transfer_bench.STOP_PERIODS:g} target periods, "
+             f"T = 1 / ({transfer_bench.K_TARGET} Hz/nA x Iph), that starts from VPD = {transfer_bench.VPD_START:g} V. "
+             f"The time to the first rising OUT at VDD/2 is dropped and the next {transfer_bench.MEASURED} periods "
+             "are measured. k is their frequency over Iph, and the gain is the least-squares slope through the "
+             "origin over the ten points, against which the linearity is the largest |f - k Iph| / f. The duty "
+             f"and the pulse width are OUT's time above VDD/2 in the measured periods at {transfer_bench.PULSE_POINT} nA, "
+             f"and the supply current is the mean current from VDD over the measured periods at "
+             f"{transfer_bench.SUPPLY_POINT} nA, the electrode's included.", "",
+             f"The maximum step is T / {step} with the solver options trtol=1, chgtol=1e-18 and reltol=1e-4, the "
+             "loop bench's rule. The 1 and 30 nA points are run again at tt with T / "
+             f"{quarter}, and k must agree within {transfer.K_BOUND_PCT:g}%, the period spread within "
+             f"{transfer.SPREAD_BOUND_PCT:g} percentage points and the VPD extremes within "
+             f"{1000 * transfer.VPD_BOUND_V:g} mV (`make transfer`).", "",
+             ("The pixel is drawn, so every figure here is from its extracted layout." if drawn else
+              "The pixel has no layout yet, so every figure of this bench is from its schematic netlist, while "
+              "the loop bench and the hysteresis bench run on the extracted cells."), "",
+             f"Run: {run_name(run, report)}.", "",
+             "| corner | temp (C) | gain (Hz/nA) | linearity (%) | k 1 nA (Hz/nA) | k 30 nA (Hz/nA) "
+             f"| duty {transfer_bench.PULSE_POINT} nA (%) | pulse {transfer_bench.PULSE_POINT} nA (us) "
+             f"| supply {transfer_bench.SUPPLY_POINT} nA (uA) | time per period (s) |",
+             "|---" * 10 + "|"]
+    for key in places:
+        lines.append(f"| {key[0]} | {key[1]:g} | {rows['gain_all_low'][key]:.1f} | {rows['linearity'][key]:.2f} "
+                     f"| {rows['transfer_k_1na'][key]:.1f} | {rows['transfer_k_30na'][key]:.1f} "
+                     f"| {rows['duty_cycle'][key]:.4f} | {rows['pulse_width'][key]:.4f} "
+                     f"| {rows['supply_current'][key]:.3f} | {rows[transfer.TIME_ROW][key]:.2f} |")
+
+    def worst(row: str, pick=max) -> tuple[float, str]:
+        key = pick(places, key=lambda place: rows[row][place])
+        return rows[row][key], f"{key[0]}, {key[1]:g} C"
+
+    linearity, linearity_at = worst("linearity")
+    duty, duty_at = worst("duty_cycle")
+    supply, supply_at = worst("supply_current")
+    time, time_at = worst(transfer.TIME_ROW)
+    typical = [rows["gain_all_low"][key] for key in places if key[0] == "tt"]
+    if not typical:
+        raise ResultsError("transfer: no gain at tt")
+    low, high = GAIN_HZ_PER_NA
+    lines += ["",
+              f"- The worst linearity is {linearity:.2f}% at {linearity_at}, "
+              f"{'within' if linearity <= LINEARITY_PCT else 'outside'} the specification's {LINEARITY_PCT:g}%.",
+              f"- The gain at tt is {min(typical):.1f} to {max(typical):.1f} Hz/nA, "
+              f"{'within' if low <= min(typical) and max(typical) <= high else 'outside'} the specification's "
+              f"{low:g} to {high:g} Hz/nA.",
+              f"- The largest duty is {duty:.4f}% at {duty_at}, "
+              f"{'within' if duty <= DUTY_PCT else 'outside'} the specification's {DUTY_PCT:g}%.",
+              f"- The largest supply current is {supply:.3f} uA at {supply_at}, "
+              f"{'within' if supply <= SUPPLY_UA else 'outside'} the specification's {SUPPLY_UA:g} uA.",
+              ""]
+
+    lines += ["### The loop of the drawn cells against the pixel", "",
+              ("The loop bench wires the extracted cells together as the pixel does, so the difference in k is "
+               "what the pixel's own wiring and the array over the circuits cost." if drawn else
+               "The loop bench wires the extracted cells together as the pixel does, while the pixel's figures are "
+               "still from its schematic. Until the pixel is drawn, the difference in k therefore holds the cells' "
+               "extracted parasitics, the MiM array's above all, and the MiM unit that the pixel leaves out for "
+               "its VPD via stack, but not the pixel's wiring."),
+              "", "| corner | temp (C) | " + " | ".join(
+                  f"k {point} nA, loop | pixel | difference (%)" for point in loop_bench.POINTS) + " |",
+              "|---|---|" + "---|" * (3 * len(loop_bench.POINTS))]
+    moved = {}
+    for key in places:
+        cells = []
+        for point in loop_bench.POINTS:
+            ours, theirs = rows[f"transfer_k_{point}na"][key], loops[f"loop_k_{point}na"][key]
+            moved[(key, point)] = 100 * (ours - theirs) / theirs
+            cells.append(f"{theirs:.1f} | {ours:.1f} | {moved[(key, point)]:+.2f}")
+        lines.append(f"| {key[0]} | {key[1]:g} | " + " | ".join(cells) + " |")
+    largest = max(moved, key=lambda pair: abs(moved[pair]))
+    lines += ["", f"- The pixel's k lies {min(moved.values()):+.2f} to {max(moved.values()):+.2f}% from the loop's, "
+              f"furthest at {largest[1]} nA, {largest[0][0]}, {largest[0][1]:g} C.", ""]
+
+    furthest = transfer.worst_dead_time(deads)
+    excess = [1000 * (item.swing - item.vhys) for item in deads]
+    lines += ["### Dead time and the VPD swing", "",
+              f"The dead time at {transfer.DEAD_POINT} nA is T_dead = T - t_fall Vhys / dV, with T the period, "
+              "t_fall the time from a VPD maximum to the next minimum, dV the VPD swing of the same run and Vhys "
+              "the Schmitt trigger's static hysteresis from the hysteresis bench at the same corner and "
+              f"temperature. The plan budgets it at {transfer.DEAD_BUDGET_PCT:g}% of the period. `make transfer` "
+              "prints a miss and does not fail, because the formula counts all of the swing over the static Vhys "
+              "as dead time, while only its change with Iph bends the line, and the linearity row judges that. "
+              "The column T - t_fall is the part of the period in which VPD does not fall, that is, the charge "
+              "and the flips.", "",
+              "| corner | temp (C) | Vhys (V) | swing 1 nA (V) | swing 30 nA (V) | swing 30 nA - Vhys (mV) | T (us) "
+              "| t_fall (us) | T - t_fall (%) | T_dead (%) |",
+              "|---" * 10 + "|"]
+    for item in deads:
+        key = (item.corner, item.temperature)
+        swing_1 = rows["transfer_vpd_max_1na"][key] - rows["transfer_vpd_min_1na"][key]
+        lines.append(f"| {item.corner} | {item.temperature:g} | {item.vhys:.4f} | {swing_1:.4f} | {item.swing:.4f} "
+                     f"| {1000 * (item.swing - item.vhys):+.1f} | {item.period_us:.3f} | {item.fall_us:.3f} "
+                     f"| {item.outside_fall_pct:.3f} | {item.share_pct:.3f} |")
+    lines += ["",
+              f"- The largest dead time is {furthest.share_pct:.3f}% of the period at {furthest.corner}, "
+              f"{furthest.temperature:g} C, {'within' if furthest.met else 'outside'} the plan's "
+              f"{transfer.DEAD_BUDGET_PCT:g}%{'' if furthest.met else ' (UNMET, printed only)'}.",
+              f"- The swing at {transfer.DEAD_POINT} nA lies {min(excess):+.1f} to {max(excess):+.1f} mV from the "
+              f"static Vhys, and VPD does not fall for {min(item.outside_fall_pct for item in deads):.3f} to "
+              f"{max(item.outside_fall_pct for item in deads):.3f}% of the period.", ""]
+
+    widest = max(((row, key) for row, found in spreads.items() for key in found),
+                 key=lambda pair: spreads[pair[0]][pair[1]])
+    spread = spreads[widest[0]][widest[1]]
+    lines += ["### Convergence and cost", "",
+              "| row | temp (C) | T / " + str(step) + " | T / " + str(quarter) + " | difference | bound | met |",
+              "|---|---|---|---|---|---|---|"]
+    for item in agreements:
+        bound, unit = transfer.BOUNDS[item.rule]
+        lines.append(f"| {item.row} | {item.temperature:g} | {item.normal:.6g} | {item.quarter:.6g} "
+                     f"| {item.difference:+.4f}{unit} | {bound:g}{unit} | {'yes' if item.met else 'no'} |")
+    lines += ["",
+              f"The widest period spread of any point is {spread:.3f}% ({widest[0]} at {widest[1][0]}, "
+              f"{widest[1][1]:g} C), {'within' if spread <= transfer.SPREAD_BUDGET_PCT else 'outside'} the plan's "
+              f"{transfer.SPREAD_BUDGET_PCT:g}%. The time per period is ngspice's analysis time of a whole run over "
+              f"the periods it simulated, on the wall clock. At T / {step} the highest is {time:.2f} s at {time_at}, "
+              f"{'within' if time <= transfer.TIME_BUDGET_S else 'over'} the plan's {transfer.TIME_BUDGET_S:g} s. "
+              "The quarter-step runs at tt took "
+              + " and ".join(f"{quarter_times[key]:.2f}" for key in sorted(quarter_times)) + " s a period.", ""]
+    return lines
+
+
 def check_verdict(report: dict, check: str, cell: str) -> str:
     """pass, or fail with the text of each failed item, for one cell in one check of a run."""
     items = report.get("checks", {}).get(check, {}).get("items", [])
@@ -1050,6 +1213,7 @@ def render(build: pathlib.Path) -> str:
     lines += charge_section(build)
     lines += delay_section(build)
     lines += loop_section(build)
+    lines += transfer_section(build)
     lines += studies_section()
     lines += capacity_section(build)
     lines += size_section(build)

@@ -28,7 +28,8 @@ LVS compares the drawing against what the generator meant.
 | diode segment check | `pallet_pixel.checks.diode_check` | `make check-diodes`: each photodiode segment in signoff's extracted netlist against the schematic, in area and perimeter, which signoff's LVS does not compare |
 | Manhattan router on li1, met1 and met2 | `pallet_pixel.route` | routes nets of pins round obstacles on one 0.46 um track grid. Three gallery cells of nfets wired by it (a channel, a crossing, a detour round a wall) signed off for DRC, LVS and extraction, and a planted met1 spacing cut caught by DRC |
 | loop of the drawn cells (Schmitt trigger, charging path, delay cell, photodiode and the base MiM array, Iph on VPD, OUT into the electrode) | `pallet_pixel.loop_bench`, `pallet_pixel.analysis.loop` | k at 1, 3, 10 and 30 nA, linearity, k spread, period spread, VPD extremes and the supply current at 10 nA as our own rows at 10 corner-temperatures, the 10 nA point alone at VDD = 1.6 V, the 1 and 30 nA points again at a quarter of the step at tt, checked by `make loop` with the loop's VPD maximum against the Schmitt trigger's VH at 1.8 and 1.6 V and the supply current against a hand estimate |
-| mirrors, whole pixel | | not yet, listed in `signoff/pending` |
+| transfer bench of the whole pixel (Iph on VPD, OUT into the electrode, probed at its ports only) | `pallet_pixel.transfer_bench`, `pallet_pixel.analysis.transfer` | k at ten points from 1 to 30 nA, the gain and linearity, duty, pulse width and VPD fall and rise at 30 nA, the supply current at 20 nA and the period spread of every point at 10 corner-temperatures and at 1.6 and 2.0 V, on the pixel's schematic until it is laid out; `make transfer` checks the 1 and 30 nA points against a quarter of the step at tt and prints the dead time at 30 nA against 2% of the period |
+| mirrors, the pixel's layout | | not yet, listed in `signoff/pending` |
 
 The figures of the last runs are in `doc/results.md` and the design review
 table in `doc/design_review.rst`.
@@ -40,7 +41,7 @@ KLayout and `signoff`. Then:
 
 ```
 make          # every layout, netlist and generated bench, then signoff on each configuration
-make test     # the same build, pytest, the ring check, signoff on every configuration once, the diode check, the hand calculations (thresholds, I0, delays), the headroom join, the loop's convergence, VH joins and supply estimate, the MiM check, the review decks, doc/results.md
+make test     # the same build, pytest, the ring check, signoff on every configuration once, the diode check, the hand calculations (thresholds, I0, delays), the headroom join, the loop's convergence, VH joins and supply estimate, the transfer bench's convergence and dead time, the MiM check, the review decks, doc/results.md
 ```
 
 Both install the Python packages of `pyproject.toml` with pip when `build/` has
