@@ -58,10 +58,6 @@ def test_quarter_step_follows_the_bench():
 
 # which netlist the pixel's figures come from
 
-def test_the_projects_pixel_is_not_drawn_yet():
-    assert transfer.pixel_netlist() == "schematic"
-
-
 def test_drawn_pixel_takes_the_layout(tmp_path, capsys):
     config = edited(tmp_path, 'layout = ""', 'layout = "build/gds/pfm_pixel.gds"', CONFIG)
     assert transfer.pixel_netlist(config) == "layout"

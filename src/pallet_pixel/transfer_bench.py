@@ -13,9 +13,10 @@ PULSE_POINT = 30
 # the period spread and the VPD extremes at both ends (make transfer).
 STEP_DIV = 2000
 MEASURED = 3
-# From VPD = 1.0 V the first rising OUT comes after about 1.3 periods, so the
-# third measured period ends near 4.3. 5 target periods leave room for a k
-# down to about 290 Hz/nA before a measure fails the run.
+# From VPD = 1.0 V the first rising OUT comes after about 1.3 periods. On the
+# pixel's schematic the third measured period ended by 4.14 target periods at
+# 1.8 V (ss, 37 C) and by 4.44 at 2.0 V (tt, k 314 Hz/nA), so 5 leave room for
+# a k about 12% lower before a measure fails the run.
 STOP_PERIODS = 5.0
 
 PERIOD_FIGURES = ("k_{p}_hz_per_na", "period_spread_{p}_pct", "vpd_max_{p}_v", "vpd_min_{p}_v")

@@ -6,7 +6,6 @@ python -m pallet_pixel.analysis.transfer cost                        (the transf
 """
 
 import argparse
-import math
 import os
 import pathlib
 import sys
