@@ -3,7 +3,8 @@
 #               generated bench, then runs signoff on each configuration
 #   make test   the same build, pytest, the guard-ring check, signoff on each configuration once,
 #               the diode, hand, delay hand and MiM checks, the charging path's headroom
-#               and hand sizing, the loop's convergence, VH joins and supply estimate, the review decks and doc/results.md
+#               and hand sizing, the whole pixel's hand sizing, the loop's convergence, VH joins and
+#               supply estimate, the review decks and doc/results.md
 #   make attempt-drive-first, attempt-drive-sweep
 #               the MOS cells of one drive-row attempt (doc/attempts), signed off against
 #               the locked primitives limits; neither make nor make test runs them
@@ -31,7 +32,7 @@ timed = mkdir -p $(dir $(TARGET_TIMES)); start=$$(date +%s); $(1); status=$$?; \
   printf '%s\t%s\t%s\n' $@ $$(( $$(date +%s) - start )) $$([ $$status = 0 ] && echo ok || echo failed) >> $(TARGET_TIMES)
 INSTALLED := $(BUILD)/stamp/installed
 
-.PHONY: all views gds gds-cells netlist benches signoff test pytest check-rings check-diodes hand delay-hand mim-check headroom loop loop-steps feedback-shrunk pixel-parasitics sizing review results clean \
+.PHONY: all views gds gds-cells netlist benches signoff test pytest check-rings check-diodes hand delay-hand mim-check headroom loop loop-steps feedback-shrunk pixel-parasitics sizing pixel-hand review results clean \
         $(addprefix signoff-,$(CONFIGS)) $(addprefix attempt-,$(ATTEMPTS)) $(HEADROOM_ATTEMPTS)
 
 all: views signoff
@@ -120,7 +121,7 @@ $(HEADROOM_ATTEMPTS): attempt-headroom-%: | $(INSTALLED)
 	  > $(BUILD)/attempts/headroom_1v6_$*/table.md; \
 	  status=$$?; cat $(BUILD)/attempts/headroom_1v6_$*/table.md; exit $$status
 
-test: pytest check-rings signoff check-diodes hand delay-hand mim-check headroom loop sizing review results
+test: pytest check-rings signoff check-diodes hand delay-hand mim-check headroom loop sizing pixel-hand review results
 
 pytest: | $(INSTALLED)
 	@echo "$(PYTHON) -m pytest -q tests"
@@ -222,6 +223,15 @@ sizing: signoff-pfm_pixel
 	  --values $(BUILD)/signoff/pfm_pixel/spec/values.csv > $(BUILD)/hand/sizing.txt; \
 	  status=$$?; cat $(BUILD)/hand/sizing.txt; exit $$status
 
+# the hand C_total, f at the transfer points and T_pulse of the whole pixel against the
+# extracted cap and transfer benches at tt, 27 C, with the figures in pixel.json for doc/results.md
+pixel-hand: signoff-pfm_pixel
+	@mkdir -p $(BUILD)/hand
+	@rm -f $(BUILD)/hand/pixel.json
+	$(PYTHON) -m pallet_pixel.analysis.pixel_hand --variant variants/base.yaml \
+	  --values $(BUILD)/signoff/pfm_pixel/spec/values.csv --json $(BUILD)/hand/pixel.json > $(BUILD)/hand/pixel.txt; \
+	  status=$$?; cat $(BUILD)/hand/pixel.txt; exit $$status
+
 # the extracted capacitance of the gallery's MiM arrays against the hand value at tt, 27 C
 mim-check: signoff-primitives
 	@mkdir -p $(BUILD)/hand
@@ -241,7 +251,7 @@ review:
 	done
 
 # doc/results.md is generated from the signoff reports and the CI step times
-results: signoff check-rings check-diodes hand delay-hand headroom loop sizing mim-check
+results: signoff check-rings check-diodes hand delay-hand headroom loop sizing pixel-hand mim-check
 	$(PYTHON) -m pallet_pixel.analysis.results --build $(BUILD) --out doc/results.md
 
 clean:

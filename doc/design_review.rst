@@ -161,9 +161,10 @@ that will hold it by its key.
      - Td_r + T_pulse may take up to 6% of the period at 30 nA. T_pulse has
        a ceiling of 3 us and no floor.
      - Pending in ``pfm_pixel:spec:linearity`` at each corner and in
-       ``pallet-pixel:bench:pulse_duty`` for the ceiling. The hand sizing,
-       which compares T_pulse and the dead time with ngspice, is pending in
-       ``pallet-pixel:proof:hand_sizing``.
+       ``pallet-pixel:bench:pulse_duty`` for the ceiling. ``make pixel-hand``
+       compares the hand T_pulse with the transfer bench's pulse width at 30
+       nA and waits for that bench in ``pallet-pixel:proof:hand_sizing``.
+       The dead time is not compared with ngspice yet.
    * - SR1
      - The 7:10 mirror can be built the wrong way round and still pass. If
        "7:10" is read like "1:7" (input units to output units), the mirror

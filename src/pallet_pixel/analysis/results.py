@@ -12,7 +12,7 @@ import sys
 import tomllib
 
 from .. import build, gallery, loop_bench, variant
-from . import headroom, loop, values
+from . import headroom, loop, pixel_hand, values
 from ..cells import delay_cell, pfm_pixel
 from ..primitives import mim, photodiode
 from ..checks import mim_check
@@ -931,12 +931,99 @@ HAND_OUTPUTS = (
      "the headroom join of the charge and hysteresis benches"),
     ("mim.txt", "mim-check", "python -m pallet_pixel.checks.mim_check",
      "each gallery array's capacitance from the extracted netlist against the hand value"),
+    ("pixel.txt", "pixel-hand", "python -m pallet_pixel.analysis.pixel_hand",
+     "C_total, f and T_pulse of the whole pixel against the cap and transfer benches at tt, 27 C"),
 )
+
+# the checks of the earlier hand figures, by their output in build/hand
+EARLIER_HAND = (("Schmitt trigger thresholds (VH, VL, Vhys)", "hand.txt", "hand", "hysteresis"),
+                ("I0 of the charging path (mean over VL..VH, 1 uA point)", "sizing.txt", "sizing", "charge"),
+                ("inverter delays (Td_r, Td_f, T_wait, OUTI fall)", "delay.txt", "delay-hand", "delay"))
+PIXEL_FIGURES = (pixel_hand.CAP_FIGURE, *(pixel_hand.K_FIGURE.format(point=point) for point in pixel_hand.POINTS),
+                 pixel_hand.PULSE_FIGURE)
+
+
+def read_pixel_hand(build_dir: pathlib.Path, run: pathlib.Path) -> dict:
+    """make pixel-hand's figures, which must hold every compared figure and come from this run's values.csv."""
+    path = build_dir / "hand" / "pixel.json"
+    if not path.is_file():
+        raise ResultsError(f"{path}: missing; run make pixel-hand first")
+    try:
+        data = json.loads(path.read_text())
+        rows = {row["figure"]: row for row in data["compared"]}
+        terms = data["capacitance_f"]
+        loop_figures = data["loop"]
+        digest = data["values_sha256"]
+        for row in rows.values():
+            for key in ("name", "unit", "hand", "bench", "error", "tolerance", "met"):
+                row[key]
+        for key in ("mim", "photodiode", "st_input", "wiring", "total", "units"):
+            float(terms[key])
+        for key in ("vh", "vl", "vhys", "i0_mean", "i0_charge", "t_wait", "td_r", "td_f", "t_fall"):
+            float(loop_figures[key])
+    except (json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
+        raise ResultsError(f"{path}: not the output of make pixel-hand ({error!r})") from None
+    missing = [figure for figure in PIXEL_FIGURES if figure not in rows]
+    if missing:
+        raise ResultsError(f"{path}: no hand figure for {', '.join(missing)}")
+    try:
+        ours = hashlib.sha256((run / "spec" / "values.csv").read_bytes()).hexdigest()
+    except OSError as error:
+        raise ResultsError(f"{run / 'spec' / 'values.csv'}: {error.strerror}") from None
+    if digest != ours:
+        raise ResultsError(f"{path}: compared with another values.csv than the run's; run make pixel-hand")
+    return data
+
+
+def verdict_line(path: pathlib.Path, target: str) -> str:
+    """PASS, FAIL or ERROR from the last line of a hand check's output."""
+    if not path.is_file():
+        raise ResultsError(f"{path}: missing; run make {target} first")
+    lines = path.read_text().rstrip().splitlines()
+    last = lines[-1] if lines else ""
+    for verdict in ("PASS", "FAIL", "ERROR"):
+        if f"check {verdict}" in last:
+            return verdict.lower()
+    raise ResultsError(f"{path}: the last line {last!r} gives no verdict")
+
+
+def pixel_hand_section(build_dir: pathlib.Path) -> list[str]:
+    run = build_dir / "signoff" / "pfm_pixel"
+    report = read_report(run)
+    data = read_pixel_hand(build_dir, run)
+    rows = {row["figure"]: row for row in data["compared"]}
+    terms, figures = data["capacitance_f"], data["loop"]
+    lines = ["## The hand figures against ngspice", "",
+             "Each kind of figure that the hand sizing gives is compared once with the bench that measures it, "
+             "at tt, 27 C on the extracted cells and pixel. The first three are checked by their own targets, "
+             "whose outputs are in the next section with each figure and its tolerance.", "",
+             "| figure | compared by | bench | result |", "|---|---|---|---|"]
+    for label, name, target, bench in EARLIER_HAND:
+        lines.append(f"| {label} | `make {target}` | {bench} | {verdict_line(build_dir / 'hand' / name, target)} |")
+    lines += ["", f"`make pixel-hand` compares the rest with the cap and transfer benches on the "
+                  f"{data['netlist']} netlist:", "",
+              "| figure | hand | ngspice | hand / ngspice - 1 | tolerance | met |", "|---|---|---|---|---|---|"]
+    for figure in PIXEL_FIGURES:
+        row = rows[figure]
+        lines.append(f"| {row['name']} ({row['unit']}) | {row['hand']:.4g} | {row['bench']:.4g} | "
+                     f"{100 * row['error']:+.1f}% | {100 * row['tolerance']:.0f}% | {'yes' if row['met'] else 'no'} |")
+    lines += ["", f"The hand C_total between the cap bench's levels is {1e12 * terms['total']:.4f} pF: "
+                  f"{1e12 * terms['mim']:.4f} pF of {terms['units']} stacked MiM units from the kit's model, "
+                  f"{1e15 * terms['photodiode']:.1f} fF of photodiode junction, {1e15 * terms['st_input']:.1f} fF of "
+                  f"Schmitt trigger gates and {1e15 * terms['wiring']:.1f} fF of wiring, an estimate. The period and "
+                  f"f take the static thresholds of the hand folds, VH {figures['vh']:.4f} V and VL "
+                  f"{figures['vl']:.4f} V (Vhys {figures['vhys']:.4f} V). The loop turns a little past both "
+                  "(design review LR1), which the hand leaves out. T_pulse is Td_f + T_wait - Td_r + C_total Vhys / (I0 - Iph) "
+                  "+ half of STO's fall, with I0 the mean that gives the charge time, "
+                  f"{1e6 * figures['i0_charge']:.1f} uA against the plain mean of {1e6 * figures['i0_mean']:.1f} uA. "
+                  "It takes Mr's gate at VDD while the charge runs, where STO sits lower in the loop, so it "
+                  "comes out short.", "",
+              f"Run: {run_name(run, report)}.", ""]
+    return lines
 
 
 def hand_section(build: pathlib.Path) -> list[str]:
-    lines = ["## Hand calculations", "",
-             "The hand sizing still lacks C_total, f and T_pulse, which need the whole pixel.", ""]
+    lines = ["## Hand calculations", ""]
     for name, target, command, what in HAND_OUTPUTS:
         path = build / "hand" / name
         if not path.is_file():
@@ -1123,6 +1210,7 @@ def render(build: pathlib.Path) -> str:
     lines += ring_section(build)
     lines += diode_section(build)
     lines += faults_section(build)
+    lines += pixel_hand_section(build)
     lines += hand_section(build)
     lines += ci_section(build)
     lines += inputs_section(build)

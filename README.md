@@ -25,6 +25,7 @@ LVS compares the drawing against what the generator meant.
 | delay cell and output driver (inverter 1 with a MOS load, then an OUT driver and an OUTI copy) | `pallet_pixel.cells.delay_cell` | drawn from `variants/base.yaml` and wired by the router, delay bench at 10 corner-temperatures, hand delays checked by `make delay-hand`, and 48 size cases signed off for DRC and LVS |
 | pixel variant file | `pallet_pixel.variant` | YAML read into frozen dataclasses, ranges held with their reasons |
 | guard-ring and light-window check | `pallet_pixel.checks.ring_check` | `make check-rings`: every built Schmitt trigger, photodiode, charging path and delay cell, alone and in the pixel, sits in a closed p+ ring that holds its diffusion, and no metal crosses a light window |
+| hand sizing of the whole pixel | `pallet_pixel.analysis.pixel_hand`, `pallet_pixel.analysis.kit` | `make pixel-hand`: C_total from the kit's own MiM and diode models, the Schmitt trigger's gates and a wiring estimate, against the cap bench (our own rows at 27 and 37 C and a quarter-step row at tt), and f at the ten transfer points and T_pulse at 30 nA against the transfer bench, at tt, 27 C |
 | diode segment check | `pallet_pixel.checks.diode_check` | `make check-diodes`: each photodiode segment in signoff's extracted netlist against the schematic, in area and perimeter, which signoff's LVS does not compare |
 | Manhattan router on li1, met1 and met2 | `pallet_pixel.route` | routes nets of pins round obstacles on one 0.46 um track grid. Three gallery cells of nfets wired by it (a channel, a crossing, a detour round a wall) signed off for DRC, LVS and extraction, and a planted met1 spacing cut caught by DRC |
 | loop of the drawn cells (Schmitt trigger, charging path, delay cell, photodiode and the base MiM array, Iph on VPD, OUT into the electrode) | `pallet_pixel.loop_bench`, `pallet_pixel.analysis.loop` | k at 1, 3, 10 and 30 nA, linearity, k spread, period spread, VPD extremes and the supply current at 10 nA as our own rows at 10 corner-temperatures, the 10 nA point alone at VDD = 1.6 V, the 1 and 30 nA points again at a quarter of the step at tt, checked by `make loop` with the loop's VPD maximum against the Schmitt trigger's VH at 1.8 and 1.6 V and the supply current against a hand estimate |
@@ -41,7 +42,7 @@ KLayout and `signoff`. Then:
 
 ```
 make          # every layout, netlist and generated bench, then signoff on each configuration
-make test     # the same build, pytest, the ring check, signoff on every configuration once, the diode check, the hand calculations (thresholds, I0, delays), the headroom join, the loop's convergence, VH joins and supply estimate, the MiM check, the review decks, doc/results.md
+make test     # the same build, pytest, the ring check, signoff on every configuration once, the diode check, the hand calculations (thresholds, I0, delays, and C_total, f and T_pulse of the whole pixel), the headroom join, the loop's convergence, VH joins and supply estimate, the MiM check, the review decks, doc/results.md
 ```
 
 Both install the Python packages of `pyproject.toml` with pip when `build/` has
