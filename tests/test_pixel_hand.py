@@ -249,6 +249,36 @@ def test_bad_configuration_fails(tmp_path, old, new, message):
         pixel_hand.read_bench(VALUES, pixel_hand.bench_units(False), "layout", config)
 
 
+def test_quarter_step_figure():
+    assert pixel_hand.quarter_step(VALUES, "layout", CONFIG) == 5.6244
+    assert pixel_hand.quarter_step(FIXTURES / "pfm_pixel.schematic.values.csv", "schematic",
+                                   pixel_hand.ROOT / "signoff" / "pfm_pixel.toml") == 5.3021885
+
+
+@pytest.mark.parametrize("new, message", [
+    ("", "no cap_c_total_quarter_step row from the layout netlist"),
+    ("cap_c_total_quarter_step,ss ramp_steps=8000,5.6244,pF,layout", "0 values of cap.c_total_pf at a quarter"),
+    ("cap_c_total_quarter_step,tt ramp_steps=8000,5.6244,pF,layout\ncap_c_total,tt ramp_steps=8000,5.6,pF,layout",
+     "2 values of cap.c_total_pf at a quarter"),
+])
+def test_quarter_step_figure_missing_or_doubled_fails(tmp_path, new, message):
+    old = "cap_c_total_quarter_step,tt ramp_steps=8000,5.6244,pF,layout"
+    text = VALUES.read_text()
+    assert old in text
+    path = tmp_path / "values.csv"
+    path.write_text(text.replace(old, new))
+    with pytest.raises(PixelHandError, match=message):
+        pixel_hand.quarter_step(path, "layout", CONFIG)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_quarter_step_just_past_its_bound(sign):
+    bound = pixel_hand.STEP_BOUND
+    assert pixel_hand.step_miss(5.0, 5.0 * (1 + sign * 0.99 * bound)) is None
+    assert pixel_hand.step_miss(5.0, 5.0 * (1 + sign * 1.01 * bound)).startswith(
+        "C_total at a quarter of the cap bench's step moves by")
+
+
 def test_the_project_configuration_prints_the_cap_figure():
     rows = pixel_hand.figure_rows()
     assert ("cap_c_total", "pF") in rows[pixel_hand.CAP_FIGURE]
@@ -282,6 +312,14 @@ def test_cli_compares_all_figures(capsys, monkeypatch, tmp_path):
         pixel_hand.CAP_FIGURE, *(pixel_hand.K_FIGURE.format(point=point) for point in pixel_hand.POINTS),
         pixel_hand.PULSE_FIGURE]
     assert all(row["met"] for row in data["compared"])
+
+
+def test_cli_fails_on_a_quarter_step_miss(capsys, monkeypatch, tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text(VALUES.read_text().replace("tt ramp_steps=8000,5.6244,", "tt ramp_steps=8000,5.64,"))
+    status, lines = run(capsys, monkeypatch, "--values", str(path))
+    assert status == 1
+    assert lines[-1].startswith("pixel hand check FAIL: C_total at a quarter of the cap bench's step moves by +0.276%")
 
 
 def test_cli_fails_on_a_miss(capsys, monkeypatch, tmp_path):

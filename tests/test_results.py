@@ -966,6 +966,7 @@ def test_pixel_hand_section_lists_every_figure_with_its_run(tmp_path):
     assert "| f/Iph at 1 nA (Hz/nA) | 323 | 351.8 | -8.2% | 15% | yes |" in section
     assert "| T_pulse at 30 nA (us) | 0.03531 | 0.0411 | -14.1% | 30% | yes |" in section
     assert "302.9 fF of wiring, an estimate" in section
+    assert "At a quarter of that step C is 5.6244 pF against 5.6245 pF (-0.0018%, bound 0.1%)." in section
     assert re.search(r"^Run: `signoff run signoff/pfm_pixel.toml` at 3bdf220 ", section, re.MULTILINE)
 
 
@@ -997,6 +998,7 @@ def test_pixel_hand_missing_figure_fails(tmp_path):
     lambda data: data.pop("loop"),
     lambda data: data["capacitance_f"].update(total="5.6 pF"),
     lambda data: data["compared"][0].pop("tolerance"),
+    lambda data: data.pop("cap_quarter_step_pf"),
 ])
 def test_pixel_hand_garbled_output_fails(tmp_path, change):
     build = make_build(tmp_path)

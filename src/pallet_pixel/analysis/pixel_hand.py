@@ -43,6 +43,9 @@ K_TOLERANCE = 0.15
 # for that. A halved or doubled pulse fails, and so does Td_r taken for Td_f,
 # which lengthens the hand pulse by their difference, half of it at tt.
 PULSE_TOLERANCE = 0.30
+# The cap bench's quarter-step row, whose C may move by this share at most.
+QUARTER_STEP = "ramp_steps="
+STEP_BOUND = 0.001
 
 MIM_MODELS = ("sky130_fd_pr__cap_mim_m3_1", "sky130_fd_pr__cap_mim_m3_2")
 DIODE_KEYS = ("cj", "mj", "pb", "cjsw", "mjsw", "php")
@@ -334,6 +337,29 @@ def read_bench(path, figures: dict[str, str], netlist: str, config: pathlib.Path
     return found
 
 
+def quarter_step(path, netlist: str, config: pathlib.Path | None = None) -> float:
+    """C_total of the cap bench's run at a quarter of the step, at the typical corner."""
+    config = config or CONFIG
+    names = [name for name, _ in figure_rows(config).get(CAP_FIGURE, [])]
+    try:
+        table = values.table(path, {name: "pF" for name in names}, netlist)
+    except values.ValuesError as error:
+        raise PixelHandError(str(error)) from None
+    found = [value for places in table.values() for where, value in places.items()
+             if where.split()[0] == CORNER and QUARTER_STEP in where]
+    if len(found) != 1:
+        raise PixelHandError(f"{path}: {len(found)} values of {CAP_FIGURE} at a quarter of the step, expected one")
+    return found[0]
+
+
+def step_miss(normal: float, quarter: float) -> str | None:
+    change = quarter / normal - 1
+    if abs(change) <= STEP_BOUND:
+        return None
+    return (f"C_total at a quarter of the cap bench's step moves by {100 * change:+.3f}%, "
+            f"past {100 * STEP_BOUND:g}%")
+
+
 def bench_units(only_cap: bool) -> dict[str, str]:
     units = {CAP_FIGURE: "pF"}
     if not only_cap:
@@ -400,10 +426,12 @@ def report(variant: Variant, netlist: str, capacity: Capacitance, window: tuple[
     return lines
 
 
-def record(netlist: str, capacity: Capacitance, loop: Loop | None, rows: list[Compared], values_path) -> dict:
+def record(netlist: str, capacity: Capacitance, loop: Loop | None, rows: list[Compared], quarter: float,
+           values_path) -> dict:
     """The figures for doc/results.md, with the sha256 of the values.csv they were compared with."""
     digest = hashlib.sha256(pathlib.Path(values_path).read_bytes()).hexdigest()
     return {"corner": CORNER, "temperature": TEMPERATURE, "netlist": netlist, "values_sha256": digest,
+            "cap_quarter_step_pf": quarter,
             "capacitance_f": {**asdict(capacity), "total": capacity.total},
             "loop": None if loop is None else {**asdict(loop), "vhys": loop.vhys},
             "compared": [{**asdict(row), "error": row.error, "met": row.miss() is None} for row in rows]}
@@ -432,9 +460,12 @@ def main(argv: list[str] | None = None) -> int:
             low, high = found.thresholds.vl, found.thresholds.vh
             loop = loop_of(capacitance(variant, library, (low, high), args.netlist), found)
         rows = compared(capacity, loop, bench)
+        quarter = quarter_step(args.values, args.netlist)
         lines = report(variant, args.netlist, capacity, window, loop, rows)
+        lines += ["", f"cap bench at a quarter of the step: {quarter:.6g} pF, "
+                      f"{100 * (quarter / bench[CAP_FIGURE] - 1):+.4f}% (bound {100 * STEP_BOUND:g}%)"]
         if args.json:
-            figures = record(args.netlist, capacity, loop, rows, args.values)
+            figures = record(args.netlist, capacity, loop, rows, quarter, args.values)
             pathlib.Path(args.json).write_text(json.dumps(figures, indent=2) + "\n")
     except (PixelHandError, kit.KitError, FitError, sizing.SizingError, VariantError) as error:
         print(f"pixel hand check ERROR: {error}")
@@ -443,6 +474,8 @@ def main(argv: list[str] | None = None) -> int:
     print("\n".join(lines))
     print()
     found_misses = misses(rows)
+    if (miss := step_miss(bench[CAP_FIGURE], quarter)) is not None:
+        found_misses.append(miss)
     if found_misses:
         print("pixel hand check FAIL: " + "; ".join(found_misses))
         return 1

@@ -954,6 +954,7 @@ def read_pixel_hand(build_dir: pathlib.Path, run: pathlib.Path) -> dict:
         terms = data["capacitance_f"]
         loop_figures = data["loop"]
         digest = data["values_sha256"]
+        float(data["cap_quarter_step_pf"])
         for row in rows.values():
             for key in ("name", "unit", "hand", "bench", "error", "tolerance", "met"):
                 row[key]
@@ -993,6 +994,8 @@ def pixel_hand_section(build_dir: pathlib.Path) -> list[str]:
     data = read_pixel_hand(build_dir, run)
     rows = {row["figure"]: row for row in data["compared"]}
     terms, figures = data["capacitance_f"], data["loop"]
+    cap = rows[pixel_hand.CAP_FIGURE]["bench"]
+    quarter = float(data["cap_quarter_step_pf"])
     lines = ["## The hand figures against ngspice", "",
              "Each kind of figure that the hand sizing gives is compared once with the bench that measures it, "
              "at tt, 27 C on the extracted cells and pixel. The first three are checked by their own targets, "
@@ -1018,6 +1021,10 @@ def pixel_hand_section(build_dir: pathlib.Path) -> list[str]:
                   f"{1e6 * figures['i0_charge']:.1f} uA against the plain mean of {1e6 * figures['i0_mean']:.1f} uA. "
                   "It takes Mr's gate at VDD while the charge runs, where STO sits lower in the loop, so it "
                   "comes out short.", "",
+              "The cap bench pulls 30 nA from VPD, which starts at VDD, and takes C from the time VPD needs from "
+              "1.6 to 1.0 V, with the charging path off. Its largest step is the time of a ramp on 8 pF from VDD "
+              f"to 0.95 V over 2000. At a quarter of that step C is {quarter:.6g} pF against {cap:.6g} pF "
+              f"({100 * (quarter / cap - 1):+.4f}%, bound {100 * pixel_hand.STEP_BOUND:g}%).", "",
               f"Run: {run_name(run, report)}.", ""]
     return lines
 
