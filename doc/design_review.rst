@@ -161,9 +161,10 @@ that will hold it by its key.
      - Td_r + T_pulse may take up to 6% of the period at 30 nA. T_pulse has
        a ceiling of 3 us and no floor.
      - Pending in ``pfm_pixel:spec:linearity`` at each corner and in
-       ``pallet-pixel:bench:pulse_duty`` for the ceiling. The hand sizing,
-       which compares T_pulse and the dead time with ngspice, is pending in
-       ``pallet-pixel:proof:hand_sizing``.
+       ``pallet-pixel:bench:pulse_duty`` for the ceiling. ``make pixel-hand``
+       compares the hand T_pulse with the transfer bench's pulse width at 30
+       nA and waits for that bench in ``pallet-pixel:proof:hand_sizing``.
+       The dead time is not compared with ngspice yet.
    * - SR1
      - The 7:10 mirror can be built the wrong way round and still pass. If
        "7:10" is read like "1:7" (input units to output units), the mirror
@@ -296,9 +297,18 @@ built broke five of the planned work orders. Each was taken into the plan.
        dV at 30 nA, from the VPD port. Our analysis code takes the dead time
        as T minus the fall time scaled by Vhys / dV, with the Vhys of the
        same corner and temperature, and holds it against 6% of the period.
-     - Pending in ``pallet-pixel:bench:iph_sweep`` (the transfer bench and
-       its fall and rise times) and ``pallet-pixel:proof:hand_sizing``
-       (the dead time against the plan's budget).
+     - The transfer bench prints the VPD fall and rise times and the VPD
+       extremes at 30 nA at every corner, and ``make transfer``
+       (``python -m pallet_pixel.analysis.transfer check``, tests in
+       ``tests/test_transfer.py``) joins them with the static Vhys of the
+       same corner and temperature against 2% of the period (the budget
+       that LR5 set). In the pixel's first run with its layout the dead
+       time reached 3.61% at fs, 37 C and 3.07% at fs, 27 C, and met 2%
+       elsewhere. VPD stops falling for only 0.074 to 0.095% of the period.
+       The rest is the 30 nA swing over the static Vhys (up to +18.9 mV at
+       fs), which the formula counts as dead time. The miss is printed and
+       gates nothing, and section "Transfer of the whole pixel" of
+       ``doc/results.md`` gives it with its run.
    * - WR3
      - The transfer bench was to take Td_r from STO, an inner net. Under
        the layout faults that must fail ``spec:gain`` (MiM cut to 40%,
@@ -309,9 +319,11 @@ built broke five of the planned work orders. Each was taken into the plan.
        The delays come from the delay bench of the delay cell.
      - The delay bench of the delay cell prints Td_r, Td_f, T_wait and the
        falling OUTI delay at every corner (section "Delay cell and output
-       driver" of ``doc/results.md``). The transfer bench that probes only
-       the ports waits for ``pallet-pixel:bench:iph_sweep``, and the two
-       gain faults for ``pallet-pixel:fault:mim_cut`` and
+       driver" of ``doc/results.md``). The transfer bench
+       (``pallet_pixel.transfer_bench``) saves and measures only v(out),
+       v(vpd) and i(vdd) of the extracted pixel, and ``tests/test_transfer_bench.py``
+       holds its deck to those probes. The two gain faults still wait for
+       ``pallet-pixel:fault:mim_cut`` and
        ``pallet-pixel:fault:st_feedback_shrunk``.
    * - WR4
      - The closed form T = C_total * dV / Iph + Td_r + T_pulse counts the
@@ -342,7 +354,13 @@ built broke five of the planned work orders. Each was taken into the plan.
        spacing cut must put met1 wires of different nets closer than m1.2
        on adjacent tracks, because a track pitch set by via pads could
        leave a cut spacing legal.
-     - The cost per period waits for ``pallet-pixel:cell:pfm_pixel``. The
+     - Extracted with "rc", the whole pixel cost 1.59 s a period at tt,
+       27 C (1 and 30 nA at T / 2000); with "c", the first lever, 0.39 s,
+       with k within 0.35% of the "rc" run. ``make pixel-parasitics`` keeps
+       the two runs in ``doc/studies/pixel_parasitics.tsv``. In CI the
+       transfer bench's row ``transfer_time_per_period`` (at most 1 s)
+       holds it at every corner, 0.37 to 0.58 s in the first run with the
+       layout, and ``doc/results.md`` gives it with its run. The
        spacing cut is the ``[[fault]]`` entry ``metal_spacing_cut`` of both
        configurations: the patch halves the router's met1 spacing, and on
        the 0.46 um pitch (set by the via1 pads of met2) the met1 wires grow

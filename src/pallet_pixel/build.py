@@ -60,14 +60,16 @@ CASE_GENERATORS = {"schmitt": (schmitt.draw, schmitt.netlist),
                    "charge_path": (charge_path.draw, charge_path.netlist)}
 
 
-def pixel_cells(path=VARIANT, base: variant.Variant | None = None):
+def pixel_cells(path=VARIANT, base: variant.Variant | None = None, whole: bool = True):
+    """The pixel's cells, and with whole the pixel laid out from them."""
     base = base or variant.load(path)
     yield schmitt.CELL, (lambda layout: schmitt.draw(layout, base)), schmitt.netlist(base)
     yield photodiode.CELL, (lambda layout: photodiode.draw(layout, base)), photodiode.netlist(base)
     yield delay_cell.CELL, (lambda layout: delay_cell.draw(layout, base)), delay_cell.netlist(base)
     yield charge_path.CELL, (lambda layout: charge_path.draw(layout, base)), charge_path.netlist(base)
     yield mim.CELL, (lambda layout: mim.draw(layout, base)), mim.netlist(base)
-    yield pfm_pixel.CELL, (lambda layout: pfm_pixel.draw(layout, base)), pfm_pixel.netlist(base)
+    if whole:
+        yield pfm_pixel.CELL, (lambda layout: pfm_pixel.draw(layout, base)), pfm_pixel.netlist(base)
 
 
 def size_cells(paths=SIZE_CASE_FILES, base_path=VARIANT):
@@ -134,7 +136,7 @@ def set_cells(name: str):
         return cells()
     if name in gallery.ATTEMPT_SETS:
         return mos_cells(gallery.ATTEMPT_SETS[name])
-    return pixel_cells(base=attempt_variant(name))
+    return pixel_cells(base=attempt_variant(name), whole=False)
 
 
 def write_gds(out: pathlib.Path, name: str = MAIN, workers: int | None = None,

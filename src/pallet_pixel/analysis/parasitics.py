@@ -35,6 +35,7 @@ parasitics = "{kind}"
 [[bench]]
 name = "transfer"
 deck = "build/benches/transfer.sp"
+post = "env PYTHONPATH=src python3 -m pallet_pixel.analysis.transfer cost"
 """
 
 ROW = """
