@@ -1041,6 +1041,8 @@ def test_transfer_section_convergence(tmp_path):
     text = "\n".join(results.transfer_section(transfer_build(tmp_path)))
     assert "| transfer_k_30na | 27 | 348.044 | 348.028 | -0.0048% | 0.5% | yes |" in text
     assert "The widest period spread of any point is 0.391% (transfer_period_spread_20na at sf, 27 C)" in text
+    # 0.578 s x 2940 periods = 1699 s
+    assert "come to 28 CPU minutes, about 14 minutes on two cores" in text
 
 
 def test_transfer_section_shows_a_quarter_step_miss(tmp_path):

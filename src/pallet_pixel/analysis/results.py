@@ -778,8 +778,16 @@ def transfer_section(build_dir: pathlib.Path) -> list[str]:
               f"the periods it simulated, on the wall clock. At T / {step} the highest is {time:.2f} s at {time_at}, "
               f"{'within' if time <= transfer.TIME_BUDGET_S else 'over'} the plan's {transfer.TIME_BUDGET_S:g} s. "
               "The quarter-step runs at tt took "
-              + " and ".join(f"{quarter_times[key]:.2f}" for key in sorted(quarter_times)) + " s a period.", ""]
+              + " and ".join(f"{quarter_times[key]:.2f}" for key in sorted(quarter_times)) + " s a period. "
+              f"At {time:.2f} s a period the plan's {PLAN_PERIODS:,} simulated periods of the pixel's benches "
+              f"(transfer, osc, gain and the gain faults) come to {time * PLAN_PERIODS / 60:.0f} CPU minutes, "
+              f"about {time * PLAN_PERIODS / 120:.0f} minutes on two cores beside the rest of CI.", ""]
     return lines
+
+
+# the plan's count of simulated periods over the pixel's benches (transfer 560,
+# osc 1,260, gain 960, gain faults 160)
+PLAN_PERIODS = 2940
 
 
 def check_verdict(report: dict, check: str, cell: str) -> str:
