@@ -102,22 +102,8 @@ def corners_at_vdd(supplies: dict[str, float]) -> list[str]:
 
 # convergence
 
-@dataclass(frozen=True)
-class Agreement:
-    row: str
-    temperature: float
-    normal: float
-    quarter: float
-    rule: str
-
-    @property
-    def difference(self) -> float:
-        """In the unit of the bound: % of the normal k, percentage points, or mV."""
-        if self.rule == "relative":
-            return 100 * (self.quarter - self.normal) / self.normal
-        if self.rule == "spread":
-            return self.quarter - self.normal
-        return 1000 * (self.quarter - self.normal)
+class Agreement(loop.Agreement):
+    """The loop's agreement of the two steps, held to this bench's bounds."""
 
     @property
     def met(self) -> bool:
