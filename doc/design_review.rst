@@ -302,7 +302,7 @@ built broke five of the planned work orders. Each was taken into the plan.
        (``python -m pallet_pixel.analysis.transfer check``, tests in
        ``tests/test_transfer.py``) joins them with the static Vhys of the
        same corner and temperature against 2% of the period (the budget
-       that LR5 set). In the pixel's first run with its layout the dead
+       that LR5 set). In the CI run at 591c2ff (``doc/results.md``) the dead
        time reached 3.61% at fs, 37 C and 3.07% at fs, 27 C, and met 2%
        elsewhere. VPD stops falling for only 0.074 to 0.095% of the period.
        The rest is the 30 nA swing over the static Vhys (up to +18.9 mV at
@@ -359,8 +359,8 @@ built broke five of the planned work orders. Each was taken into the plan.
        with k within 0.35% of the "rc" run. ``make pixel-parasitics`` keeps
        the two runs in ``doc/studies/pixel_parasitics.tsv``. In CI the
        transfer bench's row ``transfer_time_per_period`` (at most 1 s)
-       holds it at every corner, 0.37 to 0.58 s in the first run with the
-       layout, and ``doc/results.md`` gives it with its run. The
+       holds it at every corner, and ``doc/results.md`` gives it with its
+       run (at most 0.52 s in the CI run at 591c2ff). The
        spacing cut is the ``[[fault]]`` entry ``metal_spacing_cut`` of both
        configurations: the patch halves the router's met1 spacing, and on
        the 0.46 um pitch (set by the via1 pads of met2) the met1 wires grow

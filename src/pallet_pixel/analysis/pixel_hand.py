@@ -38,10 +38,11 @@ C_TOTAL_TOLERANCE = 0.05
 K_TOLERANCE = 0.15
 # The hand charge takes Mr's gate at VDD, but STO sits lower while the charge
 # runs. benches/design/pulse_parts.sp (schematic, tt, 27 C) took 31.8 ns from
-# OUTI rising to STO falling against 22.8 ns by hand, with STO at 1.66 V on
-# average, and a pulse of 41.1 ns against 34.2 ns by hand (-17%). 30% allows
-# for that. A halved or doubled pulse fails, and so does Td_r taken for Td_f,
-# which lengthens the hand pulse by their difference, half of it at tt.
+# OUTI rising to STO falling against 22.8 ns from the hand formula, with STO at
+# 1.66 V on average, and a pulse of 41.1 ns against 34.2 ns (-17%). 30% allows
+# for that. A halved or doubled pulse fails. Td_r taken for Td_f lengthens the
+# hand pulse by their difference, which fails against a bench equal to the
+# hand figure but not against the extracted pixel's 51 ns.
 PULSE_TOLERANCE = 0.30
 # The cap bench's quarter-step row, whose C may move by this share at most.
 QUARTER_STEP = "ramp_steps="
