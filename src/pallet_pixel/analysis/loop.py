@@ -315,21 +315,28 @@ def supply_lines(item: Supply) -> list[str]:
 
 # the report
 
-def report(agreements: list[Agreement], joins: list[Join], low_joins: list[Join],
-           current: Supply) -> tuple[list[str], list[str], list[str], list[str]]:
-    """The printed lines, the misses that fail (convergence, supply estimate) and the VH misses at 1.8 V and
-    at 1.6 V, which are printed only."""
-    lines = [f"Convergence at {CONVERGENCE_CORNER}: T / {loop_bench.STEP_DIV} against T / {QUARTER['step_div']:g}",
-             "row                        temp C  normal       quarter      difference   bound        verdict"]
+def agreement_lines(agreements: list[Agreement], bounds: dict, width: int) -> tuple[list[str], list[str]]:
+    """The table of a convergence check, rows padded to width, and a line for each miss."""
+    lines = [f"{'row':<{width}} temp C  normal       quarter      difference   bound        verdict"]
     failing = []
     for item in agreements:
-        bound, unit = BOUNDS[item.rule]
+        bound, unit = bounds[item.rule]
         verdict = "met" if item.met else "FAIL"
-        lines.append(f"{item.row:<26} {item.temperature:6g}  {item.normal:<12.6g} {item.quarter:<12.6g} "
+        lines.append(f"{item.row:<{width}} {item.temperature:6g}  {item.normal:<12.6g} {item.quarter:<12.6g} "
                      f"{item.difference:+.4f}{unit:<7} {bound:g}{unit:<8} {verdict}")
         if not item.met:
             failing.append(f"{item.row} at {item.temperature:g} C moved {item.difference:+.4f}{unit} "
                            f"(bound {bound:g}{unit})")
+    return lines, failing
+
+
+def report(agreements: list[Agreement], joins: list[Join], low_joins: list[Join],
+           current: Supply) -> tuple[list[str], list[str], list[str], list[str]]:
+    """The printed lines, the misses that fail (convergence, supply estimate) and the VH misses at 1.8 V and
+    at 1.6 V, which are printed only."""
+    lines = [f"Convergence at {CONVERGENCE_CORNER}: T / {loop_bench.STEP_DIV} against T / {QUARTER['step_div']:g}"]
+    table, failing = agreement_lines(agreements, BOUNDS, 26)
+    lines += table
     lines += ["", f"VPD maximum of the loop against the ST's DC VH at {VDD:g} V",
               "corner  temp C  VH V     highest max V  minus VH mV  lowest max V  minus VH mV"]
     for item in joins:

@@ -230,19 +230,11 @@ def report(netlist: str, agreements: list[Agreement], deads: list[DeadTime],
            spread: dict[str, dict[tuple[str, float], float]], cost: dict[tuple[str, float], float],
            cost_quarter: dict[tuple[str, float], float]) -> tuple[list[str], list[str], list[str]]:
     """The printed lines, the convergence misses, which fail, and the dead-time miss, which is printed only."""
-    failing = []
     lines = [f"Transfer bench on the pixel's {netlist} netlist",
              "",
-             f"Convergence at {CONVERGENCE_CORNER}: T / {transfer_bench.STEP_DIV} against T / {QUARTER['step_div']:g}",
-             "row                           temp C  normal       quarter      difference   bound        verdict"]
-    for item in agreements:
-        bound, unit = BOUNDS[item.rule]
-        verdict = "met" if item.met else "FAIL"
-        lines.append(f"{item.row:<29} {item.temperature:6g}  {item.normal:<12.6g} {item.quarter:<12.6g} "
-                     f"{item.difference:+.4f}{unit:<7} {bound:g}{unit:<8} {verdict}")
-        if not item.met:
-            failing.append(f"{item.row} at {item.temperature:g} C moved {item.difference:+.4f}{unit} "
-                           f"(bound {bound:g}{unit})")
+             f"Convergence at {CONVERGENCE_CORNER}: T / {transfer_bench.STEP_DIV} against T / {QUARTER['step_div']:g}"]
+    table, failing = loop.agreement_lines(agreements, BOUNDS, 29)
+    lines += table
 
     lines += ["", f"Dead time at {DEAD_POINT} nA, T - t_fall * Vhys / dV, against {DEAD_BUDGET_PCT:g}% of T",
               "corner  temp C  T us      fall us   T - fall %  dV V     Vhys V   dV - Vhys mV  T_dead us  share %  verdict"]
